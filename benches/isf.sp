@@ -1,0 +1,141 @@
+* dalo isf: impulse sensitivity of tankp, 32 charge pulses in one settled run
+* The core carries its own buffers, peak detector and wire estimate, but no prescaler.
+
+.param period=0.41n
+.param ipulse=0
+.param shift=0
+.param spacing={period*floor(8n/period + 0.5) + period/32}
+
+vdd vdd 0 {vdd}
+vtune tune_src 0 {vdd/2}
+rtune tune_src vtune 1k
+vbank0 b0_src 0 {vdd}
+vbank1 b1_src 0 {vdd}
+vbank2 b2_src 0 0
+rbank0 b0_src bank0 1k
+rbank1 b1_src bank1 1k
+rbank2 b2_src bank2 1k
+iref iref 0 60u
+rref iref 0 1meg
+
+xcore vdd 0 tankp tankn vtune bank0 bank1 bank2 vbias dalo_core
+xinductor tankp tankn dalo_inductor
+xbias vdd 0 iref vbias dalo_bias
+xpeak vdd 0 tankp tankn vpeak dalo_peak
+xbufferp vdd 0 tankp clkp dalo_buffer
+xbuffern vdd 0 tankn clkn dalo_buffer
+xwirep tankp 0 sky130_fd_pr__cap_mim_m3_1 w=11.2 l=11.2
+xwiren tankn 0 sky130_fd_pr__cap_mim_m3_1 w=11.2 l=11.2
+
+* charge pulses, each 3 ps of charge time, advancing T/32 in phase from one to the next
+iinj 0 tankp pulse(0 {ipulse} {20n + shift} 1p 1p 2p {spacing} 32)
+
+.ic v(tankp)={0.7+0.0005} v(tankn)={0.7-0.0005}
+
+.control
+set num_threads=1
+save tankp tankn
+let period_value = 0
+let q_max = 0
+let fraction = 0*vector(6)
+let crossing = 0*vector(198)
+
+* period and node charge from a settled run
+tran 1p 20n 0 1p
+let vd = v(tankp) - v(tankn)
+meas tran first when vd=0 rise=1 td=12n
+meas tran last when vd=0 rise=11 td=12n
+meas tran high max v(tankp) from=12n to=20n
+meas tran low min v(tankp) from=12n to=20n
+let period_measured = (last - first)/10
+let inductance_node = 1n
+let capacitance_node = period_measured^2/(4*pi^2*inductance_node)
+let amplitude_node = (high - low)/2
+let q_max = capacitance_node*amplitude_node
+let period_value = period_measured
+alterparam period = $&period_value
+destroy all
+
+* runs: reference, +1 %, -1 %, +0.5 %, -0.5 % and a zero pulse whose edges move by T/4
+let fraction[1] = 0.01
+let fraction[2] = -0.01
+let fraction[3] = 0.005
+let fraction[4] = -0.005
+let first_pulse = 20n
+let spacing_value = period_value*floor(8n/period_value + 0.5) + period_value/32
+let run = 0
+while run < 6
+  let current_value = fraction[run]*q_max/3p
+  alterparam ipulse = $&current_value
+  let shift_value = 0
+  if run = 5
+    let shift_value = period_value/4
+  end
+  alterparam shift = $&shift_value
+  reset
+  tran 1p 300n 0 1p
+  let vd = v(tankp) - v(tankn)
+
+  * first rising crossing 6 ns after each pulse, and one before the first
+  * Later runs look half a period ahead of the reference crossing, so a crossing that falls
+  * right at the search start cannot slip by a whole period.
+  let k = 0
+  while k < 33
+    let t_look = first_pulse + (k - 1)*spacing_value + 6n
+    if run > 0
+      let t_look = crossing[k] - period_value/2
+    end
+    meas tran crossing_time when vd=0 rise=1 td=$&t_look
+    let crossing[run*33 + k] = crossing_time
+    let k = k + 1
+  end
+  destroy all
+  let run = run + 1
+end
+
+* phase step of each pulse against the reference, in radians
+let two_pi = 2*pi
+let gamma_one = 0*vector(32)
+let gamma_half = 0*vector(32)
+let gamma_zero = 0*vector(32)
+let k = 0
+while k < 32
+  let ref_before = crossing[k]
+  let ref_after = crossing[k + 1]
+  let step_plus = (crossing[33 + k + 1] - ref_after) - (crossing[33 + k] - ref_before)
+  let step_minus = (crossing[66 + k + 1] - ref_after) - (crossing[66 + k] - ref_before)
+  let step_plus_half = (crossing[99 + k + 1] - ref_after) - (crossing[99 + k] - ref_before)
+  let step_minus_half = (crossing[132 + k + 1] - ref_after) - (crossing[132 + k] - ref_before)
+  let step_zero = (crossing[165 + k + 1] - ref_after) - (crossing[165 + k] - ref_before)
+  * a later crossing is a phase lag, so the sign is turned round
+  let gamma_one[k] = -two_pi/period_value*(step_plus - step_minus)/2/0.01
+  let gamma_half[k] = -two_pi/period_value*(step_plus_half - step_minus_half)/2/0.005
+  let gamma_zero[k] = -two_pi/period_value*step_zero/0.01
+  let k = k + 1
+end
+
+let dc_one = mean(gamma_one)
+let rms_one = sqrt(mean(gamma_one^2))
+let dc_half = mean(gamma_half)
+let rms_half = sqrt(mean(gamma_half^2))
+let gamma_dc_over_rms = abs(dc_one)/rms_one
+let ratio_half_pulse = abs(dc_half)/rms_half
+let gamma_zero_max = vecmax(abs(gamma_zero))
+let ratio_difference = abs(gamma_dc_over_rms - ratio_half_pulse)
+let q_max_pc = q_max*1e12
+let period_ps = period_value*1e12
+
+if (rms_one > 0.05) and (rms_half > 0.05)
+  echo "period_ps = $&period_ps"
+  echo "q_max_pc = $&q_max_pc"
+  echo "gamma_rms = $&rms_one"
+  echo "gamma_dc = $&dc_one"
+  echo "gamma_dc_over_rms = $&gamma_dc_over_rms"
+  echo "gamma_dc_over_rms_half_pulse = $&ratio_half_pulse"
+  echo "gamma_zero_pulse_max = $&gamma_zero_max"
+  echo "gamma_ratio_difference = $&ratio_difference"
+else
+  echo "isf: phase steps too small to read, gamma_rms $&rms_one"
+end
+.endc
+.end

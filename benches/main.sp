@@ -1,0 +1,86 @@
+* dalo main: whole VCO at code 3 and mid-tune, frequency, division, swing and operating point
+.include ../cells/dalo_vco.spice
+
+vdd vdd 0 {vdd}
+vtune tune_src 0 {vdd/2}
+rtune tune_src vtune 1k
+vbank0 b0_src 0 {vdd}
+vbank1 b1_src 0 {vdd}
+vbank2 b2_src 0 0
+rbank0 b0_src bank0 1k
+rbank1 b1_src bank1 1k
+rbank2 b2_src bank2 1k
+
+* reference current with the output resistance of a bench mirror
+iref iref 0 60u
+rref iref 0 1meg
+
+xvco vdd 0 vtune bank0 bank1 bank2 iref div vpeak dalo_vco
+
+* counter clock pin and wire
+xloadn div_out div 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xloadp div_out div vdd vdd sky130_fd_pr__pfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
+cwire div 0 3f
+
+.ic v(xvco.tankp)={0.7+0.0005} v(xvco.tankn)={0.7-0.0005}
+
+.control
+set num_threads=1
+op
+let vsd_tail = v(vdd) - v(xvco.xcore.top)
+let vsg_pmos = v(xvco.xcore.top) - v(xvco.tankp)
+let vgs_nmos = v(xvco.tankp)
+let vdsat_tail = @m.xvco.xcore.xtail0.msky130_fd_pr__pfet_01v8[vdsat]
+let gm_n = @m.xvco.xcore.xmn1.msky130_fd_pr__nfet_01v8_lvt[gm]
+let gm_p = @m.xvco.xcore.xmp1.msky130_fd_pr__pfet_01v8[gm]
+let gm_nmos_ms = gm_n*1e3
+let gm_pmos_ms = gm_p*1e3
+let gm_ratio = gm_n/gm_p
+let tail_margin_v = vsd_tail - vdsat_tail
+echo "vsd_tail_v = $&vsd_tail"
+echo "vdsat_tail_v = $&vdsat_tail"
+echo "tail_margin_v = $&tail_margin_v"
+echo "vsg_pmos_v = $&vsg_pmos"
+echo "vgs_nmos_v = $&vgs_nmos"
+echo "gm_nmos_ms = $&gm_nmos_ms"
+echo "gm_pmos_ms = $&gm_pmos_ms"
+echo "gm_ratio = $&gm_ratio"
+
+save vdd xvco.tankp xvco.tankn div vpeak bank2 xvco.xcore.xb2u0.platep xvco.xcore.xb2u0.platen
+tran 2p 60n 0 4p
+
+let vd = v(xvco.tankp) - v(xvco.tankn)
+let half = vecmax(v(vdd))/2
+* tank over 64 cycles and divider over 4 periods, both after 20 ns
+meas tran tank_first when vd=0 rise=1 td=20n
+meas tran tank_last when vd=0 rise=65 td=20n
+meas tran div_first when v(div)=half rise=1 td=20n
+meas tran div_last when v(div)=half rise=5 td=20n
+meas tran vd_max max vd from=50n to=60n
+meas tran vd_min min vd from=50n to=60n
+meas tran vpeak_avg avg v(vpeak) from=50n to=60n
+
+* off plates of bit 2 and their switch gate-drain voltage
+let plate_gd = v(xvco.xcore.xb2u0.platep) - v(bank2)
+meas tran plate_max max v(xvco.xcore.xb2u0.platep) from=10n to=60n
+meas tran plate_min min v(xvco.xcore.xb2u0.platep) from=10n to=60n
+meas tran gate_drain_max max plate_gd from=10n to=60n
+
+if (tank_last > tank_first) and (div_last > div_first)
+  let t_tank = (tank_last - tank_first)/64
+  let t_div = (div_last - div_first)/4
+  let f_vco_ghz = 1e-9/t_tank
+  let divide_ratio = t_div/t_tank
+  let swing_vpp = vd_max - vd_min
+  echo "f_vco_ghz = $&f_vco_ghz"
+  echo "divide_ratio = $&divide_ratio"
+  echo "swing_vpp = $&swing_vpp"
+  echo "vpeak_v = $&vpeak_avg"
+  echo "plate_max_v = $&plate_max"
+  echo "plate_min_v = $&plate_min"
+  echo "gate_drain_max_v = $&gate_drain_max"
+else
+  echo "main: no steady oscillation or division found"
+end
+.endc
+.end

@@ -1,0 +1,71 @@
+* dalo_core: complementary cross-coupled pair, tail, I-MOS varactors and 3-bit bank
+.subckt dalo_core vdd vss tankp tankn vtune bank0 bank1 bank2 vbias
+
+* tail, long channel for low 1/f noise and high output resistance
+* two halves of W=700 L=1, 80/3 times the bias diode, V_dsat near 0.17 V at 1.6 mA
+* 1.6 mA keeps the swing just clear of the rails at tt, where the single-node ISF has the
+* least DC term. At 3 mA the nodes hit vss and the DC term was 0.6 of the rms, and at
+* 1.25 mA it was 0.24 of the rms with the other sign.
+* The kit's bins stop at W = 1010 um, so the tail is split into instances.
+xtail0 top vbias vdd vdd sky130_fd_pr__pfet_01v8 w=700 l=1 nf=70 ad=101.5 as=101.5 pd=40.3 ps=40.3
+xtail1 top vbias vdd vdd sky130_fd_pr__pfet_01v8 w=700 l=1 nf=70 ad=101.5 as=101.5 pd=40.3 ps=40.3
+
+* PMOS pair, n-well on its own source so the stack sees no body effect
+* W=640 against the 64 um NMOS sets gm_p equal to gm_n at the balance point
+xmp1 tankp tankn top top sky130_fd_pr__pfet_01v8 w=640 l=0.15 nf=128 ad=92.8 as=92.8 pd=47.1 ps=47.1
+xmp2 tankn tankp top top sky130_fd_pr__pfet_01v8 w=640 l=0.15 nf=128 ad=92.8 as=92.8 pd=47.1 ps=47.1
+
+* NMOS pair, low threshold for headroom at 1.6 V
+xmn1 tankp tankn vss vss sky130_fd_pr__nfet_01v8_lvt w=64 l=0.15 nf=16 ad=9.28 as=9.28 pd=13.8 ps=13.8
+xmn2 tankn tankp vss vss sky130_fd_pr__nfet_01v8_lvt w=64 l=0.15 nf=16 ad=9.28 as=9.28 pd=13.8 ps=13.8
+
+* I-MOS varactors, gate on the tank, n-well on vdd so the device never accumulates
+* minimum length for the lowest threshold, since the channel only inverts once vtune is a threshold above the tank
+* W=400 gives about 0.3 pF of tuning per node
+xvarp vtune tankp vtune vdd sky130_fd_pr__pfet_01v8 w=400 l=0.15 nf=80 ad=58 as=58 pd=33.2 ps=33.2
+xvarn vtune tankn vtune vdd sky130_fd_pr__pfet_01v8 w=400 l=0.15 nf=80 ad=58 as=58 pd=33.2 ps=33.2
+
+* fixed capacitance, 1.98 pF per node, set from the simulated centre frequency
+xcfixp tankp vss sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
+xcfixn tankn vss sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
+
+* binary bank, one unit pair for bit 0, two for bit 1, four for bit 2
+xb0u0 vdd vss tankp tankn bank0 bias0 dalo_bank_unit
+xbias0 vdd vss bias0 dalo_bank_divider
+
+xb1u0 vdd vss tankp tankn bank1 bias1 dalo_bank_unit
+xb1u1 vdd vss tankp tankn bank1 bias1 dalo_bank_unit
+xbias1 vdd vss bias1 dalo_bank_divider
+
+xb2u0 vdd vss tankp tankn bank2 bias2 dalo_bank_unit
+xb2u1 vdd vss tankp tankn bank2 bias2 dalo_bank_unit
+xb2u2 vdd vss tankp tankn bank2 bias2 dalo_bank_unit
+xb2u3 vdd vss tankp tankn bank2 bias2 dalo_bank_unit
+xbias2 vdd vss bias2 dalo_bank_divider
+.ends dalo_core
+
+* one bank step: a MIM on each tank node, bottom plates joined by a switch
+.subckt dalo_bank_unit vdd vss tankp tankn bit bias
+
+* 100 um2 gives a 0.2 pF step
+xcp tankp platep sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xcn tankn platen sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+
+* series switch, about 14 ohm on, so the step keeps a Q near 50
+xsw platep bit platen vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 nf=8 ad=5.8 as=5.8 pd=12.3 ps=12.3
+
+* pull-downs hold both plates at vss when the bit is on
+xpdp platep bit vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpdn platen bit vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* off plates sit at mid-rail so they swing without forward-biasing a junction
+* 100 kohm each keeps the loss on the tank below 1 percent
+xrbp bias platep vss sky130_fd_pr__res_high_po w=0.35 l=105
+xrbn bias platen vss sky130_fd_pr__res_high_po w=0.35 l=105
+.ends dalo_bank_unit
+
+* mid-rail divider, one for each bit so the bits do not couple through it
+.subckt dalo_bank_divider vdd vss mid
+xrtop vdd mid vss sky130_fd_pr__res_high_po w=0.35 l=300
+xrbot mid vss vss sky130_fd_pr__res_high_po w=0.35 l=300
+.ends dalo_bank_divider

@@ -1,0 +1,108 @@
+DALO design review
+==================
+
+The plan was reviewed before any circuit was designed, and again later for three further cases
+(B1 to B3). Each row gives the failing case, its severity, the fix now in the design and the
+test or run that shows it holds. Status is as of the first whole-circuit cut at the typical
+corner. No limit of the specification was eased by either review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 9 30 25
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, status
+   * - R1
+     - With 70 % of the tank in MIM, the cap-low corner lifts code 7 at full tuning above
+       2.35 GHz at ff_hot, so the low band edge is lost.
+     - serious
+     - The typical span is widened (0.2 pF bank step, 1.62 pF fixed MIM) so both band edges are
+       covered at ss_cold and ff_hot.
+     - ``coverage`` at every corner prints f_min, f_max and the margins. The crossings
+       ff with cap-high and ss with cap-low are not run yet.
+   * - R2
+     - Pair capacitance was budgeted at 0.45 pF a node but equal gm at 1.75 mA needs about
+       1.1 pF, which pulls the centre code low and costs the tail its headroom.
+     - serious
+     - The fixed MIM was set from the simulated frequency. The tail stack is printed by
+       ``main`` at every corner.
+     - ``main`` prints the headroom voltages and gm of each pair. At ss_cold the stack does
+       not close and the tail runs in triode (see the design notes).
+   * - R3
+     - One pulse of 1 % of q_max moves the phase by a few mrad, close to the integration
+       error, and separate runs per phase overrun the CPU budget.
+     - serious
+     - One settled run with 32 pulses 8 ns apart, a reference run with the same source at
+       zero amplitude, 1 ps steps, and the odd part of +Δq and -Δq.
+     - ``isf`` prints the ratio at 1 % and 0.5 % of q_max and the largest |Γ| of a zero
+       pulse whose edges are moved by T/4.
+   * - R4
+     - Clearing the count on the rising edge of the synchronised gate swallows the first
+       div_clk edge, so the count reads one low.
+     - serious
+     - The count is held at zero while the synchronised gate is low and counts every edge
+       while it is high.
+     - ``count`` at every corner. The logic bench with 24.1 and 24.9 counts and a swept
+       reference phase comes with the logic bench and is pending.
+   * - R5
+     - A done flag left from an earlier measurement hides a dead prescaler, so a dead part
+       can pass.
+     - serious
+     - A toggled acknowledge that must follow the present gate, start clears the flags, and a
+       64-cycle time-out gives count 0, pass 0 and error 1.
+     - Comes with the logic bench (pending).
+   * - R6
+     - A model frequency taken from the small-signal C-V reads 0.6 to 0.9 % high, and the
+       inductor's series loss adds 0.5 %.
+     - serious
+     - Large-signal effective capacitance and ω² = 1/(LC) - (R/L)².
+     - Comes with the model (pending).
+   * - R7
+     - Injecting at one node but normalising to the differential charge reads 3 to 6 dB
+       optimistic.
+     - moderate
+     - q_max is taken per node, C_node × A_node, as ``isf`` does.
+     - ``isf`` uses the per-node charge. The model's closed-form tests are pending.
+   * - R8
+     - At ff_hot with code 0 the band top is near 2.8 GHz, above the first target of the
+       prescaler.
+     - moderate
+     - The first TSPC stage is sized for 3.1 GHz at ff_hot and 2.85 GHz at ss_cold.
+     - ``coverage`` prints the divide ratio at the top of the band, and ``prescaler`` at
+       the corner's top frequency.
+   * - R9
+     - Off bank plates held at vdd swing to about 2.56 V at ff_hot and forward-bias the
+       junctions each cycle.
+     - moderate
+     - Off plates are biased near vdd/2 through res_high_po.
+     - ``main`` and ``startup`` print the peak plate and gate-drain voltages.
+   * - R10
+     - With a dead tank, the buffer output rests mid-rail and the prescaler free-runs, so
+       the counter reports a count.
+     - moderate
+     - The output inverter's trip point is moved away from the self-bias point so the output
+       rests at a rail.
+     - ``buffer`` prints idle_div_edges. The count bench with iref at 0 is not run yet.
+   * - B1
+     - With one shared mid-rail divider, plates of bits that are on load it, so at code 6
+       the off plates of bit 0 swing below vss and their junctions conduct.
+     - serious
+     - Each bit has its own divider, so a bit that is on loads only itself.
+     - ``coverage`` prints the lowest plate voltage at every code.
+   * - B2
+     - After a prescaler dropout the div_clk synchroniser is frozen high, so the next window
+       continues from the old count and can pass.
+     - serious
+     - Each start resets the div_clk domain asynchronously a few reference cycles before the
+       gate opens, and the acknowledge baseline is taken after that.
+     - In the RTL. Its test comes with the logic bench (pending).
+   * - B3
+     - Adding noise power per tank node treats the two nodes as independent, so a source that
+       feeds both (tail flicker) is understated by up to 3 dB.
+     - serious
+     - The model adds the signed, ISF-weighted contributions of each source at both nodes
+       before squaring, then sums powers over sources.
+     - Not built yet. The model and its test with one source feeding both nodes are pending.

@@ -1,0 +1,77 @@
+# DALO design notes
+
+Each note is a first try that failed, with its cause and the fix that is in the design now.
+
+## dalo_core and dalo_bias
+
+### Tail gate far above the plan's threshold
+
+The first tail was W = 420 µm at L = 1 µm for 3.5 mA. The operating point put its gate at 0.31 V and its V_dsat at 0.42 V, because the long-channel pfet_01v8 has a threshold near 1.03 V at tt, well above the 0.7 V of a minimum-length device. The tail was widened to 1400 µm and its current set to 3 mA, which gives V_dsat near 0.23 V at tt.
+
+### Tail wider than the kit's bins
+
+A single tail device of W = 1400 µm stopped the run with "could not find a valid modelname". The pfet_01v8 bins end at a total width of 1010 µm. The tail is now two instances of 700 µm.
+
+### Varactor with drain and gate swapped
+
+The first varactor line put the tank on the drain, since the kit's device order is d g s b. Tuning from 0 V to vdd then moved the frequency by 2 MHz. The gate is now on the tank.
+
+### Varactor that hardly inverted
+
+At L = 0.5 µm the pfet_01v8 threshold is near 1 V, and with its n-well on vdd the channel only inverted near vtune = vdd. The varactor is now at minimum length (threshold near 0.7 V) and 400 µm wide, which tunes one code over about 85 MHz at tt.
+
+### No start-up after a supply ramp
+
+With a 4 pF filter capacitor the first start-up run did not reach 0.6 Vpp in 55 ns. The tail's gate capacitance (about 12 pF) coupled the 1 ns ramp onto vbias, which sat at 0.84 V, so the tail was nearly off and then waited on a microsecond RC. The filter is now 16 pF with 25 kΩ, and the tank reaches 0.6 Vpp 3.0 ns after the ramp at tt.
+
+### Tail stack at ss_cold
+
+At ss, 1.6 V and -20 C the pfet_01v8 pair needs about 0.95 V of V_SG and the lvt pair about 0.72 V at 1.5 mA each, so the stack does not close and the tail runs in triode. The supply current falls to about 0.9 mA, but the small-signal gm of each pair stays near 8 mS (2.5 times the tank loss) and the swing is voltage-limited. This is still open against the plan's 0.1 V of tail margin at that corner, and `main` prints the figures at every corner.
+
+## dalo_counter
+
+### Illegal window left done high
+
+The first sequencer set done and error in the same cycle that a start edge cleared them, so with an illegal k the done output never fell. A tester that waits for done to drop and rise again hung on the second of two illegal starts. The start edge now clears done, pass and error, and the error is reported one reference cycle later from its own state.
+
+### vlnggen wrote a hidden library
+
+`ngspice vlnggen` names its output after the first source that ends in `.v`. With only `.sv` sources it built `_obj_dir` and a library called `.so`, which ls does not show. The make fragment now links the wrapper into `build/cosim` as `dalo_counter_cosim.v`, so the library is `build/cosim/dalo_counter_cosim.so`. Verilator parses it as SystemVerilog whatever the extension.
+
+### Band limits overflowed the d_cosim input
+
+With every counter input in one vector the wrapper needs 34 bits. The shim that vlnggen compiles sets an input bit with a shift of a plain int, so bits above 31 land on the wrong bit. The band limits are wrapper parameters instead (`COSIM_BAND_LO` and `COSIM_BAND_HI` in make), which leaves an 8-bit input vector. The first try passed them to Verilator as `-GBAND_HI=8191` into a 13-bit parameter, and Verilator stopped on WIDTHTRUNC, so the parameters are now plain integers cast at the instance.
+
+### Dead clock reported no error
+
+A scratch run with div_clk held low printed error 0, because the run ended at 330 ns and the timeout only expires 64 reference cycles (640 ns) after the gate closes. The logic was right. Note that the count bench ends 60 ns after the gate, so a dead tank there reads count 0 with done low, never error 1.
+
+## dalo_buffer
+
+### Idle output at the wrong rail
+
+The first output stage had its trip point below the self-bias point, so with no tank signal the divider clock rested near vss. In a ramp with the clock held at 0 V, the prescaler's first-stage q sat near 0.9 V after the ramp and the second stage divided from it, so div kept toggling. The skew was turned around, and out now rests at vdd. An ideal clock that rises exactly with the supply leaves the prescaler still, but one that lags the supply by 0.5 ns does not.
+
+At tt the same bench still gave 9 idle edges with the output resting at 1.771 V. After the ramp the prescaler's first-stage b floated near 0.87 V and q2 near 0.95 V, so the later stages ran on their own. The fix was in the prescaler, which now holds its floating nodes with keepers (see its notes), and the buffer bench gives 0 idle edges at tt, ss_cold and ff_hot.
+
+### Skew that vanished at ss_cold
+
+With both inverters built from one n type and pfet_01v8, a fourfold change of the p to n ratio moved the trip point by only about 70 mV, and a skew made from lvt against standard n fell to 80 mV at ss_cold. The first inverter now has the lvt n and the output inverter the lvt p. The skew is then 0.21, 0.24 and 0.27 V at ss_cold, tt and ff_hot, and the idle output is within 0.1 V of vdd at every corner.
+
+### Duty cycle near 70 percent
+
+A weak p in the first inverter and a long, narrow n in the output inverter (l = 0.5) gave slow edges on both nodes, and the clock was high for 65 to 70 percent of the period. Both devices were strengthened. About 60 percent remains, because the feedback resistor holds the mean of the first inverter's output at the self-bias point (below vdd/2), and the raised trip point adds to that. A scratch run showed the prescaler dividing by 16 from 30 to 75 percent duty at all three corners up to 2.9 GHz, so this is left as it is.
+
+### Edge count ended on a failed measure
+
+The first bench counted the idle divider's edges with a loop of `.meas` that stops at the first failed measure. Such a loop always ends on a failed measure, and signoff voids a run in which a failed measure feeds later lines. The bench now counts crossings on the saved waveform.
+
+## dalo_prescaler
+
+### Divider that ran on with its clock stopped
+
+The first cut was four plain nine-device TSPC stages. With the input clock held at a rail, the q node of a stage floats in the clock-low phase and the a and b nodes float in the clock-high phase, so leakage and the simulator's gmin set them. The operating point put q1 or q2 near mid-rail at every corner, and the next stage, clocked from that level, is a loop of three inverters. A 2 µs scratch run at tt with the clock held low from the start gave 33 div edges, and the buffer bench saw the same effect after a supply ramp. Each stage now has starved keepers that hold q (both levels), b (both levels) and a (low) whenever they would float. With a clock that stops at either rail, or that never starts, every node stays at a rail for 2 µs at tt, ss_cold, ff_hot, ss at 85 C and ff at -20 C.
+
+### Keepers that stopped the division
+
+The first keepers were plain 0.42/1 µm devices. They fought the 0.15 µm stacks for the whole clock phase and loaded a, b and q with about 4 fF each, and no stage divided at any corner. Keepers built from a minimum device behind a long starver came next, but two keepers that shared one starver joined their outputs through it (q to b, a to b), which also stopped the division. A q-high keeper without a clock device fought the pull-down of q through the whole clock-high phase and divided by 8 at ff_hot and 2.0 GHz. In the present cell each keeper has its own starver (0.42/4 µm p, 0.42/8 µm n), the q-high keeper conducts only while the clock is low, and the b-low and a-low keepers return through n6, so they conduct only while the clock is high. No keeper then fights for longer than one edge.
