@@ -21,32 +21,34 @@ corner. No limit of the specification was eased by either review.
      - serious
      - The typical span is widened (0.2 pF bank step, 1.62 pF fixed MIM) so both band edges are
        covered at ss_cold and ff_hot.
-     - ``coverage`` at every corner prints f_min, f_max and the margins. The crossings
-       ff with cap-high and ss with cap-low are not run yet.
+     - ``coverage`` at every corner. Met: 2.104 to 2.544 GHz at ss_cold and 2.266 to
+       2.680 GHz at ff_hot. The crossings ff with cap-high and ss with cap-low are not run
+       yet (pending).
    * - R2
      - Pair capacitance was budgeted at 0.45 pF a node but equal gm at 1.75 mA needs about
        1.1 pF, which pulls the centre code low and costs the tail its headroom.
      - serious
      - The fixed MIM was set from the simulated frequency. The tail stack is printed by
        ``main`` at every corner.
-     - ``main`` prints the headroom voltages and gm of each pair. At ss_cold the stack does
-       not close and the tail runs in triode (see the design notes).
+     - ``main`` prints the headroom voltages and gm of each pair. The pairs measure
+       1.16 pF a node and code 3 runs at 2.442 GHz at tt. Open at ss_cold, where the stack
+       does not close and the tail runs in triode (see the design notes).
    * - R3
      - One pulse of 1 % of q_max moves the phase by a few mrad, close to the integration
        error, and separate runs per phase overrun the CPU budget.
      - serious
      - One settled run with 32 pulses 8 ns apart, a reference run with the same source at
        zero amplitude, 1 ps steps, and the odd part of +Δq and -Δq.
-     - ``isf`` prints the ratio at 1 % and 0.5 % of q_max and the largest |Γ| of a zero
-       pulse whose edges are moved by T/4.
+     - ``isf`` at tt. Met: 0.040 at 1 % and 0.5 % alike. The zero pulse with its edges
+       moved by T/4 reads 0.015, over the 0.005 aimed at (pending).
    * - R4
      - Clearing the count on the rising edge of the synchronised gate swallows the first
        div_clk edge, so the count reads one low.
      - serious
      - The count is held at zero while the synchronised gate is low and counts every edge
        while it is high.
-     - ``count`` at every corner. The logic bench with 24.1 and 24.9 counts and a swept
-       reference phase comes with the logic bench and is pending.
+     - ``count`` at every corner, met (at most 0.44 counts). The logic bench with 24.1
+       and 24.9 counts and a swept reference phase comes with the logic bench (pending).
    * - R5
      - A done flag left from an earlier measurement hides a dead prescaler, so a dead part
        can pass.
@@ -71,34 +73,37 @@ corner. No limit of the specification was eased by either review.
        prescaler.
      - moderate
      - The first TSPC stage is sized for 3.1 GHz at ff_hot and 2.85 GHz at ss_cold.
-     - ``coverage`` prints the divide ratio at the top of the band, and ``prescaler`` at
-       the corner's top frequency.
+     - ``coverage`` at the top of the band and ``prescaler`` at the corner's top
+       frequency. Met: 16 at every corner.
    * - R9
      - Off bank plates held at vdd swing to about 2.56 V at ff_hot and forward-bias the
        junctions each cycle.
      - moderate
      - Off plates are biased near vdd/2 through res_high_po.
-     - ``main`` and ``startup`` print the peak plate and gate-drain voltages.
+     - ``main`` and ``startup`` at every corner. Met: at most 1.18 V steady and 1.67 V
+       during start-up, both at ff_hot.
    * - R10
      - With a dead tank, the buffer output rests mid-rail and the prescaler free-runs, so
        the counter reports a count.
      - moderate
      - The output inverter's trip point is moved away from the self-bias point so the output
        rests at a rail.
-     - ``buffer`` prints idle_div_edges. The count bench with iref at 0 is not run yet.
+     - ``buffer`` at every corner. Met: 0 edges. The count bench with iref at 0 is not
+       run yet (pending).
    * - B1
      - With one shared mid-rail divider, plates of bits that are on load it, so at code 6
        the off plates of bit 0 swing below vss and their junctions conduct.
      - serious
      - Each bit has its own divider, so a bit that is on loads only itself.
-     - ``coverage`` prints the lowest plate voltage at every code.
+     - ``coverage`` at every corner prints the lowest plate voltage of each code. Met:
+       -0.04 V at worst (ss_cold), held to -0.25 V by a project row. Fixed.
    * - B2
      - After a prescaler dropout the div_clk synchroniser is frozen high, so the next window
        continues from the old count and can pass.
      - serious
      - Each start resets the div_clk domain asynchronously a few reference cycles before the
        gate opens, and the acknowledge baseline is taken after that.
-     - In the RTL. Its test comes with the logic bench (pending).
+     - Fixed in the RTL. Its test comes with the logic bench (pending).
    * - B3
      - Adding noise power per tank node treats the two nodes as independent, so a source that
        feeds both (tail flicker) is understated by up to 3 dB.

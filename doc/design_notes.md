@@ -6,7 +6,7 @@ Each note is a first try that failed, with its cause and the fix that is in the 
 
 ### Tail gate far above the plan's threshold
 
-The first tail was W = 420 µm at L = 1 µm for 3.5 mA. The operating point put its gate at 0.31 V and its V_dsat at 0.42 V, because the long-channel pfet_01v8 has a threshold near 1.03 V at tt, well above the 0.7 V of a minimum-length device. The tail was widened to 1400 µm and its current set to 3 mA, which gives V_dsat near 0.23 V at tt.
+The first tail was W = 420 µm at L = 1 µm for 3.5 mA. The operating point put its gate at 0.31 V and its V_dsat at 0.42 V, because the long-channel pfet_01v8 has a threshold near 1.03 V at tt, well above the 0.7 V of a minimum-length device. The tail was widened to 1400 µm, which gives V_dsat near 0.17 V at the present 1.6 mA.
 
 ### Tail wider than the kit's bins
 
@@ -18,15 +18,27 @@ The first varactor line put the tank on the drain, since the kit's device order 
 
 ### Varactor that hardly inverted
 
-At L = 0.5 µm the pfet_01v8 threshold is near 1 V, and with its n-well on vdd the channel only inverted near vtune = vdd. The varactor is now at minimum length (threshold near 0.7 V) and 400 µm wide, which tunes one code over about 85 MHz at tt.
+At L = 0.5 µm the pfet_01v8 threshold is near 1 V, and with its n-well on vdd the channel only inverted near vtune = vdd. The varactor is now at minimum length (threshold near 0.7 V) and 400 µm wide, which tunes one code over 70 to 115 MHz.
 
 ### No start-up after a supply ramp
 
-With a 4 pF filter capacitor the first start-up run did not reach 0.6 Vpp in 55 ns. The tail's gate capacitance (about 12 pF) coupled the 1 ns ramp onto vbias, which sat at 0.84 V, so the tail was nearly off and then waited on a microsecond RC. The filter is now 16 pF with 25 kΩ, and the tank reaches 0.6 Vpp 3.0 ns after the ramp at tt.
+With a 4 pF filter capacitor the first start-up run did not reach 0.6 Vpp in 55 ns. The tail's gate capacitance (about 12 pF) coupled the 1 ns ramp onto vbias, which sat at 0.84 V, so the tail was nearly off and then waited on a microsecond RC. The filter is now 16 pF with 25 kΩ, and the tank reaches 0.6 Vpp about 3 ns after the ramp at tt.
+
+### Large ISF DC term at 3 mA
+
+With a 3 mA tail the tank nodes swung from vss to 1.19 V, so the oscillator was voltage-limited, and the single-node ISF had Γ_dc/Γ_rms = 0.60 at tt (`isf`, schematic). Injections at four phases showed that positive charge delayed the phase at every phase. Quick runs with 5 ns spacing gave 0.40 at 2 mA, 0.12 at 1.5 mA and 0.24 at 1.25 mA, with the sign of Γ_dc turning over between 1.5 and 2 mA. The tail now runs at 1.6 mA (the bias diode is 3/80 of the tail) and the NMOS pair was narrowed from 80 to 64 µm to bring gm_n/gm_p from 1.14 to 1.07. The full bench then reads 0.040 at tt. Note that the ratio moves by about 0.03 for each 1 µA of iref here, so the ratio has little margin against the tail current.
 
 ### Tail stack at ss_cold
 
-At ss, 1.6 V and -20 C the pfet_01v8 pair needs about 0.95 V of V_SG and the lvt pair about 0.72 V at 1.5 mA each, so the stack does not close and the tail runs in triode. The supply current falls to about 0.9 mA, but the small-signal gm of each pair stays near 8 mS (2.5 times the tank loss) and the swing is voltage-limited. This is still open against the plan's 0.1 V of tail margin at that corner, and `main` prints the figures at every corner.
+At ss, 1.6 V and -20 C the pfet_01v8 pair needs about 0.86 V of V_SG and the lvt pair about 0.70 V, so the stack does not close at the full current. The tail is left with 0.04 V of V_SD against a V_dsat of 0.16 V and runs in triode. The small-signal gm of the pairs falls to 6.9 and 5.9 mS there, about twice the tank loss of 3.3 mS instead of the plan's three times. The tank still starts within 18 ns nominally and within 18.8 ns over the 60 mismatch samples at -20 and 85 C. At ss, 1.6 V and 85 C (`signoff sim signoff/dalo.toml main --corner ss_cold --at temp=85`, outside CI) the tail keeps 0.02 V above V_dsat and the pairs give 10.1 and 9.3 mS. Both are still open against the plan's 0.1 V of tail margin, and `main` prints the figures at every corner.
+
+### Coverage bench that read no frequency
+
+The first coverage deck took the lowest plate voltage with `vecmin([a, vecmin(...)])`, which ngspice does not accept, so every run failed. The deck now compares each plate's minimum in a `foreach` loop.
+
+### ISF bench that read a whole period
+
+The first ISF bench looked for each crossing a fixed 6 ns after a pulse, and in one run a crossing fell right at that instant and slipped by a period (|Γ| near 600). Runs after the reference now search from half a period before the reference crossing. Note also that ngspice's `vector(n)` holds 0 to n-1, not zeros, which had set the zero pulse to five times q_max until the vectors were cleared.
 
 ## dalo_counter
 

@@ -1,0 +1,102 @@
+# DALO
+
+DALO is a 2.4 GHz differential complementary LC VCO hard macro in SKY130, built for the clock PLL of a 2.5 Gb/s optical-link transceiver. A cross-coupled pair of nfet_01v8_lvt devices below and pfet_01v8 devices above is fed from one long-channel PMOS tail, and the two pairs are sized for equal gm so that the tank waveform stays symmetric and the DC term of the ISF stays small. I-MOS varactors tune within a band, a 3-bit MIM bank selects the band, and a TSPC divide-by-16 prescaler clocks a SystemVerilog counter that production testers use to measure the frequency.
+
+```
+  iref ──► dalo_bias ── vbias ──► tail PMOS (2 x 700/1 um, 1.6 mA)
+                                       │ top
+                          PMOS pair (pfet_01v8, 640/0.15 um)
+  vtune ──► I-MOS varactors ──┤ tankp        tankn ├── 3-bit MIM bank ◄── bank2 bank1 bank0
+                              ├── dalo_inductor, 2 nH, Q = 10 ──┤
+                          NMOS pair (nfet_01v8_lvt, 64/0.15 um) ── vss
+  tankp ──► dalo_buffer ──► dalo_prescaler (÷16) ──► div ──► dalo_counter ──► count, pass, done, error
+  tankn ──► dalo_buffer ──► dummy prescaler (same load as the tankp side)
+  tankp, tankn ──► dalo_peak ──► vpeak
+```
+
+Every block is at transistor level. The drawn core (`dalo_core`) will hold both pairs, the tail, the varactors and the bank. It is not drawn yet, so every figure below comes from the schematic with an estimated 0.25 pF of wiring on each tank node.
+
+## Ports
+
+| Port | Direction | Meaning |
+|---|---|---|
+| vdd, vss | supply | 1.6 to 1.98 V, 1.8 V typical |
+| vtune | in | Fine tuning, 0 V to vdd (higher vtune gives a lower frequency) |
+| bank2, bank1, bank0 | in | Coarse band, binary, 1 adds capacitance (code 0 is the top of the range) |
+| iref | in | Reference current of 60 µA drawn out of the pin |
+| div | out | Tank frequency divided by 16, rail to rail |
+| vpeak | out | Peak detector output, rises with the tank amplitude |
+
+The counter (`rtl/dalo_counter.sv`) has the ports ref_clk, rst_n, start, div_clk, window_log2[3:0], band_lo[12:0], band_hi[12:0], count[12:0], pass, done and error. A start edge opens a gate of 2^k reference cycles (k from 4 to 12). The prescaler edges in that window are counted, latched and compared with the band limits.
+
+## Results
+
+All figures come from `make check`, which runs `signoff run signoff/dalo.toml`, on the schematic. Corners are tt (1.8 V, 27 C), ss_cold (ss, 1.6 V, -20 C, res and cap high) and ff_hot (ff, 1.98 V, 85 C, res and cap low).
+
+| Figure | Limit | tt | ss_cold | ff_hot | Status |
+|---|---|---|---|---|---|
+| Frequency at code 3, mid-tune | 2.35 to 2.50 GHz at tt | 2.442 GHz | 2.357 GHz | 2.493 GHz | met (schematic) |
+| Division ratio | 15.99 to 16.01 | 16.000 | 16.001 | 16.000 | met (schematic) |
+| Start-up to 0.6 Vpp, nominal | 50 ns | 3.1 ns | 17.9 ns | 2.5 ns | met (schematic) |
+| Start-up, 30 mismatch samples at -20 and 85 C | 50 ns | | 18.8 ns worst | | met (schematic) |
+| Lowest frequency over all codes | 2.35 GHz at most | 2.183 GHz | 2.104 GHz | 2.266 GHz | met (schematic) |
+| Highest frequency over all codes | 2.50 GHz at least | 2.625 GHz | 2.544 GHz | 2.680 GHz | met (schematic) |
+| Least overlap of adjacent codes | 0 MHz at least | 35.2 MHz | 5.5 MHz | 46.8 MHz | met (schematic) |
+| Γ_dc/Γ_rms, injection at tankp | 0.1 at most, tt | 0.040 | | | met (schematic) |
+| Supply power, mid-tune | 16 mW at most, tt | 4.56 mW | | | met (schematic) |
+| Count error, k = 4 | 1 count at most | 0.42 | 0.44 | 0.07 | met (schematic and RTL) |
+| Buffer start-up | 20 ns at most | 0.93 ns | 0.93 ns | 0.92 ns | met (schematic) |
+| Buffer loop phase margin | 45 deg at least | 83.7 deg | 64.8 deg | 90.5 deg | met (schematic) |
+| Phase noise at 1 MHz | -108 dBc/Hz at most | | | | pending (model) |
+| Model against transistors | 1 % at most | | | | pending (model) |
+| Logic bench, reset test, flow | | | | | pending |
+
+The equal-gm sizing gives gm_n = 11.9 mS and gm_p = 11.2 mS at the typical balance point, a ratio of 1.07 (1.16 at ss_cold and 1.13 at ff_hot). The small-signal capacitance of both pairs is 1.16 pF on each tank node.
+
+Project rows in `signoff/dalo.toml` hold the findings of the design review: bank plate and switch voltages (at most 1.18 V steady and 1.67 V during start-up, lowest plate -0.04 V), the division at the top of the band (16 at every corner), the idle buffer (0 prescaler edges) and the accuracy of the ISF bench. The open items, each with its reason, are in `signoff/pending`, which `make check` prints.
+
+## Running it
+
+```
+make          # builds the counter's d_cosim library and runs the main bench at tt
+make check    # pytest, then signoff run on every configuration in signoff/, then the pending list
+```
+
+`.ci/run` installs the Python packages and calls `make check` with an empty HOME. It fails on a sign-off verdict of FAIL or ERROR.
+
+The project needs these tools on the machine:
+
+| Tool | Used for |
+|---|---|
+| `signoff` | The project's sign-off. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending` |
+| ngspice 45 with XSPICE and d_cosim | Every bench |
+| Verilator 5 and ngspice's `vlnggen` script | The counter's d_cosim library |
+| Icarus Verilog, Yosys | Reading the RTL |
+| Python 3 with numpy, scipy and pytest | The tests in `tests/` |
+| The SKY130 PDK under `$PDK_ROOT` | Device models |
+
+## CPU time
+
+Each bench carries a time limit (`minutes` in `signoff/dalo.toml`). The CPU time of one run at tt, measured with `signoff sim` under `/usr/bin/time`, is below. The time limits are at least five times these figures. The whole of `make check` took 7.6 minutes of wall time and 35 CPU-minutes on 8 cores.
+
+| Bench | What it runs | CPU at tt |
+|---|---|---|
+| main | dalo_vco, code 3, mid-tune, 60 ns | 16 s |
+| startup | dalo_vco from a 1 ns supply ramp, 55 ns (one sample) | 15 s |
+| buffer | dalo_buffer into dalo_prescaler, tone and idle, 40 ns, and the loop's .ac | 15 s |
+| prescaler | five dividers at 2.45 GHz, the top frequency, 2.0 GHz and stopped clocks, 40 ns | 39 s |
+| coverage | dalo_vco, 8 codes at both tuning ends, 25 ns each (50 ns at code 0) | 111 s |
+| power | dalo_vco, code 3, mid-tune, 40 ns | 13 s |
+| count | dalo_vco with dalo_counter through d_cosim, 325 ns | 103 s |
+| isf | dalo_core with its buffers and detector, six runs of 300 ns at 1 ps | 309 s |
+
+## Files
+
+| Folder | Contents |
+|---|---|
+| `cells/` | One SPICE subcircuit a block: dalo_vco (top), dalo_core, dalo_inductor, dalo_bias, dalo_buffer, dalo_prescaler, dalo_peak |
+| `benches/` | ngspice decks, one a bench |
+| `rtl/` | dalo_counter, its d_cosim wrapper and the make fragment that builds it |
+| `signoff/` | Locked limits, the configuration and the pending list |
+| `tests/` | pytest checks of the netlists |
+| `doc/` | Design review table and design notes |
