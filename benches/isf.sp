@@ -39,6 +39,7 @@ let period_value = 0
 let q_max = 0
 let fraction = 0*vector(6)
 let crossing = 0*vector(198)
+let anchor = 0*vector(33)
 
 * period and node charge from a settled run
 tran 1p 20n 0 1p
@@ -76,17 +77,29 @@ while run < 6
   tran 1p 300n 0 1p
   let vd = v(tankp) - v(tankn)
 
-  * first rising crossing 6 ns after each pulse, and one before the first
-  * Later runs look half a period ahead of the reference crossing, so a crossing that falls
-  * right at the search start cannot slip by a whole period.
+  * phase after each pulse, and once before the first, from four rising and four falling
+  * crossings 5.5 ns after the pulse
+  * Their mean is used because one crossing read alone moves by about 10 fs when the time
+  * grid shifts around it. Every run searches from a quarter period ahead of the
+  * reference's first rising crossing, so no crossing lies near a search start and none can
+  * slip by a period.
   let k = 0
   while k < 33
-    let t_look = first_pulse + (k - 1)*spacing_value + 6n
-    if run > 0
-      let t_look = crossing[k] - period_value/2
+    if run = 0
+      let t_look = first_pulse + (k - 1)*spacing_value + 5.5n
+      meas tran rising_time when vd=0 rise=1 td=$&t_look
+      let anchor[k] = rising_time
     end
-    meas tran crossing_time when vd=0 rise=1 td=$&t_look
-    let crossing[run*33 + k] = crossing_time
+    let t_start = anchor[k] - period_value/4
+    let total = 0
+    let edge = 1
+    while edge < 5
+      meas tran rising_time when vd=0 rise=$&edge td=$&t_start
+      meas tran falling_time when vd=0 fall=$&edge td=$&t_start
+      let total = total + rising_time + falling_time
+      let edge = edge + 1
+    end
+    let crossing[run*33 + k] = total/8
     let k = k + 1
   end
   destroy all

@@ -39,8 +39,8 @@ corner. No limit of the specification was eased by either review.
      - serious
      - One settled run with 32 pulses 8 ns apart, a reference run with the same source at
        zero amplitude, 1 ps steps, and the odd part of +Δq and -Δq.
-     - ``isf`` at tt. Met: 0.040 at 1 % and 0.5 % alike. The zero pulse with its edges
-       moved by T/4 reads 0.015, over the 0.005 aimed at (pending).
+     - ``isf`` at tt. Met: 0.041 at 1 % and 0.5 % alike, and the zero pulse with its
+       edges moved by T/4 reads |Γ| of 0.0019. The bench takes 290 CPU-seconds.
    * - R4
      - Clearing the count on the rising edge of the synchronised gate swallows the first
        div_clk edge, so the count reads one low.

@@ -42,7 +42,7 @@ All figures come from `make check`, which runs `signoff run signoff/dalo.toml`, 
 | Lowest frequency over all codes | 2.35 GHz at most | 2.183 GHz | 2.104 GHz | 2.266 GHz | met (schematic) |
 | Highest frequency over all codes | 2.50 GHz at least | 2.625 GHz | 2.544 GHz | 2.680 GHz | met (schematic) |
 | Least overlap of adjacent codes | 0 MHz at least | 35.2 MHz | 5.5 MHz | 46.8 MHz | met (schematic) |
-| Γ_dc/Γ_rms, injection at tankp | 0.1 at most, tt | 0.040 | | | met (schematic) |
+| Γ_dc/Γ_rms, injection at tankp | 0.1 at most, tt | 0.041 | | | met (schematic) |
 | Supply power, mid-tune | 16 mW at most, tt | 4.56 mW | | | met (schematic) |
 | Count error, k = 4 | 1 count at most | 0.42 | 0.44 | 0.07 | met (schematic and RTL) |
 | Buffer start-up | 20 ns at most | 0.93 ns | 0.93 ns | 0.92 ns | met (schematic) |
@@ -88,7 +88,7 @@ Each bench carries a time limit (`minutes` in `signoff/dalo.toml`). The CPU time
 | coverage | dalo_vco, 8 codes at both tuning ends, 25 ns each (50 ns at code 0) | 111 s |
 | power | dalo_vco, code 3, mid-tune, 40 ns | 13 s |
 | count | dalo_vco with dalo_counter through d_cosim, 325 ns | 103 s |
-| isf | dalo_core with its buffers and detector, six runs of 300 ns at 1 ps | 309 s |
+| isf | dalo_core with its buffers and detector, six runs of 300 ns at 1 ps | 290 s |
 
 ## Files
 
