@@ -31,25 +31,25 @@ The counter (`rtl/dalo_counter.sv`) has the ports ref_clk, rst_n, start, div_clk
 
 ## Results
 
-All figures come from `make check`, which runs `signoff run signoff/dalo.toml`, on the schematic. Corners are tt (1.8 V, 27 C), ss_cold (ss, 1.6 V, -20 C, res and cap high) and ff_hot (ff, 1.98 V, 85 C, res and cap low).
+All figures come from `make check`, which runs `signoff run signoff/dalo.toml`, on the schematic. The Run column names the bench. Corners are tt (1.8 V, 27 C), ss_cold (ss, 1.6 V, -20 C, res and cap high) and ff_hot (ff, 1.98 V, 85 C, res and cap low).
 
-| Figure | Limit | tt | ss_cold | ff_hot | Status |
-|---|---|---|---|---|---|
-| Frequency at code 3, mid-tune | 2.35 to 2.50 GHz at tt | 2.442 GHz | 2.357 GHz | 2.493 GHz | met (schematic) |
-| Division ratio | 15.99 to 16.01 | 16.000 | 16.001 | 16.000 | met (schematic) |
-| Start-up to 0.6 Vpp, nominal | 50 ns | 3.1 ns | 17.9 ns | 2.5 ns | met (schematic) |
-| Start-up, 30 mismatch samples at -20 and 85 C | 50 ns | | 18.8 ns worst | | met (schematic) |
-| Lowest frequency over all codes | 2.35 GHz at most | 2.183 GHz | 2.104 GHz | 2.266 GHz | met (schematic) |
-| Highest frequency over all codes | 2.50 GHz at least | 2.625 GHz | 2.544 GHz | 2.680 GHz | met (schematic) |
-| Least overlap of adjacent codes | 0 MHz at least | 35.2 MHz | 5.5 MHz | 46.8 MHz | met (schematic) |
-| Γ_dc/Γ_rms, injection at tankp | 0.1 at most, tt | 0.041 | | | met (schematic) |
-| Supply power, mid-tune | 16 mW at most, tt | 4.56 mW | | | met (schematic) |
-| Count error, k = 4 | 1 count at most | 0.42 | 0.44 | 0.07 | met (schematic and RTL) |
-| Buffer start-up | 20 ns at most | 0.93 ns | 0.93 ns | 0.92 ns | met (schematic) |
-| Buffer loop phase margin | 45 deg at least | 83.7 deg | 64.8 deg | 90.5 deg | met (schematic) |
-| Phase noise at 1 MHz | -108 dBc/Hz at most | | | | pending (model) |
-| Model against transistors | 1 % at most | | | | pending (model) |
-| Logic bench, reset test, flow | | | | | pending |
+| Figure | Limit | tt | ss_cold | ff_hot | Status | Run |
+|---|---|---|---|---|---|---|
+| Frequency at code 3, mid-tune | 2.35 to 2.50 GHz at tt | 2.442 GHz | 2.357 GHz | 2.493 GHz | met | main, schematic |
+| Division ratio | 15.99 to 16.01 | 16.000 | 16.001 | 16.000 | met | main, schematic |
+| Start-up to 0.6 Vpp, nominal | 50 ns | 3.1 ns | 17.9 ns | 2.5 ns | met | startup, schematic |
+| Start-up, 30 mismatch samples at -20 and 85 C | 50 ns | | 18.8 ns worst | | met | startup, schematic |
+| Lowest frequency over all codes | 2.35 GHz at most | 2.183 GHz | 2.104 GHz | 2.266 GHz | met | coverage, schematic |
+| Highest frequency over all codes | 2.50 GHz at least | 2.625 GHz | 2.544 GHz | 2.680 GHz | met | coverage, schematic |
+| Least overlap of adjacent codes | 0 MHz at least | 35.2 MHz | 5.5 MHz | 46.8 MHz | met | coverage, schematic |
+| Γ_dc/Γ_rms, injection at tankp | 0.1 at most, tt | 0.041 | | | met | isf, schematic |
+| Supply power, mid-tune | 16 mW at most, tt | 4.56 mW | | | met | power, schematic |
+| Count error, k = 4 | 1 count at most | 0.42 | 0.44 | 0.07 | met | count, schematic and RTL |
+| Buffer start-up | 20 ns at most | 0.93 ns | 0.93 ns | 0.92 ns | met | buffer, schematic |
+| Buffer loop phase margin | 45 deg at least | 83.7 deg | 64.8 deg | 90.5 deg | met | buffer, schematic |
+| Phase noise at 1 MHz | -108 dBc/Hz at most | | | | pending | model, not built |
+| Model against transistors | 1 % at most | | | | pending | model, not built |
+| Logic bench, reset test, flow | | | | | pending | not built |
 
 The equal-gm sizing gives gm_n = 11.9 mS and gm_p = 11.2 mS at the typical balance point, a ratio of 1.07 (1.16 at ss_cold and 1.13 at ff_hot). The small-signal capacitance of both pairs is 1.16 pF on each tank node.
 
@@ -71,7 +71,7 @@ The project needs these tools on the machine:
 | `signoff` | The project's sign-off. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending` |
 | ngspice 45 with XSPICE and d_cosim | Every bench |
 | Verilator 5 and ngspice's `vlnggen` script | The counter's d_cosim library |
-| Icarus Verilog, Yosys | Reading the RTL |
+| Icarus Verilog, Yosys, OpenROAD | The reset test and the flow of the counter (not built yet) |
 | Python 3 with numpy, scipy and pytest | The tests in `tests/` |
 | The SKY130 PDK under `$PDK_ROOT` | Device models |
 
