@@ -77,7 +77,7 @@ The project needs these tools on the machine:
 
 ## CPU time
 
-Each bench carries a time limit (`minutes` in `signoff/dalo.toml`). The CPU time of one run at tt, measured with `signoff sim` under `/usr/bin/time`, is below. The time limits are at least five times these figures. The whole of `make check` took 7.6 minutes of wall time and 35 CPU-minutes on 8 cores.
+Each bench carries a time limit (`minutes` in `signoff/dalo.toml`). The CPU time of one run at tt, measured with `signoff sim` under `/usr/bin/time`, is below. The time limits are at least five times these figures. The whole of `.ci/run` on a clean clone took 8.0 minutes of wall time and 38 CPU-minutes on 8 cores.
 
 | Bench | What it runs | CPU at tt |
 |---|---|---|
