@@ -59,13 +59,14 @@ xpdp platep bit vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 
 xpdn platen bit vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * off plates sit at mid-rail so they swing without forward-biasing a junction
-* 100 kohm each keeps the loss on the tank below 1 percent
+* 100 kohm each, so the eight plates on a node add about 1 percent to the tank loss
 xrbp bias platep vss sky130_fd_pr__res_high_po w=0.35 l=105
 xrbn bias platen vss sky130_fd_pr__res_high_po w=0.35 l=105
 .ends dalo_bank_unit
 
-* mid-rail divider, one for each bit so the bits do not couple through it
+* mid-rail divider, one for each bit so a bit that is on cannot pull down the others
 .subckt dalo_bank_divider vdd vss mid
+* about 290 kohm each, 3 uA a bit
 xrtop vdd mid vss sky130_fd_pr__res_high_po w=0.35 l=300
 xrbot mid vss vss sky130_fd_pr__res_high_po w=0.35 l=300
 .ends dalo_bank_divider
