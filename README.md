@@ -95,7 +95,7 @@ Each bench carries a time limit (`minutes` in `signoff/dalo.toml`). The CPU time
 | Folder | Contents |
 |---|---|
 | `cells/` | One SPICE subcircuit a block: dalo_vco (top), dalo_core, dalo_inductor, dalo_bias, dalo_buffer, dalo_prescaler, dalo_peak |
-| `benches/` | ngspice decks, one a bench |
+| `benches/` | ngspice decks, one a bench, and `vco_code3.sp`, the stimulus that main, power and count share |
 | `rtl/` | dalo_counter, its d_cosim wrapper and the make fragment that builds it |
 | `signoff/` | Locked limits, the configuration and the pending list |
 | `tests/` | pytest checks of the netlists |

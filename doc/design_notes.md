@@ -40,9 +40,13 @@ The first coverage deck took the lowest plate voltage with `vecmin([a, vecmin(..
 
 The first ISF bench looked for each crossing a fixed 6 ns after a pulse, and in one run a crossing fell right at that instant and slipped by a period (|Γ| near 600). Every run now searches from a quarter period before the reference's first rising crossing. Note also that ngspice's `vector(n)` holds 0 to n-1, not zeros, which had set the zero pulse to five times q_max until the vectors were cleared.
 
+### Main bench that lost its divider edges
+
+After the fixed MIM was raised to centre code 3, the main bench found no fifth divider edge after 30 ns in its 60 ns run, so main_frequency and main_division read nothing. Both measures now start at 20 ns, which leaves room for four divider periods at ss_cold.
+
 ### Zero pulse that read 0.015
 
-With each phase read from one rising crossing, the zero pulse whose edges were moved by T/4 read |Γ| = 0.015 against the 0.005 aimed at. The crossing log showed that the two runs differed at one crossing alone, by 10 fs, where the moved breakpoints changed the time grid around it. The bench now takes the mean of four rising and four falling crossings after each pulse, and the zero pulse reads 0.0019 at tt.
+With each phase read from one rising crossing, the zero pulse whose edges were moved by T/4 read |Γ| = 0.015 against the 0.005 aimed at. The crossing log showed that the two runs differed at one crossing alone, by 10 fs, where the moved breakpoints changed the time grid around it. The bench now takes the mean of four rising and four falling crossings after each pulse, and the zero pulse reads 0.0019 at tt. Its first version searched the falling crossings from half a period before the first rising one, which is where a falling crossing lies, so some slipped by a period (Γ_rms read 62). Every search now starts a quarter period before the first rising crossing.
 
 ## dalo_counter
 
