@@ -5,7 +5,7 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all build main check test signoff clean
+.PHONY: all build main check test signoff isf-sweep clean
 
 all: main
 
@@ -28,6 +28,12 @@ signoff: build
 check: build test signoff
 	@echo "== signoff/pending"
 	@cat signoff/pending
+
+# ISF ratio against the reference current at tt, outside CI (about 5 CPU-minutes a point)
+ISF_CURRENTS ?= 48u,54u,60u,66u,72u
+
+isf-sweep: build
+	$(SIGNOFF) sim signoff/dalo.toml isf --corner tt --at iref_bias=$(ISF_CURRENTS) -j 5 --out build/isf-sweep
 
 clean:
 	rm -rf build

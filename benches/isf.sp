@@ -4,6 +4,7 @@
 .param period=0.41n
 .param ipulse=0
 .param shift=0
+.param iref_bias=60u
 .param spacing={period*floor(8n/period + 0.5) + period/32}
 
 vdd vdd 0 {vdd}
@@ -15,7 +16,7 @@ vbank2 b2_src 0 0
 rbank0 b0_src bank0 1k
 rbank1 b1_src bank1 1k
 rbank2 b2_src bank2 1k
-iref iref 0 60u
+iref iref 0 {iref_bias}
 rref iref 0 1meg
 
 xcore vdd 0 tankp tankn vtune bank0 bank1 bank2 vbias dalo_core
