@@ -5,7 +5,7 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all build main check test signoff isf-sweep clean
+.PHONY: all build main check test signoff isf-sweep crossings clean
 
 all: main
 
@@ -34,6 +34,13 @@ ISF_CURRENTS ?= 48u,54u,60u,66u,72u
 
 isf-sweep: build
 	$(SIGNOFF) sim signoff/dalo.toml isf --corner tt --at iref_bias=$(ISF_CURRENTS) -j 5 --out build/isf-sweep
+
+# each block's shortest bench at the crossings of process, supply and temperature, outside CI
+CROSSINGS := ss_hot,ff_low_hot,ff_cold,ff_cap_high,ss_cap_low
+CROSSING_BENCHES := main startup buffer prescaler coverage count
+
+crossings: build
+	$(SIGNOFF) sim crossings/dalo_crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 -j 6 --out build/crossings
 
 clean:
 	rm -rf build

@@ -4,27 +4,30 @@
 
 .control
 set num_threads=1
+
+* operating point, which is the state at start-up
 op
 let vsd_tail = v(vdd) - v(xvco.xcore.top)
 let vsg_pmos = v(xvco.xcore.top) - v(xvco.tankp)
 let vgs_nmos = v(xvco.tankp)
-let vdsat_tail = @m.xvco.xcore.xtail0.msky130_fd_pr__pfet_01v8[vdsat]
 let gm_n = @m.xvco.xcore.xmn1.msky130_fd_pr__nfet_01v8_lvt[gm]
 let gm_p = @m.xvco.xcore.xmp1.msky130_fd_pr__pfet_01v8[gm]
 let gm_nmos_ms = gm_n*1e3
 let gm_pmos_ms = gm_p*1e3
 let gm_ratio = gm_n/gm_p
-let tail_margin_v = vsd_tail - vdsat_tail
-echo "vsd_tail_v = $&vsd_tail"
-echo "vdsat_tail_v = $&vdsat_tail"
-echo "tail_margin_v = $&tail_margin_v"
-echo "vsg_pmos_v = $&vsg_pmos"
-echo "vgs_nmos_v = $&vgs_nmos"
+echo "vsd_tail_start_v = $&vsd_tail"
+echo "vsg_pmos_start_v = $&vsg_pmos"
+echo "vgs_nmos_start_v = $&vgs_nmos"
 echo "gm_nmos_ms = $&gm_nmos_ms"
 echo "gm_pmos_ms = $&gm_pmos_ms"
 echo "gm_ratio = $&gm_ratio"
 
-save vdd xvco.tankp xvco.tankn div vpeak bank2 xvco.xcore.xb2u0.platep xvco.xcore.xb2u0.platen
+* The mirror diode shares the tail's gate voltage, length and current density, so its
+* V_dsat is the tail's, and it stays readable once the core is extracted.
+let vdsat_tail = @m.xvco.xbias.xdiode.msky130_fd_pr__pfet_01v8[vdsat]
+echo "vdsat_tail_v = $&vdsat_tail"
+
+save vdd xvco.tankp xvco.tankn xvco.xcore.top div vpeak bank2 xvco.xcore.xb2u0.platep xvco.xcore.xb2u0.platen
 tran 2p 60n 0 4p
 
 let vd = v(xvco.tankp) - v(xvco.tankn)
@@ -37,6 +40,11 @@ meas tran div_last when v(div)=half rise=5 td=20n
 meas tran vd_max max vd from=50n to=60n
 meas tran vd_min min vd from=50n to=60n
 meas tran vpeak_avg avg v(vpeak) from=50n to=60n
+
+* tail headroom over the last steady cycles
+let vsd_tail_wave = v(vdd) - v(xvco.xcore.top)
+meas tran vsd_tail_min min vsd_tail_wave from=50n to=60n
+meas tran top_avg avg v(xvco.xcore.top) from=50n to=60n
 
 * off plates of bit 2 and their switch gate-drain voltage
 let plate_gd = v(xvco.xcore.xb2u0.platep) - v(bank2)
@@ -54,6 +62,10 @@ if (tank_last > tank_first) and (div_last > div_first)
   echo "divide_ratio = $&divide_ratio"
   echo "swing_vpp = $&swing_vpp"
   echo "vpeak_v = $&vpeak_avg"
+  let tail_margin_v = vsd_tail_min - op1.vdsat_tail
+  echo "vsd_tail_min_v = $&vsd_tail_min"
+  echo "top_avg_v = $&top_avg"
+  echo "tail_margin_v = $&tail_margin_v"
   echo "plate_max_v = $&plate_max"
   echo "plate_min_v = $&plate_min"
   echo "gate_drain_max_v = $&gate_drain_max"

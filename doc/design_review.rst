@@ -1,10 +1,10 @@
 DALO design review
 ==================
 
-The plan was reviewed before any circuit was designed, and again later for three further cases
-(B1 to B3). Each row gives the failing case, its severity, the fix now in the design and the
-test or run that shows it holds. Status is as of the first whole-circuit cut at the typical
-corner. No limit of the specification was eased by either review.
+The plan was reviewed before any circuit was designed, again later for three further cases
+(B1 to B3), and once more after the first whole-circuit cut (C1 and C2). Each row gives the
+failing case, its severity, the fix now in the design and the test or run that shows it holds.
+No limit of the specification was eased by any review.
 
 .. list-table::
    :header-rows: 1
@@ -111,3 +111,13 @@ corner. No limit of the specification was eased by either review.
      - The model adds the signed, ISF-weighted contributions of each source at both nodes
        before squaring, then sums powers over sources.
      - Not built yet. The model and its test with one source feeding both nodes are pending.
+   * - C1
+     - ``main`` read the tail's V_SD at the operating point, 0.04 V against a V_dsat of
+       0.16 V at ss_cold, and the notes took the tail to run in triode. In steady oscillation
+       the tail's drain rides near 1.25 V there, so the figure judged the start-up state only.
+     - serious
+     - ``main`` prints the least V_SD over the last steady cycles of its transient less the
+       V_dsat of the mirror diode, which has the tail's gate voltage, length and current
+       density. The operating-point figures stay, printed as the start-up state.
+     - The project row ``tail_headroom`` (at least 0.1 V) at every corner and at the
+       crossings. The fault ``bias_diode_half_width`` doubles the tail current and must fail it.

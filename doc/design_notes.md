@@ -28,9 +28,11 @@ With a 4 pF filter capacitor the first start-up run did not reach 0.6 Vpp in 55 
 
 With a 3 mA tail the tank nodes swung from vss to 1.19 V, so the oscillator was voltage-limited, and the single-node ISF had Γ_dc/Γ_rms = 0.60 at tt (`isf`, schematic). Injections at four phases showed that positive charge delayed the phase at every phase. Quick runs with 5 ns spacing gave 0.40 at 2 mA, 0.12 at 1.5 mA and 0.24 at 1.25 mA, with the sign of Γ_dc turning over between 1.5 and 2 mA. The tail now runs at 1.6 mA (the bias diode is 3/80 of the tail) and the NMOS pair was narrowed from 80 to 64 µm to bring gm_n/gm_p from 1.14 to 1.07. The full bench then reads 0.040 at tt. Note that the ratio moves by about 0.03 for each 1 µA of iref here, so the ratio has little margin against the tail current.
 
-### Tail stack at ss_cold
+### Tail headroom read at the operating point
 
-At ss, 1.6 V and -20 C the pfet_01v8 pair needs about 0.86 V of V_SG and the lvt pair about 0.70 V, so the stack does not close at the full current. The tail is left with 0.04 V of V_SD against a V_dsat of 0.16 V and runs in triode. The small-signal gm of the pairs falls to 6.9 and 5.9 mS there, about twice the tank loss of 3.3 mS instead of the plan's three times. The tank still starts within 18 ns nominally and within 18.8 ns over the 60 mismatch samples at -20 and 85 C. At ss, 1.6 V and 85 C (`signoff sim signoff/dalo.toml main --corner ss_cold --at temp=85`, outside CI) the tail keeps 0.02 V above V_dsat and the pairs give 10.1 and 9.3 mS. Both are still open against the plan's 0.1 V of tail margin, and `main` prints the figures at every corner.
+The first `main` bench took the tail's V_SD from the operating point. At ss, 1.6 V and -20 C that gave 0.04 V against a V_dsat of 0.16 V, and this note said that the tail runs in triode there. The operating point is only the state at start-up, before the tank swings. In steady oscillation the pairs conduct in turn and the tail's drain (`xcore.top`) rides much lower, at 1.25 V average at ss_cold and 1.09 V at tt, so the tail keeps plenty of V_SD over the whole cycle. The low V_SD at the operating point is why start-up takes about 18 ns at ss_cold against 3 ns at tt, because the tail starts in triode and the pairs' small-signal gm there (6.9 and 5.9 mS) is only about twice the tank loss of 3.3 mS.
+
+`main` now takes the least V_SD over the last 10 ns of its 60 ns run and subtracts V_dsat. The V_dsat is read from the mirror diode in `dalo_bias`, which has the tail's gate voltage, length and current density (it agrees with the tail's own figure within 1 mV at every corner), because the tail's own device name is lost once the core is extracted. The operating-point figures are still printed, with `start` in their names. The project row `tail_headroom` holds the margin to at least 0.1 V at every corner. On the schematic (`signoff sim signoff/dalo.toml main`) it reads 0.50 V at tt, 0.15 V at ss_cold, 0.85 V at ff_hot and 0.27 V at ss_cold with 85 C.
 
 ### Coverage bench that read no frequency
 
