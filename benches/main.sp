@@ -1,26 +1,11 @@
-* dalo main: whole VCO at code 3 and mid-tune, frequency, division, swing and operating point
+* dalo main: whole VCO at code 3 and mid-tune, frequency, division, swing and tail headroom
 .include ../cells/dalo_vco.spice
 .include vco_code3.sp
 
 .control
 set num_threads=1
 
-* operating point, which is the state at start-up
 op
-let vsd_tail = v(vdd) - v(xvco.xcore.top)
-let vsg_pmos = v(xvco.xcore.top) - v(xvco.tankp)
-let vgs_nmos = v(xvco.tankp)
-let gm_n = @m.xvco.xcore.xmn1.msky130_fd_pr__nfet_01v8_lvt[gm]
-let gm_p = @m.xvco.xcore.xmp1.msky130_fd_pr__pfet_01v8[gm]
-let gm_nmos_ms = gm_n*1e3
-let gm_pmos_ms = gm_p*1e3
-let gm_ratio = gm_n/gm_p
-echo "vsd_tail_start_v = $&vsd_tail"
-echo "vsg_pmos_start_v = $&vsg_pmos"
-echo "vgs_nmos_start_v = $&vgs_nmos"
-echo "gm_nmos_ms = $&gm_nmos_ms"
-echo "gm_pmos_ms = $&gm_pmos_ms"
-echo "gm_ratio = $&gm_ratio"
 
 * The mirror diode shares the tail's gate voltage, length and current density, so its
 * V_dsat is the tail's, and it stays readable once the core is extracted.
