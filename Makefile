@@ -2,16 +2,23 @@
 
 SIGNOFF ?= signoff
 PYTHON ?= python3
+PYTHON_EXE ?= /opt/eda/bin/python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all build main check test signoff isf-sweep clean
+.PHONY: all build layout main check test signoff isf-sweep clean
 
 all: main
 
 include rtl/cosim.mk
 
-build: cosim
+build: cosim layout
+
+# the drawn core, with KLayout's Python
+layout: build/layout/dalo_core.gds
+
+build/layout/dalo_core.gds: layout/dalo_core.py
+	$(PYTHON_EXE) layout/dalo_core.py $@
 
 main: build
 	$(SIGNOFF) sim signoff/dalo.toml main --corner tt

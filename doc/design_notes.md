@@ -95,3 +95,17 @@ The first cut was four plain nine-device TSPC stages. With the input clock held 
 ### Keepers that stopped the division
 
 The first keepers were plain 0.42/1 µm devices. They fought the 0.15 µm stacks for the whole clock phase and loaded a, b and q with about 4 fF each, and no stage divided at any corner. Keepers built from a minimum device behind a long starver came next, but two keepers that shared one starver joined their outputs through it (q to b, a to b), which also stopped the division. A q-high keeper without a clock device fought the pull-down of q through the whole clock-high phase and divided by 8 at ff_hot and 2.0 GHz. In the present cell each keeper has its own starver (0.42/4 µm p, 0.42/8 µm n), the q-high keeper conducts only while the clock is low, and the b-low and a-low keepers return through n6, so they conduct only while the clock is high. No keeper then fights for longer than one edge.
+
+## dalo_core layout
+
+### Via1 at the end of a source/drain stripe
+
+The first layout put each met2 track 0.2 µm inside the diffusion, while the met1 stripe over a source/drain ends 0.06 µm past its last mcon. The first via1 of a track then had 0.07 µm of met1 below it and 0.055 µm at the sides, and both KLayout (via.5a) and Magic flagged 29 and 116 places in the NMOS pair. Each stripe now also covers its vias by 0.09 µm along its length.
+
+### Latch-up distance in the long rows
+
+With body taps only at the row ends, the middle fingers of the tail rows (94 µm long) and of the PMOS pair rows (31 µm) were more than 15 µm from an n-tap, and Magic reported 122 LU.3 errors. Every tail and PMOS pair row now has a tap strip along its bottom edge, below the gate bars, tied to its well's net (vdd or top) through the met3 straps that already cross the rows.
+
+### A met1 link drawn upside down
+
+The met1 that joins the bank switch's gate bus to the pull-downs' gate bus was given the wrong two y coordinates and came out 0.12 µm tall (m1.1, 14 places). It now spans from the switch bus to the pull-down bus.
