@@ -6,19 +6,27 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all build layout main check test signoff isf-sweep crossings clean
+.PHONY: all build layout extracted main check test signoff isf-sweep crossings clean
 
 all: main
 
 include rtl/cosim.mk
 
-build: cosim layout
+build: cosim layout extracted
 
 # the drawn core, with KLayout's Python
 layout: build/layout/dalo_core.gds
 
 build/layout/dalo_core.gds: layout/dalo_core.py
 	$(PYTHON_EXE) layout/dalo_core.py $@
+
+# Magic's extraction of the core, as signoff writes it, with its parallel fingers merged.
+# Finger by finger, the whole VCO simulates about 20 times slower.
+extracted: build/layout/dalo_core.spice
+
+build/layout/dalo_core.spice: build/layout/dalo_core.gds cells/dalo_core.spice signoff/dalo_core.toml layout/merge_fingers.py
+	$(SIGNOFF) extract signoff/dalo_core.toml dalo_core
+	$(PYTHON) layout/merge_fingers.py build/extracted/dalo_core.spice $@
 
 main: build
 	$(SIGNOFF) sim signoff/dalo.toml main --corner tt

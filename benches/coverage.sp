@@ -24,7 +24,7 @@ cwire div 0 3f
 
 .control
 set num_threads=1
-save vdd xvco.tankp xvco.tankn div xvco.xcore.xb0u0.platep xvco.xcore.xb1u0.platep xvco.xcore.xb2u0.platep xvco.xcore.xb0u0.platen xvco.xcore.xb1u0.platen xvco.xcore.xb2u0.platen
+save vdd xvco.tankp xvco.tankn div xvco.xcore.b0u0_platep xvco.xcore.b1u0_platep xvco.xcore.b2u0_platep xvco.xcore.b0u0_platen xvco.xcore.b1u0_platen xvco.xcore.b2u0_platen
 
 * f_low[code] at vtune = vdd and f_high[code] at vtune = 0
 let f_low = 0*vector(8)
@@ -76,8 +76,8 @@ while code < 8
     end
 
     * lowest voltage on any bank plate, on or off
-    let lowest = vecmin(v(xvco.xcore.xb0u0.platep))
-    foreach plate xvco.xcore.xb0u0.platen xvco.xcore.xb1u0.platep xvco.xcore.xb1u0.platen xvco.xcore.xb2u0.platep xvco.xcore.xb2u0.platen
+    let lowest = vecmin(v(xvco.xcore.b0u0_platep))
+    foreach plate xvco.xcore.b0u0_platen xvco.xcore.b1u0_platep xvco.xcore.b1u0_platen xvco.xcore.b2u0_platep xvco.xcore.b2u0_platen
       let candidate = vecmin(v($plate))
       if candidate < lowest
         let lowest = candidate

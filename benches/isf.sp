@@ -1,5 +1,5 @@
 * dalo isf: impulse sensitivity of tankp, 32 charge pulses in one settled run
-* The core carries its own buffers, peak detector and wire estimate, but no prescaler.
+* The core carries its own buffers and peak detector, but no prescaler.
 
 .param period=0.41n
 .param ipulse=0
@@ -25,8 +25,6 @@ xbias vdd 0 iref vbias dalo_bias
 xpeak vdd 0 tankp tankn vpeak dalo_peak
 xbufferp vdd 0 tankp clkp dalo_buffer
 xbuffern vdd 0 tankn clkn dalo_buffer
-xwirep tankp 0 sky130_fd_pr__cap_mim_m3_1 w=11.2 l=11.2
-xwiren tankn 0 sky130_fd_pr__cap_mim_m3_1 w=11.2 l=11.2
 
 * charge pulses, each 3 ps of charge time, advancing T/32 in phase from one to the next
 iinj 0 tankp pulse(0 {ipulse} {20n + shift} 1p 1p 2p {spacing} 32)

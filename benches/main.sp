@@ -12,7 +12,7 @@ op
 let vdsat_tail = @m.xvco.xbias.xdiode.msky130_fd_pr__pfet_01v8[vdsat]
 echo "vdsat_tail_v = $&vdsat_tail"
 
-save vdd xvco.tankp xvco.tankn xvco.xcore.top div vpeak bank2 xvco.xcore.xb2u0.platep xvco.xcore.xb2u0.platen
+save vdd xvco.tankp xvco.tankn xvco.xcore.top div vpeak bank2 xvco.xcore.b2u0_platep xvco.xcore.b2u0_platen
 tran 2p 60n 0 4p
 
 let vd = v(xvco.tankp) - v(xvco.tankn)
@@ -32,9 +32,9 @@ meas tran vsd_tail_min min vsd_tail_wave from=50n to=60n
 meas tran top_avg avg v(xvco.xcore.top) from=50n to=60n
 
 * off plates of bit 2 and their switch gate-drain voltage
-let plate_gd = v(xvco.xcore.xb2u0.platep) - v(bank2)
-meas tran plate_max max v(xvco.xcore.xb2u0.platep) from=10n to=60n
-meas tran plate_min min v(xvco.xcore.xb2u0.platep) from=10n to=60n
+let plate_gd = v(xvco.xcore.b2u0_platep) - v(bank2)
+meas tran plate_max max v(xvco.xcore.b2u0_platep) from=10n to=60n
+meas tran plate_min min v(xvco.xcore.b2u0_platep) from=10n to=60n
 meas tran gate_drain_max max plate_gd from=10n to=60n
 
 if (tank_last > tank_first) and (div_last > div_first)

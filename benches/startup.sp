@@ -25,16 +25,16 @@ cwire div 0 3f
 
 .control
 set num_threads=1
-save xvco.tankp xvco.tankn bank2 xvco.xcore.xb2u0.platep xvco.xcore.xb2u0.platen
+save xvco.tankp xvco.tankn bank2 xvco.xcore.b2u0_platep xvco.xcore.b2u0_platen
 tran 2p 55n 0 4p uic
 
 * 0.6 Vpp differential once both polarities have reached 0.3 V
 let vd = v(xvco.tankp) - v(xvco.tankn)
 meas tran t_pos when vd=0.3 rise=1
 meas tran t_neg when vd=-0.3 fall=1
-let plate_gd = v(xvco.xcore.xb2u0.platep) - v(bank2)
-meas tran plate_max max v(xvco.xcore.xb2u0.platep)
-meas tran plate_min min v(xvco.xcore.xb2u0.platep)
+let plate_gd = v(xvco.xcore.b2u0_platep) - v(bank2)
+meas tran plate_max max v(xvco.xcore.b2u0_platep)
+meas tran plate_min min v(xvco.xcore.b2u0_platep)
 meas tran gate_drain_max max plate_gd
 
 if (t_pos > 0) and (t_neg > 0)

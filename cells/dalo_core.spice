@@ -30,22 +30,23 @@ xcfixp tankp vss sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
 xcfixn tankn vss sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
 
 * binary bank, one unit pair for bit 0, two for bit 1, four for bit 2
-xb0u0 vdd vss tankp tankn bank0 bias0 dalo_bank_unit
+xb0u0 vdd vss tankp tankn bank0 bias0 b0u0_platep b0u0_platen dalo_bank_unit
 xbias0 vdd vss bias0 dalo_bank_divider
 
-xb1u0 vdd vss tankp tankn bank1 bias1 dalo_bank_unit
-xb1u1 vdd vss tankp tankn bank1 bias1 dalo_bank_unit
+xb1u0 vdd vss tankp tankn bank1 bias1 b1u0_platep b1u0_platen dalo_bank_unit
+xb1u1 vdd vss tankp tankn bank1 bias1 b1u1_platep b1u1_platen dalo_bank_unit
 xbias1 vdd vss bias1 dalo_bank_divider
 
-xb2u0 vdd vss tankp tankn bank2 bias2 dalo_bank_unit
-xb2u1 vdd vss tankp tankn bank2 bias2 dalo_bank_unit
-xb2u2 vdd vss tankp tankn bank2 bias2 dalo_bank_unit
-xb2u3 vdd vss tankp tankn bank2 bias2 dalo_bank_unit
+xb2u0 vdd vss tankp tankn bank2 bias2 b2u0_platep b2u0_platen dalo_bank_unit
+xb2u1 vdd vss tankp tankn bank2 bias2 b2u1_platep b2u1_platen dalo_bank_unit
+xb2u2 vdd vss tankp tankn bank2 bias2 b2u2_platep b2u2_platen dalo_bank_unit
+xb2u3 vdd vss tankp tankn bank2 bias2 b2u3_platep b2u3_platen dalo_bank_unit
 xbias2 vdd vss bias2 dalo_bank_divider
 .ends dalo_core
 
 * one bank step: a MIM on each tank node, bottom plates joined by a switch
-.subckt dalo_bank_unit vdd vss tankp tankn bit bias
+* The plates are ports so that they keep their names in the extracted core, where benches probe them.
+.subckt dalo_bank_unit vdd vss tankp tankn bit bias platep platen
 
 * 100 um2 gives a 0.2 pF step
 xcp tankp platep sky130_fd_pr__cap_mim_m3_1 w=10 l=10

@@ -13,8 +13,4 @@ xprescaler vdd vss clkp div dalo_prescaler
 
 * dummy divider so clkn sees the same load as clkp
 xdummy vdd vss clkn dummy_div dalo_prescaler
-
-* estimated tank wiring, 0.25 pF a node until the core is drawn
-xwirep tankp vss sky130_fd_pr__cap_mim_m3_1 w=11.2 l=11.2
-xwiren tankn vss sky130_fd_pr__cap_mim_m3_1 w=11.2 l=11.2
 .ends dalo_vco

@@ -400,8 +400,8 @@ def main(path):
     s_width = SWITCH_NF * (GATE_L + SD) + SD
     s_tracks = {"platep": (0.25, 1.45), "platen": (1.85, 3.05), "vss": (3.45, 4.65)}
     unit_res_x = 31.0
-    units = [bit for bit, count in enumerate(BANK_BITS) for _ in range(count)]
-    for k, bit in enumerate(units):
+    units = [(bit, unit) for bit, count in enumerate(BANK_BITS) for unit in range(count)]
+    for k, (bit, unit) in enumerate(units):
         y = y_bank_top - (k + 1) * unit_h
         bank = f"bank{bit}"
         sw = mos_row(right, -s_width / 2, y + 3.0, s_finger, GATE_L, s_gates, s_regions, {"bit": "top"}, s_tracks,
@@ -421,6 +421,7 @@ def main(path):
             capm_y = y + (unit_h - UNIT_MIM) / 2
             mim(pen, stack_x[0], capm_y, UNIT_MIM)
             pen.rect("m3", 10.5, ty1, stack_x[0], ty2)
+            pen.label("m3", f"b{bit}u{unit}_{plate}", 11.25, (ty1 + ty2) / 2)
             heads = poly_resistor(pen, unit_res_x, y + 5.0, UNIT_RES_L, UNIT_RES_SEGMENTS)
             hx1, hy1, hx2, hy2 = heads[0]
             pen.stack(hx1, hy1, hx2, hy2, "m1", "m3")

@@ -1,0 +1,108 @@
+"""Merges the parallel MOS fingers of Magic's dalo_core extraction into one device each.
+
+Usage: merge_fingers.py EXTRACTED OUTPUT
+"""
+import math
+import re
+import sys
+from pathlib import Path
+
+# The kit's fet bins stop at a total width of 1010 um, so wider groups are split evenly.
+WIDEST_UM = 1000.0
+SUMMED = ("w", "ad", "as", "pd", "ps")
+MOSFET = re.compile(r"sky130_fd_pr__[np]fet_\w+$")
+
+
+class NetlistError(ValueError):
+    pass
+
+
+def number(text):
+    """A SPICE number with an optional engineering suffix."""
+    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(meg|[tgkmunpf])?", text.lower())
+    if not match:
+        raise NetlistError(f"not a number: {text}")
+    scale = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+    return float(match[1]) * scale.get(match[2], 1.0)
+
+
+def finger(line):
+    """(group key, drain, source, values) of a MOS line, or None for any other line."""
+    words = line.split()
+    if len(words) < 6 or words[0][0] not in "Xx" or not MOSFET.match(words[5]):
+        return None
+    drain, gate, source, body, model = words[1:6]
+    try:
+        values = dict(word.split("=", 1) for word in words[6:])
+    except ValueError:
+        raise NetlistError(f"unreadable device line: {line}") from None
+    missing = [key for key in ("l", *SUMMED) if key not in values]
+    if missing:
+        raise NetlistError(f"device line without {', '.join(missing)}: {line}")
+    sizes = {key: number(values[key]) for key in SUMMED}
+    sizes["nf"] = number(values.get("nf", "1"))
+    key = (model, number(values["l"]), gate, body, frozenset((drain, source)))
+    return key, drain, source, sizes
+
+
+def oriented(one, drain):
+    """A finger's sizes with its junctions named from the group's drain, since Magic flips every other finger."""
+    finger_drain, _, sizes = one
+    if finger_drain == drain:
+        return sizes
+    return sizes | {"ad": sizes["as"], "as": sizes["ad"], "pd": sizes["ps"], "ps": sizes["pd"]}
+
+
+def merged_lines(groups):
+    lines = []
+    for (model, length, gate, body, _), fingers in groups.items():
+        width = sum(sizes["w"] for *_, sizes in fingers)
+        parts = max(1, math.ceil(width / WIDEST_UM - 1e-9))
+        while len(fingers) % parts:
+            parts += 1
+        share = len(fingers) // parts
+        drain, source = fingers[0][0], fingers[0][1]
+        for part in range(parts):
+            chunk = [oriented(one, drain) for one in fingers[part * share:(part + 1) * share]]
+            total = {key: sum(sizes[key] for sizes in chunk) for key in (*SUMMED, "nf")}
+            fields = " ".join(f"{key}={total[key]:.6g}" for key in SUMMED)
+            lines.append(f"Xm{len(lines)} {drain} {gate} {source} {body} {model} l={length:.6g} nf={total['nf']:.0f} {fields}")
+    return lines
+
+
+def merge(text):
+    """The netlist with each group of parallel fingers as one device; every other line is kept."""
+    lines, groups, inside = [], {}, False
+    for line in text.splitlines():
+        lowered = line.strip().lower()
+        if lowered.startswith(".subckt dalo_core"):
+            inside = True
+        elif lowered.startswith(".ends"):
+            if not inside:
+                raise NetlistError(".ends without .subckt dalo_core")
+            lines += merged_lines(groups)
+            inside = False
+        elif inside:
+            found = finger(line)
+            if found:
+                key, drain, source, sizes = found
+                groups.setdefault(key, []).append((drain, source, sizes))
+                continue
+        lines.append(line)
+    if not groups or inside:
+        raise NetlistError("no complete .subckt dalo_core with transistors")
+    lines.insert(0, "* written by layout/merge_fingers.py from Magic's extraction, parallel fingers merged")
+    return "\n".join(lines) + "\n"
+
+
+def main(source, target):
+    Path(target).write_text(merge(Path(source).read_text()))
+
+
+if __name__ == "__main__":
+    if len(sys.argv) != 3:
+        sys.exit(__doc__.strip())
+    try:
+        main(*sys.argv[1:])
+    except (NetlistError, OSError) as error:
+        sys.exit(f"merge_fingers: {error}")
