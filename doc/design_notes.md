@@ -111,3 +111,15 @@ With body taps only at the row ends, the middle fingers of the tail rows (94 µm
 ### A met1 link drawn upside down
 
 The met1 that joins the bank switch's gate bus to the pull-downs' gate bus was given the wrong two y coordinates and came out 0.12 µm tall (m1.1, 14 places). It now spans from the switch bus to the pull-down bus.
+
+### Whole VCO that crawled on the extracted core
+
+With the core extracted, `main` at tt did not finish in its 2 minutes (a copy run without the limit reached 19 ns of 60 after 3 minutes, against 16 s for the whole run on the schematic). Magic writes every finger as a device of its own, so the core grew from 45 devices to about 750. The build now merges the parallel fingers of Magic's extraction (`layout/merge_fingers.py`, same model, length, gate, body and source/drain nets) into one device each, with W, nf and the junction areas and perimeters summed, split where a group would pass the kit's 1010 µm bin. Every capacitor of the extraction is kept. `signoff/dalo.toml` names that netlist as the core's `extracted`, and signoff holds it to the schematic and to Magic's capacitance on every run. `main` then takes 32 s at tt.
+
+### Plate probes lost in the extracted core
+
+The benches read the off bank plates as `xvco.xcore.xb2u0.platep`. In the extracted core the units of bits 1 and 2 are identical, so their inner nets got made-up names, and a probe two levels down is not renamed for the extracted cell either. The plates are now ports of `dalo_bank_unit`, named `b2u0_platep` and so on in `dalo_core`, and the layout labels each of them on met3. The benches probe `xvco.xcore.b2u0_platep` on the schematic and on the extracted core alike.
+
+### Band that moved down with the drawn wiring
+
+The schematic carried an estimate of 0.25 pF of wiring on each tank node. The extraction gives 0.46 pF a node (184 fF to the tail's drain, 130 fF to vss, 44 fF between the tank nodes and 76 fF to the bank plates), mostly from the side walls of the long source and drain stripes in the finger arrays. Code 3 at mid-tune fell from 2.442 to 2.359 GHz at tt (`main`, extracted) and the top of the band from 2.625 to 2.519 GHz (`coverage`), which leaves nothing for ss_cold.
