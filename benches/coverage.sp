@@ -53,8 +53,9 @@ while code < 8
     alter vbank2 dc = $&level2
     alter vtune dc = $&level_tune
 
-    * the top of the band also checks the divider, so it runs longer
-    let stop = 25n
+    * 20 periods from 15 ns must fit in the run at the bottom of code 7
+    * The top of the band also checks the divider, so it runs longer.
+    let stop = 28n
     if (code = 0) and (tune = 0)
       let stop = 50n
     end

@@ -84,6 +84,9 @@ while run < 6
   * grid shifts around it. Every run searches from a quarter period ahead of the
   * reference's first rising crossing, so no crossing lies near a search start and none can
   * slip by a period.
+  * Each crossing is read as a delay from a start rounded to 1 ps, because meas keeps seven
+  * digits, which is 100 fs for an absolute time beyond 100 ns. The start then passes
+  * through the substitution unchanged.
   let k = 0
   while k < 33
     if run = 0
@@ -91,13 +94,13 @@ while run < 6
       meas tran rising_time when vd=0 rise=1 td=$&t_look
       let anchor[k] = rising_time
     end
-    let t_start = anchor[k] - period_value/4
+    let t_start = floor((anchor[k] - period_value/4)*1e12)*1e-12
     let total = 0
     let edge = 1
     while edge < 5
-      meas tran rising_time when vd=0 rise=$&edge td=$&t_start
-      meas tran falling_time when vd=0 fall=$&edge td=$&t_start
-      let total = total + rising_time + falling_time
+      meas tran rising_delay trig at=$&t_start targ vd val=0 rise=$&edge td=$&t_start
+      meas tran falling_delay trig at=$&t_start targ vd val=0 fall=$&edge td=$&t_start
+      let total = total + 2*t_start + rising_delay + falling_delay
       let edge = edge + 1
     end
     let crossing[run*33 + k] = total/8

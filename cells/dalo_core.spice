@@ -3,31 +3,36 @@
 
 * tail, long channel for low 1/f noise and high output resistance
 * two halves of W=700 L=1, 80/3 times the bias diode, V_dsat near 0.17 V at 1.6 mA
-* 1.6 mA keeps the swing just clear of the rails at tt, where the single-node ISF has the
-* least DC term. At 3 mA the nodes hit vss and the DC term was 0.6 of the rms, and at
-* 1.25 mA it was 0.24 of the rms with the other sign.
+* 1.6 mA keeps the swing just clear of the rails at tt. At 3 mA the nodes hit vss and the
+* single-node ISF's DC term was 0.6 of the rms.
 * The kit's bins stop at W = 1010 um, so the tail is split into instances.
 xtail0 top vbias vdd vdd sky130_fd_pr__pfet_01v8 w=700 l=1 nf=70 ad=101.5 as=101.5 pd=40.3 ps=40.3
 xtail1 top vbias vdd vdd sky130_fd_pr__pfet_01v8 w=700 l=1 nf=70 ad=101.5 as=101.5 pd=40.3 ps=40.3
 
 * PMOS pair, n-well on its own source so the stack sees no body effect
-* W=640 against the 64 um NMOS sets gm_p equal to gm_n at the balance point
-xmp1 tankp tankn top top sky130_fd_pr__pfet_01v8 w=640 l=0.15 nf=128 ad=92.8 as=92.8 pd=47.1 ps=47.1
-xmp2 tankn tankp top top sky130_fd_pr__pfet_01v8 w=640 l=0.15 nf=128 ad=92.8 as=92.8 pd=47.1 ps=47.1
+* W=512 against the 100/0.25 NMOS gives gm_n/gm_p = 1.05 at the balance point.
+* Kept as narrow as the tail's headroom at ss_cold allows, because the pair's gate
+* capacitance first falls and then rises with the swing, and that bend sets how fast the
+* ISF's DC term moves with the tail current.
+xmp1 tankp tankn top top sky130_fd_pr__pfet_01v8 w=512 l=0.15 nf=102 ad=74.2 as=74.2 pd=40.0 ps=40.0
+xmp2 tankn tankp top top sky130_fd_pr__pfet_01v8 w=512 l=0.15 nf=102 ad=74.2 as=74.2 pd=40.0 ps=40.0
 
 * NMOS pair, low threshold for headroom at 1.6 V
-xmn1 tankp tankn vss vss sky130_fd_pr__nfet_01v8_lvt w=64 l=0.15 nf=16 ad=9.28 as=9.28 pd=13.8 ps=13.8
-xmn2 tankn tankp vss vss sky130_fd_pr__nfet_01v8_lvt w=64 l=0.15 nf=16 ad=9.28 as=9.28 pd=13.8 ps=13.8
+* L=0.25 puts the zero of the ISF's DC term near the nominal tail current
+xmn1 tankp tankn vss vss sky130_fd_pr__nfet_01v8_lvt w=100 l=0.25 nf=20 ad=14.5 as=14.5 pd=16.4 ps=16.4
+xmn2 tankn tankp vss vss sky130_fd_pr__nfet_01v8_lvt w=100 l=0.25 nf=20 ad=14.5 as=14.5 pd=16.4 ps=16.4
 
 * I-MOS varactors, gate on the tank, n-well on vdd so the device never accumulates
 * minimum length for the lowest threshold, since the channel only inverts once vtune is a threshold above the tank
-* W=400 gives about 0.3 pF of tuning per node
-xvarp vtune tankp vtune vdd sky130_fd_pr__pfet_01v8 w=400 l=0.15 nf=80 ad=58 as=58 pd=33.2 ps=33.2
-xvarn vtune tankn vtune vdd sky130_fd_pr__pfet_01v8 w=400 l=0.15 nf=80 ad=58 as=58 pd=33.2 ps=33.2
+* W=1000, the widest single device of the kit's bins. Its capacitance rises with the swing
+* against the PMOS pair's bend. Together with the narrower PMOS pair this cut the change of
+* the ISF's DC term between 54 and 66 uA of iref from 0.37 to 0.17 of the rms.
+xvarp vtune tankp vtune vdd sky130_fd_pr__pfet_01v8 w=1000 l=0.15 nf=200 ad=145 as=145 pd=68.6 ps=68.6
+xvarn vtune tankn vtune vdd sky130_fd_pr__pfet_01v8 w=1000 l=0.15 nf=200 ad=145 as=145 pd=68.6 ps=68.6
 
-* fixed capacitance, 1.98 pF per node, set from the simulated centre frequency
-xcfixp tankp vss sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
-xcfixn tankn vss sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
+* fixed capacitance, 1.69 pF per node, set from the simulated centre frequency
+xcfixp tankp vss sky130_fd_pr__cap_mim_m3_1 w=28.9 l=28.9
+xcfixn tankn vss sky130_fd_pr__cap_mim_m3_1 w=28.9 l=28.9
 
 * binary bank, one unit pair for bit 0, two for bit 1, four for bit 2
 xb0u0 vdd vss tankp tankn bank0 bias0 dalo_bank_unit

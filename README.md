@@ -5,10 +5,10 @@ DALO is a 2.4 GHz differential complementary LC VCO hard macro in SKY130, built 
 ```
   iref ──► dalo_bias ── vbias ──► tail PMOS (2 x 700/1 um, 1.6 mA)
                                        │ top
-                          PMOS pair (pfet_01v8, 640/0.15 um)
+                          PMOS pair (pfet_01v8, 512/0.15 um)
   vtune ──► I-MOS varactors ──┤ tankp        tankn ├── 3-bit MIM bank ◄── bank2 bank1 bank0
                               ├── dalo_inductor, 2 nH, Q = 10 ──┤
-                          NMOS pair (nfet_01v8_lvt, 64/0.15 um) ── vss
+                          NMOS pair (nfet_01v8_lvt, 100/0.25 um) ── vss
   tankp ──► dalo_buffer ──► dalo_prescaler (÷16) ──► div ──► dalo_counter ──► count, pass, done, error
   tankn ──► dalo_buffer ──► dummy prescaler (same load as the tankp side)
   tankp, tankn ──► dalo_peak ──► vpeak

@@ -48,6 +48,65 @@ After the fixed MIM was raised to centre code 3, the main bench found no fifth d
 
 With each phase read from one rising crossing, the zero pulse whose edges were moved by T/4 read |Γ| = 0.015 against the 0.005 aimed at. The crossing log showed that the two runs differed at one crossing alone, by 10 fs, where the moved breakpoints changed the time grid around it. The bench now takes the mean of four rising and four falling crossings after each pulse, and the zero pulse reads 0.0019 at tt. Its first version searched the falling crossings from half a period before the first rising one, which is where a falling crossing lies, so some slipped by a period (Γ_rms read 62). Every search now starts a quarter period before the first rising crossing.
 
+### ISF DC term that crossed zero at the nominal current
+
+The `isf` row read 0.041 at 60 µA of iref, but `make isf-sweep` showed that the DC term only crossed zero there. The ratio moved by about 0.03 for each µA.
+
+| iref (µA) | Γ_dc | Γ_rms | Γ_dc/Γ_rms |
+|---|---|---|---|
+| 48 | +0.101 | 0.388 | 0.259 |
+| 54 | +0.069 | 0.370 | 0.187 |
+| 60 | +0.014 | 0.354 | 0.041 |
+| 66 | −0.064 | 0.357 | 0.180 |
+| 72 | −0.126 | 0.384 | 0.327 |
+
+The tank is symmetric, so the ISF of a differential injection has odd harmonics alone, and the DC term of a one-node pulse comes from its common-mode half. A DC current into tankp moves the frequency by Γ_dc·i/q_max, which makes a quick check. In a scratch deck ±100 µA gave 0.154, 0.016 and −0.186 at 54, 60 and 66 µA, with the sign and size of the bench. The same 100 µA raised the swing by 5.5 % and the common mode by only 7 mV, so Γ_dc follows the frequency pushing. The tank frequency itself peaked at 60 µA (2.4424, 2.4431 and 2.4419 GHz at 54, 60 and 66 µA).
+
+We probed each device group on tankp with a 0 V source and took the fundamental of its current against the node voltage. Over 54, 60 and 66 µA the PMOS pair's equivalent capacitance went 863.0, 857.7 and 858.8 fF, the NMOS pair's 139.1, 140.0 and 141.4 fF, and the varactor's 229.9, 231.9 and 233.3 fF. The PMOS pair is the bend. Its gate capacitance falls as the swing grows and rises again once the crest drives it into triode.
+
+The waveforms at tt, 54, 60 and 66 µA:
+
+| iref (µA) | 54 | 60 | 66 |
+|---|---|---|---|
+| Differential amplitude (V) | 0.702 | 0.777 | 0.842 |
+| Trough of tankp (V) | 0.157 | 0.120 | 0.094 |
+| Crest below top (V) | 0.207 | 0.156 | 0.118 |
+| Mean of top (V) | 1.089 | 1.076 | 1.075 |
+| NMOS in triode, part of the cycle | 12 % | 18 % | 21 % |
+| PMOS in triode, part of the cycle | 0 | 6 % | 14 % |
+| Large-signal Gm, NMOS / PMOS (mS) | 3.60 / 3.54 | 3.56 / 3.59 | 3.53 / 3.63 |
+| Tail V_SD − V_dsat, least (V) | 0.51 | 0.51 | 0.50 |
+
+The swing meets its limit first at the NMOS trough, and the PMOS follows at the crest from 60 µA. Gm is the fundamental of one device's drain current over the fundamental of the differential voltage, times two. The large-signal ratio crosses 1 near 60 µA, while the small-signal gm_n/gm_p is 1.09. The tail is far from its limit at tt. Moving vtune to 0.6 or 1.2 V shifted the curve but barely changed its slope (0.181 to −0.200 and 0.194 to −0.052 at 54 and 66 µA), so the varactor's bias is not the cause.
+
+We tried three changes, each read with the bench at 54, 60 and 66 µA (the ratio, with the sign of Γ_dc in brackets).
+
+1. Varactor from 400 to 1000 µm, NMOS pair from 64/0.15 to 120/0.3, fixed MIM from 31.5 to 26.5 µm. The wider varactor adds a capacitance that rises with the swing, against the PMOS bend, and the longer NMOS pair moves the zero back to 60 µA. It read 0.075 (+), 0.023 (−) and 0.123 (−).
+2. As 1, with the PMOS pair narrowed from 640 to 512 µm, the NMOS pair at 100/0.25 for equal gm, and the MIM at 28.9 µm. Less PMOS gate area means a smaller bend. It read 0.058 (+), 0.023 (−) and 0.110 (−). A pair at 0.7 of the old width reads a little flatter in the DC-current check, but leaves the tail 0.106 V above V_dsat at ss_cold, and with both pairs at half width the tank no longer starts there.
+3. As 2, with the NMOS pair at 88/0.22 to move the zero up by about 3 µA. It moved the other way and read 0.035 (+), 0.035 (−) and 0.120 (−), with 0.118 at 48 µA.
+
+Attempt 2 is the design now. It misses the 0.1 limit at 66 µA by 0.010. Its sweep, with the bench's crossing fix below:
+
+| iref (µA) | Γ_dc | Γ_rms | Γ_dc/Γ_rms |
+|---|---|---|---|
+| 48 | +0.055 | 0.364 | 0.152 |
+| 54 | +0.021 | 0.352 | 0.060 |
+| 60 | −0.008 | 0.349 | 0.023 |
+| 66 | −0.039 | 0.352 | 0.110 |
+| 72 | −0.079 | 0.362 | 0.219 |
+
+At tt the tank now swings 0.71 V differential at code 3 and mid-tune, the trough reaches 0.14 V with the NMOS in triode for 16 % of the cycle, the crest stays 0.22 V below top, and the PMOS pair no longer reaches triode. The tail keeps at least 0.13 V above V_dsat over the steady cycles at ss_cold (0.26 V at ss and 85 C, 0.48 V at tt, 0.83 V at ff_hot), although its operating point at ss_cold is still in triode. With the wider varactor one code tunes over 110 to 280 MHz, depending on code and corner, against 70 to 115 MHz before.
+
+A capacitor from the tail node to vdd would change the bias scheme, so it was only tried as a diagnostic. An ideal 2 pF there, on the old core, moved the DC-current check from 0.154, 0.016 and −0.186 to 0.176, 0.060 and −0.124 at 54, 60 and 66 µA, so it would not fix the slope alone. With 20 pF the tank had not settled within 60 ns.
+
+### Zero pulse that read 0.019
+
+With the new core the zero pulse read |Γ| = 0.019 at 60 µA, and the old core read the same at 48 and 66 µA. ngspice's meas keeps seven digits of a result, which is 10 fs for a time below 100 ns and 100 fs beyond it. A scratch run that printed each step showed the mean crossings of the two runs equal, or apart by exactly 1.25 fs, which is one 10 fs digit of one crossing among eight. One 100 fs digit beyond 100 ns moves the mean by 12.5 fs, which is the 0.019. The bench now reads each crossing as a delay from a start rounded to 1 ps, so the delay keeps its seven digits.
+
+### Coverage bench that stopped short of code 7
+
+With the 1000 µm varactor, code 7 at vtune = vdd runs near 2.06 GHz at ss_cold, and 20 periods from 15 ns no longer fitted in the 25 ns run. The measure found nothing and the row read no value. The runs now stop at 28 ns.
+
 ## dalo_counter
 
 ### Illegal window left done high
