@@ -118,19 +118,33 @@ let f_max_ghz = vecmax(f_high)
 let margin_low_mhz = (2.35 - f_min_ghz)*1000
 let margin_high_mhz = (f_max_ghz - 2.50)*1000
 
-* overlap of codes c and c+1, counted where their meeting point touches the band
+* overlap of codes c and c+1, counted where the stretch between the bottom of code c and
+* the top of code c+1 (an overlap, or a gap) reaches into the band
+* A wide code can hold a whole meeting point outside the band, and such a pair is not counted.
 let overlap_min_mhz = 1000
+let pairs = 0
 let code = 0
 while code < 7
   let upper = f_low[code]
   let lower = f_high[code + 1]
-  if (upper >= 2.35) and (lower <= 2.50)
+  let bottom = upper
+  let top = lower
+  if lower < upper
+    let bottom = lower
+    let top = upper
+  end
+  if (top >= 2.35) and (bottom <= 2.50)
+    let pairs = pairs + 1
     let overlap = (lower - upper)*1000
     if overlap < overlap_min_mhz
       let overlap_min_mhz = overlap
     end
   end
   let code = code + 1
+end
+if pairs = 0
+  let failures = failures + 1
+  echo "coverage: no pair of adjacent codes meets inside the band"
 end
 
 if failures = 0
@@ -149,6 +163,7 @@ if failures = 0
   echo "margin_low_mhz = $&margin_low_mhz"
   echo "margin_high_mhz = $&margin_high_mhz"
   echo "overlap_min_mhz = $&overlap_min_mhz"
+  echo "overlap_pairs = $&pairs"
   echo "divide_ratio_top = $&divide_ratio_top"
   echo "plate_min_v = $&plate_min_v"
 else

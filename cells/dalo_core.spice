@@ -14,8 +14,8 @@ xtail1 top vbias vdd vdd sky130_fd_pr__pfet_01v8 w=700 l=1 nf=70 ad=101.5 as=101
 * Kept as narrow as the tail's headroom at ss_cold allows, because the pair's gate
 * capacitance first falls and then rises with the swing, and that bend sets how fast the
 * ISF's DC term moves with the tail current.
-xmp1 tankp tankn top top sky130_fd_pr__pfet_01v8 w=512 l=0.15 nf=102 ad=74.2 as=74.2 pd=40.0 ps=40.0
-xmp2 tankn tankp top top sky130_fd_pr__pfet_01v8 w=512 l=0.15 nf=102 ad=74.2 as=74.2 pd=40.0 ps=40.0
+xmp1 tankp tankn top top sky130_fd_pr__pfet_01v8 w=512 l=0.15 nf=104 ad=74.2 as=74.2 pd=40.0 ps=40.0
+xmp2 tankn tankp top top sky130_fd_pr__pfet_01v8 w=512 l=0.15 nf=104 ad=74.2 as=74.2 pd=40.0 ps=40.0
 
 * NMOS pair, low threshold for headroom at 1.6 V
 * L=0.25 puts the zero of the ISF's DC term near the nominal tail current
@@ -30,9 +30,9 @@ xmn2 tankn tankp vss vss sky130_fd_pr__nfet_01v8_lvt w=100 l=0.25 nf=20 ad=14.5 
 xvarp vtune tankp vtune vdd sky130_fd_pr__pfet_01v8 w=1000 l=0.15 nf=200 ad=145 as=145 pd=68.6 ps=68.6
 xvarn vtune tankn vtune vdd sky130_fd_pr__pfet_01v8 w=1000 l=0.15 nf=200 ad=145 as=145 pd=68.6 ps=68.6
 
-* fixed capacitance, 1.69 pF per node, set from the simulated centre frequency
-xcfixp tankp vss sky130_fd_pr__cap_mim_m3_1 w=28.9 l=28.9
-xcfixn tankn vss sky130_fd_pr__cap_mim_m3_1 w=28.9 l=28.9
+* fixed capacitance, about 1.39 pF per node, set from the extracted core's centre frequency
+xcfixp tankp vss sky130_fd_pr__cap_mim_m3_1 w=26.2 l=26.2
+xcfixn tankn vss sky130_fd_pr__cap_mim_m3_1 w=26.2 l=26.2
 
 * binary bank, one unit pair for bit 0, two for bit 1, four for bit 2
 xb0u0 vdd vss tankp tankn bank0 bias0 b0u0_platep b0u0_platen dalo_bank_unit

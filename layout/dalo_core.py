@@ -5,12 +5,12 @@ from pathlib import Path
 import klayout.db as db
 
 # Device sizes, as in cells/dalo_core.spice
-NMOS_PAIR_W, NMOS_PAIR_NF = 64, 16        # each of xmn1, xmn2
-PMOS_PAIR_W, PMOS_PAIR_NF = 640, 128      # each of xmp1, xmp2
+NMOS_PAIR_W, NMOS_PAIR_L, NMOS_PAIR_NF = 100, 0.25, 20   # each of xmn1, xmn2
+PMOS_PAIR_W, PMOS_PAIR_NF = 512, 104      # each of xmp1, xmp2
 PMOS_PAIR_ROWS = 4
 TAIL_W, TAIL_L, TAIL_NF, TAIL_COUNT = 700, 1.0, 70, 2   # one row for each instance
-VARACTOR_W, VARACTOR_NF, VARACTOR_ROWS = 400, 80, 2
-FIXED_MIM = 31.5
+VARACTOR_W, VARACTOR_NF, VARACTOR_ROWS = 1000, 200, 4
+FIXED_MIM = 26.2
 UNIT_MIM = 10.0
 SWITCH_W, SWITCH_NF = 40, 8
 PULLDOWN_W = 1.0
@@ -335,7 +335,7 @@ def main(path):
         x1, y1, x2, y2 = row["buses"]["tankp"]
         left.stack(stack_x[0], y1, stack_x[1], y2, "m1", "m3")
 
-    # Varactors beside the two upper PMOS rows, n-well on vdd
+    # Varactors beside the PMOS rows, n-well on vdd
     v_finger = VARACTOR_W / VARACTOR_NF
     v_per_row = VARACTOR_NF // VARACTOR_ROWS
     v_x0 = 23.5
@@ -351,8 +351,9 @@ def main(path):
         y_bottom = y_pmos + (PMOS_PAIR_ROWS - VARACTOR_ROWS) * p_pitch
         pen.rect("nwell", rows[0]["x0"] - 0.3, y_bottom - 1.0, rows[0]["x1"] + 0.3, p_top + 1.0)
         for row in rows:
+            # Beside the pair's own stacks, whose cuts lie at other heights and would merge with these
             x1, y1, x2, y2 = row["buses"][tank]
-            pen.stack(stack_x[0], y1, stack_x[1], y2, "m1", "m3")
+            pen.stack(stack_x[1], y1, stack_x[1] + 1.2, y2, "m1", "m3")
             x1, y1, x2, y2 = row["tracks"]["vdd"]
             pen.stack(outer["vdd"] - 0.3, y1, outer["vdd"] + 0.3, y2, "m2", "m3")
         varactor_rows.append(rows)
@@ -363,10 +364,10 @@ def main(path):
     n_units = NMOS_PAIR_NF * 2 // 2
     n_gates = ["vss"] + abba("tankn", "tankp", n_units) + ["vss"]
     n_regions = ["vss"] + paired_regions("vss", [g for g in abba("tankp", "tankn", n_units)[::2]]) + ["vss"]
-    n_width = len(n_gates) * (GATE_L + SD) + SD
+    n_width = len(n_gates) * (NMOS_PAIR_L + SD) + SD
     n_tracks = {"tankp": (0.2, 1.2), "vss": (1.5, 2.5), "tankn": (2.8, 3.8)}
     y_nmos = y_pmos - STRIP_DROP - 0.6 - 1.5 - row_height(n_finger) + 0.5
-    nmos = mos_row(right, -n_width / 2, y_nmos, n_finger, GATE_L, n_gates, n_regions,
+    nmos = mos_row(right, -n_width / 2, y_nmos, n_finger, NMOS_PAIR_L, n_gates, n_regions,
                    {"tankn": "top", "tankp": "bottom"}, n_tracks, "vss", ptype=False, lvt=True,
                    reach={"tankn": (None, stack_x[1]), "tankp": (-stack_x[1], None)})
     for net, pen in (("tankn", right), ("tankp", left)):
