@@ -56,6 +56,7 @@ CROSSING_BENCHES := main startup buffer prescaler coverage count
 
 crossings: build
 	$(SIGNOFF) sim crossings/dalo_crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 -j 6 --out build/crossings
+	$(PYTHON) doc/crossings_table.py build/crossings/spec doc/crossings.md
 
 clean:
 	rm -rf build
