@@ -121,3 +121,14 @@ No limit of the specification was eased by any review.
        density. The operating-point figures stay, printed as the start-up state.
      - The project row ``tail_headroom`` (at least 0.1 V) at every corner and at the
        crossings. The fault ``bias_diode_half_width`` doubles the tail current and must fail it.
+   * - C2
+     - ``isf`` read Γ_dc/Γ_rms = 0.041 at 60 µA of iref but 0.187 at 54 µA and 0.180, of the
+       other sign, at 66 µA (schematic). The DC term crossed zero at the nominal current, so
+       ±10 % of tail current took it out of its 0.1 limit.
+     - serious
+     - Sizes only, in three recorded attempts: a 1000 µm varactor, the PMOS pair narrowed to
+       512 µm and the NMOS pair at 100/0.25 µm. The slope against the current halved, but the
+       limit is still missed at one end. No architecture change was made.
+     - ``make isf-sweep`` (outside CI) and the project row ``isf_ratio_current`` at 54 and
+       66 µA. Open: 0.029, 0.045 and 0.128 at 54, 60 and 66 µA on the extracted core, listed in
+       ``signoff/pending``.

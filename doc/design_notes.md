@@ -101,6 +101,8 @@ At tt the tank now swings 0.71 V differential at code 3 and mid-tune, the trough
 
 A capacitor from the tail node to vdd would change the bias scheme, so it was only tried as a diagnostic. An ideal 2 pF there, on the old core, moved the DC-current check from 0.154, 0.016 and −0.186 to 0.176, 0.060 and −0.124 at 54, 60 and 66 µA, so it would not fix the slope alone. With 20 pF the tank had not settled within 60 ns.
 
+On the extracted core (the PMOS pair at 104 fingers for the layout's rows, the fixed MIM at 26.2 µm) the same bench reads 0.029 (+), 0.045 (−) and 0.128 (−) at 54, 60 and 66 µA (`signoff sim signoff/dalo.toml isf --corner tt --at iref_bias=54u,60u,66u`). The drawn wiring moved the zero of Γ_dc down to about 56 µA. `isf_ratio` is met at 60 µA, and the project row `isf_ratio_current` at 54 and 66 µA stays open in `signoff/pending` with these figures.
+
 ### Zero pulse that read 0.019
 
 With the new core the zero pulse read |Γ| = 0.019 at 60 µA, and the old core read the same at 48 and 66 µA. ngspice's meas keeps seven digits of a result, which is 10 fs for a time below 100 ns and 100 fs beyond it. A scratch run that printed each step showed the mean crossings of the two runs equal, or apart by exactly 1.25 fs, which is one 10 fs digit of one crossing among eight. One 100 fs digit beyond 100 ns moves the mean by 12.5 fs, which is the 0.019. The bench now reads each crossing as a delay from a start rounded to 1 ps, so the delay keeps its seven digits.
@@ -181,4 +183,8 @@ The benches read the off bank plates as `xvco.xcore.xb2u0.platep`. In the extrac
 
 ### Band that moved down with the drawn wiring
 
-The schematic carried an estimate of 0.25 pF of wiring on each tank node. The extraction gives 0.46 pF a node (184 fF to the tail's drain, 130 fF to vss, 44 fF between the tank nodes and 76 fF to the bank plates), mostly from the side walls of the long source and drain stripes in the finger arrays. Code 3 at mid-tune fell from 2.442 to 2.359 GHz at tt (`main`, extracted) and the top of the band from 2.625 to 2.519 GHz (`coverage`), which leaves nothing for ss_cold.
+The schematic carried an estimate of 0.25 pF of wiring on each tank node. The extraction gives 0.46 pF a node (184 fF to the tail's drain, 130 fF to vss, 44 fF between the tank nodes and 76 fF to the bank plates), mostly from the side walls of the long source and drain stripes in the finger arrays. Code 3 at mid-tune fell from 2.442 to 2.359 GHz at tt (`main`, extracted) and the top of the band from 2.625 to 2.519 GHz (`coverage`), which leaves nothing for ss_cold. The fixed MIM was cut from 28.9 to 26.2 µm a side (about 0.3 pF a node) after the resize below, and code 3 at mid-tune now runs at 2.448 GHz at tt on the extracted core.
+
+### Varactor stacks that merged with the pair's vias
+
+For the resized core the PMOS pair has 104 fingers of 4.92 µm and the varactor 200 of 5 µm, in four rows beside the pair's rows. Both brought their tank bus to the same met3 strip at the same x, at heights 0.08 µm apart, so their via1 and via2 arrays overlapped into cuts longer than the rule (72 via.1a_b and 56 via2.1a_b in KLayout). The varactor's stacks now sit beside the pair's, between the strip and the trunk's edge.
