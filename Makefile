@@ -54,9 +54,11 @@ isf-sweep: build
 CROSSINGS := ss_hot,ff_low_hot,ff_cold,ff_cap_high,ss_cap_low
 CROSSING_BENCHES := main startup buffer prescaler coverage count
 
+# The document is written whatever the verdict, and the target then fails as signoff sim did.
 crossings: build
-	$(SIGNOFF) sim crossings/dalo_crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 -j 6 --out build/crossings
-	$(PYTHON) doc/crossings_table.py build/crossings/spec doc/crossings.md
+	$(SIGNOFF) sim crossings/dalo_crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 -j 6 --out build/crossings; \
+	status=$$?; \
+	$(PYTHON) doc/crossings_table.py build/crossings/spec doc/crossings.md && exit $$status
 
 clean:
 	rm -rf build

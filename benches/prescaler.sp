@@ -69,7 +69,7 @@ cw_lo div_lo 0 3f
 .control
 set num_threads=1
 save div_main div_top div_low div_hi div_lo vmain#branch pvdd pmain ptop plow
-tran 1p 40n 0 4p
+tran 1p 44n 0 4p
 
 let half = v(pvdd)[0]/2
 let fmain = v(pmain)[0]*1e9

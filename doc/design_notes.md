@@ -111,6 +111,12 @@ With the new core the zero pulse read |Γ| = 0.019 at 60 µA, and the old core r
 
 With the 1000 µm varactor, code 7 at vtune = vdd runs near 2.06 GHz at ss_cold, and 20 periods from 15 ns no longer fitted in the 25 ns run. The measure found nothing and the row read no value. The runs now stop at 28 ns.
 
+## dalo_prescaler bench
+
+### Slow first edge at ff, 1.98 V and -20 C
+
+At this crossing the divider fed at 2.0 GHz gave its second output edge at 16.3 ns, about 0.6 ns later than at any corner, and the fifth then fell 0.26 ns past the end of the 40 ns run. The bench printed no ratio although the divider divided by 16. The run now lasts 44 ns.
+
 ## dalo_counter
 
 ### Illegal window left done high
