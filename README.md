@@ -14,7 +14,7 @@ DALO is a 2.4 GHz differential complementary LC VCO hard macro in SKY130, built 
   tankp, tankn ──► dalo_peak ──► vpeak
 ```
 
-Every block is at transistor level. The drawn core (`dalo_core`) will hold both pairs, the tail, the varactors and the bank. It is not drawn yet, so every figure below comes from the schematic with an estimated 0.25 pF of wiring on each tank node.
+Every block is at transistor level. The core (`dalo_core`, both pairs, the tail, the varactors and the bank) is drawn by `layout/dalo_core.py` with klayout.db, passes the kit's KLayout deck and Magic's DRC, matches its schematic in netgen and covers 33,823 µm² (150.8 × 224 µm). Magic finds 447 fF of wiring on tankp and 442 fF on tankn. Every bench of `signoff/dalo.toml` simulates that extracted core, with its parallel fingers merged by `layout/merge_fingers.py`, and the other blocks as schematics. The layout is shown in `doc/layout.png`.
 
 ## Ports
 
@@ -31,35 +31,44 @@ The counter (`rtl/dalo_counter.sv`) has the ports ref_clk, rst_n, start, div_clk
 
 ## Results
 
-All figures come from `make check`, which runs `signoff run signoff/dalo.toml`, on the schematic. The Run column names the bench. Corners are tt (1.8 V, 27 C), ss_cold (ss, 1.6 V, -20 C, res and cap high) and ff_hot (ff, 1.98 V, 85 C, res and cap low).
+The figures below come from `signoff run signoff/dalo.toml`, which `make check` runs. The core is extracted in every run, and the other blocks are schematics. The Run column names the bench. Corners are tt (1.8 V, 27 C), ss_cold (ss, 1.6 V, -20 C, res and cap high) and ff_hot (ff, 1.98 V, 85 C, res and cap low).
 
 | Figure | Limit | tt | ss_cold | ff_hot | Status | Run |
 |---|---|---|---|---|---|---|
-| Frequency at code 3, mid-tune | 2.35 to 2.50 GHz at tt | 2.442 GHz | 2.357 GHz | 2.493 GHz | met | main, schematic |
-| Division ratio | 15.99 to 16.01 | 16.000 | 16.001 | 16.000 | met | main, schematic |
-| Start-up to 0.6 Vpp, nominal | 50 ns | 3.1 ns | 17.9 ns | 2.5 ns | met | startup, schematic |
-| Start-up, 30 mismatch samples at -20 and 85 C | 50 ns | | 18.8 ns worst | | met | startup, schematic |
-| Lowest frequency over all codes | 2.35 GHz at most | 2.183 GHz | 2.104 GHz | 2.266 GHz | met | coverage, schematic |
-| Highest frequency over all codes | 2.50 GHz at least | 2.625 GHz | 2.544 GHz | 2.680 GHz | met | coverage, schematic |
-| Least overlap of adjacent codes | 0 MHz at least | 35.2 MHz | 5.5 MHz | 46.8 MHz | met | coverage, schematic |
-| Γ_dc/Γ_rms, injection at tankp | 0.1 at most, tt | 0.041 | | | met | isf, schematic |
-| Supply power, mid-tune | 16 mW at most, tt | 4.56 mW | | | met | power, schematic |
-| Count error, k = 4 | 1 count at most | 0.42 | 0.44 | 0.07 | met | count, schematic and RTL |
+| Frequency at code 3, mid-tune | 2.35 to 2.50 GHz at tt | 2.448 GHz | 2.398 GHz | 2.443 GHz | met | main, extracted core |
+| Division ratio | 15.99 to 16.01 | 16.000 | 16.001 | 16.000 | met | main, extracted core |
+| Tail V_SD over the steady cycles less V_dsat | 0.1 V at least | 0.50 V | 0.16 V | 0.84 V | met | main, extracted core |
+| Start-up to 0.6 Vpp, nominal | 50 ns | 3.1 ns | 13.6 ns | 2.6 ns | met | startup, extracted core |
+| Start-up, 30 mismatch samples at -20 and 85 C | 50 ns | | 14.0 ns worst | | met | startup, extracted core |
+| Lowest frequency over all codes | 2.35 GHz at most | 2.105 GHz | 2.080 GHz | 2.158 GHz | met | coverage, extracted core |
+| Highest frequency over all codes | 2.50 GHz at least | 2.643 GHz | 2.591 GHz | 2.675 GHz | met | coverage, extracted core |
+| Least overlap of adjacent codes | 0 MHz at least | 150.7 MHz | 108.2 MHz | 166.8 MHz | met | coverage, extracted core |
+| Γ_dc/Γ_rms, injection at tankp, 60 µA | 0.1 at most, tt | 0.045 | | | met | isf, extracted core |
+| Γ_dc/Γ_rms at 54 and 66 µA of iref | 0.1 at most, tt | 0.029 and 0.128 | | | open | isf, extracted core |
+| Supply power, mid-tune | 16 mW at most, tt | 4.61 mW | | | met | power, extracted core |
+| Count error, k = 4 | 1 count at most | 0.48 | 0.02 | 0.43 | met | count, extracted core and RTL |
 | Buffer start-up | 20 ns at most | 0.93 ns | 0.93 ns | 0.92 ns | met | buffer, schematic |
 | Buffer loop phase margin | 45 deg at least | 83.7 deg | 64.8 deg | 90.5 deg | met | buffer, schematic |
+| Core alone with its inductor, code 3 | 2.35 to 2.50 GHz at tt | 2.446 GHz | | | met | core in `signoff/dalo_core.toml`, extracted |
 | Phase noise at 1 MHz | -108 dBc/Hz at most | | | | pending | model, not built |
 | Model against transistors | 1 % at most | | | | pending | model, not built |
 | Logic bench, reset test, flow | | | | | pending | not built |
 
-The equal-gm sizing gives gm_n = 11.9 mS and gm_p = 11.2 mS at the typical balance point, a ratio of 1.07 (1.16 at ss_cold and 1.13 at ff_hot). The small-signal capacitance of both pairs is 1.16 pF on each tank node.
+The pairs are sized for equal gm at the balance point. `signoff/dalo_balance.toml` runs the operating point on the schematic, because device names do not survive extraction, and gives gm_n = 11.4 mS and gm_p = 10.8 mS at tt, a ratio of 1.06 (1.09 at ss_cold and 1.14 at ff_hot). At that point the tail sits in triode at ss_cold (0.05 V of V_SD), which is the start-up state and why start-up takes 14 ns there. In steady oscillation the tail's drain rides about 0.35 V lower and the tail keeps 0.16 V above V_dsat.
 
-Project rows in `signoff/dalo.toml` hold the findings of the design review: bank plate and switch voltages (at most 1.18 V steady and 1.67 V during start-up, lowest plate -0.04 V), the division at the top of the band (16 at every corner), the idle buffer (0 prescaler edges) and the accuracy of the ISF bench. The open items, each with its reason, are in `signoff/pending`, which `make check` prints.
+The ISF's DC term still moves with the tail current. It crosses zero near 56 µA of iref on the extracted core and reads 0.128 of the rms at 66 µA, against 0.180 at 66 µA before the pairs and the varactor were resized. `make isf-sweep` runs the bench at five currents, and the design notes give the curves and the three attempts.
+
+Project rows in `signoff/dalo.toml` hold the findings of the design reviews: bank plate and switch voltages (at most 1.13 V steady and 1.49 V during start-up, lowest plate -0.04 V), the tail's headroom, the division at the top of the band (16 at every corner), the idle buffer (0 prescaler edges) and the accuracy of the ISF bench. Two planted faults are caught on every run: a bias diode of half width fails `tail_headroom`, and a via left out between the NMOS pair and the tank trunk fails LVS. The open items, each with its reason, are in `signoff/pending`, which `make check` prints.
+
+Each block's shortest bench has also been run outside CI at five crossings of process, supply and temperature (`make crossings`). `doc/crossings.md` gives every figure.
 
 ## Running it
 
 ```
-make          # builds the counter's d_cosim library and runs the main bench at tt
-make check    # pytest, then signoff run on every configuration in signoff/, then the pending list
+make            # builds the counter's d_cosim library, draws and extracts the core, runs the main bench at tt
+make check      # pytest, then signoff run on every configuration in signoff/, then the pending list
+make crossings  # the shortest benches at the five crossings, outside CI, into doc/crossings.md
+make isf-sweep  # the isf bench at five reference currents, outside CI
 ```
 
 `.ci/run` installs the Python packages and calls `make check` with an empty HOME. It fails on a sign-off verdict of FAIL or ERROR.
@@ -74,6 +83,7 @@ The project needs these tools on the machine:
 | Icarus Verilog, Yosys, OpenROAD | The reset test and the flow of the counter (not built yet) |
 | Python 3 with numpy, scipy and pytest | The tests in `tests/` |
 | The SKY130 PDK under `$PDK_ROOT` | Device models |
+| KLayout's Python module (`$PYTHON_EXE`), Magic and netgen | The core's layout, its DRC, extraction and LVS |
 
 ## CPU time
 
@@ -95,8 +105,10 @@ Each bench carries a time limit (`minutes` in `signoff/dalo.toml`). The CPU time
 | Folder | Contents |
 |---|---|
 | `cells/` | One SPICE subcircuit a block: dalo_vco (top), dalo_core, dalo_inductor, dalo_bias, dalo_buffer, dalo_prescaler, dalo_peak |
-| `benches/` | ngspice decks, one a bench, and `vco_code3.sp`, the stimulus that main, power and count share |
+| `benches/` | ngspice decks, one a bench, and `vco_code3.sp`, the stimulus that main, power, count and balance share |
+| `layout/` | The core's klayout.db script, the finger merge of its extraction and the script behind `doc/layout.png` |
 | `rtl/` | dalo_counter, its d_cosim wrapper and the make fragment that builds it |
-| `signoff/` | Locked limits, the configuration and the pending list |
-| `tests/` | pytest checks of the netlists |
-| `doc/` | Design review table and design notes |
+| `signoff/` | Locked limits, the configurations (whole VCO, drawn core, balance point) and the pending list |
+| `crossings/` | The configuration that adds the crossings for `make crossings` |
+| `tests/` | pytest checks, their inputs in `tests/cases/` and the planted faults in `tests/faults/` |
+| `doc/` | Design review table, design notes, the crossings record and the layout picture |
