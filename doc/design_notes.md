@@ -111,6 +111,10 @@ With the new core the zero pulse read |Γ| = 0.019 at 60 µA, and the old core r
 
 With the 1000 µm varactor, code 7 at vtune = vdd runs near 2.06 GHz at ss_cold, and 20 periods from 15 ns no longer fitted in the 25 ns run. The measure found nothing and the row read no value. The runs now stop at 28 ns.
 
+### Overlap that read 1000 MHz
+
+With the wider varactor each code tunes over 110 to 280 MHz, and at ss_cold and ff_hot no pair of adjacent codes had both its meeting point's ends inside 2.35 to 2.50 GHz, which is what the bench counted. Nothing was counted and the row read its starting value of 1000 MHz. The bench now counts every pair whose stretch between the bottom of one code and the top of the next reaches into the band, and fails when there is none.
+
 ## dalo_prescaler bench
 
 ### Slow first edge at ff, 1.98 V and -20 C
