@@ -23,13 +23,16 @@ This file is written by `doc/crossings_table.py` from the run of `make crossings
 --corner {corners} --samples 0`. It simulates the whole VCO with the extracted core at five
 crossings of process, supply and temperature beyond the three corners of sign-off, with nominal
 devices. The limits and the status of each row are signoff's. Mismatch is not run here.
+Signoff calls each status "on the schematic" because the blocks other than the core are
+schematics. The specification holds main_frequency at typical alone, so its status here only
+says where the centre code lands; the coverage rows judge the band at every crossing.
 
 | Crossing | Process, supply, temperature, passives |
 |---|---|
 {crossing_rows}
 
 | Row | Limit | Unit | {corner_heads} | Status |
-|---|---|---|{corner_rules}|---|
+|---|---|---|{corner_rules}---|
 """
 
 

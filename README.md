@@ -60,7 +60,7 @@ The ISF's DC term still moves with the tail current. It crosses zero near 56 µA
 
 Project rows in `signoff/dalo.toml` hold the findings of the design reviews: bank plate and switch voltages (at most 1.13 V steady and 1.49 V during start-up, lowest plate -0.04 V), the tail's headroom, the division at the top of the band (16 at every corner), the idle buffer (0 prescaler edges) and the accuracy of the ISF bench. Two planted faults are caught on every run: a bias diode of half width fails `tail_headroom`, and a via left out between the NMOS pair and the tank trunk fails LVS. The open items, each with its reason, are in `signoff/pending`, which `make check` prints.
 
-Each block's shortest bench has also been run outside CI at five crossings of process, supply and temperature (`make crossings`). `doc/crossings.md` gives every figure.
+Each block's shortest bench has also been run outside CI at five crossings of process, supply and temperature (`make crossings`: ss at 1.6 V and 85 C, ff at 1.6 V and 85 C, ff at 1.98 V and -20 C, ff with res and cap high, ss with res and cap low). Every row is met there, with the extracted core, and `doc/crossings.md` gives every figure. The least margins are 0.19 V of tail headroom and 116 MHz of code overlap (both ss with res and cap low) and 17.4 ns of start-up there. The first run found the prescaler bench too short for a late first edge at ff and -20 C, and the bench now runs 44 ns.
 
 ## Running it
 
