@@ -87,18 +87,19 @@ The project needs these tools on the machine:
 
 ## CPU time
 
-Each bench carries a time limit (`minutes` in `signoff/dalo.toml`). The CPU time of one run at tt, measured with `signoff sim` under `/usr/bin/time`, is below. The time limits are at least five times these figures. The whole of `.ci/run` on a clean clone took 8.0 minutes of wall time and 38 CPU-minutes on 8 cores.
+Each bench carries a time limit (`minutes` in `signoff/dalo.toml`). The CPU time of one run at tt with the extracted core, measured with `signoff sim` under `/usr/bin/time`, is below. It includes signoff's check that the merged netlist matches the schematic and Magic's capacitance. Magic's extraction and the match (`signoff extract`) take 5 s, and the whole of `signoff run signoff/dalo_core.toml` (DRC, LVS, extraction, the core bench and the layout fault) takes 121 CPU-seconds. One `signoff run signoff/dalo.toml` with 5 cores took 28 minutes of wall time and 94 CPU-minutes while `make crossings` ran beside it.
 
 | Bench | What it runs | CPU at tt |
 |---|---|---|
-| main | dalo_vco, code 3, mid-tune, 60 ns | 16 s |
-| startup | dalo_vco from a 1 ns supply ramp, 55 ns (one sample) | 15 s |
-| buffer | dalo_buffer into dalo_prescaler, tone and idle, 40 ns, and the loop's .ac | 15 s |
-| prescaler | five dividers at 2.45 GHz, the top frequency, 2.0 GHz and stopped clocks, 40 ns | 39 s |
-| coverage | dalo_vco, 8 codes at both tuning ends, 25 ns each (50 ns at code 0) | 111 s |
-| power | dalo_vco, code 3, mid-tune, 40 ns | 13 s |
-| count | dalo_vco with dalo_counter through d_cosim, 325 ns | 103 s |
-| isf | dalo_core with its buffers and detector, six runs of 300 ns at 1 ps | 290 s |
+| main | dalo_vco, code 3, mid-tune, 60 ns | 38 s |
+| startup | dalo_vco from a 1 ns supply ramp, 55 ns (one sample; the mismatch row runs 60) | 34 s |
+| buffer | dalo_buffer into dalo_prescaler, tone and idle, 40 ns, and the loop's .ac | 22 s |
+| prescaler | five dividers at 2.45 GHz, the top frequency, 2.0 GHz and stopped clocks, 44 ns | 79 s |
+| coverage | dalo_vco, 8 codes at both tuning ends, 28 ns each (50 ns at code 0) | 237 s |
+| power | dalo_vco, code 3, mid-tune, 40 ns | 27 s |
+| count | dalo_vco with dalo_counter through d_cosim, 325 ns | 189 s |
+| isf | dalo_core with its buffers and detector, six runs of 300 ns at 1 ps (three currents in sign-off) | 657 s a current |
+| balance | operating point of dalo_vco on the schematic | about 12 s |
 
 ## Files
 
