@@ -10,7 +10,8 @@ xtail0 top vbias vdd vdd sky130_fd_pr__pfet_01v8 w=700 l=1 nf=70 ad=101.5 as=101
 xtail1 top vbias vdd vdd sky130_fd_pr__pfet_01v8 w=700 l=1 nf=70 ad=101.5 as=101.5 pd=40.3 ps=40.3
 
 * PMOS pair, n-well on its own source so the stack sees no body effect
-* W=512 against the 100/0.25 NMOS gives gm_n/gm_p = 1.05 at the balance point.
+* W=512 against the 100/0.25 NMOS gives gm_n/gm_p = 1.06 at the balance point, and 104
+* fingers of 4.9 um keep its rows as tall as the varactor rows drawn beside them.
 * Kept as narrow as the tail's headroom at ss_cold allows, because the pair's gate
 * capacitance first falls and then rises with the swing, and that bend sets how fast the
 * ISF's DC term moves with the tail current.
@@ -18,7 +19,8 @@ xmp1 tankp tankn top top sky130_fd_pr__pfet_01v8 w=512 l=0.15 nf=104 ad=74.2 as=
 xmp2 tankn tankp top top sky130_fd_pr__pfet_01v8 w=512 l=0.15 nf=104 ad=74.2 as=74.2 pd=40.0 ps=40.0
 
 * NMOS pair, low threshold for headroom at 1.6 V
-* L=0.25 puts the zero of the ISF's DC term near the nominal tail current
+* W=100 at L=0.25 for equal gm. The longer channel moves the zero of the ISF's DC term up
+* in tail current, to about 56 uA of iref on the extracted core.
 xmn1 tankp tankn vss vss sky130_fd_pr__nfet_01v8_lvt w=100 l=0.25 nf=20 ad=14.5 as=14.5 pd=16.4 ps=16.4
 xmn2 tankn tankp vss vss sky130_fd_pr__nfet_01v8_lvt w=100 l=0.25 nf=20 ad=14.5 as=14.5 pd=16.4 ps=16.4
 
@@ -26,7 +28,7 @@ xmn2 tankn tankp vss vss sky130_fd_pr__nfet_01v8_lvt w=100 l=0.25 nf=20 ad=14.5 
 * minimum length for the lowest threshold, since the channel only inverts once vtune is a threshold above the tank
 * W=1000, the widest single device of the kit's bins. Its capacitance rises with the swing
 * against the PMOS pair's bend. Together with the narrower PMOS pair this cut the change of
-* the ISF's DC term between 54 and 66 uA of iref from 0.37 to 0.17 of the rms.
+* the ISF's DC term between 54 and 66 uA of iref from 0.37 to 0.17 of the rms (schematic).
 xvarp vtune tankp vtune vdd sky130_fd_pr__pfet_01v8 w=1000 l=0.15 nf=200 ad=145 as=145 pd=68.6 ps=68.6
 xvarn vtune tankn vtune vdd sky130_fd_pr__pfet_01v8 w=1000 l=0.15 nf=200 ad=145 as=145 pd=68.6 ps=68.6
 

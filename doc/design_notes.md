@@ -34,6 +34,10 @@ The first `main` bench took the tail's V_SD from the operating point. At ss, 1.6
 
 `main` now takes the least V_SD over the last 10 ns of its 60 ns run and subtracts V_dsat. The V_dsat is read from the mirror diode in `dalo_bias`, which has the tail's gate voltage, length and current density (it agrees with the tail's own figure within 1 mV at every corner), because the tail's own device name is lost once the core is extracted. The operating-point figures are still printed, with `start` in their names. The project row `tail_headroom` holds the margin to at least 0.1 V at every corner. On the schematic (`signoff sim signoff/dalo.toml main`) it reads 0.50 V at tt, 0.15 V at ss_cold, 0.85 V at ff_hot and 0.27 V at ss_cold with 85 C.
 
+### Tail margin that lost its V_dsat
+
+The first version of the steady tail margin in `main` subtracted a V_dsat that was set with `let` after the operating point. The transient makes a new current plot, the vector was no longer found, and every run of `main` failed at all three corners. The margin now reads the operating point's vector by its plot name (`op1.vdsat_tail`).
+
 ### Coverage bench that read no frequency
 
 The first coverage deck took the lowest plate voltage with `vecmin([a, vecmin(...)])`, which ngspice does not accept, so every run failed. The deck now compares each plate's minimum in a `foreach` loop.
