@@ -29,9 +29,11 @@ aread [gate_d done_d error_d pass_d c12_d c11_d c10_d c9_d c8_d c7_d c6_d c5_d c
 
 .control
 set num_threads=1
-save xvco.tankp xvco.tankn gate done error c12 c11 c10 c9 c8 c7 c6 c5 c4 c3 c2 c1 c0
-* The gate is open from 105 to 265 ns, and done follows by at most 50 ns.
-tran 2p 325n 0 4p
+save xvco.tankp xvco.tankn gate done error pass c12 c11 c10 c9 c8 c7 c6 c5 c4 c3 c2 c1 c0
+* The gate is open from 105 to 265 ns. The run ends once done is raised, about 30 ns after
+* the gate closes, or 640 ns later when no acknowledge comes back from a dead prescaler.
+stop when v(done) > 0.99
+tran 2p 1000n 0 4p
 
 * counter outputs at the end of the run
 let last = length(time) - 1
@@ -43,6 +45,8 @@ foreach bit c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11 c12
 end
 let counter_done = done[last] gt 0.5
 let counter_error = error[last] gt 0.5
+let counter_pass = pass[last] gt 0.5
+let unflagged_count = count * (1 - counter_error)
 
 * tank frequency over the gate
 * About 390 tank periods fit in the window. A ten-period estimate sets how many whole
@@ -68,6 +72,8 @@ end
 echo "count = $&count"
 echo "counter_done = $&counter_done"
 echo "counter_error = $&counter_error"
+echo "counter_pass = $&counter_pass"
+echo "unflagged_count = $&unflagged_count"
 
 if (t_open gt 0) and (t_close gt t_open) and (tank_first gt t_open) and (tank_last gt tank_first) and (tank_last lt t_close) and (periods ge 10)
   let window = 16 / 100e6

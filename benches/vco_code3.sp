@@ -10,7 +10,8 @@ rbank1 b1_src bank1 1k
 rbank2 b2_src bank2 1k
 
 * reference current with the output resistance of a bench mirror
-iref iref 0 60u
+.param iref_bias=60u
+iref iref 0 {iref_bias}
 rref iref 0 1meg
 
 xvco vdd 0 vtune bank0 bank1 bank2 iref div vpeak dalo_vco

@@ -202,3 +202,9 @@ The schematic carried an estimate of 0.25 pF of wiring on each tank node. The ex
 ### Varactor stacks that merged with the pair's vias
 
 For the resized core the PMOS pair has 104 fingers of 4.92 µm and the varactor 200 of 5 µm, in four rows beside the pair's rows. Both brought their tank bus to the same met3 strip at the same x, at heights 0.08 µm apart, so their via1 and via2 arrays overlapped into cuts longer than the rule (72 via.1a_b and 56 via2.1a_b in KLayout). The varactor's stacks now sit beside the pair's, between the strip and the trunk's edge.
+
+## count bench
+
+### Dead tank that was never reported
+
+With iref at 0 (`signoff sim signoff/dalo.toml count --corner tt --at iref_bias=0`, extracted core) the tank died out after its initial kick and the prescaler stood still, but the run ended at 325 ns with done still low. The counter's time-out comes 64 reference cycles (640 ns) after the gate closes, so the bench stopped before the counter could flag the dead clock. The run now goes to 1 µs and stops once done is raised, which keeps a live tank's run at about 300 ns. The dead tank then reads count 0, pass 0, error 1 and done 1. An earlier scratch copy of the deck had stopped at 45 ns with "Timestep too small" on the bank2 source. That failure did not come back with the extracted core and the parameter set by signoff, and its cause was not found.
