@@ -11,6 +11,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 all: main
 
 include rtl/cosim.mk
+include tb/logic.mk
 
 build: cosim layout extracted
 
