@@ -47,15 +47,17 @@ No limit of the specification was eased by any review.
      - serious
      - The count is held at zero while the synchronised gate is low and counts every edge
        while it is high.
-     - ``count`` at every corner, met (at most 0.44 counts). The logic bench with 24.1
-       and 24.9 counts and a swept reference phase comes with the logic bench (pending).
+     - ``count`` at every corner, met (at most 0.44 counts). ``logic`` runs 24.1 and 24.9
+       counts at k = 4 and 12 over 32 reference phases, all within one count. Met. The fault
+       ``counter_first_edge_cleared`` fails it.
    * - R5
      - A done flag left from an earlier measurement hides a dead prescaler, so a dead part
        can pass.
      - serious
      - A toggled acknowledge that must follow the present gate, start clears the flags, and a
        64-cycle time-out gives count 0, pass 0 and error 1.
-     - Comes with the logic bench (pending).
+     - ``logic`` stops div_clk before the start, before the gate and inside the window,
+       each after a good run, and reads count 0, pass 0 and error 1. Met.
    * - R6
      - A model frequency taken from the small-signal C-V reads 0.6 to 0.9 % high, and the
        inductor's series loss adds 0.5 %.
@@ -103,7 +105,8 @@ No limit of the specification was eased by any review.
      - serious
      - Each start resets the div_clk domain asynchronously a few reference cycles before the
        gate opens, and the acknowledge baseline is taken after that.
-     - Fixed in the RTL. Its test comes with the logic bench (pending).
+     - ``logic`` drops div_clk inside one window and lets it recover halfway through the
+       next, which reads about half the count and does not pass. Met.
    * - B3
      - Adding noise power per tank node treats the two nodes as independent, so a source that
        feeds both (tail flicker) is understated by up to 3 dB.

@@ -143,6 +143,10 @@ With every counter input in one vector the wrapper needs 34 bits. The shim that 
 
 A scratch run with div_clk held low printed error 0, because the run ended at 330 ns and the timeout only expires 64 reference cycles (640 ns) after the gate closes. The logic was right. Note that the count bench ends 60 ns after the gate, so a dead tank there reads count 0 with done low, never error 1.
 
+### Reset from power-up read 16 unknown bits
+
+The first reset test set rst_n low in its declaration for the case where reset is held from power-up. Icarus applies such an initial value without an event, so no flip-flop saw a falling edge, and all 16 output bits stayed unknown until the first reference edge reset them through the synchroniser (`make reset-test`). The counter was right, because a real asynchronous reset acts on its level. The test now drives rst_n low at time 0 with a nonblocking assignment, which lands after every process waits on its edge, and all four cases read 0 unknown bits.
+
 ## dalo_buffer
 
 ### Idle output at the wrong rail
