@@ -52,13 +52,17 @@ The figures below come from `signoff run signoff/dalo.toml`, which `make check` 
 | Core alone with its inductor, code 3 | 2.35 to 2.50 GHz at tt | 2.446 GHz | | | met | core in `signoff/dalo_core.toml`, extracted |
 | Phase noise at 1 MHz | -108 dBc/Hz at most | | | | pending | model, not built |
 | Model against transistors | 1 % at most | | | | pending | model, not built |
-| Logic bench, reset test, flow | | | | | pending | not built |
+| Failed checks of the logic bench (1586 checks) | 0 at most | 0 | | | met | logic, RTL in Icarus |
+| Output bits unknown after reset | 0 at most | 0 | | | met | reset, RTL in Icarus |
+| Flow of the counter | | | | | pending | not built |
 
 The pairs are sized for equal gm at the balance point. `signoff/dalo_balance.toml` runs the operating point on the schematic, because device names do not survive extraction, and gives gm_n = 11.4 mS and gm_p = 10.8 mS at tt, a ratio of 1.06 (1.09 at ss_cold and 1.14 at ff_hot). At that point the tail sits in triode at ss_cold (0.05 V of V_SD), which is the start-up state and why start-up takes 14 ns there. In steady oscillation the tail's drain rides about 0.35 V lower and the tail keeps 0.16 V above V_dsat.
 
 The ISF's DC term still moves with the tail current. It crosses zero near 56 µA of iref on the extracted core and reads 0.128 of the rms at 66 µA, against 0.180 at 66 µA before the pairs and the varactor were resized. `make isf-sweep` runs the bench at five currents, and the design notes give the curves and the three attempts.
 
-Project rows in `signoff/dalo.toml` hold the findings of the design reviews: bank plate and switch voltages (at most 1.13 V steady and 1.49 V during start-up, lowest plate -0.04 V), the tail's headroom, the division at the top of the band (16 at every corner), the idle buffer (0 prescaler edges) and the accuracy of the ISF bench. Two planted faults are caught on every run: a bias diode of half width fails `tail_headroom`, and a via left out between the NMOS pair and the tank trunk fails LVS. The open items, each with its reason, are in `signoff/pending`, which `make check` prints.
+Project rows in `signoff/dalo.toml` hold the findings of the design reviews: bank plate and switch voltages (at most 1.13 V steady and 1.49 V during start-up, lowest plate -0.04 V), the tail's headroom, the division at the top of the band (16 at every corner), the idle buffer (0 prescaler edges) and the accuracy of the ISF bench. Three planted faults are caught on every run: a bias diode of half width fails `tail_headroom`, a via left out between the NMOS pair and the tank trunk fails LVS, and a counter cleared on the gate's rising edge (review R4) fails `logic_bench`. The open items, each with its reason, are in `signoff/pending`, which `make check` prints.
+
+The counter's own bench (`make logic-bench`) runs the RTL in Icarus around a behavioural VCO and prescaler. It counts at the band ends of each corner, at 24.1 and 24.9 counts with the reference phase swept (k = 4 and 12), with the prescaler stopped before or inside a window, through a dropout and a window that recovers halfway, with illegal windows, a held start and a reset inside a window. Each check is written to `logic_checks.log` in the run folder, and a miss is also printed. The reset test (`make reset-test`) powers up four counters with unknown registers, resets them with the clocks running, stopped, without a prescaler and from power-up, and counts every output bit that is unknown afterwards.
 
 Each block's shortest bench has also been run outside CI at five crossings of process, supply and temperature (`make crossings`: ss at 1.6 V and 85 C, ff at 1.6 V and 85 C, ff at 1.98 V and -20 C, ff with res and cap high, ss with res and cap low). Every row is met there, with the extracted core, and `doc/crossings.md` gives every figure. The least margins are 0.19 V of tail headroom and 116 MHz of code overlap (both ss with res and cap low) and 17.4 ns of start-up there. The first run found the prescaler bench too short for a late first edge at ff and -20 C, and the bench now runs 44 ns.
 
@@ -80,7 +84,8 @@ The project needs these tools on the machine:
 | `signoff` | The project's sign-off. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending` |
 | ngspice 45 with XSPICE and d_cosim | Every bench |
 | Verilator 5 and ngspice's `vlnggen` script | The counter's d_cosim library |
-| Icarus Verilog, Yosys, OpenROAD | The reset test and the flow of the counter (not built yet) |
+| Icarus Verilog 13 | The counter's logic bench and reset test |
+| Yosys, OpenROAD | The flow of the counter (not built yet) |
 | Python 3 with numpy, scipy and pytest | The tests in `tests/` |
 | The SKY130 PDK under `$PDK_ROOT` | Device models |
 | KLayout's Python module (`$PYTHON_EXE`), Magic and netgen | The core's layout, its DRC, extraction and LVS |
@@ -100,6 +105,8 @@ Each bench carries a time limit (`minutes` in `signoff/dalo.toml`). The CPU time
 | count | dalo_vco with dalo_counter through d_cosim, 325 ns | 189 s |
 | isf | dalo_core with its buffers and detector, six runs of 300 ns at 1 ps (three currents in sign-off) | 657 s a current |
 | balance | operating point of dalo_vco on the schematic | about 12 s |
+| logic | dalo_counter in Icarus around the behavioural VCO, 7.9 ms simulated | 10 s |
+| reset | four dalo_counter instances in Icarus from power-up | 1.5 s |
 
 ## Files
 
@@ -109,6 +116,7 @@ Each bench carries a time limit (`minutes` in `signoff/dalo.toml`). The CPU time
 | `benches/` | ngspice decks, one a bench, and `vco_code3.sp`, the stimulus that main, power, count and balance share |
 | `layout/` | The core's klayout.db script, the finger merge of its extraction and the script behind `doc/layout.png` |
 | `rtl/` | dalo_counter, its d_cosim wrapper and the make fragment that builds it |
+| `tb/` | The counter's self-checking bench, its behavioural VCO and prescaler, the reset test and their make fragment |
 | `signoff/` | Locked limits, the configurations (whole VCO, drawn core, balance point) and the pending list |
 | `crossings/` | The configuration that adds the crossings for `make crossings` |
 | `tests/` | pytest checks, their inputs in `tests/cases/` and the planted faults in `tests/faults/` |
