@@ -21,33 +21,34 @@ No limit of the specification was eased by any review.
      - serious
      - The typical span is widened (0.2 pF bank step, 1.62 pF fixed MIM) so both band edges are
        covered at ss_cold and ff_hot.
-     - ``coverage`` at every corner. Met: 2.104 to 2.544 GHz at ss_cold and 2.266 to
-       2.680 GHz at ff_hot. The crossings ff with cap-high and ss with cap-low are not run
-       yet (pending).
+     - ``coverage`` at every corner. Met on the extracted core: 2.080 to 2.591 GHz at
+       ss_cold and 2.158 to 2.675 GHz at ff_hot. ``make crossings`` (outside CI) runs ff with
+       cap-high and ss with cap-low, met with at least 116 MHz of code overlap.
    * - R2
      - Pair capacitance was budgeted at 0.45 pF a node but equal gm at 1.75 mA needs about
        1.1 pF, which pulls the centre code low and costs the tail its headroom.
      - serious
      - The fixed MIM was set from the simulated frequency. The tail stack is printed by
        ``main`` at every corner.
-     - ``main`` prints the headroom voltages and gm of each pair. The pairs measure
-       1.16 pF a node and code 3 runs at 2.442 GHz at tt. Open at ss_cold, where the stack
-       does not close and the tail runs in triode (see the design notes).
+     - ``main`` at every corner, and ``balance`` for the operating point on the schematic.
+       Code 3 runs at 2.448 GHz at tt on the extracted core. The tail's steady headroom is
+       covered by C1 (met, 0.16 V at ss_cold).
    * - R3
      - One pulse of 1 % of q_max moves the phase by a few mrad, close to the integration
        error, and separate runs per phase overrun the CPU budget.
      - serious
      - One settled run with 32 pulses 8 ns apart, a reference run with the same source at
        zero amplitude, 1 ps steps, and the odd part of +Δq and -Δq.
-     - ``isf`` at tt. Met: 0.041 at 1 % and 0.5 % alike, and the zero pulse with its
-       edges moved by T/4 reads |Γ| of 0.0019. The bench takes 290 CPU-seconds.
+     - ``isf`` at tt on the extracted core. Met: the ratio reads 0.045 and the 1 % and 0.5 %
+       pulses agree within 0.0002, and the zero pulse with its edges moved by T/4 reads |Γ|
+       of 0.0004. The bench takes 657 CPU-seconds a current.
    * - R4
      - Clearing the count on the rising edge of the synchronised gate swallows the first
        div_clk edge, so the count reads one low.
      - serious
      - The count is held at zero while the synchronised gate is low and counts every edge
        while it is high.
-     - ``count`` at every corner, met (at most 0.44 counts). ``logic`` runs 24.1 and 24.9
+     - ``count`` at every corner, met (at most 0.48 counts). ``logic`` runs 24.1 and 24.9
        counts at k = 4 and 12 over 32 reference phases, all within one count. Met. The fault
        ``counter_first_edge_cleared`` fails it.
    * - R5
@@ -82,16 +83,18 @@ No limit of the specification was eased by any review.
        junctions each cycle.
      - moderate
      - Off plates are biased near vdd/2 through res_high_po.
-     - ``main`` and ``startup`` at every corner. Met: at most 1.18 V steady and 1.67 V
-       during start-up, both at ff_hot.
+     - ``main`` and ``startup`` at every corner. Met on the extracted core: at most 1.13 V
+       steady and 1.49 V during start-up, both at ff_hot.
    * - R10
      - With a dead tank, the buffer output rests mid-rail and the prescaler free-runs, so
        the counter reports a count.
      - moderate
      - The output inverter's trip point is moved away from the self-bias point so the output
        rests at a rail.
-     - ``buffer`` at every corner. Met: 0 edges. The count bench with iref at 0 is not
-       run yet (pending).
+     - ``buffer`` at every corner. Met: 0 edges. ``count`` also runs with iref at 0 at every
+       corner, and the project rows ``dead_tank_done``, ``dead_tank_count`` and
+       ``dead_tank_pass`` want done 1, no count without error, and pass 0. Met at tt
+       (count 0, error 1).
    * - B1
      - With one shared mid-rail divider, plates of bits that are on load it, so at code 6
        the off plates of bit 0 swing below vss and their junctions conduct.
