@@ -60,5 +60,10 @@ crossings: build
 	status=$$?; \
 	$(PYTHON) doc/crossings_table.py build/crossings/spec doc/crossings.md && exit $$status
 
+# the counter's OpenROAD flow, as its bench runs it, into build/orfs
+.PHONY: flow
+flow:
+	flow/run.sh
+
 clean:
 	rm -rf build
