@@ -202,3 +202,17 @@ The schematic carried an estimate of 0.25 pF of wiring on each tank node. The ex
 ### Varactor stacks that merged with the pair's vias
 
 For the resized core the PMOS pair has 104 fingers of 4.92 µm and the varactor 200 of 5 µm, in four rows beside the pair's rows. Both brought their tank bus to the same met3 strip at the same x, at heights 0.08 µm apart, so their via1 and via2 arrays overlapped into cuts longer than the rule (72 via.1a_b and 56 via2.1a_b in KLayout). The varactor's stacks now sit beside the pair's, between the strip and the trunk's edge.
+
+## dalo_counter flow
+
+### Ripple incrementer on div_clk
+
+The first run mapped the 13-bit edge counter through the platform's adder map, which built it from a chain of twelve half-adder cells. At the slow corner the path from `div_count[0]` to `div_count[10]` took 6.2 ns against 5.3 ns, so the worst setup slack was -0.90 ns. With `ADDER_MAP_FILE` left empty, abc builds the increment from plain gates, and the same path now leaves 0.35 ns at ss and -40 C.
+
+### Pins on the last power strap
+
+Sized from a 40 % utilisation, the die came out 97.9 µm wide, and the last met4 strap fell at x = 96.4 µm, under the met3 pins on the right edge. Its via stack left five met3 spacing violations (VSS against `band_lo[8]`, `done`, `error` and others) that the router could not clear, and detailed routing ran for ten minutes. The core is now fixed at 5 to 95 µm in a 100 µm die, which keeps every strap at least 5 µm from the pins. Routing is clean after its first iterations and takes about a minute.
+
+### Slow corner that was not the slowest
+
+The first slow corner was `ss_100C_1v60`. At 1.6 V the cells are slower cold than hot, and timing the routed counter one corner at a time gave 0.68 ns of setup slack with `ss_100C_1v60` and only 0.20 ns with `ss_n40C_1v60`. The flow now repairs against `ss_n40C_1v60`, which also brackets the project's ss_cold corner (1.6 V, -20 C). For hold, `ff_n40C_1v95` is the faster of the two 1.95 V views (0.105 ns against 0.119 ns), so it stays the fast corner.
