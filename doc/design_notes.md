@@ -212,3 +212,17 @@ For the resized core the PMOS pair has 104 fingers of 4.92 µm and the varactor 
 ### Dead tank that was never reported
 
 With iref at 0 (`signoff sim signoff/dalo.toml count --corner tt --at iref_bias=0`, extracted core) the tank died out after its initial kick and the prescaler stood still, but the run ended at 325 ns with done still low. The counter's time-out comes 64 reference cycles (640 ns) after the gate closes, so the bench stopped before the counter could flag the dead clock. The run now goes to 1 µs and stops once done is raised, which keeps a live tank's run at about 300 ns. The dead tank then reads count 0, pass 0, error 1 and done 1. An earlier scratch copy of the deck had stopped at 45 ns with "Timestep too small" on the bank2 source. That failure did not come back with the extracted core and the parameter set by signoff, and its cause was not found.
+
+## dalo_counter flow
+
+### Ripple incrementer on div_clk
+
+The first run mapped the 13-bit edge counter through the platform's adder map, which built it from a chain of twelve half-adder cells. At the slow corner the path from `div_count[0]` to `div_count[10]` took 6.2 ns against 5.3 ns, so the worst setup slack was -0.90 ns. With `ADDER_MAP_FILE` left empty, abc builds the increment from plain gates, and the same path now leaves 0.35 ns at ss and -40 C.
+
+### Pins on the last power strap
+
+Sized from a 40 % utilisation, the die came out 97.9 µm wide, and the last met4 strap fell at x = 96.4 µm, under the met3 pins on the right edge. Its via stack left five met3 spacing violations (VSS against `band_lo[8]`, `done`, `error` and others) that the router could not clear, and detailed routing ran for ten minutes. The core is now fixed at 5 to 95 µm in a 100 µm die, which keeps every strap at least 5 µm from the pins. Routing is clean after its first iterations and takes about a minute.
+
+### Slow corner that was not the slowest
+
+The first slow corner was `ss_100C_1v60`. At 1.6 V the cells are slower cold than hot, and timing the routed counter one corner at a time gave 0.68 ns of setup slack with `ss_100C_1v60` and only 0.20 ns with `ss_n40C_1v60`. The flow now repairs against `ss_n40C_1v60`, which also brackets the project's ss_cold corner (1.6 V, -20 C). For hold, `ff_n40C_1v95` is the faster of the two 1.95 V views (0.105 ns against 0.119 ns), so it stays the fast corner.
