@@ -26,11 +26,13 @@ cwire div 0 3f
 set num_threads=1
 save vdd xvco.tankp xvco.tankn
 
+* supply is made in the constants plot, so that destroy all keeps it
+let supply = 0
+let failures = 0
 op
 let supply = v(vdd)
 destroy all
 
-let failures = 0
 let code = 0
 while code < 8
   let bit0 = code % 2
