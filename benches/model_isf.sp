@@ -1,0 +1,21 @@
+* dalo model: impulse sensitivity of both tank nodes, charge pulses alternating between them
+.include "${SIGNOFF_HEADER}"
+.include "${SIGNOFF_NETLIST}"
+.include "${ROOT}/benches/core_code3.sp"
+
+* Pulses of 3 ps of charge time, 1 ps edges. Each tankn pulse follows a tankp pulse by a
+* whole number of periods, so both nodes see the same phases, and each pair moves on by a
+* fraction of the period.
+iinjp 0 tankp pulse(0 ${CURRENT} ${FIRST_P} 1p 1p 2p ${REPEAT} ${PULSES})
+iinjn 0 tankn pulse(0 ${CURRENT} ${FIRST_N} 1p 1p 2p ${REPEAT} ${PULSES})
+
+.ic v(tankp)={0.7+0.0005} v(tankn)={0.7-0.0005}
+
+.control
+set num_threads=1
+save tankp tankn xcore.top
+tran 1p ${STOP} ${KEEP_FROM} 1p
+let vd = v(tankp) - v(tankn)
+wrdata ${OUTPUT} ${VECTORS}
+.endc
+.end

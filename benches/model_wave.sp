@@ -1,0 +1,19 @@
+* dalo model: settled tank waveform of the whole VCO at one supply and tuning voltage
+.include "${SIGNOFF_HEADER}"
+.include "${SIGNOFF_NETLIST}"
+.include "${ROOT}/cells/dalo_vco.spice"
+.include "${ROOT}/benches/vco_code3.sp"
+
+.control
+set num_threads=1
+save xvco.tankp xvco.tankn xvco.xcore.top
+alter vdd dc = ${SUPPLY}
+alter vbank0 dc = ${SUPPLY}
+alter vbank1 dc = ${SUPPLY}
+alter vtune dc = ${TUNE}
+
+* the main bench's step; only the settled end is kept
+tran 2p ${STOP} ${KEEP_FROM} 4p
+wrdata ${OUTPUT} v(xvco.tankp) v(xvco.tankn) v(xvco.xcore.top)
+.endc
+.end

@@ -1,0 +1,1 @@
+"""Phase-noise and frequency model of the DALO tank."""

@@ -1,0 +1,215 @@
+"""The model's command bench: its own simulations at one corner, then phase noise and frequency."""
+import csv
+import math
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from model import frequency, isf, noise, ngspice, phase_noise
+
+SUPPLIES = (1.6, 1.8, 1.98)
+TUNE_STEPS = 5
+
+# C-V points across each node's swing, and the AC drive on each node
+LEVELS = 49
+DRIVE = 0.5
+
+# whole VCO runs from 1 mV and is settled well before 20 ns at every corner
+WAVE_STOP = 30e-9
+WAVE_KEEP = 19e-9
+
+# Sixteen phases at both nodes take one pair of runs of 280 ns at 1 ps, a third of the
+# isf bench's time, which injects at tankp alone at 32 phases.
+PHASES = 16
+FIRST_PULSE = 20e-9
+PULSE_FRACTION = 0.01
+FLICKER_OFFSET = 1e6
+
+NOTE = ("model: phase noise is an estimate from .noise densities with the tank held at points along one cycle, "
+        "since ngspice has no periodic noise analysis")
+
+
+def vco_circuit():
+    return f'.include "{ngspice.ROOT}/cells/dalo_vco.spice"\n.include "{ngspice.ROOT}/benches/vco_code3.sp"'
+
+
+def core_circuit():
+    return f'.include "{ngspice.ROOT}/benches/core_code3.sp"'
+
+
+def numbers(values):
+    return " ".join(f"{value:.6f}" for value in values)
+
+
+def name_of(volts):
+    return f"{volts:.2f}".rstrip("0").replace(".", "v")
+
+
+class Bench:
+    def __init__(self, folder, supply):
+        self.folder = Path(folder)
+        self.supply = supply
+        self.inductor = frequency.read_inductor(os.environ["SIGNOFF_NETLIST"])
+
+    def run(self, template, values, name):
+        return ngspice.run(template, values, self.folder, name)
+
+    # Whole VCO
+
+    def vco_waveform(self, supply, tune, name):
+        output = f"{name}.txt"
+        self.run("model_wave.sp", dict(SUPPLY=supply, TUNE=tune, STOP=WAVE_STOP, KEEP_FROM=WAVE_KEEP, OUTPUT=output), name)
+        time, tankp, tankn, top = ngspice.read_table(self.folder / output, 3)
+        return frequency.settled_waveform(time, tankp, tankn, top)
+
+    def capacitance(self, circuit, nodes, wave, supply, tune, name):
+        """C_eff of both nodes, with the tank held along the trajectory of wave."""
+        centre = (wave.centre_p + wave.centre_n) / 2
+        reach = 1.15 * max(wave.amplitude_p, wave.amplitude_n) + abs(wave.centre_p - wave.centre_n)
+        levels = np.linspace(centre - reach, centre + reach, LEVELS)
+        tankp, tankn, top = nodes
+        log = self.run("model_cv.sp", dict(CIRCUIT=circuit, TANKP=tankp, TANKN=tankn, TOP=top, CENTER=f"{centre:.6f}",
+                                           TOP_MEAN=f"{wave.top:.6f}", SUPPLY=supply, TUNE=tune, LEVELS=numbers(levels),
+                                           FREQUENCY=f"{wave.frequency:.6e}"), name)
+        level_p, level_n, real_p, imag_p, real_n, imag_n = ngspice.tagged_rows(log, "cv").T
+        if len(level_p) != LEVELS:
+            raise ngspice.SimulationError(f"{name}: {len(level_p)} of {LEVELS} C-V points")
+        curve_p, curve_n = frequency.node_capacitances(level_p, level_n, real_p + 1j * imag_p, real_n + 1j * imag_n,
+                                                       DRIVE, wave.frequency, self.inductor)
+        return (frequency.effective_capacitance(curve_p, wave.centre_p, wave.amplitude_p),
+                frequency.effective_capacitance(curve_n, wave.centre_n, wave.amplitude_n))
+
+    def model_frequency(self, wave, supply, tune, name):
+        nodes = ("xvco.tankp", "xvco.tankn", "xvco.xcore.top")
+        capacitance_p, capacitance_n = self.capacitance(vco_circuit(), nodes, wave, supply, tune, name)
+        return frequency.tank_frequency(capacitance_p, capacitance_n, self.inductor), capacitance_p, capacitance_n
+
+    # Core for the ISF and the noise
+
+    def core_runs(self, name, current, train, stop, keep_from, vectors, output):
+        self.run("model_isf.sp", dict(CURRENT=f"{current:.6e}", FIRST_P=f"{train.first:.6e}",
+                                      FIRST_N=f"{train.first + train.spacing:.6e}",
+                                      REPEAT=f"{2 * train.spacing + train.period / train.phases:.9e}", PULSES=train.phases,
+                                      STOP=f"{stop:.6e}", KEEP_FROM=f"{keep_from:.6e}", OUTPUT=output, VECTORS=vectors), name)
+        return ngspice.read_table(self.folder / output, 3 if "xcore.top" in vectors else 1)
+
+    def isf_and_noise(self, report):
+        """Settled core, its tank, the ISF of both nodes and the noise at the same phases."""
+        guess = isf.PulseTrain(FIRST_PULSE, 8e-9, 0.41e-9, PHASES)
+        time, tankp, tankn, top = self.core_runs("core_settle", 0.0, guess, FIRST_PULSE, 0.0,
+                                                 "v(tankp) v(tankn) v(xcore.top)", "core_settle.txt")
+        settled = time > 12e-9
+        wave = frequency.settled_waveform(time[settled], tankp[settled], tankn[settled], top[settled])
+        period = 1 / wave.frequency
+
+        capacitance_p, capacitance_n = self.capacitance(core_circuit(), ("tankp", "tankn", "xcore.top"), wave, self.supply,
+                                                        self.supply / 2, "core_cv")
+        tank = phase_noise.Tank(capacitance_p, capacitance_n, wave.amplitude_p, wave.amplitude_n)
+
+        # The odd part of the +q and -q runs cancels the simulator's own phase error, so no
+        # reference run is needed. The settled run stands for the unperturbed waveform.
+        train = isf.PulseTrain(FIRST_PULSE, isf.spacing_for(period), period, PHASES)
+        charge = PULSE_FRACTION * min(tank.q_max_p, tank.q_max_n)
+        current = charge / isf.PULSE_CHARGE_TIME
+        runs = [self.core_runs(f"isf_{sign}", scale * current, train, train.stop(), FIRST_PULSE - 3e-9, "vd", f"isf_{sign}.txt")
+                for sign, scale in (("plus", 1), ("minus", -1))]
+        response = isf.extract(train, charge, *runs)
+        table = phase_noise.IsfTable(response.phase, response.sensitivity_p * tank.q_max_p, response.sensitivity_n * tank.q_max_n)
+        phase_noise.write_isf(self.folder / "isf.csv", table)
+        phase_noise.write_tank(self.folder / "tank.csv", tank)
+
+        # the tank held where the settled waveform is at each ISF phase, in its last whole period
+        rising, _ = isf.zero_crossings(time, tankp - tankn)
+        start = rising[rising < time[-1] - period][-1]
+        instants = start + table.phase / (2 * math.pi) * period
+        held = {key: numbers(np.interp(instants, time, value)) for key, value in (("HELD_P", tankp), ("HELD_N", tankn), ("HELD_TOP", top))}
+        points = self.folder / "noise"
+        points.mkdir(exist_ok=True)
+        ngspice.run("model_noise.sp", held | dict(FREQUENCY=f"{wave.frequency:.6e}", FREQUENCY_ABOVE=f"{1.001 * wave.frequency:.6e}"),
+                    points, "noise")
+        noise.write_table(self.folder / "noise.csv", noise.collect(points, table.phase))
+
+        report["core_f_ghz"] = wave.frequency / 1e9
+        for node in ("p", "n"):
+            gamma = getattr(table, f"gamma_{node}")
+            report[f"gamma_rms_{node}"] = table.rms(gamma)
+            report[f"gamma_dc_{node}"] = table.dc(gamma)
+            report[f"gamma_dc_over_rms_{node}"] = abs(table.dc(gamma)) / table.rms(gamma)
+            report[f"q_max_{node}_pc"] = getattr(tank, f"q_max_{node}") * 1e12
+            report[f"c_node_{node}_pf"] = getattr(tank, f"capacitance_{node}") * 1e12
+            report[f"amplitude_{node}_v"] = getattr(tank, f"amplitude_{node}")
+
+
+def phase_noise_figures(folder, report):
+    """The estimate from the tables that the bench wrote, as figures, and its largest contributors."""
+    table = phase_noise.read_isf(folder / "isf.csv")
+    tank = phase_noise.read_tank(folder / "tank.csv")
+    densities = noise.read_table(folder / "noise.csv")
+    result = phase_noise.estimate(table, tank, densities, FLICKER_OFFSET, noise.device)
+    report["pn_1mhz_dbc"] = phase_noise.dbc(result.total)
+    report["pn_white_1mhz_dbc"] = phase_noise.dbc(result.white)
+    if result.flicker > 0:
+        report["pn_flicker_1mhz_dbc"] = phase_noise.dbc(result.flicker)
+    report["corner_1f3_khz"] = result.corner / 1e3
+    return sorted(result.by_device.items(), key=lambda item: -item[1])[:5]
+
+
+def main():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    supply = float(os.environ["SIGNOFF_VDD"])
+    bench = Bench(folder, supply)
+    report = {}
+
+    # frequency at the main bench's operating point, from the transistors and from the model
+    main_wave = bench.vco_waveform(supply, supply / 2, "wave_main")
+    model_main, capacitance_p, capacitance_n = bench.model_frequency(main_wave, supply, supply / 2, "cv_main")
+    report["f_transient_ghz"] = main_wave.frequency / 1e9
+    report["f_model_ghz"] = model_main / 1e9
+    report["c_eff_p_pf"] = capacitance_p * 1e12
+    report["c_eff_n_pf"] = capacitance_n * 1e12
+    report["freq_error_pct"] = frequency.error_percent(model_main, main_wave.frequency)
+
+    # Frequency against supply (mid-tune at each) and against vtune. The model keeps the main
+    # point's waveform and takes the C-V at each point; the transistors run at the ends.
+    points = [("supply", volts, volts / 2, name_of(volts)) for volts in SUPPLIES]
+    points += [("tune", supply, step * supply / (TUNE_STEPS - 1), str(step)) for step in range(TUNE_STEPS)]
+    ends = {(kind, label) for kind, label in [("supply", name_of(SUPPLIES[0])), ("supply", name_of(SUPPLIES[-1])),
+                                               ("tune", "0"), ("tune", str(TUNE_STEPS - 1))]}
+    rows, compared = [], ([], [])
+    for kind, volts, tune, label in points:
+        if math.isclose(volts, supply) and math.isclose(tune, supply / 2):
+            model, transient = model_main, main_wave.frequency
+        else:
+            model = bench.model_frequency(main_wave, volts, tune, f"cv_{kind}_{label}")[0]
+            transient = bench.vco_waveform(volts, tune, f"wave_{kind}_{label}").frequency if (kind, label) in ends else math.nan
+        report[f"f_model_{kind}_{label}_ghz"] = model / 1e9
+        if not math.isnan(transient):
+            report[f"f_transient_{kind}_{label}_ghz"] = transient / 1e9
+            compared[0].append(model)
+            compared[1].append(transient)
+        rows.append((kind, volts, tune, model / 1e9, transient / 1e9))
+    report["sweep_error_max_pct"] = frequency.worst_error(*compared)[0]
+    with open(folder / "frequency_sweep.csv", "w", newline="") as out:
+        writer = csv.writer(out)
+        writer.writerow(("sweep", "vdd_v", "vtune_v", "model_ghz", "transient_ghz"))
+        for kind, volts, tune, model, transient in rows:
+            writer.writerow((kind, f"{volts:.4g}", f"{tune:.4g}", f"{model:.6f}", "" if math.isnan(transient) else f"{transient:.6f}"))
+
+    bench.isf_and_noise(report)
+    largest = phase_noise_figures(folder, report)
+
+    print(NOTE)
+    print("model: largest shares of the 1/f^2 region: " + ", ".join(f"{name} {100 * share:.1f} %" for name, share in largest))
+    for name, value in report.items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (ngspice.SimulationError, isf.IsfError, noise.NoiseFileError, phase_noise.ModelInputError,
+            frequency.FrequencyError, KeyError) as failure:
+        print(f"model failed: {failure}", file=sys.stderr)
+        sys.exit(1)

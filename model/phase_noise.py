@@ -1,0 +1,219 @@
+"""Phase noise of the tank from its ISF and the noise densities at its nodes (Hajimiri and Lee).
+
+For one-sided densities i_n^2/df, the 1/f^2 region is
+
+    L(dw) = sum over sources of  <G(theta)^2 i_n^2/df> / (2 dw^2),
+    G = Gamma_p h_p / q_max,p + Gamma_n h_n / q_max,n,
+
+with each source's contributions at both tank nodes added before squaring, and the 1/f^3
+region is the same with <G>^2 and each source's flicker density at the offset.
+"""
+import csv
+import dataclasses
+import math
+from pathlib import Path
+
+import numpy as np
+
+from model.isf import circular_mean
+
+
+class ModelInputError(RuntimeError):
+    pass
+
+
+@dataclasses.dataclass
+class Tank:
+    """Large-signal capacitance and amplitude of each node, whose product is the node's q_max."""
+    capacitance_p: float
+    capacitance_n: float
+    amplitude_p: float
+    amplitude_n: float
+
+    @property
+    def q_max_p(self):
+        return self.capacitance_p * self.amplitude_p
+
+    @property
+    def q_max_n(self):
+        return self.capacitance_n * self.amplitude_n
+
+
+@dataclasses.dataclass
+class IsfTable:
+    phase: np.ndarray
+    gamma_p: np.ndarray
+    gamma_n: np.ndarray
+
+    def dc(self, gamma):
+        return circular_mean(self.phase, gamma)
+
+    def rms(self, gamma):
+        return math.sqrt(circular_mean(self.phase, gamma ** 2))
+
+
+def _rows(path, columns, what):
+    path = Path(path)
+    if not path.is_file():
+        raise ModelInputError(f"{what} {path} is missing")
+    with open(path, newline="") as source:
+        reader = csv.reader(source)
+        if tuple(next(reader, ())) != columns:
+            raise ModelInputError(f"{what} {path} does not begin with the columns {','.join(columns)}")
+        rows = list(reader)
+    if not rows:
+        raise ModelInputError(f"{what} {path} has no rows")
+    for number, row in enumerate(rows, start=2):
+        if len(row) != len(columns):
+            raise ModelInputError(f"{what} {path}, line {number}: not a row of {len(columns)} columns")
+    return rows
+
+
+def _number(text, path, what):
+    try:
+        value = float(text)
+    except ValueError:
+        raise ModelInputError(f"{what} {path}: {text!r} is not a number") from None
+    if not math.isfinite(value):
+        raise ModelInputError(f"{what} {path}: {text!r} is not finite")
+    return value
+
+
+ISF_COLUMNS = ("phase_rad", "gamma_p", "gamma_n")
+TANK_COLUMNS = ("node", "capacitance_f", "amplitude_v")
+
+
+def write_isf(path, table):
+    with open(path, "w", newline="") as out:
+        writer = csv.writer(out)
+        writer.writerow(ISF_COLUMNS)
+        for row in zip(table.phase, table.gamma_p, table.gamma_n):
+            writer.writerow([f"{value:.10g}" for value in row])
+
+
+def read_isf(path):
+    rows = _rows(path, ISF_COLUMNS, "ISF table")
+    values = np.array([[_number(text, path, "ISF table") for text in row] for row in rows])
+    if len(values) < 4:
+        raise ModelInputError(f"ISF table {path} has {len(values)} phases, too few for one period")
+    return IsfTable(*values.T)
+
+
+def write_tank(path, tank):
+    with open(path, "w", newline="") as out:
+        writer = csv.writer(out)
+        writer.writerow(TANK_COLUMNS)
+        writer.writerow(["tankp", f"{tank.capacitance_p:.10g}", f"{tank.amplitude_p:.10g}"])
+        writer.writerow(["tankn", f"{tank.capacitance_n:.10g}", f"{tank.amplitude_n:.10g}"])
+
+
+def read_tank(path):
+    rows = {row[0]: [_number(text, path, "tank table") for text in row[1:]] for row in _rows(path, TANK_COLUMNS, "tank table")}
+    if set(rows) != {"tankp", "tankn"}:
+        raise ModelInputError(f"tank table {path} must give tankp and tankn, not {', '.join(sorted(rows))}")
+    if min(rows["tankp"] + rows["tankn"]) <= 0:
+        raise ModelInputError(f"tank table {path}: a capacitance or amplitude is not positive")
+    return Tank(rows["tankp"][0], rows["tankn"][0], rows["tankp"][1], rows["tankn"][1])
+
+
+def effective_white(isf, tank, source):
+    """G^2 i_n^2/df of one generator at each phase, in 1/(s^2 Hz).
+
+    |Gp hp + Gn hn|^2 S = Gp^2 |hp|^2 S + Gn^2 |hn|^2 S + Gp Gn (|hp + hn|^2 - |hp|^2 - |hn|^2) S,
+    where G = Gamma/q_max of each node.
+    """
+    weight_p = isf.gamma_p / tank.q_max_p
+    weight_n = isf.gamma_n / tank.q_max_n
+    cross = source.sum - source.p - source.n
+    return weight_p ** 2 * source.p + weight_n ** 2 * source.n + weight_p * weight_n * cross
+
+
+def signed_amplitudes(source):
+    """Current amplitudes (A/sqrt(Hz)) of one generator at each node, with their signs.
+
+    The node that takes more of the generator's power over the cycle is taken positive, and
+    the other node's sign at each phase comes from the cross term. This holds for a source
+    whose path to each node keeps its sign over the cycle, such as a drain current or the
+    tail current through the pair.
+    """
+    amplitude_p, amplitude_n = np.sqrt(source.p), np.sqrt(source.n)
+    opposite = (source.sum - source.p - source.n) < 0
+    if source.p.sum() >= source.n.sum():
+        return amplitude_p, np.where(opposite, -amplitude_n, amplitude_n)
+    return np.where(opposite, -amplitude_p, amplitude_p), amplitude_n
+
+
+def effective_dc(isf, tank, source):
+    """<G i_n> of one generator over the cycle, in 1/(s sqrt(Hz)); its square sets the 1/f^3 region."""
+    amplitude_p, amplitude_n = signed_amplitudes(source)
+    return circular_mean(isf.phase, isf.gamma_p * amplitude_p / tank.q_max_p + isf.gamma_n * amplitude_n / tank.q_max_n)
+
+
+def dbc(value):
+    return 10 * math.log10(value) if value > 0 else -math.inf
+
+
+@dataclasses.dataclass
+class Estimate:
+    offset: float
+    white: float  # L in the 1/f^2 region at the offset, 1/Hz
+    flicker: float  # L in the 1/f^3 region at the offset, 1/Hz
+    corner: float  # Hz, where the two regions meet
+    by_device: dict  # share of the 1/f^2 region
+
+    @property
+    def total(self):
+        return self.white + self.flicker
+
+
+def _matched(isf, table):
+    if len(isf.phase) != len(table.phase) or not np.allclose(isf.phase, table.phase, atol=1e-6):
+        raise ModelInputError("the noise table is not held at the phases of the ISF table")
+
+
+def estimate(isf, tank, table, offset=1e6, device=lambda name: name):
+    """Phase noise at the offset, and the 1/f^3 corner."""
+    _matched(isf, table)
+    omega = 2 * math.pi * offset
+
+    per_source = {name: circular_mean(isf.phase, effective_white(isf, tank, source)) for name, source in table.white.items()}
+    white_sum = sum(per_source.values())
+    if white_sum <= 0:
+        raise ModelInputError("the white sources give no phase noise")
+    by_device = {}
+    for name, value in per_source.items():
+        by_device[device(name)] = by_device.get(device(name), 0) + value / white_sum
+
+    frequencies = sorted(table.flicker)
+    flicker_sum = [sum(effective_dc(isf, tank, source) ** 2 for source in table.flicker[frequency].values()) for frequency in frequencies]
+    at_offset, corner = _flicker_at(frequencies, flicker_sum, offset, white_sum)
+    return Estimate(offset, white_sum / (2 * omega ** 2), at_offset / (2 * omega ** 2), corner, by_device)
+
+
+def _flicker_at(frequencies, values, offset, white):
+    """The flicker term at the offset and the frequency where it equals the white term.
+
+    Between the analysed frequencies the term is interpolated on log scales, and beyond them
+    it follows the slope of the nearest pair.
+    """
+    if len(frequencies) < 2:
+        raise ModelInputError("flicker densities are needed at two frequencies at least")
+    if not any(values):
+        return 0.0, 0.0
+    if min(values) <= 0:
+        raise ModelInputError("a flicker density vanishes at one frequency but not at another")
+    log_f, log_v = np.log(frequencies), np.log(values)
+    if np.any(np.diff(log_v) >= 0):
+        raise ModelInputError("the flicker term does not fall with frequency")
+    at_offset = math.exp(_line(math.log(offset), log_f, log_v))
+    corner = math.exp(_line(math.log(white), log_v[::-1], log_f[::-1]))
+    return at_offset, corner
+
+
+def _line(x, xs, ys):
+    """Piecewise-linear y(x) through the points, extended by the end segments."""
+    if x <= xs[0]:
+        return ys[0] + (x - xs[0]) * (ys[1] - ys[0]) / (xs[1] - xs[0])
+    if x >= xs[-1]:
+        return ys[-1] + (x - xs[-1]) * (ys[-1] - ys[-2]) / (xs[-1] - xs[-2])
+    return float(np.interp(x, xs, ys))
