@@ -108,7 +108,7 @@ class Waveform:
     top: float = math.nan
 
 
-def settled_waveform(time, tankp, tankn, top=None, cycles=None):
+def settled_waveform(time, tankp, tankn, top=None):
     """The waveform over the whole periods between the first and last rising crossing of tankp - tankn."""
     time = np.asarray(time, float)
     difference = np.asarray(tankp) - np.asarray(tankn)
@@ -117,26 +117,26 @@ def settled_waveform(time, tankp, tankn, top=None, cycles=None):
     if len(index) < 3:
         raise FrequencyError("fewer than three rising crossings, so the tank is not oscillating")
     crossing = time[index] - difference[index] * (time[index + 1] - time[index]) / (difference[index + 1] - difference[index])
-    if cycles:
-        crossing = crossing[-cycles - 1:]
     start, stop = crossing[0], crossing[-1]
     frequency = (len(crossing) - 1) / (stop - start)
-    window = (time >= start) & (time <= stop)
+    window = (time > start) & (time < stop)
     if window.sum() < 20 * (len(crossing) - 1):
         raise FrequencyError("too few samples a period to read the waveform")
-    span = time[window]
+    span = np.concatenate([[start], time[window], [stop]])
     phase = 2 * math.pi * frequency * (span - start)
 
+    def part(value):
+        value = np.asarray(value, float)
+        return np.concatenate([[np.interp(start, time, value)], value[window], [np.interp(stop, time, value)]])
+
     def mean(value):
-        return np.trapezoid(value[window], span) / (stop - start)
+        return np.trapezoid(part(value), span) / (stop - start)
 
     def fundamental(value):
-        part = value[window] * np.exp(-1j * phase)
-        return 2 * abs(np.trapezoid(part, span) / (stop - start))
+        return 2 * abs(np.trapezoid(part(value) * np.exp(-1j * phase), span) / (stop - start))
 
-    tankp, tankn = np.asarray(tankp), np.asarray(tankn)
     return Waveform(frequency, mean(tankp), mean(tankn), fundamental(tankp), fundamental(tankn),
-                    mean(np.asarray(top)) if top is not None else math.nan)
+                    mean(top) if top is not None else math.nan)
 
 
 def error_percent(model, transient):

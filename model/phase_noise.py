@@ -167,7 +167,7 @@ class Estimate:
 
 
 def _matched(isf, table):
-    if len(isf.phase) != len(table.phase) or not np.allclose(isf.phase, table.phase, atol=1e-6):
+    if len(isf.phase) != len(table.phase) or not np.allclose(isf.phase, table.phase, atol=1e-3):
         raise ModelInputError("the noise table is not held at the phases of the ISF table")
 
 

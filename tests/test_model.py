@@ -1,0 +1,295 @@
+"""The phase-noise and frequency model against cases with a closed-form answer."""
+import math
+import shutil
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases" / "model"
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(CASES))
+
+import write_cases as case  # noqa: E402
+from model import frequency, isf, noise, phase_noise  # noqa: E402
+
+OFFSET = 1e6
+OMEGA = 2 * math.pi * OFFSET
+
+
+def load(folder):
+    folder = Path(folder)
+    return (phase_noise.read_isf(folder / "isf.csv"), phase_noise.read_tank(folder / "tank.csv"),
+            noise.read_table(folder / "noise.csv"))
+
+
+def copy_case(name, tmp_path):
+    target = tmp_path / name
+    shutil.copytree(CASES / name, target)
+    return target
+
+
+def test_cases_are_as_written(tmp_path, monkeypatch):
+    committed = {path.relative_to(CASES): path.read_text() for path in CASES.glob("*/*.csv")}
+    monkeypatch.setattr(case, "HERE", tmp_path)
+    case.write_all()
+    written = {path.relative_to(tmp_path): path.read_text() for path in tmp_path.glob("*/*.csv")}
+    assert written == committed
+
+
+# Sinusoidal ISF
+
+def sine_closed_form():
+    """Common source: G = 2 dc / q. Differential source: G = 2 first cos(theta) / q."""
+    q = case.SINE_CAPACITANCE * case.SINE_AMPLITUDE
+    white = (4 * case.SINE_DC ** 2 * case.SINE_COMMON + 2 * case.SINE_FIRST ** 2 * case.SINE_DIFFERENTIAL) / q ** 2
+    flicker = 4 * case.SINE_DC ** 2 * case.SINE_FLICKER / OFFSET / q ** 2
+    corner = 4 * case.SINE_DC ** 2 * case.SINE_FLICKER / (white * q ** 2)
+    return white / (2 * OMEGA ** 2), flicker / (2 * OMEGA ** 2), corner
+
+
+def test_sine_lands_on_its_closed_form():
+    white, flicker, corner = sine_closed_form()
+    result = phase_noise.estimate(*load(CASES / "sine"), OFFSET)
+    assert abs(phase_noise.dbc(result.total) - phase_noise.dbc(white + flicker)) < 0.5
+    assert abs(phase_noise.dbc(result.white) - phase_noise.dbc(white)) < 0.01
+    assert result.corner == pytest.approx(corner, rel=0.01)
+
+
+def test_sine_with_dc_sign_swapped_misses(tmp_path):
+    folder = copy_case("sine", tmp_path)
+    table = phase_noise.read_isf(folder / "isf.csv")
+    table.gamma_n = table.gamma_n - 2 * case.SINE_DC
+    phase_noise.write_isf(folder / "isf.csv", table)
+    white, flicker, _ = sine_closed_form()
+    result = phase_noise.estimate(*load(folder), OFFSET)
+    assert abs(phase_noise.dbc(result.total) - phase_noise.dbc(white + flicker)) > 0.5
+
+
+def test_sine_with_density_doubled_misses(tmp_path):
+    folder = copy_case("sine", tmp_path)
+    lines = (folder / "noise.csv").read_text().splitlines()
+    doubled = [lines[0]]
+    for line in lines[1:]:
+        cells = line.split(",")
+        doubled.append(",".join(cells[:5] + [repr(2 * float(cell)) for cell in cells[5:]]))
+    (folder / "noise.csv").write_text("\n".join(doubled) + "\n")
+    white, flicker, _ = sine_closed_form()
+    result = phase_noise.estimate(*load(folder), OFFSET)
+    assert abs(phase_noise.dbc(result.total) - phase_noise.dbc(white + flicker)) > 0.5
+
+
+def test_opposite_signs_add_before_squaring():
+    """Into tankp and out of tankn, with antiphase ISFs: |2 Gamma|^2, not 2 |Gamma|^2."""
+    q = case.SINE_CAPACITANCE * case.SINE_AMPLITUDE
+    expected = 2 * case.SINE_FIRST ** 2 * case.SINE_DIFFERENTIAL / q ** 2 / (2 * OMEGA ** 2)
+    result = phase_noise.estimate(*load(CASES / "opposite"), OFFSET)
+    assert phase_noise.dbc(result.white) == pytest.approx(phase_noise.dbc(expected), abs=0.01)
+    powers_alone = expected / 2
+    assert abs(phase_noise.dbc(result.white) - phase_noise.dbc(powers_alone)) > 2.9
+
+
+# Linear LC tank, its ISF read from charge-pulse waveforms
+
+def lc_waveform(train, charge, time):
+    """v(tankp) - v(tankn) of a lossless tank kicked by charge at each pulse, tankp then tankn."""
+    capacitance, amplitude = case.TANK_CAPACITANCE, 2 * case.TANK_AMPLITUDE
+    omega = 2 * math.pi / train.period
+    kicks = train.times() + isf.PULSE_CENTRE
+    signs = np.where(np.arange(len(kicks)) % 2 == 0, 1.0, -1.0)
+    start = kicks[0]
+    phases, amplitudes = [0.0], [amplitude]
+    for kick, sign in zip(kicks, signs):
+        psi = phases[-1] + omega * (kick - start)
+        x = amplitudes[-1] * math.sin(psi) + sign * charge / capacitance
+        y = amplitudes[-1] * math.cos(psi)
+        amplitudes.append(math.hypot(x, y))
+        phases.append(math.atan2(x, y) - omega * (kick - start))
+    segment = np.searchsorted(kicks, time)
+    return np.array(amplitudes)[segment] * np.sin(np.array(phases)[segment] + omega * (time - start))
+
+
+def lc_isf():
+    period = 2 * math.pi * math.sqrt(2e-9 * case.TANK_CAPACITANCE / 2)
+    train = isf.PulseTrain(20e-9, isf.spacing_for(period), period, case.PHASES)
+    q_max = case.TANK_CAPACITANCE * case.TANK_AMPLITUDE
+    charge = 0.01 * q_max
+    time = np.arange(17e-9, train.stop(), 1e-12)
+    runs = [(time, lc_waveform(train, sign * charge, time)) for sign in (1, -1)]
+    response = isf.extract(train, charge, *runs)
+    return phase_noise.IsfTable(response.phase, response.sensitivity_p * q_max, response.sensitivity_n * q_max)
+
+
+def test_lc_tank_isf_is_half_a_cosine_at_each_node():
+    table = lc_isf()
+    assert np.max(np.abs(table.gamma_p - np.cos(table.phase) / 2)) < 0.005
+    assert np.max(np.abs(table.gamma_n + np.cos(table.phase) / 2)) < 0.005
+    assert table.rms(table.gamma_p) ** 2 == pytest.approx(1 / 8, rel=0.01)
+    assert abs(table.dc(table.gamma_p)) < 1e-3
+
+
+def test_lc_tank_noise_alone_lands_on_its_closed_form():
+    """L = kT / (R C^2 A^2 dw^2) for a per-node C and A and the differential parallel loss R."""
+    folder = CASES / "lc_tank"
+    result = phase_noise.estimate(lc_isf(), phase_noise.read_tank(folder / "tank.csv"), noise.read_table(folder / "noise.csv"), OFFSET)
+    closed = case.BOLTZMANN_T / (case.TANK_RESISTANCE * (case.TANK_CAPACITANCE * case.TANK_AMPLITUDE) ** 2 * OMEGA ** 2)
+    assert phase_noise.dbc(result.total) == pytest.approx(phase_noise.dbc(closed), abs=0.1)
+    assert result.corner == 0
+
+
+# Large-signal capacitance and frequency
+
+def test_step_capacitance_has_its_closed_form():
+    low, high, step, centre, amplitude = 3e-12, 5e-12, 0.6, 0.5, 0.4
+    voltage = np.linspace(0, 1, 200001)
+    curve = frequency.CapacitanceCurve(voltage, np.where(voltage < step, low, high))
+    edge = math.acos((step - centre) / amplitude)
+    expected = low + (high - low) * 2 / math.pi * (edge / 2 - math.sin(2 * edge) / 4)
+    assert frequency.effective_capacitance(curve, centre, amplitude) == pytest.approx(expected, rel=2e-4)
+    small_signal = low
+    assert abs(expected - small_signal) / expected > 0.05
+
+
+def test_swing_outside_the_curve_fails():
+    curve = frequency.CapacitanceCurve(np.linspace(0.2, 0.8, 11), np.full(11, 4e-12))
+    with pytest.raises(frequency.FrequencyError, match="leaves the C-V"):
+        frequency.effective_capacitance(curve, 0.5, 0.4)
+
+
+def test_series_loss_lowers_the_frequency_as_the_admittance_says():
+    inductor = frequency.Inductor(2e-9, 3.047)
+    found = frequency.tank_frequency(4.3e-12, 4.3e-12, inductor)
+    omega = 2 * math.pi * found
+    admittance = 1j * omega * 2.15e-12 + 1 / (inductor.resistance + 1j * omega * inductor.inductance)
+    assert abs(admittance.imag) < 1e-9 * omega * 2.15e-12 * 1e3
+    assert found < 1 / (2 * math.pi * math.sqrt(2e-9 * 2.15e-12))
+
+
+def test_node_capacitance_from_the_holding_currents():
+    inductor = frequency.Inductor(2e-9, 3.047)
+    omega = 2 * math.pi * 2.4e9
+    level = np.linspace(0.1, 0.9, 9)
+    wanted_p, wanted_n = 4e-12 + 1e-12 * level, 3.5e-12 + 0.5e-12 * level
+    through_inductor = 2 * 0.5 / (inductor.resistance + 1j * omega * inductor.inductance)
+    current_p = -(0.5 * (1j * omega * wanted_p + 1e-3) + through_inductor)
+    current_n = -(-0.5 * (1j * omega * wanted_n + 1e-3) - through_inductor)
+    curve_p, curve_n = frequency.node_capacitances(level, 1 - level, current_p, current_n, 0.5, 2.4e9, inductor)
+    assert curve_p.at(level) == pytest.approx(wanted_p, rel=1e-9)
+    assert curve_n.at(1 - level) == pytest.approx(wanted_n, rel=1e-9)
+
+
+def test_inductor_is_read_from_its_netlist(tmp_path):
+    found = frequency.read_inductor(ROOT / "cells" / "dalo_inductor.spice")
+    assert found.inductance == pytest.approx(2e-9)
+    assert found.resistance == pytest.approx(3.047)
+    other = tmp_path / "cells.spice"
+    other.write_text(".subckt dalo_inductor a b\nl1 a m 1.5nH\nr1 m c 2\nr2 c b 1.5\n.ends\n")
+    assert frequency.read_inductor(other) == frequency.Inductor(pytest.approx(1.5e-9), pytest.approx(3.5))
+    other.write_text(".subckt dalo_peak a b\n.ends\n")
+    with pytest.raises(frequency.FrequencyError, match="no subcircuit dalo_inductor"):
+        frequency.read_inductor(other)
+
+
+def test_settled_waveform_reads_a_known_tone():
+    time = np.arange(0, 10e-9, 1e-12)
+    tone = 2.45e9
+    tankp = 0.5 + 0.36 * np.sin(2 * math.pi * tone * time) + 0.01 * np.cos(4 * math.pi * tone * time)
+    tankn = 0.5 - 0.36 * np.sin(2 * math.pi * tone * time) + 0.01 * np.cos(4 * math.pi * tone * time)
+    wave = frequency.settled_waveform(time, tankp, tankn, np.full_like(time, 1.1))
+    assert wave.frequency == pytest.approx(tone, rel=1e-6)
+    assert wave.centre_p == pytest.approx(0.5, abs=1e-4)
+    assert wave.amplitude_p == pytest.approx(0.36, rel=1e-3)
+    assert wave.top == pytest.approx(1.1)
+
+
+def test_a_still_tank_fails():
+    time = np.arange(0, 5e-9, 1e-12)
+    with pytest.raises(frequency.FrequencyError, match="not oscillating"):
+        frequency.settled_waveform(time, np.full_like(time, 0.6), np.full_like(time, 0.5))
+
+
+@pytest.mark.parametrize("model, transient, worst", [((2.44, 2.30), (2.45, 2.40), 1), ((2.30, 2.44), (2.40, 2.45), 0)])
+def test_worst_sweep_error_in_both_orders(model, transient, worst):
+    error, index = frequency.worst_error(model, transient)
+    assert index == worst
+    assert error == pytest.approx(100 * 0.10 / 2.40)
+
+
+# Zero crossings
+
+def test_crossings_of_a_sine_on_an_uneven_grid():
+    generator = np.random.default_rng(7)
+    time = np.cumsum(generator.uniform(0.5e-12, 1.5e-12, 20000))
+    tone, delay = 2.45e9, 37e-15
+    rising, falling = isf.zero_crossings(time, np.sin(2 * math.pi * tone * (time - delay)))
+    period = 1 / tone
+    expected = delay + period * np.arange(math.ceil((time[0] - delay) / period), math.floor((time[-1] - delay) / period) + 1)
+    assert rising == pytest.approx(expected, abs=1e-17)
+    expected = delay + period / 2 + period * np.arange(math.ceil((time[0] - delay) / period - 0.5), math.floor((time[-1] - delay) / period - 0.5) + 1)
+    assert falling == pytest.approx(expected, abs=1e-17)
+
+
+# Unreadable inputs
+
+def test_missing_noise_file_fails(tmp_path):
+    with pytest.raises(noise.NoiseFileError, match="point0_p_white.raw is missing"):
+        noise.collect(tmp_path, [0.0])
+    with pytest.raises(noise.NoiseFileError, match="noise table .* is missing"):
+        noise.read_table(tmp_path / "noise.csv")
+
+
+def test_garbled_noise_file_fails(tmp_path):
+    good = (CASES / "raw" / "point0_p_white.raw").read_text()
+    path = tmp_path / "point0_p_white.raw"
+    path.write_text(good.replace("7.896224500647246e-12", "7.8962x4500647246e-12"))
+    with pytest.raises(noise.NoiseFileError, match="not a number"):
+        noise.read_raw(path)
+    path.write_text("\n".join(good.splitlines()[:-3]) + "\n")
+    with pytest.raises(noise.NoiseFileError, match="values, not"):
+        noise.read_raw(path)
+    path.write_text(good.replace("Noise Spectral Density Curves", "Integrated Noise"))
+    with pytest.raises(noise.NoiseFileError, match="not noise spectral density"):
+        noise.read_raw(path)
+
+
+def test_garbled_noise_table_fails(tmp_path):
+    folder = copy_case("sine", tmp_path)
+    text = (folder / "noise.csv").read_text()
+    (folder / "noise.csv").write_text(text.replace("2e-22,2e-22,8e-22", "2e-22,2e-22", 1))
+    with pytest.raises(noise.NoiseFileError, match="line 2: not a row of 8 columns"):
+        noise.read_table(folder / "noise.csv")
+    (folder / "noise.csv").write_text(text.replace("2e-22,2e-22,8e-22", "2e-22,-2e-22,8e-22", 1))
+    with pytest.raises(noise.NoiseFileError, match="negative"):
+        noise.read_table(folder / "noise.csv")
+
+
+def test_missing_or_garbled_isf_fails(tmp_path):
+    folder = copy_case("sine", tmp_path)
+    (folder / "isf.csv").unlink()
+    with pytest.raises(phase_noise.ModelInputError, match="ISF table .* is missing"):
+        load(folder)
+    (folder / "isf.csv").write_text("phase_rad,gamma_p,gamma_n\n0,0.5,nan\n")
+    with pytest.raises(phase_noise.ModelInputError, match="not finite"):
+        load(folder)
+
+
+def test_noise_held_at_other_phases_fails(tmp_path):
+    folder = copy_case("sine", tmp_path)
+    table = phase_noise.read_isf(folder / "isf.csv")
+    table.phase = table.phase + 0.1
+    phase_noise.write_isf(folder / "isf.csv", table)
+    with pytest.raises(phase_noise.ModelInputError, match="not held at the phases"):
+        phase_noise.estimate(*load(folder), OFFSET)
+
+
+def test_raw_generators_add_up_to_the_total():
+    vectors = noise.read_raw(CASES / "raw" / "point0_p_white.raw")
+    names = noise.generators(vectors)
+    assert "onoise.m.xm.msky130_fd_pr__nfet_01v8_lvt.id" in names
+    assert "onoise.m.xm.msky130_fd_pr__nfet_01v8_lvt" not in names
+    assert "onoise_r.xr.rbody" not in names
+    total = sum(vectors[name] ** 2 for name in names)
+    assert total == pytest.approx(vectors["onoise_spectrum"] ** 2, rel=1e-6)
+    assert {noise.device(name) for name in names} == {"xm", "xr", "rin"}
