@@ -202,3 +202,23 @@ The schematic carried an estimate of 0.25 pF of wiring on each tank node. The ex
 ### Varactor stacks that merged with the pair's vias
 
 For the resized core the PMOS pair has 104 fingers of 4.92 µm and the varactor 200 of 5 µm, in four rows beside the pair's rows. Both brought their tank bus to the same met3 strip at the same x, at heights 0.08 µm apart, so their via1 and via2 arrays overlapped into cuts longer than the rule (72 via.1a_b and 56 via2.1a_b in KLayout). The varactor's stacks now sit beside the pair's, between the strip and the trunk's edge.
+
+## Phase-noise and frequency model
+
+### Model frequency with the tail node left free
+
+The first C-V deck held only the tank nodes on their trajectory and let every other node settle at each point. The model then read 2.481 GHz at tt against 2.448 GHz from its own transient, 1.3 % high. With the tank held, the tail node (`xcore.top`) settles where the PMOS pair carries the whole tail current, 1.45 V at the crossing point, while in oscillation it stays at 1.10 V with a 30 mV ripple at twice the tank frequency, because its capacitance takes up the difference. The PMOS pair's capacitance is larger at the lower tail voltage. The C-V deck now holds the tail node at its mean from the transient, and the model reads 0.29 % low at tt.
+
+### Node capacitance that agreed by chance
+
+The first reduction of the C-V divided the tankn source's current by the tankp drive instead of its own, which is in antiphase. The nodes of a symmetric tank then read 4.08 and 4.30 pF, and together with the free tail node above the model landed 0.06 % from the transient at tt, by two errors that cancelled. The 5 % difference between the nodes gave it away. The reduction is now checked in `tests/test_model.py` on currents made from known capacitances.
+
+### ISF DC term read from uneven phases
+
+The ISF runs place each pair of pulses one sixteenth of a period later than the last, from the period of a settled 20 ns run. Over the 256 ns of pulses the period shortens by 1.4e-4, so the sixteen phases at tt span 6.17 rad where they should span 5.89. The tail's bias is still settling. When the tank starts, the tail's drain falls by 0.35 V, and at 15 ns vbias sits 3 mV below the mirror's gate (most likely pulled down through the tail's gate-drain capacitance). The bias filter brings it back over about a microsecond, 1 mV in 300 ns. A plain mean of the samples, as if they were evenly spaced, reads Γ_dc = −0.015 at tankp, while the mean over the measured phases reads +0.004. The model now reads each pulse's phase from the rising crossing before it and averages on the circle by the trapezoid rule. A run with 32 phases a node (544 ns) reads Γ_dc/Γ_rms = 0.014 and 0.010 at tankp and tankn against 0.010 and 0.008 with 16, while its plain mean moves to 0.17.
+
+Note that the isf bench averages its 32 samples as if they were evenly spaced, and its −0.016 at tt is the model's plain mean. Its ratios (0.045 at tt, 0.128 at 66 µA) may therefore carry the same bias, which grows with the tail's bias drift.
+
+### Flicker term that is not one power law
+
+With flicker densities at 100 kHz and 1 MHz alone, the 1/f^3 corner was extrapolated with their slope of 1.65 and read 19 kHz at tt. The bias diode's flicker makes 73 % of the term at 100 kHz, but the bias filter cuts it above its corner, so the term falls faster there than below. The noise deck now adds 10 kHz, where the slope is 1.1, and the corner reads 8.5 kHz.
