@@ -3,9 +3,9 @@
 .include "${SIGNOFF_NETLIST}"
 ${CIRCUIT}
 
-* 1 V differential drive, half on each node
-vholdp ${TANKP} 0 dc ${CENTER} ac 0.5
-vholdn ${TANKN} 0 dc ${CENTER} ac 0.5 180
+* equal and opposite drives on the two nodes
+vholdp ${TANKP} 0 dc ${CENTRE} ac ${DRIVE}
+vholdn ${TANKN} 0 dc ${CENTRE} ac ${DRIVE} 180
 
 * The tail node is held at its mean in oscillation, where it carries only a ripple at twice
 * the tank frequency. Left free, it would settle for each held point, about 0.35 V higher at
@@ -25,7 +25,7 @@ let count = length(levels)
 let k = 0
 while k < count
   let level_p = levels[k]
-  let level_n = 2*${CENTER} - level_p
+  let level_n = 2*${CENTRE} - level_p
   alter vholdp dc = $&level_p
   alter vholdn dc = $&level_n
   ac lin 1 ${FREQUENCY} ${FREQUENCY}

@@ -70,8 +70,8 @@ class Bench:
         reach = 1.15 * max(wave.amplitude_p, wave.amplitude_n) + abs(wave.centre_p - wave.centre_n)
         levels = np.linspace(centre - reach, centre + reach, LEVELS)
         tankp, tankn, top = nodes
-        log = self.run("model_cv.sp", dict(CIRCUIT=circuit, TANKP=tankp, TANKN=tankn, TOP=top, CENTER=f"{centre:.6f}",
-                                           TOP_MEAN=f"{wave.top:.6f}", SUPPLY=supply, TUNE=tune, LEVELS=numbers(levels),
+        log = self.run("model_cv.sp", dict(CIRCUIT=circuit, TANKP=tankp, TANKN=tankn, TOP=top, CENTRE=f"{centre:.6f}",
+                                           TOP_MEAN=f"{wave.top:.6f}", DRIVE=DRIVE, SUPPLY=supply, TUNE=tune, LEVELS=numbers(levels),
                                            FREQUENCY=f"{wave.frequency:.6e}"), name)
         level_p, level_n, real_p, imag_p, real_n, imag_n = ngspice.tagged_rows(log, "cv").T
         if len(level_p) != LEVELS:
@@ -97,8 +97,8 @@ class Bench:
 
     def isf_and_noise(self, report):
         """Settled core, its tank, the ISF of both nodes and the noise at the same phases."""
-        guess = isf.PulseTrain(FIRST_PULSE, 8e-9, 0.41e-9, PHASES)
-        time, tankp, tankn, top = self.core_runs("core_settle", 0.0, guess, FIRST_PULSE, 0.0,
+        quiet = isf.PulseTrain(FIRST_PULSE, 8e-9, 0.41e-9, PHASES)
+        time, tankp, tankn, top = self.core_runs("core_settle", 0.0, quiet, FIRST_PULSE, 0.0,
                                                  "v(tankp) v(tankn) v(xcore.top)", "core_settle.txt")
         settled = time > 12e-9
         wave = frequency.settled_waveform(time[settled], tankp[settled], tankn[settled], top[settled])
@@ -175,8 +175,7 @@ def main():
     # point's waveform and takes the C-V at each point; the transistors run at the ends.
     points = [("supply", volts, volts / 2, name_of(volts)) for volts in SUPPLIES]
     points += [("tune", supply, step * supply / (TUNE_STEPS - 1), str(step)) for step in range(TUNE_STEPS)]
-    ends = {(kind, label) for kind, label in [("supply", name_of(SUPPLIES[0])), ("supply", name_of(SUPPLIES[-1])),
-                                               ("tune", "0"), ("tune", str(TUNE_STEPS - 1))]}
+    ends = {("supply", name_of(SUPPLIES[0])), ("supply", name_of(SUPPLIES[-1])), ("tune", "0"), ("tune", str(TUNE_STEPS - 1))}
     rows, compared = [], ([], [])
     for kind, volts, tune, label in points:
         if math.isclose(volts, supply) and math.isclose(tune, supply / 2):

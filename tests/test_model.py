@@ -293,3 +293,16 @@ def test_raw_generators_add_up_to_the_total():
     total = sum(vectors[name] ** 2 for name in names)
     assert total == pytest.approx(vectors["onoise_spectrum"] ** 2, rel=1e-6)
     assert {noise.device(name) for name in names} == {"xm", "xr", "rin"}
+
+
+# Decks
+
+def test_deck_fills_every_placeholder_or_fails():
+    from model import ngspice
+    values = dict(SIGNOFF_HEADER="h.spice", SIGNOFF_NETLIST="c.spice", ROOT="/root", SUPPLY=1.8, TUNE=0.9,
+                  STOP="30n", KEEP_FROM="19n", OUTPUT="wave.txt")
+    text = ngspice.deck("model_wave.sp", values)
+    assert '.include "h.spice"' in text and "alter vtune dc = 0.9" in text and "${" not in text
+    del values["TUNE"]
+    with pytest.raises(ngspice.SimulationError, match=r"no value for \$\{TUNE\}"):
+        ngspice.deck("model_wave.sp", values)
