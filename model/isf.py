@@ -111,6 +111,8 @@ def extract(train, charge, plus, minus):
     if np.any(before < 0):
         raise IsfError("a pulse comes before the first rising crossing")
     phase = 2 * np.pi * ((centre - rising[before]) / train.period % 1.0)
+    if np.any(np.abs(np.angle(np.exp(1j * (phase[1::2] - phase[0::2])))) > 0.05):
+        raise IsfError("the tankn pulses do not land at the phases of the tankp pulses")
     return Isf(phase[0::2], response[0::2], response[1::2])
 
 
