@@ -61,13 +61,16 @@ No limit of the specification was eased by any review.
        inductor's series loss adds 0.5 %.
      - serious
      - Large-signal effective capacitance and ω² = 1/(LC) - (R/L)².
-     - Comes with the model (pending).
+     - ``model`` at every corner, met: 0.29, 0.39 and 0.00 % at tt, ss_cold and ff_hot.
+       ``tests/test_model.py`` checks a step C(V) against its closed form.
    * - R7
      - Injecting at one node but normalising to the differential charge reads 3 to 6 dB
        optimistic.
      - moderate
      - q_max is taken per node, C_node × A_node, as ``isf`` does.
-     - ``isf`` uses the per-node charge. The model's closed-form tests are pending.
+     - ``isf`` and ``model`` use the per-node charge. ``tests/test_model.py`` reads the ISF
+       of a lossless LC tank from pulse waveforms (Γ_rms² of 1/8 a node) and lands on
+       kT/(R C² A² Δω²) with the tank's loss alone, within 0.1 dB.
    * - R8
      - At ff_hot with code 0 the band top is near 2.8 GHz, above the first target of the
        prescaler.
@@ -110,7 +113,10 @@ No limit of the specification was eased by any review.
      - serious
      - The model adds the signed, ISF-weighted contributions of each source at both nodes
        before squaring, then sums powers over sources.
-     - Not built yet. The model and its test with one source feeding both nodes are pending.
+     - ``model`` takes the cross term from ``.noise`` of the sum of both nodes' currents.
+       ``tests/test_model.py`` has one source into tankp and out of tankn, which reads 3 dB
+       above a sum of powers, and a sinusoidal case that a swapped Γ_dc or a doubled
+       density moves by more than 0.5 dB.
    * - C1
      - ``main`` read the tail's V_SD at the operating point, 0.04 V against a V_dsat of
        0.16 V at ss_cold, and the notes took the tail to run in triode. In steady oscillation

@@ -37,19 +37,20 @@ so the contributions at both nodes are added before squaring, and the three `.no
 
 ## Results
 
-From `signoff sim signoff/dalo.toml model --corner NAME`, one corner at a time, extracted core.
+From `signoff sim signoff/dalo.toml model --corner NAME`, one corner at a time, extracted core. The CPU time is that of the whole command under `/usr/bin/time`, about five minutes a corner, and the bench's limit is 15 minutes.
 
 | Figure | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
 | pn_1mhz_dbc (dBc/Hz) | −108 at most, −115 stretch at tt | −123.2 | −124.7 | −121.0 |
-| pn_white_1mhz_dbc (dBc/Hz) | | −123.2 | | −121.1 |
+| pn_white_1mhz_dbc (dBc/Hz) | | −123.2 | −124.7 | −121.1 |
+| pn_flicker_1mhz_dbc (dBc/Hz) | | −151.5 | −148.3 | −135.8 |
 | corner_1f3_khz (kHz) | 200 stretch | 8.5 | 41.5 | 151.7 |
 | freq_error_pct (%) | 1 at most | 0.29 | 0.39 | 0.0006 |
 | f_transient_ghz, f_model_ghz (GHz) | | 2.4481, 2.4411 | 2.3977, 2.3883 | 2.4427, 2.4427 |
 | sweep_error_max_pct (%) | | 0.31 | 0.39 | 0.29 |
 | gamma_dc_over_rms_p, _n | | 0.010, 0.008 | 0.062, 0.089 | 0.117, 0.109 |
 | gamma_rms_p | | 0.358 | 0.371 | 0.380 |
-| CPU time (s) | | 307 | 263 | 256 |
+| CPU time (s) | | 308 | 298 | 299 |
 
 At tt the inductor's loss gives 30 % of the 1/f^2 region, the NMOS pair 35 %, the PMOS pair 23 % and the tail 5 %. The bias diode's flicker leads the 1/f^3 term at 10 and 100 kHz (68 and 73 %), and the NMOS pair at 1 MHz.
 
