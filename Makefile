@@ -6,7 +6,7 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all build layout extracted main check test signoff isf-sweep crossings clean
+.PHONY: all build layout extracted main check test signoff isf-sweep crossings datasheet-runs datasheet clean
 
 all: main
 
@@ -65,6 +65,19 @@ crossings: build
 .PHONY: flow
 flow:
 	flow/run.sh
+
+# Datasheet curves: the tuning sweep at tt and the peak detector at the three corners run
+# outside CI (about 20 and 12 CPU-minutes). The phase-noise and supply curves are read from
+# the model's runs of make check.
+DATASHEET_CORNERS := tt,ss_cold,ff_hot
+
+datasheet-runs: build
+	rm -rf build/datasheet
+	$(SIGNOFF) sim datasheet/dalo_datasheet.toml tuning --corner tt --out build/datasheet/tuning
+	$(SIGNOFF) sim datasheet/dalo_datasheet.toml peak_curve --corner $(DATASHEET_CORNERS) -j 3 --out build/datasheet/peak
+
+datasheet:
+	$(PYTHON) datasheet/plot_datasheet.py build/signoff/dalo/spec build/datasheet doc
 
 clean:
 	rm -rf build

@@ -40,7 +40,8 @@ def core_circuit():
 
 
 def numbers(values):
-    return " ".join(f"{value:.6f}" for value in values)
+    # ngspice's compose reads "0.1 -0.2" as one difference, so each value is bracketed.
+    return " ".join(f"({value:.6f})" for value in values)
 
 
 def name_of(volts):

@@ -306,3 +306,18 @@ def test_deck_fills_every_placeholder_or_fails():
     del values["TUNE"]
     with pytest.raises(ngspice.SimulationError, match=r"no value for \$\{TUNE\}"):
         ngspice.deck("model_wave.sp", values)
+
+
+@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not on PATH")
+def test_negative_levels_reach_ngspice_one_by_one(tmp_path):
+    import subprocess
+    from model import bench
+    levels = [-0.065655, -0.038854, 0.014748]
+    deck = tmp_path / "compose.sp"
+    deck.write_text("compose\nv1 1 0 1\nr1 1 0 1\n.control\n"
+                    f"compose levels values {bench.numbers(levels)}\n"
+                    "let count = length(levels)\necho \"count $&count\"\n"
+                    "let first = levels[0]\necho \"first $&first\"\n.endc\n.end\n")
+    output = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True, cwd=tmp_path).stdout
+    assert "count 3" in output
+    assert "first -0.065655" in output

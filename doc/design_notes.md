@@ -246,3 +246,7 @@ Note that the isf bench averages its 32 samples as if they were evenly spaced, a
 ### Flicker term that is not one power law
 
 With flicker densities at 100 kHz and 1 MHz alone, the 1/f^3 corner was extrapolated with their slope of 1.65 and read 19 kHz at tt. The bias diode's flicker makes 73 % of the term at 100 kHz, but the bias filter cuts it above its corner, so the term falls faster there than below. The noise deck now adds 10 kHz, where the slope is 1.1, and the corner reads 8.5 kHz.
+
+### C-V levels below 0 V merged into one
+
+With the tail current doubled, the swing at ff_hot took the lowest C-V levels below 0 V, and the C-V deck returned 47 of its 49 points. ngspice's `compose ... values -0.066 -0.039 -0.012` reads the list as one difference, so three levels became one (-0.117 V) and the model stopped. Every value that the bench types into a deck is now bracketed, and a pytest case sends negative levels through ngspice.
