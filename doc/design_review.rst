@@ -65,7 +65,9 @@ No limit of the specification was eased by any review.
      - serious
      - Large-signal effective capacitance and ω² = 1/(LC) - (R/L)².
      - ``model`` at every corner, met: 0.29, 0.39 and 0.00 % at tt, ss_cold and ff_hot.
-       ``tests/test_model.py`` checks a step C(V) against its closed form.
+       ``tests/test_model.py`` checks a step C(V) against its closed form. The fault
+       ``bias_diode_per_finger_width`` drives the tank into voltage limiting and must fail
+       the row (2.7 % at ff_hot).
    * - R7
      - Injecting at one node but normalising to the differential charge reads 3 to 6 dB
        optimistic.
