@@ -39,6 +39,7 @@ let q_max = 0
 let fraction = 0*vector(6)
 let crossing = 0*vector(198)
 let anchor = 0*vector(33)
+let pulse_phase = 0*vector(32)
 
 * period and node charge from a settled run
 tran 1p 20n 0 1p
@@ -92,6 +93,18 @@ while run < 6
       meas tran rising_time when vd=0 rise=1 td=$&t_look
       let anchor[k] = rising_time
     end
+
+    * Each pulse's phase is read from the reference's rising crossing before its centre,
+    * because the tail bias is still settling and the period shortens over the run, so the
+    * pulses do not land at even steps of T/32.
+    if (run = 0) and (k < 32)
+      let centre = first_pulse + k*spacing_value + 2p
+      let t_before = floor((centre - period_value)*1e12)*1e-12
+      meas tran before_delay trig at=$&t_before targ vd val=0 rise=1 td=$&t_before
+      let fraction_of_period = (centre - t_before - before_delay)/period_value
+      let pulse_phase[k] = 2*pi*(fraction_of_period - floor(fraction_of_period))
+    end
+
     let t_start = floor((anchor[k] - period_value/4)*1e12)*1e-12
     let total = 0
     let edge = 1
@@ -129,10 +142,30 @@ while k < 32
   let k = k + 1
 end
 
-let dc_one = mean(gamma_one)
-let rms_one = sqrt(mean(gamma_one^2))
-let dc_half = mean(gamma_half)
-let rms_half = sqrt(mean(gamma_half^2))
+* trapezoid weights on the circle, from the gaps to the nearest phase on either side
+* The phases span a little more than a period, so the last pulses fall between the first.
+let weight = 0*vector(32)
+let phase_span = 0
+let k = 0
+while k < 32
+  let ahead = pulse_phase - pulse_phase[k]
+  let ahead = ahead - two_pi*floor(ahead/two_pi)
+  let ahead[k] = two_pi
+  let gap_after = vecmin(ahead)
+  let ahead[k] = 0
+  let gap_before = two_pi - vecmax(ahead)
+  let weight[k] = (gap_after + gap_before)/2
+  if k < 31
+    let advance = pulse_phase[k + 1] - pulse_phase[k]
+    let phase_span = phase_span + advance - two_pi*floor(advance/two_pi)
+  end
+  let k = k + 1
+end
+
+let dc_one = mean(weight*gamma_one)*32/two_pi
+let rms_one = sqrt(mean(weight*gamma_one^2)*32/two_pi)
+let dc_half = mean(weight*gamma_half)*32/two_pi
+let rms_half = sqrt(mean(weight*gamma_half^2)*32/two_pi)
 let gamma_dc_over_rms = abs(dc_one)/rms_one
 let ratio_half_pulse = abs(dc_half)/rms_half
 let gamma_zero_max = vecmax(abs(gamma_zero))
@@ -143,6 +176,7 @@ let period_ps = period_value*1e12
 if (rms_one > 0.05) and (rms_half > 0.05)
   echo "period_ps = $&period_ps"
   echo "q_max_pc = $&q_max_pc"
+  echo "phase_span_rad = $&phase_span"
   echo "gamma_rms = $&rms_one"
   echo "gamma_dc = $&dc_one"
   echo "gamma_dc_over_rms = $&gamma_dc_over_rms"
