@@ -105,11 +105,28 @@ At tt the tank now swings 0.71 V differential at code 3 and mid-tune, the trough
 
 A capacitor from the tail node to vdd would change the bias scheme, so it was only tried as a diagnostic. An ideal 2 pF there, on the old core, moved the DC-current check from 0.154, 0.016 and −0.186 to 0.176, 0.060 and −0.124 at 54, 60 and 66 µA, so it would not fix the slope alone. With 20 pF the tank had not settled within 60 ns.
 
-On the extracted core (the PMOS pair at 104 fingers for the layout's rows, the fixed MIM at 26.2 µm) the same bench reads 0.029 (+), 0.045 (−) and 0.128 (−) at 54, 60 and 66 µA (`signoff sim signoff/dalo.toml isf --corner tt --at iref_bias=54u,60u,66u`). The drawn wiring moved the zero of Γ_dc down to about 56 µA. `isf_ratio` is met at 60 µA, and the project row `isf_ratio_current` at 54 and 66 µA stays open in `signoff/pending` with these figures.
+On the extracted core (the PMOS pair at 104 fingers for the layout's rows, the fixed MIM at 26.2 µm) the same bench reads 0.029 (+), 0.045 (−) and 0.128 (−) at 54, 60 and 66 µA (`signoff sim signoff/dalo.toml isf --corner tt --at iref_bias=54u,60u,66u`). The drawn wiring moved the zero of Γ_dc down to about 56 µA. `isf_ratio` is met at 60 µA, and the project row `isf_ratio_current` at 54 and 66 µA stays open in `signoff/pending` with these figures. Every ISF figure in this note (both sweeps, the three attempts and these three) was read the old way, as a plain mean over the pulse index, before the bench took each pulse's phase from its reference run (see "ISF bench that averaged uneven phases" below).
 
 ### Zero pulse that read 0.019
 
 With the new core the zero pulse read |Γ| = 0.019 at 60 µA, and the old core read the same at 48 and 66 µA. ngspice's meas keeps seven digits of a result, which is 10 fs for a time below 100 ns and 100 fs beyond it. A scratch run that printed each step showed the mean crossings of the two runs equal, or apart by exactly 1.25 fs, which is one 10 fs digit of one crossing among eight. One 100 fs digit beyond 100 ns moves the mean by 12.5 fs, which is the 0.019. The bench now reads each crossing as a delay from a start rounded to 1 ps, so the delay keeps its seven digits.
+
+### ISF bench that averaged uneven phases
+
+The isf bench spaces its 32 pulses by 20 periods plus T/32, with T from the settled run, and it took Γ_dc and Γ_rms as plain means over the pulse index, as if the pulses were evenly spaced in phase. The tail bias is still settling during the run, so the period shortens (see "ISF DC term read from uneven phases" under the model). Read from the reference run's rising crossing before each pulse, the step from one pulse to the next grows from 0.196 rad at the start to 0.213 rad at the end at tt, against 2π/32 = 0.196 rad. The 32 phases span 6.37 rad instead of 6.09. The first pulses lie closer together than the last, and the last two fall among the first two near 2.1 rad, so the plain mean gave the stretch from 2 to 4.5 rad, where Γ is negative, more than its share. It read Γ_dc = −0.016 at tt, the same as the model's plain mean.
+
+The bench now reads each pulse's phase from the reference run's rising crossing before the pulse's centre and weights each sample by half the gaps to its neighbours on the circle, which is the trapezoid rule over the sorted, wrapped phases. Γ_dc and Γ_rms are these weighted means, for the 1 % and the 0.5 % pulses alike. It also prints the span of the phases (`phase_span_rad`). Nothing else changed: the same one settled run, reference run, fixed step, ± pulses and zero pulse.
+
+| iref (µA) | 54 | 60 | 66 |
+|---|---|---|---|
+| Phase span (rad) | 6.31 | 6.37 | 6.44 |
+| Γ_dc, plain mean | +0.010 | −0.016 | −0.046 |
+| Γ_dc, over the measured phases | +0.025 | +0.004 | −0.021 |
+| Γ_rms, over the measured phases | 0.361 | 0.359 | 0.361 |
+| Γ_dc/Γ_rms, plain mean | 0.029 | 0.045 | 0.128 |
+| Γ_dc/Γ_rms, over the measured phases | 0.070 | 0.011 | 0.059 |
+
+The figures are from `signoff sim signoff/dalo.toml isf --corner tt -j 3` on the extracted core. The correction lifts Γ_dc by 0.015 to 0.025, more at the higher currents, where the phases drift further. The zero of Γ_dc moves from about 56 to about 61 µA, and its slope falls from 0.0047 to 0.0039 per µA. The ratio at 60 µA now agrees with the model's 0.010 at tankp. A Fourier series up to the seventh harmonic, fitted by least squares to the same samples in a scratch script, gave the same ratios within 0.0004. The zero pulse still reads 0.0004 at most and the 1 % and 0.5 % pulses agree within 0.0003. Each current takes 610 to 625 CPU-seconds.
 
 ### Coverage bench that stopped short of code 7
 
@@ -241,7 +258,7 @@ The first reduction of the C-V divided the tankn source's current by the tankp d
 
 The ISF runs place each pair of pulses one sixteenth of a period later than the last, from the period of a settled 20 ns run. Over the 256 ns of pulses the period shortens by 1.4e-4, so the sixteen phases at tt span 6.17 rad where they should span 5.89. The tail's bias is still settling. When the tank starts, the tail's drain falls by 0.35 V, and at 15 ns vbias sits 3 mV below the mirror's gate (most likely pulled down through the tail's gate-drain capacitance). The bias filter brings it back over about a microsecond, 1 mV in 300 ns. A plain mean of the samples, as if they were evenly spaced, reads Γ_dc = −0.015 at tankp, while the mean over the measured phases reads +0.004. The model now reads each pulse's phase from the rising crossing before it and averages on the circle by the trapezoid rule. A run with 32 phases a node (544 ns) reads Γ_dc/Γ_rms = 0.014 and 0.010 at tankp and tankn against 0.010 and 0.008 with 16, while its plain mean moves to 0.17.
 
-Note that the isf bench averages its 32 samples as if they were evenly spaced, and its −0.016 at tt is the model's plain mean. Its ratios (0.045 at tt, 0.128 at 66 µA) may therefore carry the same bias, which grows with the tail's bias drift.
+The isf bench used to average its 32 samples as if they were evenly spaced, and its −0.016 at tt was the model's plain mean. It now averages over the measured phases too (see "ISF bench that averaged uneven phases") and reads 0.011 at tt.
 
 ### Flicker term that is not one power law
 
