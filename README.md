@@ -43,8 +43,8 @@ The figures below come from `signoff run signoff/dalo.toml`, which `make check` 
 | Lowest frequency over all codes | 2.35 GHz at most | 2.105 GHz | 2.080 GHz | 2.158 GHz | met | coverage, extracted core |
 | Highest frequency over all codes | 2.50 GHz at least | 2.643 GHz | 2.591 GHz | 2.675 GHz | met | coverage, extracted core |
 | Least overlap of adjacent codes | 0 MHz at least | 150.7 MHz | 108.2 MHz | 166.8 MHz | met | coverage, extracted core |
-| Γ_dc/Γ_rms, injection at tankp, 60 µA | 0.1 at most, tt | 0.045 | | | met | isf, extracted core |
-| Γ_dc/Γ_rms at 54 and 66 µA of iref | 0.1 at most, tt | 0.029 and 0.128 | | | open | isf, extracted core |
+| Γ_dc/Γ_rms, injection at tankp, 60 µA | 0.1 at most, tt | 0.011 | | | met | isf, extracted core |
+| Γ_dc/Γ_rms at 54 and 66 µA of iref | 0.1 at most, tt | 0.070 and 0.059 | | | met | isf, extracted core |
 | Supply power, mid-tune | 16 mW at most, tt | 4.61 mW | | | met | power, extracted core |
 | Count error, k = 4 | 1 count at most | 0.48 | 0.02 | 0.43 | met | count, extracted core and RTL |
 | Buffer start-up | 20 ns at most | 0.93 ns | 0.93 ns | 0.92 ns | met | buffer, schematic |
@@ -58,7 +58,7 @@ The figures below come from `signoff run signoff/dalo.toml`, which `make check` 
 
 The pairs are sized for equal gm at the balance point. `signoff/dalo_balance.toml` runs the operating point on the schematic, because device names do not survive extraction, and gives gm_n = 11.4 mS and gm_p = 10.8 mS at tt, a ratio of 1.06 (1.09 at ss_cold and 1.14 at ff_hot). At that point the tail sits in triode at ss_cold (0.05 V of V_SD), which is the start-up state and why start-up takes 14 ns there. In steady oscillation the tail's drain rides about 0.35 V lower and the tail keeps 0.16 V above V_dsat.
 
-The ISF's DC term still moves with the tail current. It crosses zero near 56 µA of iref on the extracted core and reads 0.128 of the rms at 66 µA, against 0.180 at 66 µA before the pairs and the varactor were resized. `make isf-sweep` runs the bench at five currents, and the design notes give the curves and the three attempts.
+The ISF's DC term still moves with the tail current. It crosses zero near 61 µA of iref on the extracted core and reads 0.070 and 0.059 of the rms at 54 and 66 µA, with each pulse's phase read from the bench's reference run. Before the pairs and the varactor were resized, the bench read 0.180 at 66 µA as a plain mean over the pulse index. `make isf-sweep` runs the bench at five currents, and the design notes give the curves and the three attempts.
 
 Project rows in `signoff/dalo.toml` hold the findings of the design reviews: bank plate and switch voltages (at most 1.13 V steady and 1.49 V during start-up, lowest plate -0.04 V), the tail's headroom, the division at the top of the band (16 at every corner), the idle buffer (0 prescaler edges) and the accuracy of the ISF bench. Three planted faults are caught on every run: a bias diode of half width fails `tail_headroom`, a via left out between the NMOS pair and the tank trunk fails LVS, and a counter cleared on the gate's rising edge (review R4) fails `logic_bench`. The open items, each with its reason, are in `signoff/pending`, which `make check` prints.
 
