@@ -42,7 +42,7 @@ No limit of the specification was eased by any review.
      - ``isf`` at tt on the extracted core, with each pulse's phase read from the reference
        run and the samples averaged over those phases. Met: the ratio reads 0.011 (0.045 as
        a plain mean over the pulse index), the 1 % and 0.5 % pulses agree within 0.0003, and
-       the zero pulse with its edges moved by T/4 reads |Γ| of 0.0004. The bench takes 610 to
+       the zero pulse with its edges moved by T/4 reads \|Γ\| of 0.0004. The bench takes 610 to
        625 CPU-seconds a current.
    * - R4
      - Clearing the count on the rising edge of the synchronised gate swallows the first
