@@ -45,7 +45,7 @@ check: build test signoff
 	@echo "== signoff/pending"
 	@cat signoff/pending
 
-# ISF ratio against the reference current at tt, outside CI (about 5 CPU-minutes a point)
+# ISF ratio against the reference current at tt, outside CI (about 10 CPU-minutes a point)
 ISF_CURRENTS ?= 48u,54u,60u,66u,72u
 
 isf-sweep: build
