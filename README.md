@@ -50,17 +50,20 @@ The figures below come from `signoff run signoff/dalo.toml`, which `make check` 
 | Buffer start-up | 20 ns at most | 0.93 ns | 0.93 ns | 0.92 ns | met | buffer, schematic |
 | Buffer loop phase margin | 45 deg at least | 83.7 deg | 64.8 deg | 90.5 deg | met | buffer, schematic |
 | Core alone with its inductor, code 3 | 2.35 to 2.50 GHz at tt | 2.446 GHz | | | met | core in `signoff/dalo_core.toml`, extracted |
-| Phase noise at 1 MHz | -108 dBc/Hz at most | | | | pending | model, not built |
-| Model against transistors | 1 % at most | | | | pending | model, not built |
+| Dead tank (iref at 0): done, unflagged count, pass | 1, 0, 0 | 1, 0, 0 | 1, 0, 0 | 1, 0, 0 | met | count at iref 0, extracted core and RTL |
+| Phase noise at 1 MHz, mid-tune | -108 dBc/Hz at most (-115 stretch at tt) | -123.2 dBc/Hz | -124.7 dBc/Hz | -121.0 dBc/Hz | met | model, extracted core |
+| 1/f³ corner | 200 kHz at most (stretch) | 8.5 kHz | 41.5 kHz | 151.7 kHz | met | model, extracted core |
+| Model frequency against the transient | 1 % at most | 0.29 % | 0.39 % | 0.00 % | met | model, extracted core |
 | Failed checks of the logic bench (1586 checks) | 0 at most | 0 | | | met | logic, RTL in Icarus |
 | Output bits unknown after reset | 0 at most | 0 | | | met | reset, RTL in Icarus |
-| Flow of the counter | | | | | pending | not built |
+| Worst setup and hold slack of the routed counter, slow and fast | 0 ns at least | +0.351 and +0.100 ns | | | met | flow, OpenROAD on sky130_fd_sc_hd |
+| Detailed-routing violations | 0 at most | 0 | | | met | flow, OpenROAD on sky130_fd_sc_hd |
 
 The pairs are sized for equal gm at the balance point. `signoff/dalo_balance.toml` runs the operating point on the schematic, because device names do not survive extraction, and gives gm_n = 11.4 mS and gm_p = 10.8 mS at tt, a ratio of 1.06 (1.09 at ss_cold and 1.14 at ff_hot). At that point the tail sits in triode at ss_cold (0.05 V of V_SD), which is the start-up state and why start-up takes 14 ns there. In steady oscillation the tail's drain rides about 0.35 V lower and the tail keeps 0.16 V above V_dsat.
 
 The ISF's DC term still moves with the tail current. It crosses zero near 61 µA of iref on the extracted core and reads 0.070 and 0.059 of the rms at 54 and 66 µA, with each pulse's phase read from the bench's reference run. Before the pairs and the varactor were resized, the bench read 0.180 at 66 µA as a plain mean over the pulse index. `make isf-sweep` runs the bench at five currents, and the design notes give the curves and the three attempts.
 
-Project rows in `signoff/dalo.toml` hold the findings of the design reviews: bank plate and switch voltages (at most 1.13 V steady and 1.49 V during start-up, lowest plate -0.04 V), the tail's headroom, the division at the top of the band (16 at every corner), the idle buffer (0 prescaler edges) and the accuracy of the ISF bench. Three planted faults are caught on every run: a bias diode of half width fails `tail_headroom`, a via left out between the NMOS pair and the tank trunk fails LVS, and a counter cleared on the gate's rising edge (review R4) fails `logic_bench`. The open items, each with its reason, are in `signoff/pending`, which `make check` prints.
+Project rows in `signoff/dalo.toml` hold the findings of the design reviews: bank plate and switch voltages (at most 1.13 V steady and 1.49 V during start-up, lowest plate -0.04 V), the tail's headroom, the division at the top of the band (16 at every corner), the idle buffer (0 prescaler edges) and the accuracy of the ISF bench. Four planted faults are caught on every run: a bias diode of half width fails `tail_headroom`, a bias diode given its width per finger (a quarter of its width) drives the tank into voltage limiting and fails `model_agreement`, a via left out between the NMOS pair and the tank trunk fails LVS, and a counter cleared on the gate's rising edge (review R4) fails `logic_bench`. Open items, each with its reason, go in `signoff/pending`, which `make check` prints. It is empty now.
 
 The counter's own bench (`make logic-bench`) runs the RTL in Icarus around a behavioural VCO and prescaler. It counts at the band ends of each corner, at 24.1 and 24.9 counts with the reference phase swept (k = 4 and 12), with the prescaler stopped before or inside a window, through a dropout and a window that recovers halfway, with illegal windows, a held start and a reset inside a window. Each check is written to `logic_checks.log` in the run folder, and a miss is also printed. The reset test (`make reset-test`) powers up four counters with unknown registers, resets them with the clocks running, stopped, without a prescaler and from power-up, and counts every output bit that is unknown afterwards.
 
@@ -73,7 +76,12 @@ make            # builds the counter's d_cosim library, draws and extracts the c
 make check      # pytest, then signoff run on every configuration in signoff/, then the pending list
 make crossings  # the shortest benches at the five crossings, outside CI, into doc/crossings.md
 make isf-sweep  # the isf bench at five reference currents, outside CI
+make flow       # the counter through OpenROAD's stock flow, as the flow bench runs it
+make logic-bench reset-test     # the counter's own bench and reset test in Icarus
+make datasheet-runs datasheet   # the datasheet's sweeps outside CI, then its plots
 ```
+
+The datasheet's plots need matplotlib (`python3 -m pip install matplotlib`), which CI does not install.
 
 `.ci/run` installs the Python packages and calls `make check` with an empty HOME. It fails on a sign-off verdict of FAIL or ERROR.
 
@@ -85,7 +93,7 @@ The project needs these tools on the machine:
 | ngspice 45 with XSPICE and d_cosim | Every bench |
 | Verilator 5 and ngspice's `vlnggen` script | The counter's d_cosim library |
 | Icarus Verilog 13 | The counter's logic bench and reset test |
-| Yosys, OpenROAD | The flow of the counter (not built yet) |
+| Yosys, OpenROAD and OpenROAD-flow-scripts in `$FLOW_HOME` | The flow of the counter |
 | Python 3 with numpy, scipy and pytest | The tests in `tests/` |
 | The SKY130 PDK under `$PDK_ROOT` | Device models |
 | KLayout's Python module (`$PYTHON_EXE`), Magic and netgen | The core's layout, its DRC, extraction and LVS |
@@ -102,8 +110,11 @@ Each bench carries a time limit (`minutes` in `signoff/dalo.toml`). The CPU time
 | prescaler | five dividers at 2.45 GHz, the top frequency, 2.0 GHz and stopped clocks, 44 ns | 79 s |
 | coverage | dalo_vco, 8 codes at both tuning ends, 28 ns each (50 ns at code 0) | 237 s |
 | power | dalo_vco, code 3, mid-tune, 40 ns | 27 s |
-| count | dalo_vco with dalo_counter through d_cosim, 325 ns | 189 s |
-| isf | dalo_core with its buffers and detector, six runs of 300 ns at 1 ps (three currents in sign-off) | 657 s a current |
+| count | dalo_vco with dalo_counter through d_cosim, until done (about 300 ns) | 189 s |
+| count at iref 0 | the same with the tank dead, until the time-out's done (about 950 ns) | 283 s |
+| isf | dalo_core with its buffers and detector, six runs of 300 ns at 1 ps (three currents in sign-off) | about 620 s a current |
+| model | C-V, whole-VCO transients at five points, ISF of both nodes and .noise at 16 phases | about 300 s |
+| flow | dalo_counter through OpenROAD on 2 cores | 188 s (2.4 minutes of wall time) |
 | balance | operating point of dalo_vco on the schematic | about 12 s |
 | logic | dalo_counter in Icarus around the behavioural VCO, 7.9 ms simulated | 10 s |
 | reset | four dalo_counter instances in Icarus from power-up | 1.5 s |
@@ -117,7 +128,10 @@ Each bench carries a time limit (`minutes` in `signoff/dalo.toml`). The CPU time
 | `layout/` | The core's klayout.db script, the finger merge of its extraction and the script behind `doc/layout.png` |
 | `rtl/` | dalo_counter, its d_cosim wrapper and the make fragment that builds it |
 | `tb/` | The counter's self-checking bench, its behavioural VCO and prescaler, the reset test and their make fragment |
+| `model/` | The phase-noise and frequency model and the command of the model bench (`doc/model.md`) |
+| `flow/` | The counter's ORFS configuration, its constraints and the script that runs it |
+| `datasheet/` | The configuration of the datasheet's sweeps and the script behind its plots |
 | `signoff/` | Locked limits, the configurations (whole VCO, drawn core, balance point) and the pending list |
 | `crossings/` | The configuration that adds the crossings for `make crossings` |
 | `tests/` | pytest checks, their inputs in `tests/cases/` and the planted faults in `tests/faults/` |
-| `doc/` | Design review table, design notes, the crossings record and the layout picture |
+| `doc/` | Datasheet, design review table, design notes, the model's description, the crossings record and the plots |
