@@ -2,8 +2,11 @@
 .include ../cells/dalo_vco.spice
 .include vco_code3.sp
 
-* tester reference, 100 MHz through 50 ohm into the pad
-vref ref_src 0 pulse(0 {vdd} 4.95n 100p 100p 4.9n 10n)
+* tester reference, a 100 MHz sine through 50 ohm into the pad
+* A pulse source puts a breakpoint at each edge. With the tank dead the run steps evenly at
+* 4 ps, lands a few zeptoseconds short of an edge that is off that grid, and stops on
+* "Timestep too small" (ss_cold). A sine has no breakpoints.
+vref ref_src 0 sin({vdd/2} {vdd/2} 100meg 0 0 -90)
 rref_src ref_src ref_clk 50
 cref_pad ref_clk 0 1p
 
@@ -30,7 +33,7 @@ aread [gate_d done_d error_d pass_d c12_d c11_d c10_d c9_d c8_d c7_d c6_d c5_d c
 .control
 set num_threads=1
 save xvco.tankp xvco.tankn gate done error pass c12 c11 c10 c9 c8 c7 c6 c5 c4 c3 c2 c1 c0
-* The gate is open from 105 to 265 ns. The run ends once done is raised, about 30 ns after
+* The gate is open from 103 to 263 ns. The run ends once done is raised, about 30 ns after
 * the gate closes, or 640 ns later when no acknowledge comes back from a dead prescaler.
 stop when v(done) > 0.99
 tran 2p 1000n 0 4p

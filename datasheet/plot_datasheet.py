@@ -76,7 +76,8 @@ def model_folder(runs, corner):
 
 
 def plot_phase_noise(runs, out):
-    offsets = np.logspace(3, 8, 61)
+    # The flicker densities are analysed from 10 kHz, so the curve starts there.
+    offsets = np.logspace(4, 8, 49)
     figure, axes = plt.subplots(figsize=(5.5, 3.6))
     for corner in CORNERS:
         folder = model_folder(runs, corner)

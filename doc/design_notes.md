@@ -228,7 +228,7 @@ For the resized core the PMOS pair has 104 fingers of 4.92 µm and the varactor 
 
 ### Dead tank that was never reported
 
-With iref at 0 (`signoff sim signoff/dalo.toml count --corner tt --at iref_bias=0`, extracted core) the tank died out after its initial kick and the prescaler stood still, but the run ended at 325 ns with done still low. The counter's time-out comes 64 reference cycles (640 ns) after the gate closes, so the bench stopped before the counter could flag the dead clock. The run now goes to 1 µs and stops once done is raised, which keeps a live tank's run at about 300 ns. The dead tank then reads count 0, pass 0, error 1 and done 1. An earlier scratch copy of the deck had stopped at 45 ns with "Timestep too small" on the bank2 source. That failure did not come back with the extracted core and the parameter set by signoff, and its cause was not found.
+With iref at 0 (`signoff sim signoff/dalo.toml count --corner tt --at iref_bias=0`, extracted core) the tank died out after its initial kick and the prescaler stood still, but the run ended at 325 ns with done still low. The counter's time-out comes 64 reference cycles (640 ns) after the gate closes, so the bench stopped before the counter could flag the dead clock. The run now goes to 1 µs and stops once done is raised, which keeps a live tank's run at about 300 ns. The dead tank then reads count 0, pass 0, error 1 and done 1. An earlier scratch copy of the deck had stopped at 45 ns with "Timestep too small", and the first CI run with the dead-tank rows met it again at ss_cold (at 44.95 ns, trouble with the vdd source), while tt and ff_hot ran through. It needs signoff's start-up file (`ngbehavior=hsa`) to appear, which is why a plain ngspice run of the same deck did not show it.
 
 ## dalo_counter flow
 
@@ -267,3 +267,7 @@ With flicker densities at 100 kHz and 1 MHz alone, the 1/f^3 corner was extrapol
 ### C-V levels below 0 V merged into one
 
 With the tail current doubled, the swing at ff_hot took the lowest C-V levels below 0 V, and the C-V deck returned 47 of its 49 points. ngspice's `compose ... values -0.066 -0.039 -0.012` reads the list as one difference, so three levels became one (-0.117 V) and the model stopped. Every value that the bench types into a deck is now bracketed, and a pytest case sends negative levels through ngspice.
+
+### Dead tank that stopped on a reference edge
+
+With the tank dead the circuit is quiet, so the count bench stepped evenly at its 4 ps limit. The reference was a pulse with edges at 4.95 ns and every 10 ns after, half a step off that grid. ngspice cut the step before each edge, and at 44.95 ns the sum of the steps landed 2.6e-21 s short of the breakpoint. The remaining steps of a few 1e-23 s set the supply current ringing (-62 to +31 µA from one step to the next) and the run stopped on "Timestep too small". A `minbreak` option did not help. The reference is now a 100 MHz sine through the same 50 Ω and pad, which puts no breakpoint in the run. The dead tank then reads done 1, count 0, pass 0 and error 1 at tt, ss_cold and ff_hot (`signoff sim signoff/dalo.toml count --corner tt,ss_cold,ff_hot`), and the live tank's count error is 0.52, 0.02 and 0.57 counts.
