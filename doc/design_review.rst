@@ -50,7 +50,7 @@ No limit of the specification was eased by any review.
      - serious
      - The count is held at zero while the synchronised gate is low and counts every edge
        while it is high.
-     - ``count`` at every corner, met (at most 0.48 counts). ``logic`` runs 24.1 and 24.9
+     - ``count`` at every corner, met (at most 0.57 counts). ``logic`` runs 24.1 and 24.9
        counts at k = 4 and 12 over 32 reference phases, all within one count. Met. The fault
        ``counter_first_edge_cleared`` fails it.
    * - R5
@@ -100,8 +100,8 @@ No limit of the specification was eased by any review.
        rests at a rail.
      - ``buffer`` at every corner. Met: 0 edges. ``count`` also runs with iref at 0 at every
        corner, and the project rows ``dead_tank_done``, ``dead_tank_count`` and
-       ``dead_tank_pass`` want done 1, no count without error, and pass 0. Met at tt
-       (count 0, error 1).
+       ``dead_tank_pass`` want done 1, no count without error, and pass 0. Met
+       (count 0, error 1) at tt, ss_cold and ff_hot.
    * - B1
      - With one shared mid-rail divider, plates of bits that are on load it, so at code 6
        the off plates of bit 0 swing below vss and their junctions conduct.

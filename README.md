@@ -14,7 +14,7 @@ DALO is a 2.4 GHz differential complementary LC VCO hard macro in SKY130, built 
   tankp, tankn ──► dalo_peak ──► vpeak
 ```
 
-Every block is at transistor level. The core (`dalo_core`, both pairs, the tail, the varactors and the bank) is drawn by `layout/dalo_core.py` with klayout.db, passes the kit's KLayout deck and Magic's DRC, matches its schematic in netgen and covers 33,823 µm² (150.8 × 224 µm). Magic finds 447 fF of wiring on tankp and 442 fF on tankn. Every bench of `signoff/dalo.toml` simulates that extracted core, with its parallel fingers merged by `layout/merge_fingers.py`, and the other blocks as schematics. The layout is shown in `doc/layout.png`.
+Every block is at transistor level. The core (`dalo_core`, both pairs, the tail, the varactors and the bank) is drawn by `layout/dalo_core.py` with klayout.db, passes the kit's KLayout deck and Magic's DRC, matches its schematic in netgen and covers 33,823 µm² (150.8 × 224 µm). Magic finds 447 fF of wiring on tankp and 442 fF on tankn. Every bench of `signoff/dalo.toml` simulates that extracted core, with its parallel fingers merged by `layout/merge_fingers.py`, and the other blocks as schematics. The layout is shown in `doc/layout.png`. The datasheet, which explains the design and gives its curves, is [doc/datasheet.md](doc/datasheet.md).
 
 ## Ports
 
@@ -46,7 +46,7 @@ The figures below come from `signoff run signoff/dalo.toml`, which `make check` 
 | Γ_dc/Γ_rms, injection at tankp, 60 µA | 0.1 at most, tt | 0.011 | | | met | isf, extracted core |
 | Γ_dc/Γ_rms at 54 and 66 µA of iref | 0.1 at most, tt | 0.070 and 0.059 | | | met | isf, extracted core |
 | Supply power, mid-tune | 16 mW at most, tt | 4.61 mW | | | met | power, extracted core |
-| Count error, k = 4 | 1 count at most | 0.48 | 0.02 | 0.43 | met | count, extracted core and RTL |
+| Count error, k = 4 | 1 count at most | 0.52 | 0.02 | 0.57 | met | count, extracted core and RTL |
 | Buffer start-up | 20 ns at most | 0.93 ns | 0.93 ns | 0.92 ns | met | buffer, schematic |
 | Buffer loop phase margin | 45 deg at least | 83.7 deg | 64.8 deg | 90.5 deg | met | buffer, schematic |
 | Core alone with its inductor, code 3 | 2.35 to 2.50 GHz at tt | 2.446 GHz | | | met | core in `signoff/dalo_core.toml`, extracted |
