@@ -79,7 +79,7 @@ Every figure below comes from `signoff run signoff/dalo.toml` (run by `make chec
 | Dead tank (iref at 0): count, pass, error | count 0 or error 1, pass 0 | 0, 0, 1 | 0, 0, 1 | 0, 0, 1 | extracted and RTL | count at iref 0 |
 | Buffer start-up, loop phase margin | 20 ns, 45 deg | 0.93 ns, 83.7 deg | 0.93 ns, 64.8 deg | 0.92 ns, 90.5 deg | schematic | buffer |
 | Highest off-plate voltage, steady and start-up | 1.98 V at most | | | 1.13 and 1.49 V | extracted | main, startup |
-| gm_n/gm_p at the balance point | | 1.06 | 1.09 | 1.14 | schematic | `signoff run signoff/dalo_balance.toml` |
+| gm_n/gm_p at the balance point | | 1.06 | 1.09 | 1.14 | schematic | balance (`signoff run signoff/dalo_balance.toml` at tt, `signoff sim` of the same bench at ss_cold and ff_hot) |
 | Core alone with its inductor, code 3 | 2.35 to 2.50 GHz at tt | 2.446 GHz | | | extracted | `signoff run signoff/dalo_core.toml` |
 | Core area | | 33,823 µm² (150.8 × 224.3 µm) | | | layout | `layout/dalo_core.py` |
 | Logic bench failures (1586 checks) | 0 at most | 0 | | | RTL in Icarus | logic |

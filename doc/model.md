@@ -59,3 +59,4 @@ At tt the inductor's loss gives 30 % of the 1/f^2 region, the NMOS pair 35 %, th
 - The white density of each generator is taken at the tank frequency for every band that the ISF folds down.
 - A flicker generator's path to the node that takes most of its power is taken to keep its sign over the cycle, which holds for drain currents and for the tail current through the pair.
 - The model's sweep points keep the main point's V_cm, amplitude and tail voltage, so the error at the sweep ends shows what that costs.
+- The bench expects a settled oscillation by 20 ns and a tank close to the design's. On scratch copies run at ff_hot (`signoff sim signoff/dalo.toml model --corner ff_hot`) it stopped on its own checks for two slips: with the inductor's series resistance at 7.6 Ω (Q of 4) because the tankn pulses no longer landed at the phases of the tankp pulses, and with the bias diode four times wider (a quarter of the tail current) because a crossing moved by more than T/8 between the two pulsed runs. Such a design gives no figure rather than a wrong one. With the diode a quarter of its width (four times the tail current) the bench runs through, and the frequency misses the transistors by 2.7 % at ff_hot and 1.6 % at tt, which the planted fault `bias_diode_per_finger_width` uses.
