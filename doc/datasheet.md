@@ -122,7 +122,7 @@ Frequency against supply is taken with vtune at vdd/2, so it includes the tuning
 
 ![Peak detector output against the differential swing (extracted core, make datasheet-runs)](peak_detector.png)
 
-The peak detector's curve is taken on the whole VCO at code 3 and mid-tune, with iref swept from 30 to 90 µA to set the swing. vpeak reads 0.11 to 0.21 V for 1.2 to 1.8 Vpp at tt. Between the corners it moves by about 30 mV at a given swing, since the followers' threshold moves with process and temperature, so vpeak is an amplitude monitor and not an absolute measurement.
+The peak detector's curve is taken on the whole VCO at code 3 and mid-tune, with iref swept from 30 to 90 µA to set the swing. vpeak reads 0.11 to 0.21 V for 1.2 to 1.8 Vpp at tt. Between the corners it moves by about 30 mV at a given swing, so vpeak serves as an amplitude monitor and not as an absolute measurement.
 
 The plots are written by `datasheet/plot_datasheet.py` (`make datasheet`). The phase-noise and supply curves read the model's run folders of `make check`, and the tuning and peak-detector curves read the sweeps of `make datasheet-runs`, which CI does not run.
 
@@ -132,4 +132,4 @@ The tester reads the frequency through `dalo_counter`. With a reference of f_ref
 
     count = f_vco / 16 × 2^k / f_ref
 
-so at 2.448 GHz a window of k = 4 reads 24.48 and k = 12 reads 6267. The count is an integer, so the reading is within one count of that figure, and a longer window gives a finer reading (one count is 100 MHz of tank frequency at k = 4, 6.25 MHz at k = 8 and 0.39 MHz at k = 12). At 2.8 GHz and k = 12 the count is about 7200, inside the 13-bit range. The `count` bench checks the whole chain at k = 4 on the transistors at every corner, and the `logic` bench checks the RTL over every window and the fault cases (a stopped prescaler, a dropout, an illegal k, a reset inside a window). A dead tank gives count 0, pass 0 and error 1.
+so at 2.448 GHz a window of k = 4 reads 24.48 and k = 12 reads 6267. The count is an integer, so the reading is within one count of that figure, and a longer window gives a finer reading (one count is 100 MHz of tank frequency at k = 4, 6.25 MHz at k = 8 and 0.39 MHz at k = 12). At 2.8 GHz and k = 12 the count is about 7200, inside the 13-bit range. The `count` bench checks the whole chain at k = 4 on the transistors at every corner, and the `logic` bench checks the RTL at k = 4 and 12 and in the fault cases (a stopped prescaler, a dropout, an illegal k, a reset inside a window). A dead tank gives count 0, pass 0 and error 1.
