@@ -25,6 +25,28 @@ def load(folder):
             noise.read_table(folder / "noise.csv"))
 
 
+@pytest.fixture(scope="module")
+def noise_raw(tmp_path_factory):
+    """.noise of one kit MOSFET and one poly resistor, run here so that no waveform is committed."""
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not on PATH, and the raw-file cases need it")
+    import os
+    import subprocess
+    folder = tmp_path_factory.mktemp("raw")
+    kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined/sky130.lib.spice"
+    (folder / "header.spice").write_text(f'.lib "{kit}" tt\n')
+    # signoff's start-up file sets the kit's compatibility mode, and so does this one
+    (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\n")
+    shutil.copy(CASES / "raw" / "two_devices.sp", folder)
+    environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder))
+    result = subprocess.run(["ngspice", "-b", "two_devices.sp"], cwd=folder, env=environment,
+                            capture_output=True, text=True, timeout=300)
+    raw = folder / "point0_p_white.raw"
+    if result.returncode != 0 or not raw.is_file():
+        pytest.fail(f"ngspice did not write {raw.name}:\n{result.stdout[-2000:]}{result.stderr[-2000:]}")
+    return raw
+
+
 def copy_case(name, tmp_path):
     target = tmp_path / name
     shutil.copytree(CASES / name, target)
@@ -240,10 +262,13 @@ def test_missing_noise_file_fails(tmp_path):
         noise.read_table(tmp_path / "noise.csv")
 
 
-def test_garbled_noise_file_fails(tmp_path):
-    good = (CASES / "raw" / "point0_p_white.raw").read_text()
+def test_garbled_noise_file_fails(tmp_path, noise_raw):
+    good = noise_raw.read_text()
+    lines = good.splitlines()
+    first_value = lines.index("Values:") + 2
+    garbled = lines[:first_value] + [lines[first_value].replace("e", "x", 1)] + lines[first_value + 1:]
     path = tmp_path / "point0_p_white.raw"
-    path.write_text(good.replace("7.896224500647246e-12", "7.8962x4500647246e-12"))
+    path.write_text("\n".join(garbled) + "\n")
     with pytest.raises(noise.NoiseFileError, match="not a number"):
         noise.read_raw(path)
     path.write_text("\n".join(good.splitlines()[:-3]) + "\n")
@@ -284,8 +309,8 @@ def test_noise_held_at_other_phases_fails(tmp_path):
         phase_noise.estimate(*load(folder), OFFSET)
 
 
-def test_raw_generators_add_up_to_the_total():
-    vectors = noise.read_raw(CASES / "raw" / "point0_p_white.raw")
+def test_raw_generators_add_up_to_the_total(noise_raw):
+    vectors = noise.read_raw(noise_raw)
     names = noise.generators(vectors)
     assert "onoise.m.xm.msky130_fd_pr__nfet_01v8_lvt.id" in names
     assert "onoise.m.xm.msky130_fd_pr__nfet_01v8_lvt" not in names
