@@ -1,5 +1,5 @@
 * drawn core with its inductor, bias, buffers and peak detector at code 3 and mid-tune, no prescaler
-* Shared by the model's ISF, C-V and noise decks, which add their own sources to the tank.
+* Shared by the isf bench and the model's ISF, C-V and noise decks, which add their own sources to the tank.
 vdd vdd 0 {vdd}
 vtune tune_src 0 {vdd/2}
 rtune tune_src vtune 1k
@@ -11,7 +11,8 @@ rbank1 b1_src bank1 1k
 rbank2 b2_src bank2 1k
 
 * reference current with the output resistance of a bench mirror
-iref iref 0 60u
+.param iref_bias=60u
+iref iref 0 {iref_bias}
 rref iref 0 1meg
 
 xcore vdd 0 tankp tankn vtune bank0 bank1 bank2 vbias dalo_core

@@ -4,27 +4,9 @@
 .param period=0.41n
 .param ipulse=0
 .param shift=0
-.param iref_bias=60u
 .param spacing={period*floor(8n/period + 0.5) + period/32}
 
-vdd vdd 0 {vdd}
-vtune tune_src 0 {vdd/2}
-rtune tune_src vtune 1k
-vbank0 b0_src 0 {vdd}
-vbank1 b1_src 0 {vdd}
-vbank2 b2_src 0 0
-rbank0 b0_src bank0 1k
-rbank1 b1_src bank1 1k
-rbank2 b2_src bank2 1k
-iref iref 0 {iref_bias}
-rref iref 0 1meg
-
-xcore vdd 0 tankp tankn vtune bank0 bank1 bank2 vbias dalo_core
-xinductor tankp tankn dalo_inductor
-xbias vdd 0 iref vbias dalo_bias
-xpeak vdd 0 tankp tankn vpeak dalo_peak
-xbufferp vdd 0 tankp clkp dalo_buffer
-xbuffern vdd 0 tankn clkn dalo_buffer
+.include core_code3.sp
 
 * charge pulses, each 3 ps of charge time, advancing T/32 in phase from one to the next
 iinj 0 tankp pulse(0 {ipulse} {20n + shift} 1p 1p 2p {spacing} 32)

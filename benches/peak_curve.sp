@@ -21,9 +21,13 @@ while point < 7
   meas tran vpeak_avg avg v(vpeak) from=30n to=40n
   let swing = vd_max - vd_min
   let microamps = current*1e6
-  echo "iref_ua_point{$&point} = $&microamps"
-  echo "swing_vpp_point{$&point} = $&swing"
-  echo "vpeak_v_point{$&point} = $&vpeak_avg"
+  if (swing > 0) and (vpeak_avg > 0)
+    echo "iref_ua_point{$&point} = $&microamps"
+    echo "swing_vpp_point{$&point} = $&swing"
+    echo "vpeak_v_point{$&point} = $&vpeak_avg"
+  else
+    echo "peak_curve: no swing or no detector output at $&microamps uA"
+  end
   destroy all
   let point = point + 1
 end

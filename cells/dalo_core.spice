@@ -20,7 +20,7 @@ xmp2 tankn tankp top top sky130_fd_pr__pfet_01v8 w=512 l=0.15 nf=104 ad=74.2 as=
 
 * NMOS pair, low threshold for headroom at 1.6 V
 * W=100 at L=0.25 for equal gm. The longer channel moves the zero of the ISF's DC term up
-* in tail current, to about 56 uA of iref on the extracted core.
+* in tail current, to about 61 uA of iref on the extracted core.
 xmn1 tankp tankn vss vss sky130_fd_pr__nfet_01v8_lvt w=100 l=0.25 nf=20 ad=14.5 as=14.5 pd=16.4 ps=16.4
 xmn2 tankn tankp vss vss sky130_fd_pr__nfet_01v8_lvt w=100 l=0.25 nf=20 ad=14.5 as=14.5 pd=16.4 ps=16.4
 
@@ -28,7 +28,8 @@ xmn2 tankn tankp vss vss sky130_fd_pr__nfet_01v8_lvt w=100 l=0.25 nf=20 ad=14.5 
 * minimum length for the lowest threshold, since the channel only inverts once vtune is a threshold above the tank
 * W=1000, the widest single device of the kit's bins. Its capacitance rises with the swing
 * against the PMOS pair's bend. Together with the narrower PMOS pair this cut the change of
-* the ISF's DC term between 54 and 66 uA of iref from 0.37 to 0.17 of the rms (schematic).
+* the ISF's DC term between 54 and 66 uA of iref from 0.37 to 0.17 of the rms (schematic,
+* read as plain means over the pulses before the isf bench averaged over measured phases).
 xvarp vtune tankp vtune vdd sky130_fd_pr__pfet_01v8 w=1000 l=0.15 nf=200 ad=145 as=145 pd=68.6 ps=68.6
 xvarn vtune tankn vtune vdd sky130_fd_pr__pfet_01v8 w=1000 l=0.15 nf=200 ad=145 as=145 pd=68.6 ps=68.6
 
