@@ -124,7 +124,7 @@ Each bench carries a time limit (`minutes` in `signoff/dalo.toml`). The CPU time
 | Folder | Contents |
 |---|---|
 | `cells/` | One SPICE subcircuit a block: dalo_vco (top), dalo_core, dalo_inductor, dalo_bias, dalo_buffer, dalo_prescaler, dalo_peak |
-| `benches/` | ngspice decks, one a bench, and `vco_code3.sp`, the stimulus that main, power, count and balance share |
+| `benches/` | ngspice decks, one a bench, and the shared stimuli: `vco_code3.sp` (main, power, count, balance, peak_curve and the model), `vco_bank_sweep.sp` (coverage and tuning) and `core_code3.sp` (isf and the model) |
 | `layout/` | The core's klayout.db script, the finger merge of its extraction and the script behind `doc/layout.png` |
 | `rtl/` | dalo_counter, its d_cosim wrapper and the make fragment that builds it |
 | `tb/` | The counter's self-checking bench, its behavioural VCO and prescaler, the reset test and their make fragment |
