@@ -100,7 +100,7 @@ The project needs these tools on the machine:
 
 ## CPU time
 
-Each bench carries a time limit (`minutes` in `signoff/dalo.toml`). The CPU time of one run at tt with the extracted core, measured with `signoff sim` under `/usr/bin/time`, is below. It includes signoff's check that the merged netlist matches the schematic and Magic's capacitance. Magic's extraction and the match (`signoff extract`) take 5 s, and the whole of `signoff run signoff/dalo_core.toml` (DRC, LVS, extraction, the core bench and the layout fault) takes 121 CPU-seconds. The whole of `.ci/run` on a clean clone with an empty HOME took 30.5 minutes of wall time and 128 CPU-minutes on 8 cores, of which `signoff run signoff/dalo.toml` took about 29 minutes (20 for the rows and 9 for the faults). Every configuration ended in SIGNOFF PASS.
+Each bench carries a time limit (`minutes` in `signoff/dalo.toml`). The CPU time of one run at tt with the extracted core, measured with `signoff sim` under `/usr/bin/time`, is below. It includes signoff's check that the merged netlist matches the schematic and Magic's capacitance. Magic's extraction and the match (`signoff extract`) take 5 s, and the whole of `signoff run signoff/dalo_core.toml` (DRC, LVS, extraction, the core bench and the layout fault) takes 121 CPU-seconds. The whole of `.ci/run` on a clean clone with an empty HOME took 28.0 minutes of wall time and 118 CPU-minutes on 8 cores, of which `signoff run signoff/dalo.toml` took about 26 minutes (18 for the rows and 8 for the faults). Every configuration ended in SIGNOFF PASS.
 
 | Bench | What it runs | CPU at tt |
 |---|---|---|
