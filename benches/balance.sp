@@ -7,8 +7,8 @@ set num_threads=1
 op
 
 * stack at the balance point, which is the state at start-up
-let vsd_tail = v(vdd) - v(xvco.xcore.top)
-let vsg_pmos = v(xvco.xcore.top) - v(xvco.tankp)
+let vsd_tail = v(vdd) - v(xvco.tail)
+let vsg_pmos = v(xvco.tail) - v(xvco.tankp)
 let vgs_nmos = v(xvco.tankp)
 echo "vsd_tail_start_v = $&vsd_tail"
 echo "vsg_pmos_start_v = $&vsg_pmos"

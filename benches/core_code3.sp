@@ -15,9 +15,9 @@ rbank2 b2_src bank2 1k
 iref iref 0 {iref_bias}
 rref iref 0 1meg
 
-xcore vdd 0 tankp tankn vtune bank0 bank1 bank2 vbias dalo_core
+xcore vdd 0 tankp tankn vtune bank0 bank1 bank2 iref vbias tail tail dalo_core
 xinductor tankp tankn dalo_inductor
-xbias vdd 0 iref vbias dalo_bias
+xbias 0 iref vbias dalo_bias
 xpeak vdd 0 tankp tankn vpeak dalo_peak
 xbufferp vdd 0 tankp clkp dalo_buffer
 xbuffern vdd 0 tankn clkn dalo_buffer

@@ -2,17 +2,23 @@
 .include ../cells/dalo_vco.spice
 .include vco_code3.sp
 
+* a copy of one tail finger, held at the tail's gate and drain voltages
+* Device names do not survive extraction, so the tail's own V_dsat cannot be read. The
+* copy loads nothing, because its terminals follow the core's nodes through buffers.
+eprobe_gate probe_gate 0 xvco.vbias 0 1
+eprobe_drain probe_drain 0 xvco.tail 0 1
+xprobe probe_drain probe_gate vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 nf=1 ad=1.45 as=1.45 pd=0.58 ps=0.58
+
 .control
 set num_threads=1
 
 op
 
-* The mirror diode shares the tail's gate voltage, length and current density, so its
-* V_dsat is the tail's, and it stays readable once the core is extracted.
-let vdsat_tail = @m.xvco.xbias.xdiode.msky130_fd_pr__pfet_01v8[vdsat]
+* V_dsat of one tail finger at the tail's own terminal voltages
+let vdsat_tail = @m.xprobe.msky130_fd_pr__pfet_01v8[vdsat]
 echo "vdsat_tail_v = $&vdsat_tail"
 
-save vdd xvco.tankp xvco.tankn xvco.xcore.top div vpeak bank2 xvco.xcore.b2u0_platep xvco.xcore.b2u0_platen
+save vdd xvco.tankp xvco.tankn xvco.tail div vpeak bank2 xvco.xcore.b2u0_platep xvco.xcore.b2u0_platen
 tran 2p 60n 0 4p
 
 let vd = v(xvco.tankp) - v(xvco.tankn)
@@ -27,9 +33,9 @@ meas tran vd_min min vd from=50n to=60n
 meas tran vpeak_avg avg v(vpeak) from=50n to=60n
 
 * tail headroom over the last steady cycles
-let vsd_tail_wave = v(vdd) - v(xvco.xcore.top)
+let vsd_tail_wave = v(vdd) - v(xvco.tail)
 meas tran vsd_tail_min min vsd_tail_wave from=50n to=60n
-meas tran top_avg avg v(xvco.xcore.top) from=50n to=60n
+meas tran top_avg avg v(xvco.tail) from=50n to=60n
 
 * off plates of bit 2 and their switch gate-drain voltage
 let plate_gd = v(xvco.xcore.b2u0_platep) - v(bank2)

@@ -13,7 +13,7 @@ iinjn 0 tankn pulse(0 ${CURRENT} ${FIRST_N} 1p 1p 2p ${REPEAT} ${PULSES})
 
 .control
 set num_threads=1
-save tankp tankn xcore.top
+save tankp tankn tail
 tran 1p ${STOP} ${KEEP_FROM} 1p
 let vd = v(tankp) - v(tankn)
 wrdata ${OUTPUT} ${VECTORS}

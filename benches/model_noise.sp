@@ -10,7 +10,7 @@ vholdn tankn 0 dc 0.5
 * The tail node is held for DC alone, through 1 H, so that the tail's noise still
 * reaches the tank through the PMOS pair as it does in oscillation.
 vholdtop top_feed 0 dc 1.1
-lholdtop top_feed xcore.top 1
+lholdtop top_feed tail 1
 
 * the currents into the holding sources as voltages for .noise, and their sum
 hp outp 0 vholdp 1

@@ -6,7 +6,7 @@
 
 .control
 set num_threads=1
-save xvco.tankp xvco.tankn xvco.xcore.top
+save xvco.tankp xvco.tankn xvco.tail
 alter vdd dc = ${SUPPLY}
 alter vbank0 dc = ${SUPPLY}
 alter vbank1 dc = ${SUPPLY}
@@ -14,6 +14,6 @@ alter vtune dc = ${TUNE}
 
 * the main bench's step; only the settled end is kept
 tran 2p ${STOP} ${KEEP_FROM} 4p
-wrdata ${OUTPUT} v(xvco.tankp) v(xvco.tankn) v(xvco.xcore.top)
+wrdata ${OUTPUT} v(xvco.tankp) v(xvco.tankn) v(xvco.tail)
 .endc
 .end

@@ -83,7 +83,7 @@ class Bench:
                 frequency.effective_capacitance(curve_n, wave.centre_n, wave.amplitude_n))
 
     def model_frequency(self, wave, supply, tune, name):
-        nodes = ("xvco.tankp", "xvco.tankn", "xvco.xcore.top")
+        nodes = ("xvco.tankp", "xvco.tankn", "xvco.tail")
         capacitance_p, capacitance_n = self.capacitance(vco_circuit(), nodes, wave, supply, tune, name)
         return frequency.tank_frequency(capacitance_p, capacitance_n, self.inductor), capacitance_p, capacitance_n
 
@@ -94,18 +94,18 @@ class Bench:
                                       FIRST_N=f"{train.first + train.spacing:.6e}",
                                       REPEAT=f"{2 * train.spacing + train.period / train.phases:.9e}", PULSES=train.phases,
                                       STOP=f"{stop:.6e}", KEEP_FROM=f"{keep_from:.6e}", OUTPUT=output, VECTORS=vectors), name)
-        return ngspice.read_table(self.folder / output, 3 if "xcore.top" in vectors else 1)
+        return ngspice.read_table(self.folder / output, 3 if "tail" in vectors else 1)
 
     def isf_and_noise(self, report):
         """Settled core, its tank, the ISF of both nodes and the noise at the same phases."""
         quiet = isf.PulseTrain(FIRST_PULSE, 8e-9, 0.41e-9, PHASES)
         time, tankp, tankn, top = self.core_runs("core_settle", 0.0, quiet, FIRST_PULSE, 0.0,
-                                                 "v(tankp) v(tankn) v(xcore.top)", "core_settle.txt")
+                                                 "v(tankp) v(tankn) v(tail)", "core_settle.txt")
         settled = time > 12e-9
         wave = frequency.settled_waveform(time[settled], tankp[settled], tankn[settled], top[settled])
         period = 1 / wave.frequency
 
-        capacitance_p, capacitance_n = self.capacitance(core_circuit(), ("tankp", "tankn", "xcore.top"), wave, self.supply,
+        capacitance_p, capacitance_n = self.capacitance(core_circuit(), ("tankp", "tankn", "tail"), wave, self.supply,
                                                         self.supply / 2, "core_cv")
         tank = phase_noise.Tank(capacitance_p, capacitance_n, wave.amplitude_p, wave.amplitude_n)
 
