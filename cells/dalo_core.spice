@@ -3,7 +3,7 @@
 
 * mirror diode, drawn in the tail array with the tail's own 10/1 um fingers
 * 6 fingers against the tail's 160 keep the ratio at 80/3, 60 uA in for 1.6 mA out.
-xdiode iref iref vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=1 nf=6 ad=8.7 as=8.7 pd=3.5 ps=3.5
+xdiode iref iref vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=1 nf=6 ad=9.3 as=9.3 pd=3.5 ps=3.5
 
 * tail, long channel for low 1/f noise and high output resistance
 * two halves of 80 fingers of 10/1 um, V_dsat near 0.16 V at 1.6 mA
@@ -11,8 +11,8 @@ xdiode iref iref vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=1 nf=6 ad=8.7 as=8.7 pd=
 * single-node ISF's DC term was 0.6 of the rms.
 * The kit's bins stop at W = 1010 um, so the tail is split into instances. Its drain (tail)
 * and the PMOS pair's sources (top) are separate pins, so that a tail filter can go between.
-xtail0 tail vbias vdd vdd sky130_fd_pr__pfet_01v8 w=800 l=1 nf=80 ad=116 as=116 pd=46 ps=46
-xtail1 tail vbias vdd vdd sky130_fd_pr__pfet_01v8 w=800 l=1 nf=80 ad=116 as=116 pd=46 ps=46
+xtail0 tail vbias vdd vdd sky130_fd_pr__pfet_01v8 w=800 l=1 nf=80 ad=124 as=124 pd=46 ps=46
+xtail1 tail vbias vdd vdd sky130_fd_pr__pfet_01v8 w=800 l=1 nf=80 ad=124 as=124 pd=46 ps=46
 
 * PMOS pair, n-well on its own source so the stack sees no body effect
 * W=512 against the 100/0.25 NMOS gives gm_n/gm_p = 1.06 at the balance point, and 104

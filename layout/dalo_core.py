@@ -4,295 +4,28 @@ from pathlib import Path
 
 import klayout.db as db
 
+from draw import RES_PITCH, SD, STRIP_DROP, Pen, abba, mim, mos_row, paired_regions, poly_resistor, row_height
+
 # Device sizes, as in cells/dalo_core.spice
 NMOS_PAIR_W, NMOS_PAIR_L, NMOS_PAIR_NF = 100, 0.25, 20   # each of xmn1, xmn2
 PMOS_PAIR_W, PMOS_PAIR_NF = 512, 104      # each of xmp1, xmp2
 PMOS_PAIR_ROWS = 4
-TAIL_W, TAIL_L, TAIL_NF, TAIL_COUNT = 700, 1.0, 70, 2   # one row for each instance
 VARACTOR_W, VARACTOR_NF, VARACTOR_ROWS = 1000, 200, 4
 FIXED_MIM = 26.2
 UNIT_MIM = 10.0
 SWITCH_W, SWITCH_NF = 40, 8
 PULLDOWN_W = 1.0
 GATE_L = 0.15
-RES_W = 0.35
 UNIT_RES_L, UNIT_RES_SEGMENTS = 105.0, 3
 DIVIDER_RES_L, DIVIDER_RES_SEGMENTS = 300.0, 3
 BANK_BITS = (1, 2, 4)                     # units for bank0, bank1, bank2
 
-LAYERS = {
-    "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "polyres": (66, 13),
-    "licon": (66, 44), "li": (67, 20), "mcon": (67, 44), "m1": (68, 20), "via1": (68, 44),
-    "m2": (69, 20), "via2": (69, 44), "m3": (70, 20), "via3": (70, 44), "m4": (71, 20),
-    "nsdm": (93, 44), "psdm": (94, 20), "npc": (95, 20), "lvtn": (125, 44), "capm": (89, 44),
-    "rpm": (86, 20),
-}
-LABELS = {"m2": (69, 5), "m3": (70, 5), "m4": (71, 5)}
-
-# Cuts: size, spacing, and the enclosure we give on both metals
-CUTS = {"li": ("mcon", 0.17, 0.19), "m1": ("via1", 0.15, 0.17), "m2": ("via2", 0.2, 0.2), "m3": ("via3", 0.2, 0.2)}
-METALS = ["li", "m1", "m2", "m3", "m4"]
-CUT_MARGIN = 0.1
-
-# Transistor row rules
-SD = 0.31              # source/drain stripe between gates
-STRIP = 0.26           # met1 stripe over a source/drain, wide enough for via1
-BAR_GAP, BAR_H = 0.22, 0.33
-BUS_H = 0.6
-TAP_GAP, TAP_W = 0.4, 0.41
-STRIP_DROP = 1.4       # body tap strip centre below the diffusion
-RES_PITCH = 1.0        # poly resistor segments
-
-GRID = 0.005
-
-
-def snap(value):
-    return round(value / GRID) * GRID
-
-
-class Pen:
-    """Draws boxes in um into one cell, mirrored about x = 0 when sx is -1."""
-
-    def __init__(self, layout, cell, sx=1):
-        self.layout, self.cell, self.sx = layout, cell, sx
-        self.index = {name: layout.layer(*spec) for name, spec in {**LAYERS, **{f"{k}.label": v for k, v in LABELS.items()}}.items()}
-
-    def mirrored(self):
-        return Pen(self.layout, self.cell, -self.sx)
-
-    def rect(self, layer, x1, y1, x2, y2):
-        x1, x2 = sorted((x1 * self.sx, x2 * self.sx))
-        y1, y2 = sorted((y1, y2))
-        box = db.Box(*(round(snap(v) * 1000) for v in (x1, y1, x2, y2)))
-        self.cell.shapes(self.index[layer]).insert(box)
-
-    def label(self, layer, text, x, y):
-        self.cell.shapes(self.index[f"{layer}.label"]).insert(db.Text(text, db.Trans(round(snap(x * self.sx) * 1000), round(snap(y) * 1000))))
-
-    def cuts(self, layer, x1, y1, x2, y2, size, space, margin=CUT_MARGIN):
-        """Fills a box with square cuts, centred."""
-        x1, x2 = sorted((x1, x2))
-        nx = int((x2 - x1 - 2 * margin + space + 1e-6) // (size + space))
-        ny = int((y2 - y1 - 2 * margin + space + 1e-6) // (size + space))
-        if nx < 1 or ny < 1:
-            raise ValueError(f"no room for {layer} in ({x1}, {y1}) ({x2}, {y2})")
-        pitch = size + space
-        left = (x1 + x2 - (nx * pitch - space)) / 2
-        bottom = (y1 + y2 - (ny * pitch - space)) / 2
-        for i in range(nx):
-            for j in range(ny):
-                x, y = snap(left + i * pitch), snap(bottom + j * pitch)
-                self.rect(layer, x, y, x + size, y + size)
-
-    def stack(self, x1, y1, x2, y2, low, high):
-        """Metal boxes from low to high with cut arrays between them."""
-        levels = METALS[METALS.index(low):METALS.index(high) + 1]
-        for metal in levels:
-            self.rect(metal, x1, y1, x2, y2)
-        for metal in levels[:-1]:
-            cut, size, space = CUTS[metal]
-            self.cuts(cut, x1, y1, x2, y2, size, space)
-
-
-# MOS finger row
-
-def column(start, stop, size, space, margin):
-    """Centred positions of cuts along one stripe."""
-    count = int((stop - start - 2 * margin + space + 1e-6) // (size + space))
-    span = count * (size + space) - space
-    first = (start + stop - span) / 2
-    return [snap(first + k * (size + space)) for k in range(count)]
-
-
-def mos_row(pen, x0, y0, w, l, gates, regions, sides, tracks, body, ptype, lvt=False, reach=None, strip=False):
-    """One row of fingers with the diffusion from x0 and y0.
-
-    gates[i] is the net of finger i, regions[j] the net of the stripe left of finger j.
-    sides[net] puts a gate net's poly bars and met1 bus on "top" or "bottom".
-    tracks[net] = (bottom, top) of its met2 bus over the diffusion, relative to y0.
-    reach[net] = (left, right) extends a met2 track or met1 gate bus to these x (None leaves a side).
-    strip adds a body tap along the bottom, under the gate bars, with its met1 returned as "strip".
-    """
-    reach = reach or {}
-    pitch = l + SD
-    n = len(gates)
-    x_end = x0 + n * pitch + SD
-    tap_left, tap_right = x0 - TAP_GAP - TAP_W, x_end + TAP_GAP + TAP_W
-    pen.rect("diff", x0, y0, x_end, y0 + w)
-    pen.rect("psdm" if ptype else "nsdm", x0 - 0.2, y0 - 0.125, x_end + 0.2, y0 + w + 0.125)
-    if lvt:
-        pen.rect("lvtn", x0 - 0.2, y0 - 0.2, x_end + 0.2, y0 + w + 0.2)
-
-    licons = column(y0, y0 + w, 0.17, 0.17, 0.06)
-    li_bottom, li_top = licons[0] - 0.08, licons[-1] + 0.17 + 0.08
-    mcons = column(li_bottom, li_top, 0.17, 0.19, 0.0)
-    m1_bottom, m1_top = mcons[0] - 0.06, mcons[-1] + 0.17 + 0.06
-
-    def stripe(xc, net):
-        for y in licons:
-            pen.rect("licon", xc - 0.085, y, xc + 0.085, y + 0.17)
-        pen.rect("li", xc - 0.085, li_bottom, xc + 0.085, li_top)
-        for y in mcons:
-            pen.rect("mcon", xc - 0.085, y, xc + 0.085, y + 0.17)
-        low, high = m1_bottom, m1_top
-        if net in tracks:
-            bottom, top = tracks[net]
-            vias = column(y0 + bottom, y0 + top, 0.15, 0.17, CUT_MARGIN)
-            for y in vias:
-                pen.rect("via1", xc - 0.075, y, xc + 0.075, y + 0.15)
-            low, high = min(low, vias[0] - 0.09), max(high, vias[-1] + 0.15 + 0.09)
-        pen.rect("m1", xc - STRIP / 2, low, xc + STRIP / 2, high)
-
-    centres = [x0 + j * pitch + SD / 2 for j in range(n + 1)]
-    for xc, net in zip(centres, regions):
-        stripe(xc, net)
-
-    # body taps at both ends
-    for left in (tap_left, x_end + TAP_GAP):
-        pen.rect("tap", left, y0, left + TAP_W, y0 + w)
-        pen.rect("nsdm" if ptype else "psdm", left - 0.2, y0 - 0.125, left + TAP_W + 0.2, y0 + w + 0.125)
-        stripe(left + TAP_W / 2, body)
-
-    # gates, joined in runs of the same net by a contacted poly bar
-    runs, start = [], 0
-    for i in range(1, n + 1):
-        if i == n or gates[i] != gates[start]:
-            runs.append((start, i - 1, gates[start]))
-            start = i
-    gate_x = [x0 + SD + i * pitch for i in range(n)]
-    buses, npc = {}, {}
-    for first, last, net in runs:
-        side = sides.get(net)
-        if side is None:  # a dummy: bar opposite its neighbour, tied to the end stripe
-            neighbour = gates[last + 1] if first == 0 else gates[first - 1]
-            side = "bottom" if sides[neighbour] == "top" else "top"
-        x1, x2 = gate_x[first], gate_x[last] + l
-        if x2 - x1 < 0.27:
-            x1, x2 = (x1 + x2) / 2 - 0.135, (x1 + x2) / 2 + 0.135
-        if side == "top":
-            bar1, bar2 = y0 + w + BAR_GAP, y0 + w + BAR_GAP + BAR_H
-        else:
-            bar1, bar2 = y0 - BAR_GAP - BAR_H, y0 - BAR_GAP
-        for i in range(first, last + 1):
-            if side == "top":
-                pen.rect("poly", gate_x[i], y0 - 0.13, gate_x[i] + l, bar2)
-            else:
-                pen.rect("poly", gate_x[i], bar1, gate_x[i] + l, y0 + w + 0.13)
-        pen.rect("poly", x1, bar1, x2, bar2)
-        licon_y = (bar1 + bar2) / 2 - 0.085
-        for x in column(x1, x2, 0.17, 0.17, 0.05):
-            pen.rect("licon", x, licon_y, x + 0.17, licon_y + 0.17)
-        pen.rect("li", x1, bar1, x2, bar2)
-        old = npc.get(side, (x1, x2, licon_y))
-        npc[side] = (min(old[0], x1), max(old[1], x2), licon_y)
-        if net in sides:
-            for x in column(x1, x2, 0.17, 0.19, 0.0):
-                pen.rect("mcon", x, licon_y, x + 0.17, licon_y + 0.17)
-            bus1, bus2 = (licon_y - 0.06, licon_y - 0.06 + BUS_H) if side == "top" else (licon_y + 0.23 - BUS_H, licon_y + 0.23)
-            old = buses.get(net, (x1 - 0.06, x2 + 0.06, bus1, bus2))
-            buses[net] = (min(old[0], x1 - 0.06), max(old[1], x2 + 0.06), bus1, bus2)
-        else:
-            end = centres[0] if first == 0 else centres[-1]
-            pen.rect("li", min(end - 0.085, x1), bar1, max(end + 0.085, x2), bar2)
-            pen.rect("li", end - 0.085, min(li_bottom, bar1), end + 0.085, max(li_top, bar2))
-
-    # one npc strip a side, since npc between neighbouring bars would be too narrow a gap
-    for x1, x2, licon_y in npc.values():
-        pen.rect("npc", x1 - 0.1, licon_y - 0.1, x2 + 0.1, licon_y + 0.27)
-
-    result = {"x0": tap_left, "x1": tap_right, "diff": (x0, x_end), "tracks": {}, "buses": {}}
-
-    # Latch-up wants a body tap within 15 um of every diffusion, which a long row's end taps miss.
-    if strip:
-        yc = y0 - STRIP_DROP
-        pen.rect("tap", tap_left, yc - 0.205, tap_right, yc + 0.205)
-        pen.rect("nsdm" if ptype else "psdm", tap_left - 0.125, yc - 0.33, tap_right + 0.125, yc + 0.33)
-        for x in column(tap_left, tap_right, 0.17, 0.17, 0.12):
-            pen.rect("licon", x, yc - 0.085, x + 0.17, yc + 0.085)
-        pen.rect("li", tap_left, yc - 0.165, tap_right, yc + 0.165)
-        for x in column(tap_left, tap_right, 0.17, 0.19, 0.06):
-            pen.rect("mcon", x, yc - 0.085, x + 0.17, yc + 0.085)
-        pen.rect("m1", tap_left, yc - 0.3, tap_right, yc + 0.3)
-        result["strip"] = (tap_left, yc - 0.3, tap_right, yc + 0.3)
-    for net, (x1, x2, y1, y2) in buses.items():
-        left, right = reach.get(net, (None, None))
-        x1, x2 = min(x1, x1 if left is None else left), max(x2, x2 if right is None else right)
-        pen.rect("m1", x1, y1, x2, y2)
-        result["buses"][net] = (x1, y1, x2, y2)
-    for net, (bottom, top) in tracks.items():
-        left, right = reach.get(net, (None, None))
-        x1, x2 = min(tap_left, tap_left if left is None else left), max(tap_right, tap_right if right is None else right)
-        pen.rect("m2", x1, y0 + bottom, x2, y0 + top)
-        result["tracks"][net] = (x1, y0 + bottom, x2, y0 + top)
-    return result
-
-
-def row_height(w, strip=False):
-    return w + 2.9 if strip else w + 2 * (BAR_GAP + BAR_H + 0.3) + 0.5
-
-
-def abba(a, b, units):
-    """Gate nets of units of two fingers in the order A B B A."""
-    order = [(a, b, b, a)[k % 4] for k in range(units)]
-    return [f for unit in order for f in (unit, unit)]
-
-
-def paired_regions(source, drains):
-    """Stripe nets for two-finger units sharing their sources."""
-    regions = [source]
-    for drain in drains:
-        regions += [drain, source]
-    return regions
-
-
-# MIM capacitor: capm over a met3 bottom plate, top plate met4 through via3
-
-def mim(pen, x1, y1, side):
-    x2, y2 = x1 + side, y1 + side
-    pen.rect("capm", x1, y1, x2, y2)
-    pen.rect("m3", x1 - 0.2, y1 - 0.2, x2 + 0.2, y2 + 0.2)
-    pen.rect("m4", x1 + 0.2, y1 + 0.2, x2 - 0.2, y2 - 0.2)
-    pen.cuts("via3", x1 + 0.2, y1 + 0.2, x2 - 0.2, y2 - 0.2, 0.2, 0.4)
-
-
-# High-resistance poly: straight segments in series, each as the kit's PCell draws one
-
-
-def poly_resistor(pen, x0, y0, length, segments):
-    """Segments along x from x0, stacked up from y0. Returns the two terminal heads as boxes of met1."""
-    body = length / segments
-    x1, x2 = x0, x0 + body
-    for k in range(segments):
-        y = y0 + k * RES_PITCH
-        pen.rect("polyres", x1, y, x2, y + RES_W)
-        pen.rect("poly", x1 - 2.1, y, x2 + 2.1, y + RES_W)
-        pen.rect("licon", x1 - 2.02, y + 0.08, x1 - 0.02, y + 0.27)
-        pen.rect("licon", x2 + 0.02, y + 0.08, x2 + 2.02, y + 0.27)
-        pen.rect("li", x1 - 2.1, y, x1 + 0.06, y + RES_W)
-        pen.rect("li", x2 - 0.06, y, x2 + 2.1, y + RES_W)
-        if k + 1 < segments:  # join to the next segment at alternate ends
-            if k % 2 == 0:
-                pen.rect("li", x2 - 0.06, y, x2 + 2.1, y + RES_PITCH + RES_W)
-            else:
-                pen.rect("li", x1 - 2.1, y, x1 + 0.06, y + RES_PITCH + RES_W)
-    top = y0 + (segments - 1) * RES_PITCH + RES_W
-    # a margin of half a pitch merges the implants of resistors stacked at the same pitch
-    margin = RES_PITCH / 2
-    pen.rect("rpm", x1 - 2.3, y0 - margin, x2 + 2.3, top + margin)
-    pen.rect("psdm", x1 - 2.21, y0 - margin, x2 + 2.21, top + margin)
-    pen.rect("npc", x1 - 2.195, y0 - margin, x2 + 2.195, top + margin)
-
-    heads = []
-    last = y0 + (segments - 1) * RES_PITCH
-    for xa, y in ((x1 - 2.1, y0), (x2 if segments % 2 else x1 - 2.1, last)):
-        xb = xa + 2.1
-        for x in column(xa, xb, 0.17, 0.19, 0.06):
-            pen.rect("mcon", x, y + 0.09, x + 0.17, y + 0.26)
-        pen.rect("m1", xa, y - 0.1, xb, y + RES_W + 0.1)
-        heads.append((xa, y - 0.1, xb, y + RES_W + 0.1))
-    return heads
-
-
+# Tail and mirror diode share one array of 10/1 um fingers: xtail0 and xtail1 (80 each) and
+# xdiode (6). Every row holds its diode fingers as one pair on the axis, so both devices have
+# their centroid at the array's centre.
+TAIL_FINGER_W, TAIL_L = 10.0, 1.0
+TAIL_FINGERS = (52, 56, 52)               # per row, split evenly about the axis
+DIODE_FINGERS = (2, 2, 2)                 # per row, on the axis
 # Floorplan
 
 def main(path):
@@ -476,28 +209,55 @@ def main(path):
         pen.label("m4", net, (trunk[0] + trunk[1]) / 2, y_nmos)
     top_stack_y = p_top + 0.9
 
-    # Tail: one row for each instance in an n-well on vdd
-    t_gates = ["vdd"] + ["vbias"] * TAIL_NF + ["vdd"]
-    t_regions = ["vdd"] + [("vdd", "top")[k % 2] for k in range(TAIL_NF + 1)] + ["vdd"]
-    t_width = len(t_gates) * (TAIL_L + SD) + SD
-    t_finger = TAIL_W / TAIL_NF
-    t_tracks = {"top": (0.3, 4.7), "vdd": (5.3, 9.7)}
-    y_tail = top_stack_y + 5.0
-    tail_rows = []
-    for r in range(TAIL_COUNT):
-        y = y_tail + r * row_height(t_finger, strip=True)
-        tail_rows.append(mos_row(right, -t_width / 2, y, t_finger, TAIL_L, t_gates, t_regions, {"vbias": "top"},
-                                 t_tracks, "vdd", ptype=True, strip=True, reach={"vbias": (-t_width / 2 - 2.5, None)}))
-    t_top = y_tail + (TAIL_COUNT - 1) * row_height(t_finger, strip=True) + t_finger
-    right.rect("nwell", tail_rows[0]["x0"] - 0.3, y_tail - STRIP_DROP - 0.6, tail_rows[0]["x1"] + 0.3, t_top + 1.2)
+    # Tail and mirror diode: one array in an n-well on vdd, its drains on met2 tracks
+    # A row that holds fewer diode fingers than another keeps dummies in their place, and
+    # shorter rows are padded with dummies, so every finger sits at the same pitch.
+    slot = max(DIODE_FINGERS)
+    positions = max(TAIL_FINGERS) + slot + 2
+    t_width = positions * (TAIL_L + SD) + SD
+    t_pitch = row_height(TAIL_FINGER_W, strip=True)
+    t_tracks = {"tail": (0.3, 4.7), "vdd": (5.3, 9.7)}
     vbias_x = -t_width / 2 - 2.5
+    y_tail = top_stack_y + 9.0
+    tail_rows = []
+    for r, (tail_count, diode_count) in enumerate(zip(TAIL_FINGERS, DIODE_FINGERS)):
+        assert tail_count % 4 == 0 and diode_count % 2 == 0 and slot % 2 == 0, "odd runs would put a drain beside a source"
+        half, spare = tail_count // 2, (slot - diode_count) // 2
+        middle = ["vbias"] * half + ["vdd"] * spare + ["iref"] * diode_count + ["vdd"] * spare + ["vbias"] * half
+        pad = (positions - len(middle)) // 2
+        gates = ["vdd"] * pad + middle + ["vdd"] * pad
+        regions = ["vdd"]
+        for k in range(1, len(gates) + 1):
+            left_gate, right_gate = gates[k - 1], gates[k] if k < len(gates) else "vdd"
+            drain = {"vbias": "tail", "iref": "iref"}
+            if left_gate in drain and left_gate == right_gate and regions[-1] == "vdd":
+                regions.append(drain[left_gate])
+            else:
+                regions.append("vdd")
+        tail_rows.append(mos_row(right, -t_width / 2, y_tail + r * t_pitch, TAIL_FINGER_W, TAIL_L, gates, regions,
+                                 {"vbias": "top", "iref": "bottom"}, t_tracks, "vdd", ptype=True, strip=True,
+                                 reach={"vbias": (vbias_x, None)}, diodes=("iref",)))
+    t_top = y_tail + (len(tail_rows) - 1) * t_pitch + TAIL_FINGER_W
+    right.rect("nwell", tail_rows[0]["x0"] - 0.3, y_tail - STRIP_DROP - 0.6, tail_rows[0]["x1"] + 0.3, t_top + 1.2)
+
+    # tail gate line on the left
     for row in tail_rows:
         x1, y1, x2, y2 = row["buses"]["vbias"]
         right.stack(vbias_x, y1, vbias_x + 1.0, y2, "m1", "m3")
     right.rect("m3", vbias_x, tail_rows[0]["buses"]["vbias"][1], vbias_x + 1.0, tail_rows[-1]["buses"]["vbias"][3])
     right.label("m3", "vbias", vbias_x + 0.5, tail_rows[0]["buses"]["vbias"][1] + 0.3)
 
-    # vdd rail over the tail and the outer vdd lines down to the straps
+    # diode gates and drains on the axis, out below the array
+    iref_low = top_stack_y + 3.3
+    for row in tail_rows:
+        if "iref" in row["buses"]:
+            x1, y1, x2, y2 = row["buses"]["iref"]
+            right.stack(-0.5, y1, 0.5, y2, "m1", "m3")
+    iref_rows = [row for row in tail_rows if "iref" in row["buses"]]
+    right.rect("m3", -0.5, iref_low, 0.5, iref_rows[-1]["buses"]["iref"][3])
+    right.label("m3", "iref", 0, iref_low + 0.5)
+
+    # vdd rail over the array, one strap for the tail and the diode, and the outer vdd lines
     rail = t_top + 2.5
     right.rect("m3", -edge, rail, edge, rail + 2.0)
     right.label("m3", "vdd", 0, rail + 1.0)
@@ -507,7 +267,7 @@ def main(path):
         for name in ("bias0", "bias1", "bias2", "vss"):
             x = outer[name]
             pen.rect("m3", x - 0.3, strap_y[name], x + 0.3, y_bank_top - 1.0)
-    for x in range(-40, 41, 16):
+    for x in (-36.0, -22.0, -8.0, 8.0, 22.0, 36.0):
         for row in tail_rows:
             x1, y1, x2, y2 = row["tracks"]["vdd"]
             right.stack(x - 0.5, y1, x + 0.5, y2, "m2", "m3")
@@ -515,15 +275,28 @@ def main(path):
             right.stack(x - 0.5, y1, x + 0.5, y2, "m1", "m3")
         right.rect("m3", x - 0.5, tail_rows[0]["strip"][1], x + 0.5, rail + 1.0)
 
-    # top: tail drains down to the PMOS pair's sources
+    # Pins of the tail's drain (tail) and the pair's sources (top), side by side on met4 under
+    # the array, where a tail filter or the top level joins them
+    top_bar = (top_stack_y + 3.6, top_stack_y + 5.1)
+    tail_bar = (top_stack_y + 5.7, top_stack_y + 7.2)
+    bar_x = 12.5
+    right.rect("m4", -bar_x, top_bar[0], bar_x, top_bar[1])
+    right.rect("m4", -bar_x, tail_bar[0], bar_x, tail_bar[1])
+    right.label("m4", "top", -bar_x + 1.0, sum(top_bar) / 2)
+    right.label("m4", "tail", -bar_x + 1.0, sum(tail_bar) / 2)
     for x in (-12.0, -4.0, 4.0, 12.0):
-        for row in tail_rows + pmos_rows:
+        for row in pmos_rows:
             x1, y1, x2, y2 = row["tracks"]["top"]
             right.stack(x - 0.5, y1, x + 0.5, y2, "m2", "m3")
-        for row in pmos_rows:
             x1, y1, x2, y2 = row["strip"]
             right.stack(x - 0.5, y1, x + 0.5, y2, "m1", "m3")
-        right.rect("m3", x - 0.5, pmos_rows[0]["strip"][1], x + 0.5, tail_rows[-1]["tracks"]["top"][3])
+        right.rect("m3", x - 0.5, pmos_rows[0]["strip"][1], x + 0.5, top_bar[1])
+        right.stack(x - 0.5, top_bar[0], x + 0.5, top_bar[1], "m3", "m4")
+        for row in tail_rows:
+            x1, y1, x2, y2 = row["tracks"]["tail"]
+            right.stack(x - 0.5, y1, x + 0.5, y2, "m2", "m3")
+        right.rect("m3", x - 0.5, tail_bar[0], x + 0.5, tail_rows[-1]["tracks"]["tail"][3])
+        right.stack(x - 0.5, tail_bar[0], x + 0.5, tail_bar[1], "m3", "m4")
 
     # vtune on met4 between the tail and the PMOS pair, down to both varactors
     vtune_y = top_stack_y + 1.5

@@ -38,12 +38,21 @@ def test_wide_group_splits_within_the_bins():
     assert [values["nf"] for values in tail] == [2, 2]
 
 
+def test_diode_fingers_merge_on_their_drain():
+    merged = devices(merge_fingers.merge(CASE))
+    diode = [(nodes, values) for nodes, values in merged if nodes[1] == "iref"]
+    assert len(diode) == 1
+    nodes, values = diode[0]
+    assert nodes[0] == "vdd" and nodes[2] == "iref"
+    assert values == {"l": 1, "nf": 2, "w": 20, "ad": 2, "as": 6, "pd": 4, "ps": 8}
+
+
 def test_other_lines_are_kept():
     text = merge_fingers.merge(CASE)
     for name in ("X7", "X8", "Cw0"):
         assert re.search(rf"^{name} ", text, re.M)
-    assert not re.search(r"^X[0-6] ", text, re.M)
-    assert len(devices(text)) == 4
+    assert not re.search(r"^X([0-6]|9|10) ", text, re.M)
+    assert len(devices(text)) == 5
 
 
 def test_line_without_width_fails():
