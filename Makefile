@@ -6,7 +6,7 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all build layout extracted main check test signoff isf-sweep crossings datasheet-runs datasheet clean
+.PHONY: all build layout extracted main check test signoff isf-sweep crossings datasheet-runs tuning-grid datasheet clean
 
 all: main
 
@@ -73,8 +73,20 @@ DATASHEET_CORNERS := tt,ss_cold,ff_hot
 
 datasheet-runs: build
 	rm -rf build/datasheet
-	$(SIGNOFF) sim datasheet/dalo_datasheet.toml tuning --corner tt --out build/datasheet/tuning
+	$(MAKE) tuning-grid
 	$(SIGNOFF) sim datasheet/dalo_datasheet.toml peak_curve --corner $(DATASHEET_CORNERS) -j 3 --out build/datasheet/peak
+
+# every code on a 0.1 V grid of vtune at the three corners, one run a code and corner
+# (about 3 CPU-minutes each), then the window where the gain stays within 2:1
+TUNING_JOBS ?= 6
+
+tuning-grid: build
+	rm -rf build/datasheet/tuning
+	for code in 0 1 2 3 4 5 6 7; do echo $$code; done | xargs -P $(TUNING_JOBS) -I CODE \
+	    $(SIGNOFF) sim datasheet/dalo_datasheet.toml tuning --corner $(DATASHEET_CORNERS) --at code=CODE -j 1 \
+	    --out build/datasheet/tuning/codeCODE > /dev/null; \
+	status=$$?; \
+	$(PYTHON) datasheet/tuning_window.py build/datasheet/tuning | tee build/datasheet/tuning_window.txt && exit $$status
 
 datasheet:
 	$(PYTHON) datasheet/plot_datasheet.py build/signoff/dalo/spec build/datasheet doc

@@ -1,0 +1,122 @@
+"""Tuning gain of every code on the vtune grid, and the window in which it stays within 2:1.
+
+Usage: tuning_window.py RUNS   (the folder of make tuning-grid, with one run a code and corner)
+"""
+import re
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+CORNERS = ("tt", "ss_cold", "ff_hot")
+CODES = range(8)
+RATIO = 2.0
+FIGURE = re.compile(r"^\s*([A-Za-z_][\w]*)\s*=\s*([-+0-9.eE]+)\s*$")
+
+
+class TuningError(ValueError):
+    pass
+
+
+@dataclass
+class Sweep:
+    """One code at one corner: the vtune levels as measured and the frequency at each."""
+    vtune: np.ndarray
+    frequency: np.ndarray
+
+    def gain(self):
+        """Gain in MHz/V between neighbouring levels, and the midpoints where it applies."""
+        step = np.diff(self.vtune)
+        if np.any(step <= 0):
+            raise TuningError("vtune levels do not rise")
+        return (self.vtune[:-1] + self.vtune[1:]) / 2, -np.diff(self.frequency) * 1e3 / step
+
+
+def read_sweep(run_log, code):
+    """The sweep that one run of benches/tuning.sp printed."""
+    if not Path(run_log).is_file():
+        raise TuningError(f"{run_log} is missing")
+    values = {}
+    for line in Path(run_log).read_text().splitlines():
+        match = FIGURE.match(line)
+        if match:
+            values[match.group(1)] = float(match.group(2))
+    if "vtune_steps" not in values:
+        raise TuningError(f"{run_log} has no vtune_steps")
+    steps = int(values["vtune_steps"])
+    try:
+        vtune = [values[f"vtune_code{code}_tune{step}_v"] for step in range(steps + 1)]
+        frequency = [values[f"f_code{code}_tune{step}_ghz"] for step in range(steps + 1)]
+    except KeyError as missing:
+        raise TuningError(f"{run_log} lacks {missing.args[0]}") from None
+    return Sweep(np.array(vtune), np.array(frequency))
+
+
+def window(grid, groups, ratio=RATIO):
+    """The widest span [low, high] of the grid in which, for each group, the largest gain over
+    the smallest is at most ratio.
+
+    grid: the nominal vtune levels. groups: for each code, a list of gain arrays (one a corner),
+    each with a value for each interval of the grid that its corner reaches. A span counts only
+    where every corner of every group reaches it. Returns (low, high, worst ratio inside).
+    """
+    grid = np.asarray(grid, dtype=float)
+    reach = min(len(gain) for gains in groups for gain in gains)
+    if reach < 1:
+        raise TuningError("no gain interval common to every sweep")
+    best = None
+    for first in range(reach):
+        for last in range(first, reach):
+            worst = 0.0
+            for gains in groups:
+                inside = np.concatenate([np.asarray(gain[first:last + 1], dtype=float) for gain in gains])
+                if np.any(inside <= 0):
+                    worst = np.inf
+                    break
+                worst = max(worst, inside.max() / inside.min())
+            if worst > ratio:
+                break
+            width = grid[last + 1] - grid[first]
+            if best is None or width > best[1] - best[0] + 1e-9:
+                best = (grid[first], grid[last + 1], worst)
+    if best is None:
+        raise TuningError(f"no interval of the grid holds the gain within {ratio}:1")
+    return best
+
+
+def read_runs(runs):
+    """Sweeps by corner and code from the folders that signoff sim leaves."""
+    sweeps = {}
+    for corner in CORNERS:
+        for code in CODES:
+            matches = sorted(Path(runs).glob(f"code{code}/spec/tuning/{corner}*/run.log"))
+            if not matches:
+                raise TuningError(f"no run of code {code} at {corner} under {runs}")
+            sweeps[corner, code] = read_sweep(matches[0], code)
+    return sweeps
+
+
+def main(runs):
+    sweeps = read_runs(runs)
+    grid = np.round(np.arange(0, 2.01, 0.1), 1)
+    groups = [[sweeps[corner, code].gain()[1] for corner in CORNERS] for code in CODES]
+    low, high, worst = window(grid, groups)
+    print(f"window_low_v = {low:.2f}")
+    print(f"window_high_v = {high:.2f}")
+    print(f"window_gain_ratio = {worst:.3f}")
+    for corner in CORNERS:
+        for code in CODES:
+            middle, gain = sweeps[corner, code].gain()
+            inside = (middle > low) & (middle < high)
+            print(f"gain_{corner}_code{code}_mhz_per_v = {gain[inside].min():.1f} to {gain[inside].max():.1f}, "
+                  f"peak {gain.max():.1f} at {middle[np.argmax(gain)]:.2f} V")
+
+
+if __name__ == "__main__":
+    if len(sys.argv) != 2:
+        sys.exit(__doc__.strip())
+    try:
+        main(sys.argv[1])
+    except TuningError as error:
+        sys.exit(f"tuning_window: {error}")
