@@ -1,7 +1,7 @@
 * dalo model: impulse sensitivity of both tank nodes, charge pulses alternating between them
 .include "${SIGNOFF_HEADER}"
 .include "${SIGNOFF_NETLIST}"
-.include "${ROOT}/benches/core_code3.sp"
+.include "${ROOT}/benches/${CORE}"
 
 * Pulses of 3 ps of charge time, 1 ps edges. Each tankn pulse follows a tankp pulse by a
 * whole number of periods, so both nodes see the same phases, and each pair moves on by a

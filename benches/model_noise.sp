@@ -1,14 +1,16 @@
 * dalo model: noise currents into both tank nodes, the tank held at points along one cycle
 .include "${SIGNOFF_HEADER}"
 .include "${SIGNOFF_NETLIST}"
-.include "${ROOT}/benches/core_code3.sp"
+.include "${ROOT}/benches/${CORE}"
 
 * Ideal sources hold the tank nodes, so each generator's noise reaches them as a short-circuit current.
 vholdp tankp 0 dc 0.5 ac 1
 vholdn tankn 0 dc 0.5
 
-* The tail node is held for DC alone, through 1 H, so that the tail's noise still
-* reaches the tank through the PMOS pair as it does in oscillation.
+* The tail's drain is held for DC alone, through 1 H, so that the tail's noise still
+* reaches the tank through the PMOS pair as it does in oscillation. With the tail filter,
+* L_t joins it to the pair's sources (top) for DC, and top is left to L_t and its own
+* capacitance at every frequency.
 vholdtop top_feed 0 dc 1.1
 lholdtop top_feed tail 1
 
@@ -33,9 +35,9 @@ while k < count
   alter vholdn dc = $&level_n
   alter vholdtop dc = $&level_top
 
-  * Flicker at 10 kHz, 100 kHz and 1 MHz, white near the tank frequency, where the inductor's series
-  * resistance reaches the nodes as its parallel loss. Each sweep has two points at least,
-  * so that it leaves its spectral densities in the plot before the integrated one.
+  * Every generator at 10 kHz, 100 kHz and 1 MHz, and at f0, 2 f0 and 3 f0 for the bands that
+  * the ISF folds down. Each sweep has two points at least, so that it leaves its spectral
+  * densities in the plot before the integrated one.
   noise v(outp) vholdp dec 1 10k 1meg 1
   setplot previous
   write point{$&k}_p_flicker.raw
@@ -45,13 +47,13 @@ while k < count
   noise v(outsum) vholdp dec 1 10k 1meg 1
   setplot previous
   write point{$&k}_sum_flicker.raw
-  noise v(outp) vholdp lin 2 ${FREQUENCY} ${FREQUENCY_ABOVE} 1
+  noise v(outp) vholdp lin 3 ${FREQUENCY} ${THIRD} 1
   setplot previous
   write point{$&k}_p_white.raw
-  noise v(outn) vholdp lin 2 ${FREQUENCY} ${FREQUENCY_ABOVE} 1
+  noise v(outn) vholdp lin 3 ${FREQUENCY} ${THIRD} 1
   setplot previous
   write point{$&k}_n_white.raw
-  noise v(outsum) vholdp lin 2 ${FREQUENCY} ${FREQUENCY_ABOVE} 1
+  noise v(outsum) vholdp lin 3 ${FREQUENCY} ${THIRD} 1
   setplot previous
   write point{$&k}_sum_white.raw
 

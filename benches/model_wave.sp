@@ -1,8 +1,7 @@
 * dalo model: settled tank waveform of the whole VCO at one supply and tuning voltage
 .include "${SIGNOFF_HEADER}"
 .include "${SIGNOFF_NETLIST}"
-.include "${ROOT}/cells/dalo_vco.spice"
-.include "${ROOT}/benches/vco_code3.sp"
+${CIRCUIT}
 
 .control
 set num_threads=1

@@ -1,6 +1,8 @@
 """The model's command bench: its own simulations at one corner, then phase noise and frequency."""
 import csv
+import dataclasses
 import math
+import re
 import os
 import sys
 from pathlib import Path
@@ -23,6 +25,7 @@ WAVE_KEEP = 19e-9
 # Sixteen phases at both nodes take one pair of runs of 280 ns at 1 ps, a third of the
 # isf bench's time, which injects at tankp alone at 32 phases.
 PHASES = 16
+SWING_SPREAD = 0.2
 FIRST_PULSE = 20e-9
 PULSE_FRACTION = 0.01
 FLICKER_OFFSET = 1e6
@@ -31,12 +34,32 @@ NOTE = ("model: phase noise is an estimate from .noise densities with the tank h
         "since ngspice has no periodic noise analysis")
 
 
-def vco_circuit():
-    return f'.include "{ngspice.ROOT}/cells/dalo_vco.spice"\n.include "{ngspice.ROOT}/benches/vco_code3.sp"'
+@dataclasses.dataclass(frozen=True)
+class Mode:
+    """The VCO with or without the tail filter. Both hold the tail's drain (tail) in the frozen-phase decks."""
+    vco: str
+    core: str
+    top: str  # the PMOS pair's sources in the core bench
+
+    def vco_circuit(self):
+        # The whole-VCO stimulus is shared with the main bench, which instantiates dalo_vco.
+        # Its text is copied into the deck with the top cell renamed and its own includes made absolute.
+        benches = ngspice.ROOT / "benches"
+        stimulus = (benches / "vco_code3.sp").read_text()
+        stimulus = re.sub(r"\bdalo_vco$", self.vco, stimulus, flags=re.M)
+        stimulus = re.sub(r'^\.include\s+"?([^"/\s][^"\s]*)"?', lambda match: f'.include "{benches / match[1]}"', stimulus, flags=re.M | re.I)
+        return f'.include "{ngspice.ROOT}/cells/{self.vco}.spice"\n{stimulus}'
+
+    def core_circuit(self):
+        return f'.include "{ngspice.ROOT}/benches/{self.core}"'
 
 
-def core_circuit():
-    return f'.include "{ngspice.ROOT}/benches/core_code3.sp"'
+PLAIN = Mode("dalo_vco", "core_code3.sp", "tail")
+FILTER = Mode("dalo_vco_filter", "core_code3_filter.sp", "top")
+
+
+def mode_from(arguments):
+    return FILTER if "--filter" in arguments else PLAIN
 
 
 def numbers(values):
@@ -49,9 +72,10 @@ def name_of(volts):
 
 
 class Bench:
-    def __init__(self, folder, supply):
+    def __init__(self, folder, supply, mode=PLAIN):
         self.folder = Path(folder)
         self.supply = supply
+        self.mode = mode
         self.inductor = frequency.read_inductor(os.environ["SIGNOFF_NETLIST"])
 
     def run(self, template, values, name):
@@ -61,7 +85,8 @@ class Bench:
 
     def vco_waveform(self, supply, tune, name):
         output = f"{name}.txt"
-        self.run("model_wave.sp", dict(SUPPLY=supply, TUNE=tune, STOP=WAVE_STOP, KEEP_FROM=WAVE_KEEP, OUTPUT=output), name)
+        self.run("model_wave.sp", dict(CIRCUIT=self.mode.vco_circuit(), SUPPLY=supply, TUNE=tune, STOP=WAVE_STOP,
+                                       KEEP_FROM=WAVE_KEEP, OUTPUT=output), name)
         time, tankp, tankn, top = ngspice.read_table(self.folder / output, 3)
         return frequency.settled_waveform(time, tankp, tankn, top)
 
@@ -84,31 +109,39 @@ class Bench:
 
     def model_frequency(self, wave, supply, tune, name):
         nodes = ("xvco.tankp", "xvco.tankn", "xvco.tail")
-        capacitance_p, capacitance_n = self.capacitance(vco_circuit(), nodes, wave, supply, tune, name)
+        capacitance_p, capacitance_n = self.capacitance(self.mode.vco_circuit(), nodes, wave, supply, tune, name)
         return frequency.tank_frequency(capacitance_p, capacitance_n, self.inductor), capacitance_p, capacitance_n
 
     # Core for the ISF and the noise
 
     def core_runs(self, name, current, train, stop, keep_from, vectors, output):
-        self.run("model_isf.sp", dict(CURRENT=f"{current:.6e}", FIRST_P=f"{train.first:.6e}",
+        self.run("model_isf.sp", dict(CORE=self.mode.core, CURRENT=f"{current:.6e}", FIRST_P=f"{train.first:.6e}",
                                       FIRST_N=f"{train.first + train.spacing:.6e}",
                                       REPEAT=f"{2 * train.spacing + train.period / train.phases:.9e}", PULSES=train.phases,
                                       STOP=f"{stop:.6e}", KEEP_FROM=f"{keep_from:.6e}", OUTPUT=output, VECTORS=vectors), name)
         return ngspice.read_table(self.folder / output, 3 if "tail" in vectors else 1)
 
-    def isf_and_noise(self, report):
-        """Settled core, its tank, the ISF of both nodes and the noise at the same phases."""
+    def settled_core(self):
+        """The core's settled run: its waveform, and the time and node voltages of its last periods."""
         quiet = isf.PulseTrain(FIRST_PULSE, 8e-9, 0.41e-9, PHASES)
-        time, tankp, tankn, top = self.core_runs("core_settle", 0.0, quiet, FIRST_PULSE, 0.0,
-                                                 "v(tankp) v(tankn) v(tail)", "core_settle.txt")
+        time, tankp, tankn, tail = self.core_runs("core_settle", 0.0, quiet, FIRST_PULSE, 0.0,
+                                                  "v(tankp) v(tankn) v(tail)", "core_settle.txt")
         settled = time > 12e-9
-        wave = frequency.settled_waveform(time[settled], tankp[settled], tankn[settled], top[settled])
-        period = 1 / wave.frequency
-
-        capacitance_p, capacitance_n = self.capacitance(core_circuit(), ("tankp", "tankn", "tail"), wave, self.supply,
+        wave = frequency.settled_waveform(time[settled], tankp[settled], tankn[settled], tail[settled])
+        # A tank whose swing moves from cycle to cycle (a squegging tail loop) has no ISF to read.
+        last = time > FIRST_PULSE - 4e-9
+        spread = frequency.swing_spread(time[last], tankp[last] - tankn[last])
+        if spread > SWING_SPREAD:
+            raise frequency.FrequencyError(f"the tank's swing moves by {100 * spread:.0f} % from cycle to cycle "
+                                           f"before the pulses, so the oscillation is not steady")
+        capacitance_p, capacitance_n = self.capacitance(self.mode.core_circuit(), ("tankp", "tankn", "tail"), wave, self.supply,
                                                         self.supply / 2, "core_cv")
         tank = phase_noise.Tank(capacitance_p, capacitance_n, wave.amplitude_p, wave.amplitude_n)
+        return wave, tank, (time, tankp, tankn, tail)
 
+    def isf_table(self, wave, tank):
+        """ISF of both nodes from the pair of pulsed runs, normalised to each node's q_max."""
+        period = 1 / wave.frequency
         # The odd part of the +q and -q runs cancels the simulator's own phase error, so no
         # reference run is needed. The settled run stands for the unperturbed waveform.
         train = isf.PulseTrain(FIRST_PULSE, isf.spacing_for(period), period, PHASES)
@@ -117,19 +150,30 @@ class Bench:
         runs = [self.core_runs(f"isf_{sign}", scale * current, train, train.stop(), FIRST_PULSE - 3e-9, "vd", f"isf_{sign}.txt")
                 for sign, scale in (("plus", 1), ("minus", -1))]
         response = isf.extract(train, charge, *runs)
-        table = phase_noise.IsfTable(response.phase, response.sensitivity_p * tank.q_max_p, response.sensitivity_n * tank.q_max_n)
-        phase_noise.write_isf(self.folder / "isf.csv", table)
-        phase_noise.write_tank(self.folder / "tank.csv", tank)
+        return phase_noise.IsfTable(response.phase, response.sensitivity_p * tank.q_max_p, response.sensitivity_n * tank.q_max_n)
 
-        # the tank held where the settled waveform is at each ISF phase, in its last whole period
+    @staticmethod
+    def held_levels(settled, table, period):
+        """The tank and tail voltages of the settled run at each ISF phase of its last whole period."""
+        time, tankp, tankn, tail = settled
         rising, _ = isf.zero_crossings(time, tankp - tankn)
         start = rising[rising < time[-1] - period][-1]
         instants = start + table.phase / (2 * math.pi) * period
-        held = {key: numbers(np.interp(instants, time, value)) for key, value in (("HELD_P", tankp), ("HELD_N", tankn), ("HELD_TOP", top))}
+        return {key: numbers(np.interp(instants, time, value)) for key, value in (("HELD_P", tankp), ("HELD_N", tankn), ("HELD_TOP", tail))}
+
+    def isf_and_noise(self, report):
+        """Settled core, its tank, the ISF of both nodes and the noise at the same phases."""
+        wave, tank, settled = self.settled_core()
+        table = self.isf_table(wave, tank)
+
+        phase_noise.write_isf(self.folder / "isf.csv", table)
+        phase_noise.write_tank(self.folder / "tank.csv", tank)
+
+        held = self.held_levels(settled, table, 1 / wave.frequency)
         points = self.folder / "noise"
         points.mkdir(exist_ok=True)
-        ngspice.run("model_noise.sp", held | dict(FREQUENCY=f"{wave.frequency:.6e}", FREQUENCY_ABOVE=f"{1.001 * wave.frequency:.6e}"),
-                    points, "noise")
+        ngspice.run("model_noise.sp", held | dict(CORE=self.mode.core, FREQUENCY=f"{wave.frequency:.6e}",
+                                                  THIRD=f"{3 * wave.frequency:.6e}"), points, "noise")
         noise.write_table(self.folder / "noise.csv", noise.collect(points, table.phase))
 
         report["core_f_ghz"] = wave.frequency / 1e9
@@ -154,13 +198,18 @@ def phase_noise_figures(folder, report):
     if result.flicker > 0:
         report["pn_flicker_1mhz_dbc"] = phase_noise.dbc(result.flicker)
     report["corner_1f3_khz"] = result.corner / 1e3
+    for band, share in zip(("dc", "f0", "2f0", "3f0"), result.by_band):
+        report[f"white_share_{band}"] = share
+    before = phase_noise.estimate(table, tank, phase_noise.unfolded(densities), FLICKER_OFFSET, noise.device)
+    report["pn_unfolded_1mhz_dbc"] = phase_noise.dbc(before.total)
+    report["corner_unfolded_1f3_khz"] = before.corner / 1e3
     return sorted(result.by_device.items(), key=lambda item: -item[1])[:5]
 
 
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     supply = float(os.environ["SIGNOFF_VDD"])
-    bench = Bench(folder, supply)
+    bench = Bench(folder, supply, mode_from(sys.argv[1:]))
     report = {}
 
     # frequency at the main bench's operating point, from the transistors and from the model

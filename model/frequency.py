@@ -139,6 +139,17 @@ def settled_waveform(time, tankp, tankn, top=None):
                     mean(top) if top is not None else math.nan)
 
 
+def swing_spread(time, difference):
+    """(largest - smallest) / mean of the peak-to-peak swing of each whole period of tankp - tankn."""
+    time, difference = np.asarray(time, float), np.asarray(difference, float)
+    below = difference < 0
+    edges = time[np.nonzero(below[:-1] & ~below[1:])[0]]
+    if len(edges) < 3:
+        raise FrequencyError("fewer than three rising crossings, so the tank is not oscillating")
+    swings = np.array([np.ptp(difference[(time >= start) & (time < stop)]) for start, stop in zip(edges[:-1], edges[1:])])
+    return float((swings.max() - swings.min()) / swings.mean())
+
+
 def error_percent(model, transient):
     return 100 * abs(model - transient) / transient
 

@@ -71,36 +71,41 @@ def device(generator):
     return re.sub(r"\.(rbody|rhead)$", "", name)
 
 
-def _densities(path, wanted_kind):
+def _densities(path):
     vectors = read_raw(path)
     names = generators(vectors)
     total = np.sum([vectors[name] ** 2 for name in names], axis=0)
     if "onoise_spectrum" in vectors and not np.allclose(total, vectors["onoise_spectrum"] ** 2, rtol=1e-3, atol=1e-40):
         raise NoiseFileError(f"noise file {path}: its generators do not add up to its total")
-    return vectors["frequency"], {name: vectors[name] ** 2 for name in names if kind(name) == wanted_kind}
+    return vectors["frequency"], {name: vectors[name] ** 2 for name in names}
 
 
 def collect(folder, phases):
-    """Rows of the noise table from the files point{k}_{output}_{kind}.raw of each held point.
+    """Rows of the noise table from the files point{k}_{output}_{band}.raw of each held point.
 
     Densities are one-sided, in A^2/Hz, of the current into each held node (p, n) and of
-    their sum. White generators are taken near the tank frequency, flicker at each low frequency.
+    their sum. The white files hold every generator at f0, 2 f0 and 3 f0, the flicker files at
+    the low frequencies. Flicker generators are taken at each low frequency, and the white ones
+    at the highest of them, the offset, as their density near DC.
     """
     rows = []
     for point, phase in enumerate(phases):
-        for wanted in ("white", "flicker"):
-            found = [_densities(Path(folder) / f"point{point}_{output}_{wanted}.raw", wanted) for output in OUTPUTS]
+        for band in ("white", "flicker"):
+            found = [_densities(Path(folder) / f"point{point}_{output}_{band}.raw") for output in OUTPUTS]
             frequency = found[0][0]
             names = list(found[0][1])
             for output_frequency, densities in found[1:]:
                 if set(densities) != set(names) or not np.allclose(output_frequency, frequency):
-                    raise NoiseFileError(f"point {point}: the {wanted} files of its outputs list other generators or frequencies")
-            chosen = [0] if wanted == "white" else range(len(frequency))
+                    raise NoiseFileError(f"point {point}: the {band} files of its outputs list other generators or frequencies")
             for name in names:
+                if band == "white":
+                    chosen = range(len(frequency)) if kind(name) == "white" else []
+                else:
+                    chosen = range(len(frequency)) if kind(name) == "flicker" else [len(frequency) - 1]
                 for index in chosen:
                     values = [densities[name][index] for _, densities in found]
                     if any(values):
-                        rows.append((point, phase, name, wanted, frequency[index], *values))
+                        rows.append((point, phase, name, kind(name), frequency[index], *values))
     return rows
 
 
@@ -123,7 +128,7 @@ class Source:
 @dataclasses.dataclass
 class NoiseTable:
     phase: np.ndarray
-    white: dict
+    white: dict  # {frequency: {generator: Source}}, near DC and at the harmonics of f0
     flicker: dict  # {frequency: {generator: Source}}
 
 
@@ -160,7 +165,7 @@ def read_table(path):
     white, flicker = {}, {}
     for record in records:
         point, _, name, wanted, frequency, *densities = record
-        group = white if wanted == "white" else flicker.setdefault(frequency, {})
+        group = (white if wanted == "white" else flicker).setdefault(frequency, {})
         source = group.setdefault(name, Source(*(np.zeros(len(points)) for _ in OUTPUTS)))
         source.p[point], source.n[point], source.sum[point] = densities
     if not white:

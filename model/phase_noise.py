@@ -1,12 +1,15 @@
 """Phase noise of the tank from its ISF and the noise densities at its nodes (Hajimiri and Lee).
 
-For one-sided densities i_n^2/df, the 1/f^2 region is
+Each generator's effective ISF is G = Gamma_p h_p / q_max,p + Gamma_n h_n / q_max,n, with its
+contributions at both tank nodes added before squaring. In the harmonic form, its one-sided
+white density S_k near k f0 is weighed with the power of G's Fourier coefficients at k,
 
-    L(dw) = sum over sources of  <G(theta)^2 i_n^2/df> / (2 dw^2),
-    G = Gamma_p h_p / q_max,p + Gamma_n h_n / q_max,n,
+    L(dw) = sum over sources of  [c_0^2 S_0 / 2 + c_1^2 S_1 + c_2^2 S_2 + c_rest^2 S_3] / (8 dw^2),
 
-with each source's contributions at both tank nodes added before squaring, and the 1/f^3
-region is the same with <G>^2 and each source's flicker density at the offset.
+with G = c_0 / 2 + sum c_k cos(k theta + theta_k) and c_rest^2 the power of G above 2 f0. This is
+Hajimiri and Lee's sum of c_k^2 i_k^2/df / (8 q_max^2 dw^2), scaled so that equal densities give
+<G^2> S / (2 dw^2), and with c_0 halved because the band near DC has one sideband, not two.
+The 1/f^3 region is <G>^2 with each source's flicker density at the offset, over 2 dw^2.
 """
 import csv
 import dataclasses
@@ -128,6 +131,77 @@ def effective_white(isf, tank, source):
     return weight_p ** 2 * source.p + weight_n ** 2 * source.n + weight_p * weight_n * cross
 
 
+def effective_isf(isf, tank, source):
+    """G sqrt(i_n^2/df) of one generator at each phase, complex, in 1/(s sqrt(Hz)).
+
+    The densities give |hp|, |hn| and the cosine of the angle between hp and hn, not the
+    angle's sign, so hp is taken real and hn leads it. Its square is effective_white exactly.
+    """
+    amplitude_p, amplitude_n = np.sqrt(source.p), np.sqrt(source.n)
+    product = amplitude_p * amplitude_n
+    cosine = np.divide(source.sum - source.p - source.n, 2 * product, out=np.ones_like(product), where=product > 0)
+    cosine = np.clip(cosine, -1, 1)
+    return (isf.gamma_p * amplitude_p / tank.q_max_p
+            + isf.gamma_n * amplitude_n * (cosine + 1j * np.sqrt(1 - cosine ** 2)) / tank.q_max_n)
+
+
+def fourier(phase, value, harmonic):
+    """<value e^(-j k theta)> over one period of samples at uneven phases, with circular_mean's weights."""
+    turn = np.asarray(value) * np.exp(-1j * harmonic * np.asarray(phase))
+    return complex(circular_mean(phase, turn.real), circular_mean(phase, turn.imag))
+
+
+def band_power(phase, value, harmonic):
+    """Power of a complex effective ISF in its band near harmonic k: both sidebands above DC."""
+    if harmonic == 0:
+        return abs(fourier(phase, value, 0)) ** 2
+    return abs(fourier(phase, value, harmonic)) ** 2 + abs(fourier(phase, value, -harmonic)) ** 2
+
+
+BANDS = 4  # densities near DC, f0, 2 f0 and 3 f0; the ISF's power above 2 f0 is weighed at 3 f0
+
+
+def white_bands(white):
+    """{k: {generator: Source}} for k = 0 to 3 from the white densities by frequency.
+
+    A frequency below a tenth of the highest is the band near DC. The others are numbered as
+    multiples of the lowest of them, which is f0. A band that was not analysed takes f0's
+    densities, so a table with white densities at f0 alone gives the model without folding.
+    """
+    if not white:
+        raise ModelInputError("the noise table has no white densities")
+    frequencies = sorted(white)
+    high = [frequency for frequency in frequencies if frequency >= 0.1 * frequencies[-1]]
+    bands = {}
+    for frequency in frequencies:
+        harmonic = round(frequency / high[0]) if frequency in high else 0
+        if frequency in high and abs(frequency / high[0] - harmonic) > 0.05 or harmonic >= BANDS or harmonic in bands:
+            raise ModelInputError(f"white densities at {frequency:.6g} Hz are at no harmonic of {high[0]:.6g} Hz up to the third")
+        bands[harmonic] = white[frequency]
+    names = set().union(*bands.values())
+    length = len(next(iter(bands[1].values())).p)
+    zero = lambda: type(next(iter(bands[1].values())))(*(np.zeros(length) for _ in range(3)))
+    return {harmonic: {name: bands.get(harmonic, bands[1]).get(name) or zero() for name in names} for harmonic in range(BANDS)}
+
+
+def unfolded(table):
+    """The noise table with f0's white densities alone, which every band then takes, as the model did before folding."""
+    frequencies = sorted(table.white)
+    fundamental = min(frequency for frequency in frequencies if frequency >= 0.1 * frequencies[-1])
+    return dataclasses.replace(table, white={fundamental: table.white[fundamental]})
+
+
+def folded_white(isf, tank, bands, name):
+    """Band-weighed <G^2 S> of one generator, in 1/(s^2 Hz), and its share in each band."""
+    shares = []
+    for harmonic in range(BANDS - 1):
+        shares.append(band_power(isf.phase, effective_isf(isf, tank, bands[harmonic][name]), harmonic))
+    top = effective_isf(isf, tank, bands[BANDS - 1][name])
+    rest = circular_mean(isf.phase, np.abs(top) ** 2) - sum(band_power(isf.phase, top, harmonic) for harmonic in range(BANDS - 1))
+    shares.append(rest)
+    return sum(shares), shares
+
+
 def signed_amplitudes(source):
     """Current amplitudes (A/sqrt(Hz)) of one generator at each node, with their signs.
 
@@ -160,6 +234,7 @@ class Estimate:
     flicker: float  # L in the 1/f^3 region at the offset, 1/Hz
     corner: float  # Hz, where the two regions meet
     by_device: dict  # share of the 1/f^2 region
+    by_band: list = dataclasses.field(default_factory=list)  # share of the 1/f^2 region near DC, f0, 2 f0 and above
 
     @property
     def total(self):
@@ -176,7 +251,11 @@ def estimate(isf, tank, table, offset=1e6, device=lambda name: name):
     _matched(isf, table)
     omega = 2 * math.pi * offset
 
-    per_source = {name: circular_mean(isf.phase, effective_white(isf, tank, source)) for name, source in table.white.items()}
+    bands = white_bands(table.white)
+    per_source, by_band = {}, np.zeros(BANDS)
+    for name in bands[1]:
+        per_source[name], shares = folded_white(isf, tank, bands, name)
+        by_band += shares
     white_sum = sum(per_source.values())
     if white_sum <= 0:
         raise ModelInputError("the white sources give no phase noise")
@@ -187,7 +266,7 @@ def estimate(isf, tank, table, offset=1e6, device=lambda name: name):
     frequencies = sorted(table.flicker)
     flicker_sum = [sum(effective_dc(isf, tank, source) ** 2 for source in table.flicker[frequency].values()) for frequency in frequencies]
     at_offset, corner = _flicker_at(frequencies, flicker_sum, offset, white_sum)
-    return Estimate(offset, white_sum / (2 * omega ** 2), at_offset / (2 * omega ** 2), corner, by_device)
+    return Estimate(offset, white_sum / (2 * omega ** 2), at_offset / (2 * omega ** 2), corner, by_device, list(by_band / white_sum))
 
 
 def _flicker_at(frequencies, values, offset, white):

@@ -113,6 +113,40 @@ def test_opposite_signs_add_before_squaring():
     assert abs(phase_noise.dbc(result.white) - phase_noise.dbc(powers_alone)) > 2.9
 
 
+# Harmonic folding
+
+def test_equal_densities_in_every_band_give_the_unfolded_answer():
+    white, _, _ = sine_closed_form()
+    unfolded = phase_noise.estimate(*load(CASES / "sine"), OFFSET)
+    result = phase_noise.estimate(*load(CASES / "folded"), OFFSET)
+    assert abs(phase_noise.dbc(result.white) - phase_noise.dbc(unfolded.white)) < 0.01
+    assert abs(phase_noise.dbc(result.white) - phase_noise.dbc(white)) < 0.01
+    assert sum(result.by_band) == pytest.approx(1)
+    table = noise.read_table(CASES / "folded" / "noise.csv")
+    assert sorted(phase_noise.unfolded(table).white) == [2.4e9]
+
+
+def test_density_at_twice_f0_alone_lands_on_its_closed_form():
+    """Only the common second harmonic folds down: G = 2 second cos(2 theta) sqrt(S) / q, so L = second^2 S / (q dw)^2."""
+    q = case.SINE_CAPACITANCE * case.SINE_AMPLITUDE
+    expected = case.SECOND ** 2 * case.SECOND_COMMON / (q * OMEGA) ** 2
+    result = phase_noise.estimate(*load(CASES / "second"), OFFSET)
+    assert phase_noise.dbc(result.white) == pytest.approx(phase_noise.dbc(expected), abs=0.01)
+    assert result.by_band[2] == pytest.approx(1)
+    # the 2 f0 densities taken for every band, as the model did before it folded
+    unfolded = ((2 * case.SINE_DC ** 2 + case.SECOND ** 2) * case.SECOND_COMMON
+                + case.SINE_FIRST ** 2 * case.SECOND_DIFFERENTIAL) / (q * OMEGA) ** 2
+    assert abs(phase_noise.dbc(result.white) - phase_noise.dbc(unfolded)) > 10
+
+
+def test_white_density_off_the_harmonics_fails(tmp_path):
+    folder = copy_case("folded", tmp_path)
+    text = (folder / "noise.csv").read_text()
+    (folder / "noise.csv").write_text(text.replace(",4800000000,", ",3600000000,"))
+    with pytest.raises(phase_noise.ModelInputError, match="at no harmonic"):
+        phase_noise.estimate(*load(folder), OFFSET)
+
+
 # Linear LC tank, its ISF read from charge-pulse waveforms
 
 def lc_waveform(train, charge, time):
@@ -324,8 +358,8 @@ def test_raw_generators_add_up_to_the_total(noise_raw):
 
 def test_deck_fills_every_placeholder_or_fails():
     from model import ngspice
-    values = dict(SIGNOFF_HEADER="h.spice", SIGNOFF_NETLIST="c.spice", ROOT="/root", SUPPLY=1.8, TUNE=0.9,
-                  STOP="30n", KEEP_FROM="19n", OUTPUT="wave.txt")
+    values = dict(SIGNOFF_HEADER="h.spice", SIGNOFF_NETLIST="c.spice", ROOT="/root", CIRCUIT=".include vco.sp", SUPPLY=1.8,
+                  TUNE=0.9, STOP="30n", KEEP_FROM="19n", OUTPUT="wave.txt")
     text = ngspice.deck("model_wave.sp", values)
     assert '.include "h.spice"' in text and "alter vtune dc = 0.9" in text and "${" not in text
     del values["TUNE"]
@@ -346,3 +380,72 @@ def test_negative_levels_reach_ngspice_one_by_one(tmp_path):
     output = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True, cwd=tmp_path).stdout
     assert "count 3" in output
     assert "first -0.065655" in output
+
+
+# Tone check
+
+def tone_runs(deviation, offset=20e6, carrier=2.62e9, stop=130e-9):
+    """A reference run and a tone run whose phase differs by deviation sin(2 pi offset t + 0.7).
+
+    Both carry the same slow phase error, as a simulator's would, and the tone run a little
+    seeded jitter of its own.
+    """
+    generator = np.random.default_rng(11)
+    time = np.cumsum(generator.uniform(0.8e-12, 2e-12, int(stop / 1.4e-12)))
+    time = time[time < stop]
+    error = 0.01 * np.sin(2 * math.pi * offset * time + 2.1) + 3e5 * time
+    jitter = np.interp(time, np.linspace(0, stop, 400), generator.normal(0, 1e-4, 400))
+    reference = 0.9 * np.sin(2 * math.pi * carrier * time + error)
+    tone = 0.9 * np.sin(2 * math.pi * carrier * time + error + jitter + deviation * np.sin(2 * math.pi * offset * time + 0.7))
+    return (time, tone), (time, reference)
+
+
+def test_tone_sideband_is_read_within_a_tenth_of_a_db():
+    from model import tones
+    tone, reference = tone_runs(0.02)
+    measured, residual = tones.sideband(tone, reference, 20e6, 26e-9, 126e-9)
+    assert abs(tones.error_db(measured, 0.02)) < 0.1
+    assert residual < 1e-3
+
+
+def tone_prediction(transfer_n):
+    """Peak deviation that the model predicts for 10 uA at f0 + df into tankp and out of tankn."""
+    from model import tones
+    table = phase_noise.read_isf(CASES / "sine" / "isf.csv")
+    tank = phase_noise.read_tank(CASES / "sine" / "tank.csv")
+    ones = np.ones_like(table.phase)
+    value = tones.coefficient(table, tank, ones, transfer_n * ones, 1)
+    return tones.predicted_deviation(10e-6, value, 20e6)
+
+
+def test_tone_check_catches_a_swapped_sign_and_a_factor_of_two():
+    from model import tones
+    right = tone_prediction(-1.0)
+    q = case.SINE_CAPACITANCE * case.SINE_AMPLITUDE
+    assert right == pytest.approx(10e-6 * case.SINE_FIRST / q / (2 * math.pi * 20e6), rel=1e-3)
+    tone, reference = tone_runs(right)
+    measured, _ = tones.sideband(tone, reference, 20e6, 26e-9, 126e-9)
+    assert abs(tones.error_db(measured, right)) < 0.1
+    assert abs(tones.error_db(measured, tone_prediction(1.0))) > 1
+    doubled, _ = tones.sideband(*tone_runs(2 * right)[:1], reference, 20e6, 26e-9, 126e-9)
+    assert abs(tones.error_db(doubled, right)) > 1
+
+
+def test_tone_check_without_its_inputs_fails(tmp_path):
+    from model import tones
+    with pytest.raises(tones.ToneError, match="is missing"):
+        tones.read_run(tmp_path / "tone_f0.txt")
+    tone, reference = tone_runs(0.02)
+    still = (tone[0], np.full_like(tone[1], 0.3))
+    with pytest.raises((tones.ToneError, isf.IsfError)):
+        tones.sideband(still, reference, 20e6, 26e-9, 126e-9)
+    with pytest.raises(tones.ToneError, match="too few crossings"):
+        tones.sideband(tone, reference, 20e6, 126e-9, 226e-9)
+
+
+def test_swing_spread_tells_a_squegging_tank():
+    time = np.arange(0, 8e-9, 1e-12)
+    steady = 0.8 * np.sin(2 * math.pi * 2.6e9 * time)
+    squegging = steady * (1 + 0.4 * np.sin(2 * math.pi * 77e6 * time + 1))
+    assert frequency.swing_spread(time, steady) < 1e-3
+    assert frequency.swing_spread(time, squegging) > 0.2

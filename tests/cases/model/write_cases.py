@@ -17,6 +17,14 @@ SINE_DIFFERENTIAL = 1.0e-23  # white, into tankp and out of tankn
 SINE_FLICKER = 5.0e-17  # flicker into both nodes alike, A^2 (density K/f)
 FLICKER_FREQUENCIES = (1e4, 1e5, 1e6)
 
+# white densities near DC and at f0, 2 f0 and 3 f0
+BANDS = (1e6, 2.4e9, 4.8e9, 7.2e9)
+
+# second harmonic of the ISF, common to both nodes: Gamma = dc +- first cos(theta) + second cos(2 theta)
+SECOND = 0.12
+SECOND_COMMON = 3.0e-22  # white at 2 f0 alone, into both nodes alike, A^2/Hz
+SECOND_DIFFERENTIAL = 5.0e-22  # white at 2 f0 alone, into tankp and out of tankn
+
 # linear LC tank with its parallel loss alone, differential
 TANK_CAPACITANCE = 4.3e-12
 TANK_AMPLITUDE = 0.68
@@ -80,6 +88,39 @@ def opposite():
     write(folder / "noise.csv", NOISE_HEADER, noise_rows(sources))
 
 
+def folded():
+    """The sinusoidal case with its white densities equal near DC and at the first three harmonics."""
+    folder = HERE / "folded"
+    write(folder / "isf.csv", ("phase_rad", "gamma_p", "gamma_n"),
+          [(number(theta), number(SINE_DC + SINE_FIRST * math.cos(theta)), number(SINE_DC - SINE_FIRST * math.cos(theta)))
+           for theta in phases()])
+    tank(folder / "tank.csv", SINE_CAPACITANCE, SINE_AMPLITUDE)
+    sources = []
+    for frequency in BANDS:
+        sources += [("onoise_common_thermal", "white", frequency, SINE_COMMON, SINE_COMMON, 4 * SINE_COMMON),
+                    ("onoise_differential_thermal", "white", frequency, SINE_DIFFERENTIAL, SINE_DIFFERENTIAL, 0.0)]
+    sources += [("onoise.m.common.msky130_fd_pr__nfet_01v8.1overf", "flicker", frequency,
+                 SINE_FLICKER / frequency, SINE_FLICKER / frequency, 4 * SINE_FLICKER / frequency) for frequency in FLICKER_FREQUENCIES]
+    write(folder / "noise.csv", NOISE_HEADER, noise_rows(sources))
+
+
+def second():
+    """White densities at 2 f0 alone, against an ISF with a common second harmonic."""
+    folder = HERE / "second"
+    write(folder / "isf.csv", ("phase_rad", "gamma_p", "gamma_n"),
+          [(number(theta), number(SINE_DC + SINE_FIRST * math.cos(theta) + SECOND * math.cos(2 * theta)),
+            number(SINE_DC - SINE_FIRST * math.cos(theta) + SECOND * math.cos(2 * theta))) for theta in phases()])
+    tank(folder / "tank.csv", SINE_CAPACITANCE, SINE_AMPLITUDE)
+    sources = []
+    for frequency in BANDS:
+        common = SECOND_COMMON if frequency == BANDS[2] else 0.0
+        differential = SECOND_DIFFERENTIAL if frequency == BANDS[2] else 0.0
+        sources += [("onoise_common_thermal", "white", frequency, common, common, 4 * common),
+                    ("onoise_differential_thermal", "white", frequency, differential, differential, 0.0)]
+    sources += [("onoise.m.quiet.msky130_fd_pr__nfet_01v8.1overf", "flicker", frequency, 0.0, 0.0, 0.0) for frequency in FLICKER_FREQUENCIES]
+    write(folder / "noise.csv", NOISE_HEADER, noise_rows(sources))
+
+
 def lc_tank():
     """Tank loss alone: 4kT/R between the nodes, into tankp and out of tankn."""
     folder = HERE / "lc_tank"
@@ -93,6 +134,8 @@ def lc_tank():
 def write_all():
     sine()
     opposite()
+    folded()
+    second()
     lc_tank()
 
 

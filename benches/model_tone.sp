@@ -1,0 +1,18 @@
+* dalo model: the core with one small current tone, or none for the reference run
+.include "${SIGNOFF_HEADER}"
+.include "${SIGNOFF_NETLIST}"
+.include "${ROOT}/benches/${CORE}"
+
+* The reference run keeps the source at zero amplitude, so both runs meet the same breakpoints.
+itone 0 ${NODE} dc 0 sin(0 ${CURRENT} ${FREQUENCY} ${START})
+
+.ic v(tankp)={0.7+0.0005} v(tankn)={0.7-0.0005}
+
+.control
+set num_threads=1
+save tankp tankn
+tran ${STEP} ${STOP} ${KEEP_FROM} ${STEP}
+let vd = v(tankp) - v(tankn)
+wrdata ${OUTPUT} vd
+.endc
+.end

@@ -1,0 +1,196 @@
+"""The model against the circuit: phase modulation of the core by small current tones.
+
+Each tone is injected alone into the core's transient, at f0 + df into tankp, at 2 f0 + df
+into the pair's sources (top) and at df into top, the path that flicker takes. The phase
+modulation at df is read from the tank's zero crossings against a run without a tone, which
+cancels most of the simulator's own phase error, and compared with what the model predicts from
+its ISF and the frozen-phase transfer of that injection to the held tank nodes.
+"""
+import dataclasses
+import math
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from model import bench as model_bench
+from model import frequency, isf, ngspice, phase_noise
+
+OFFSET = 20e6
+TONE_START = 20e-9
+READ_FROM = 26e-9
+OFFSET_PERIODS = 2
+STEP = 2e-12
+
+# Each tone is aimed at this phase deviation, well above the error left after the reference
+# run and small enough to leave the tank amplitude alone. The caps keep a tone whose path is
+# nearly cancelled from swamping the core.
+PHASE_TARGET = 0.02
+CAPS = {"tankp": 50e-6, "top": 200e-6}
+
+
+class ToneError(RuntimeError):
+    pass
+
+
+@dataclasses.dataclass(frozen=True)
+class Tone:
+    name: str
+    node: str  # "tankp" or "top"
+    harmonic: int
+
+
+TONES = (Tone("f0", "tankp", 1), Tone("2f0", "top", 2), Tone("dc", "top", 0))
+
+
+def stop_time():
+    return READ_FROM + OFFSET_PERIODS / OFFSET
+
+
+# Measurement
+
+def phase_difference(tone, reference, start, stop):
+    """Phase of the tone run against the reference run at each crossing in the window, in rad.
+
+    tone and reference are (time, v(tankp) - v(tankn)). Rising and falling crossings are both
+    used, and each tone crossing is matched with the nearest reference crossing.
+    """
+    crossings = []
+    for time, value in (tone, reference):
+        if len(time) < 2:
+            raise ToneError("a run holds no samples")
+        rising, falling = isf.zero_crossings(time, value)
+        every = np.sort(np.concatenate([rising, falling]))
+        crossings.append(every)
+    period = isf.period_of(*reference, start)
+    chosen = crossings[0][(crossings[0] >= start) & (crossings[0] <= stop)]
+    if len(chosen) < 8 or (chosen[-1] - chosen[0]) < 0.9 * (stop - start):
+        raise ToneError(f"too few crossings between {start:.4g} and {stop:.4g} s to read a tone")
+    nearest = np.abs(crossings[1][None, :] - chosen[:, None]).argmin(axis=1)
+    delay = chosen - crossings[1][nearest]
+    if np.any(np.abs(delay) > period / 8):
+        raise ToneError(f"a crossing near {chosen[np.abs(delay).argmax()]:.4g} s moved by more than T/8 against the reference")
+    return chosen, -2 * math.pi * delay / period
+
+
+def sideband(tone, reference, offset, start, stop):
+    """Peak phase deviation at the offset (rad) and the rms of what the fit leaves (rad).
+
+    A constant and a slope are fitted with the tone, for the step at the tone's onset and
+    a small shift of the frequency.
+    """
+    time, phase = phase_difference(tone, reference, start, stop)
+    omega = 2 * math.pi * offset
+    basis = np.column_stack([np.ones_like(time), time - start, np.cos(omega * time), np.sin(omega * time)])
+    fit, *_ = np.linalg.lstsq(basis, phase, rcond=None)
+    residual = phase - basis @ fit
+    return math.hypot(fit[2], fit[3]), float(np.sqrt(np.mean(residual ** 2)))
+
+
+def differential_amplitude(run):
+    """Fundamental amplitude of v(tankp) - v(tankn) over the whole periods of a run."""
+    time, difference = run
+    return frequency.settled_waveform(time, difference, np.zeros_like(difference)).amplitude_p
+
+
+def read_run(path):
+    """(time, v(tankp) - v(tankn)) of a tone run's wrdata file."""
+    path = Path(path)
+    if not path.is_file():
+        raise ToneError(f"tone run {path} is missing")
+    time, difference = ngspice.read_table(path, 1)
+    return time, difference
+
+
+# Prediction
+
+def coefficient(table, tank, transfer_p, transfer_n, harmonic):
+    """<G(theta) e^(j k theta)> of an injection whose frozen-phase transfers to the held nodes are given, in 1/C.
+
+    G = Gamma_p h_p / q_max,p + Gamma_n h_n / q_max,n. The transfers are ngspice's phasors at
+    k f0 + df, whose time dependence is e^(j w t), so a tone at k f0 + df meets G's coefficient at -k.
+    """
+    effective = table.gamma_p * np.asarray(transfer_p) / tank.q_max_p + table.gamma_n * np.asarray(transfer_n) / tank.q_max_n
+    return phase_noise.fourier(table.phase, effective, -harmonic)
+
+
+def predicted_deviation(current, coefficient_value, offset):
+    """Peak phase deviation (rad) of a tone of peak current I: I |c| / dw."""
+    return current * abs(coefficient_value) / (2 * math.pi * offset)
+
+
+def error_db(measured, predicted):
+    if measured <= 0 or predicted <= 0:
+        raise ToneError("a sideband is zero, so the model cannot be compared with the circuit")
+    return 20 * math.log10(measured / predicted)
+
+
+# Bench
+
+class ToneBench(model_bench.Bench):
+    def transfers(self, held, node, tone_frequency, name):
+        log = self.run("model_transfer.sp", held | dict(CORE=self.mode.core, NODE=node, FREQUENCY=f"{tone_frequency:.6e}"), name)
+        rows = ngspice.tagged_rows(log, "transfer")
+        if len(rows) != model_bench.PHASES:
+            raise ToneError(f"{name}: {len(rows)} of {model_bench.PHASES} held points")
+        return rows[:, 1] + 1j * rows[:, 2], rows[:, 3] + 1j * rows[:, 4]
+
+    def tone_run(self, node, current, tone_frequency, name):
+        output = f"{name}.txt"
+        self.run("model_tone.sp", dict(CORE=self.mode.core, NODE=node, CURRENT=f"{current:.6e}",
+                                       FREQUENCY=f"{tone_frequency:.9e}", START=f"{TONE_START:.6e}", STEP=f"{STEP:.3e}",
+                                       STOP=f"{stop_time():.6e}", KEEP_FROM=f"{READ_FROM - 2e-9:.6e}", OUTPUT=output), name)
+        return read_run(self.folder / output)
+
+
+def main():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    supply = float(os.environ["SIGNOFF_VDD"])
+    mode = model_bench.mode_from(sys.argv[1:])
+    scale = next((float(argument.split("=")[1]) for argument in sys.argv[1:] if argument.startswith("--scale=")), 1.0)
+    bench = ToneBench(folder, supply, mode)
+    report = {}
+
+    wave, tank, settled = bench.settled_core()
+    table = bench.isf_table(wave, tank)
+    phase_noise.write_isf(folder / "isf.csv", table)
+    phase_noise.write_tank(folder / "tank.csv", tank)
+    held = bench.held_levels(settled, table, 1 / wave.frequency)
+    report["core_f_ghz"] = wave.frequency / 1e9
+
+    reference = bench.tone_run("tankp", 0.0, wave.frequency + OFFSET, "tone_reference")
+    stop = stop_time()
+    errors = []
+    for tone in TONES:
+        node = "tankp" if tone.node == "tankp" else mode.top
+        tone_frequency = tone.harmonic * wave.frequency + OFFSET
+        transfer_p, transfer_n = bench.transfers(held, node, tone_frequency, f"transfer_{tone.name}")
+        value = coefficient(table, tank, transfer_p, transfer_n, tone.harmonic)
+        current = scale * min(CAPS[tone.node], PHASE_TARGET * 2 * math.pi * OFFSET / abs(value))
+        predicted = predicted_deviation(current, value, OFFSET)
+        run = bench.tone_run(node, current, tone_frequency, f"tone_{tone.name}")
+        measured, residual = sideband(run, reference, OFFSET, READ_FROM, stop)
+        errors.append(error_db(measured, predicted))
+        report[f"tone_{tone.name}_current_ua"] = current * 1e6
+        report[f"tone_{tone.name}_model_mrad"] = predicted * 1e3
+        report[f"tone_{tone.name}_measured_mrad"] = measured * 1e3
+        report[f"tone_{tone.name}_residual_mrad"] = residual * 1e3
+        report[f"tone_{tone.name}_error_db"] = errors[-1]
+        report[f"tone_{tone.name}_swing_change_pct"] = 100 * (differential_amplitude(run) / differential_amplitude(reference) - 1)
+    report["swing_v"] = differential_amplitude(reference)
+    report["tone_error_db"] = max(abs(error) for error in errors)
+
+    print("tones: the model's frozen-phase prediction of the phase modulation at "
+          f"{OFFSET / 1e6:.0f} MHz against the transient core, one tone a run")
+    for name, value in report.items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (ngspice.SimulationError, isf.IsfError, phase_noise.ModelInputError, frequency.FrequencyError,
+            ToneError, KeyError) as failure:
+        print(f"tones failed: {failure}", file=sys.stderr)
+        sys.exit(1)
