@@ -26,6 +26,8 @@ BANK_BITS = (1, 2, 4)                     # units for bank0, bank1, bank2
 TAIL_FINGER_W, TAIL_L = 10.0, 1.0
 TAIL_FINGERS = (52, 56, 52)               # per row, split evenly about the axis
 DIODE_FINGERS = (2, 2, 2)                 # per row, on the axis
+
+
 # Floorplan
 
 def main(path):
