@@ -224,6 +224,10 @@ The schematic carried an estimate of 0.25 pF of wiring on each tank node. The ex
 
 For the resized core the PMOS pair has 104 fingers of 4.92 µm and the varactor 200 of 5 µm, in four rows beside the pair's rows. Both brought their tank bus to the same met3 strip at the same x, at heights 0.08 µm apart, so their via1 and via2 arrays overlapped into cuts longer than the rule (72 via.1a_b and 56 via2.1a_b in KLayout). The varactor's stacks now sit beside the pair's, between the strip and the trunk's edge.
 
+### Diode faults that could not be drawn at half width
+
+With the mirror diode drawn in the tail rows, a planted diode fault has to change the drawn fingers and the schematic alike, or LVS stops the build. Each row holds its diode fingers in pairs on the axis, because an odd run would end on an iref drain stripe beside a tail finger, so the diode can only be drawn with 2, 4 or 6 fingers and a half-width diode (3 fingers) has no layout. The nearest slip, 4 of 6 fingers (2.4 mA of tail), was caught by neither row it was meant for. On a patched copy the main bench read tail_margin_v = 0.119 V at ss_cold, and the model bench read 0.27 % of frequency error at ff_hot and stopped at ss_cold with "the tankn pulses do not land at the phases of the tankp pulses", which is a crash and no catch. Both diode faults now leave a single pair of fingers (a third of the width, 4.8 mA). That reads -0.090 V of tail margin at ss_cold and 2.0 % of frequency error at ff_hot.
+
 ## count bench
 
 ### Dead tank that was never reported
