@@ -221,6 +221,7 @@ def main(path):
     t_tracks = {"tail": (0.3, 4.7), "vdd": (5.3, 9.7)}
     vbias_x = -t_width / 2 - 2.5
     y_tail = top_stack_y + 9.0
+    drains = {"vbias": "tail", "iref": "iref"}
     tail_rows = []
     for r, (tail_count, diode_count) in enumerate(zip(TAIL_FINGERS, DIODE_FINGERS)):
         assert tail_count % 4 == 0 and diode_count % 2 == 0 and slot % 2 == 0, "odd runs would put a drain beside a source"
@@ -231,9 +232,8 @@ def main(path):
         regions = ["vdd"]
         for k in range(1, len(gates) + 1):
             left_gate, right_gate = gates[k - 1], gates[k] if k < len(gates) else "vdd"
-            drain = {"vbias": "tail", "iref": "iref"}
-            if left_gate in drain and left_gate == right_gate and regions[-1] == "vdd":
-                regions.append(drain[left_gate])
+            if left_gate in drains and left_gate == right_gate and regions[-1] == "vdd":
+                regions.append(drains[left_gate])
             else:
                 regions.append("vdd")
         tail_rows.append(mos_row(right, -t_width / 2, y_tail + r * t_pitch, TAIL_FINGER_W, TAIL_L, gates, regions,
