@@ -1,172 +1,6 @@
 * dalo isf: impulse sensitivity of tankp, 32 charge pulses in one settled run
 * The core carries its own buffers and peak detector, but no prescaler.
-
-.param period=0.41n
-.param ipulse=0
-.param shift=0
-.param spacing={period*floor(8n/period + 0.5) + period/32}
-
 .include core_code3.sp
 
-* charge pulses, each 3 ps of charge time, advancing T/32 in phase from one to the next
-iinj 0 tankp pulse(0 {ipulse} {20n + shift} 1p 1p 2p {spacing} 32)
-
-.ic v(tankp)={0.7+0.0005} v(tankn)={0.7-0.0005}
-
-.control
-set num_threads=1
-save tankp tankn
-let period_value = 0
-let q_max = 0
-let fraction = 0*vector(6)
-let crossing = 0*vector(198)
-let anchor = 0*vector(33)
-let pulse_phase = 0*vector(32)
-
-* period and node charge from a settled run
-tran 1p 20n 0 1p
-let vd = v(tankp) - v(tankn)
-meas tran first when vd=0 rise=1 td=12n
-meas tran last when vd=0 rise=11 td=12n
-meas tran high max v(tankp) from=12n to=20n
-meas tran low min v(tankp) from=12n to=20n
-let period_measured = (last - first)/10
-let inductance_node = 1n
-let capacitance_node = period_measured^2/(4*pi^2*inductance_node)
-let amplitude_node = (high - low)/2
-let q_max = capacitance_node*amplitude_node
-let period_value = period_measured
-alterparam period = $&period_value
-destroy all
-
-* runs: reference, +1 %, -1 %, +0.5 %, -0.5 % and a zero pulse whose edges move by T/4
-let fraction[1] = 0.01
-let fraction[2] = -0.01
-let fraction[3] = 0.005
-let fraction[4] = -0.005
-let first_pulse = 20n
-let spacing_value = period_value*floor(8n/period_value + 0.5) + period_value/32
-let run = 0
-while run < 6
-  let current_value = fraction[run]*q_max/3p
-  alterparam ipulse = $&current_value
-  let shift_value = 0
-  if run = 5
-    let shift_value = period_value/4
-  end
-  alterparam shift = $&shift_value
-  reset
-  tran 1p 300n 0 1p
-  let vd = v(tankp) - v(tankn)
-
-  * phase after each pulse, and once before the first, from four rising and four falling
-  * crossings 5.5 ns after the pulse
-  * Their mean is used because one crossing read alone moves by about 10 fs when the time
-  * grid shifts around it. Every run searches from a quarter period ahead of the
-  * reference's first rising crossing, so no crossing lies near a search start and none can
-  * slip by a period.
-  * Each crossing is read as a delay from a start rounded to 1 ps, because meas keeps seven
-  * digits, which is 100 fs for an absolute time beyond 100 ns. The start then passes
-  * through the substitution unchanged.
-  let k = 0
-  while k < 33
-    if run = 0
-      let t_look = first_pulse + (k - 1)*spacing_value + 5.5n
-      meas tran rising_time when vd=0 rise=1 td=$&t_look
-      let anchor[k] = rising_time
-    end
-
-    * Each pulse's phase is read from the reference's rising crossing before its centre,
-    * because the tail bias is still settling and the period shortens over the run, so the
-    * pulses do not land at even steps of T/32.
-    if (run = 0) and (k < 32)
-      let centre = first_pulse + k*spacing_value + 2p
-      let t_before = floor((centre - period_value)*1e12)*1e-12
-      meas tran before_delay trig at=$&t_before targ vd val=0 rise=1 td=$&t_before
-      let fraction_of_period = (centre - t_before - before_delay)/period_value
-      let pulse_phase[k] = 2*pi*(fraction_of_period - floor(fraction_of_period))
-    end
-
-    let t_start = floor((anchor[k] - period_value/4)*1e12)*1e-12
-    let total = 0
-    let edge = 1
-    while edge < 5
-      meas tran rising_delay trig at=$&t_start targ vd val=0 rise=$&edge td=$&t_start
-      meas tran falling_delay trig at=$&t_start targ vd val=0 fall=$&edge td=$&t_start
-      let total = total + 2*t_start + rising_delay + falling_delay
-      let edge = edge + 1
-    end
-    let crossing[run*33 + k] = total/8
-    let k = k + 1
-  end
-  destroy all
-  let run = run + 1
-end
-
-* phase step of each pulse against the reference, in radians
-let two_pi = 2*pi
-let gamma_one = 0*vector(32)
-let gamma_half = 0*vector(32)
-let gamma_zero = 0*vector(32)
-let k = 0
-while k < 32
-  let ref_before = crossing[k]
-  let ref_after = crossing[k + 1]
-  let step_plus = (crossing[33 + k + 1] - ref_after) - (crossing[33 + k] - ref_before)
-  let step_minus = (crossing[66 + k + 1] - ref_after) - (crossing[66 + k] - ref_before)
-  let step_plus_half = (crossing[99 + k + 1] - ref_after) - (crossing[99 + k] - ref_before)
-  let step_minus_half = (crossing[132 + k + 1] - ref_after) - (crossing[132 + k] - ref_before)
-  let step_zero = (crossing[165 + k + 1] - ref_after) - (crossing[165 + k] - ref_before)
-  * a later crossing is a phase lag, so the sign is turned round
-  let gamma_one[k] = -two_pi/period_value*(step_plus - step_minus)/2/0.01
-  let gamma_half[k] = -two_pi/period_value*(step_plus_half - step_minus_half)/2/0.005
-  let gamma_zero[k] = -two_pi/period_value*step_zero/0.01
-  let k = k + 1
-end
-
-* trapezoid weights on the circle, from the gaps to the nearest phase on either side
-* The phases span a little more than a period, so the last pulses fall between the first.
-let weight = 0*vector(32)
-let phase_span = 0
-let k = 0
-while k < 32
-  let ahead = pulse_phase - pulse_phase[k]
-  let ahead = ahead - two_pi*floor(ahead/two_pi)
-  let ahead[k] = two_pi
-  let gap_after = vecmin(ahead)
-  let ahead[k] = 0
-  let gap_before = two_pi - vecmax(ahead)
-  let weight[k] = (gap_after + gap_before)/2
-  if k < 31
-    let advance = pulse_phase[k + 1] - pulse_phase[k]
-    let phase_span = phase_span + advance - two_pi*floor(advance/two_pi)
-  end
-  let k = k + 1
-end
-
-let dc_one = mean(weight*gamma_one)*32/two_pi
-let rms_one = sqrt(mean(weight*gamma_one^2)*32/two_pi)
-let dc_half = mean(weight*gamma_half)*32/two_pi
-let rms_half = sqrt(mean(weight*gamma_half^2)*32/two_pi)
-let gamma_dc_over_rms = abs(dc_one)/rms_one
-let ratio_half_pulse = abs(dc_half)/rms_half
-let gamma_zero_max = vecmax(abs(gamma_zero))
-let ratio_difference = abs(gamma_dc_over_rms - ratio_half_pulse)
-let q_max_pc = q_max*1e12
-let period_ps = period_value*1e12
-
-if (rms_one > 0.05) and (rms_half > 0.05)
-  echo "period_ps = $&period_ps"
-  echo "q_max_pc = $&q_max_pc"
-  echo "phase_span_rad = $&phase_span"
-  echo "gamma_rms = $&rms_one"
-  echo "gamma_dc = $&dc_one"
-  echo "gamma_dc_over_rms = $&gamma_dc_over_rms"
-  echo "gamma_dc_over_rms_half_pulse = $&ratio_half_pulse"
-  echo "gamma_zero_pulse_max = $&gamma_zero_max"
-  echo "gamma_ratio_difference = $&ratio_difference"
-else
-  echo "isf: phase steps too small to read, gamma_rms $&rms_one"
-end
-.endc
+.include isf_measure.sp
 .end

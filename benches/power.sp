@@ -1,24 +1,8 @@
 * dalo power: supply power of the whole VCO at code 3 and mid-tune
 .include ../cells/dalo_vco.spice
-.include vco_code3.sp
+.include vco_code3_stimulus.sp
 
-.control
-set num_threads=1
-save vdd vdd#branch xvco.tankp xvco.tankn div
-tran 2p 40n 0 4p
+xvco vdd 0 vtune bank0 bank1 bank2 iref div vpeak dalo_vco
 
-* average over a whole number of divider periods once settled
-let half = vecmax(v(vdd))/2
-meas tran t_a when v(div)=half rise=1 td=20n
-meas tran t_b when v(div)=half rise=3 td=20n
-let vd = v(xvco.tankp) - v(xvco.tankn)
-meas tran vd_max max vd from=20n to=40n
-if (t_b > t_a) and (vd_max > 0.3)
-  meas tran i_avg avg vdd#branch from=$&t_a to=$&t_b
-  let total_mw = -1e3*i_avg*vecmax(v(vdd))
-  echo "total_mw = $&total_mw"
-else
-  echo "power: no steady oscillation and division in the window"
-end
-.endc
+.include power_measure.sp
 .end

@@ -1,20 +1,4 @@
-* whole VCO with its pins driven and div loaded, bank and vtune at 0 until a sweep alters them, shared by coverage and tuning
-vdd vdd 0 {vdd}
-vtune tune_src 0 0
-rtune tune_src vtune 1k
-vbank0 b0_src 0 0
-vbank1 b1_src 0 0
-vbank2 b2_src 0 0
-rbank0 b0_src bank0 1k
-rbank1 b1_src bank1 1k
-rbank2 b2_src bank2 1k
-iref iref 0 60u
-rref iref 0 1meg
+* whole VCO with its pins driven and div loaded, bank and vtune at 0 until a sweep alters them
+.include vco_bank_sweep_stimulus.sp
 
 xvco vdd 0 vtune bank0 bank1 bank2 iref div vpeak dalo_vco
-
-* counter clock pin and wire
-xloadn div_out div 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xloadp div_out div vdd vdd sky130_fd_pr__pfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
-cwire div 0 3f
-

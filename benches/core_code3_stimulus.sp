@@ -1,0 +1,22 @@
+* pins of the drawn core at code 3 and mid-tune, with its inductor, bias, buffers and peak detector, shared by both modes
+vdd vdd 0 {vdd}
+vtune tune_src 0 {vdd/2}
+rtune tune_src vtune 1k
+vbank0 b0_src 0 {vdd}
+vbank1 b1_src 0 {vdd}
+vbank2 b2_src 0 0
+rbank0 b0_src bank0 1k
+rbank1 b1_src bank1 1k
+rbank2 b2_src bank2 1k
+
+* reference current with the output resistance of a bench mirror
+.param iref_bias=60u
+iref iref 0 {iref_bias}
+rref iref 0 1meg
+
+* blocks around the core
+xinductor tankp tankn dalo_inductor
+xbias 0 iref vbias dalo_bias
+xpeak vdd 0 tankp tankn vpeak dalo_peak
+xbufferp vdd 0 tankp clkp dalo_buffer
+xbuffern vdd 0 tankn clkn dalo_buffer

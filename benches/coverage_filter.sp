@@ -1,0 +1,8 @@
+* dalo coverage_filter: whole VCO with the tail filter, every bank code at both ends of the tuning range
+.include ../cells/dalo_vco_filter.spice
+.include vco_bank_sweep_stimulus.sp
+
+xvco vdd 0 vtune bank0 bank1 bank2 iref div vpeak dalo_vco_filter
+
+.include coverage_measure.sp
+.end
