@@ -61,6 +61,16 @@ crossings: build
 	status=$$?; \
 	$(PYTHON) doc/crossings_table.py build/crossings/spec doc/crossings.md && exit $$status
 
+# The tail filter option's coverage, count and ISF at tt and three reference currents, outside CI
+# (about 55 CPU-minutes). The document is written whatever the verdict, as for the crossings.
+FILTER_CURRENTS ?= 54u,60u,66u
+FILTER_JOBS ?= 6
+
+filter-mode: build
+	$(SIGNOFF) sim filter_mode/dalo_filter_mode.toml coverage_filter count_filter isf_filter --corner tt --at iref_bias=$(FILTER_CURRENTS) --samples 0 -j $(FILTER_JOBS) --out build/filter-mode; \
+	status=$$?; \
+	$(PYTHON) doc/crossings_table.py --filter-mode build/filter-mode/spec doc/filter_mode.md && exit $$status
+
 # the counter's OpenROAD flow, as its bench runs it, into build/orfs
 .PHONY: flow
 flow:

@@ -1,8 +1,9 @@
-"""Writes doc/crossings.md from the spec folder of a `make crossings` run.
+"""Writes doc/crossings.md from the spec folder of a `make crossings` run, or doc/filter_mode.md from
+one of `make filter-mode`.
 
-Usage: crossings_table.py RUN_SPEC_FOLDER OUTPUT
+Usage: crossings_table.py [--filter-mode] RUN_SPEC_FOLDER OUTPUT
 The limit and the status of each row are signoff's own (table.md); the values at each
-crossing come from values.csv.
+crossing, or at each reference current, come from values.csv.
 """
 import csv
 import sys
@@ -36,8 +37,46 @@ says where the centre code lands; the coverage rows judge the band at every cros
 """
 
 
+# A column is named by the words of signoff's "where" that pick it out.
+CURRENTS = {
+    "tt iref_bias=54u": "tt, iref 54 uA, 10 percent low",
+    "tt iref_bias=60u": "tt, iref 60 uA, nominal",
+    "tt iref_bias=66u": "tt, iref 66 uA, 10 percent high",
+}
+
+FILTER_MODE_HEADER = """# DALO with the tail filter at three reference currents
+
+This file is written by `doc/crossings_table.py --filter-mode` from the run of `make filter-mode`,
+which is `signoff sim filter_mode/dalo_filter_mode.toml coverage_filter count_filter isf_filter
+--corner tt --at iref_bias=54u,60u,66u --samples 0`. It simulates the VCO with the tail second-harmonic
+filter (`dalo_vco_filter`, and the core with the filter cells for the ISF) at tt with the reference
+current 10 percent low, nominal and 10 percent high, with nominal devices. The limits are those of the
+rows without the filter, and the status of each row is signoff's over the three currents. The filter
+mode's frequency, division, headroom, start-up and power are rows of `signoff/dalo.toml` and run in CI.
+
+| Column | Corner and reference current |
+|---|---|
+{crossing_rows}
+
+| Row | Limit | Unit | {corner_heads} | Status |
+|---|---|---|{corner_rules}---|
+"""
+
+LAYOUTS = {
+    "crossings": (CROSSINGS, HEADER, "crossing"),
+    "filter-mode": (CURRENTS, FILTER_MODE_HEADER, "reference current"),
+}
+
+
 class RunError(ValueError):
     pass
+
+
+def column_of(where, columns):
+    """The one column whose words are all in signoff's where."""
+    words = set(where.split())
+    found = [column for column in columns if set(column.split()) <= words]
+    return found[0] if len(found) == 1 else None
 
 
 def read_table(path):
@@ -52,36 +91,37 @@ def read_table(path):
     return rows
 
 
-def read_values(path):
-    """{row name: {crossing: value}} from signoff's values.csv."""
+def read_values(path, columns=CROSSINGS, noun="crossing"):
+    """{row name: {column: value}} from signoff's values.csv."""
     values = {}
     with path.open() as handle:
         for record in csv.DictReader(handle):
-            crossing = record["where"].split()[0]
-            if crossing not in CROSSINGS:
-                raise RunError(f"{path}: a value at {record['where']}, which is no crossing")
-            values.setdefault(record["row"], {}).setdefault(crossing, []).append(float(record["value"]))
+            column = column_of(record["where"], columns)
+            if column is None:
+                raise RunError(f"{path}: a value at {record['where']}, which is no {noun}")
+            values.setdefault(record["row"], {}).setdefault(column, []).append(float(record["value"]))
     return values
 
 
-def write(folder, output):
+def write(folder, output, layout="crossings"):
+    columns, header, noun = LAYOUTS[layout]
     folder = Path(folder)
     for name in ("table.md", "values.csv"):
         if not (folder / name).is_file():
-            raise RunError(f"{folder / name} is missing: run make crossings first")
-    table, values = read_table(folder / "table.md"), read_values(folder / "values.csv")
+            raise RunError(f"{folder / name} is missing: run make {layout} first")
+    table, values = read_table(folder / "table.md"), read_values(folder / "values.csv", columns, noun)
     if len(table) != len(values):
         raise RunError(f"table.md has {len(table)} rows and values.csv {len(values)}")
-    text = HEADER.format(
-        corners=",".join(CROSSINGS),
-        crossing_rows="\n".join(f"| {name} | {what} |" for name, what in CROSSINGS.items()),
-        corner_heads=" | ".join(CROSSINGS),
-        corner_rules="---|" * len(CROSSINGS),
+    text = header.format(
+        corners=",".join(columns),
+        crossing_rows="\n".join(f"| {name} | {what} |" for name, what in columns.items()),
+        corner_heads=" | ".join(columns),
+        corner_rules="---|" * len(columns),
     )
     # table.md and values.csv list the rows in the same order
     for (about, (limit, unit, status)), (name, found) in zip(table.items(), values.items()):
         cells = []
-        for crossing in CROSSINGS:
+        for crossing in columns:
             numbers = found.get(crossing)
             cells.append("no value" if not numbers else " / ".join(f"{number:.4g}" for number in numbers))
         text += f"| {name}: {about} | {limit} | {unit} | {' | '.join(cells)} | {status} |\n"
@@ -89,9 +129,14 @@ def write(folder, output):
 
 
 if __name__ == "__main__":
-    if len(sys.argv) != 3:
+    arguments = sys.argv[1:]
+    layout = "crossings"
+    if arguments[:1] == ["--filter-mode"]:
+        layout = "filter-mode"
+        arguments = arguments[1:]
+    if len(arguments) != 2:
         sys.exit(__doc__.strip())
     try:
-        write(*sys.argv[1:])
+        write(*arguments, layout=layout)
     except (RunError, OSError, KeyError, ValueError) as error:
         sys.exit(f"crossings_table: {error}")

@@ -46,3 +46,29 @@ def test_garbled_table_fails(tmp_path):
     shutil.copy(CASE / "values.csv", tmp_path / "values.csv")
     with pytest.raises(crossings_table.RunError, match="unreadable"):
         crossings_table.write(tmp_path, tmp_path / "crossings.md")
+
+
+FILTER_CASE = ROOT / "tests" / "cases" / "filter_mode"
+
+
+def test_filter_mode_values_land_under_their_current(tmp_path):
+    crossings_table.write(FILTER_CASE, tmp_path / "filter_mode.md", layout="filter-mode")
+    text = (tmp_path / "filter_mode.md").read_text()
+    # read from the end, since the ISF row's description holds escaped bars
+    cells = [cell.strip() for cell in row(text, "filter_coverage_low").strip("|").split("|")]
+    assert cells[-4:] == ["2.18", "no value", "2.21", "met"]
+    cells = [cell.strip() for cell in row(text, "filter_isf_ratio").strip("|").split("|")]
+    assert cells[-4:] == ["0.12", "0.04", "no value", "missed"]
+
+
+def test_filter_mode_value_at_another_current_fails(tmp_path):
+    shutil.copy(FILTER_CASE / "table.md", tmp_path / "table.md")
+    text = (FILTER_CASE / "values.csv").read_text().replace("iref_bias=66u", "iref_bias=72u")
+    (tmp_path / "values.csv").write_text(text)
+    with pytest.raises(crossings_table.RunError, match="no reference current"):
+        crossings_table.write(tmp_path, tmp_path / "filter_mode.md", layout="filter-mode")
+
+
+def test_crossing_run_is_no_filter_mode_run(tmp_path):
+    with pytest.raises(crossings_table.RunError, match="no reference current"):
+        crossings_table.write(CASE, tmp_path / "filter_mode.md", layout="filter-mode")

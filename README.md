@@ -75,6 +75,7 @@ Each block's shortest bench has also been run outside CI at five crossings of pr
 make            # builds the counter's d_cosim library, draws and extracts the core, runs the main bench at tt
 make check      # pytest, then signoff run on every configuration in signoff/, then the pending list
 make crossings  # the shortest benches at the five crossings, outside CI, into doc/crossings.md
+make filter-mode  # the tail filter option's coverage, count and ISF at three reference currents, outside CI, into doc/filter_mode.md
 make isf-sweep  # the isf bench at five reference currents, outside CI
 make flow       # the counter through OpenROAD's stock flow, as the flow bench runs it
 make logic-bench reset-test     # the counter's own bench and reset test in Icarus

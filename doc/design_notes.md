@@ -228,6 +228,16 @@ For the resized core the PMOS pair has 104 fingers of 4.92 µm and the varactor 
 
 With the mirror diode drawn in the tail rows, a planted diode fault has to change the drawn fingers and the schematic alike, or LVS stops the build. Each row holds its diode fingers in pairs on the axis, because an odd run would end on an iref drain stripe beside a tail finger, so the diode can only be drawn with 2, 4 or 6 fingers and a half-width diode (3 fingers) has no layout. The nearest slip, 4 of 6 fingers (2.4 mA of tail), was caught by neither row it was meant for. On a patched copy the main bench read tail_margin_v = 0.119 V at ss_cold, and the model bench read 0.27 % of frequency error at ff_hot and stopped at ss_cold with "the tankn pulses do not land at the phases of the tankp pulses", which is a crash and no catch. Both diode faults now leave a single pair of fingers (a third of the width, 4.8 mA). That reads -0.090 V of tail margin at ss_cold and 2.0 % of frequency error at ff_hot.
 
+## Tail filter option
+
+### C_t that made the VCO squeg
+
+The first C_t was twelve MIM units (21.8 pF), sized only so that the L_t C_t loop near 1 GHz is overdamped (the pairs' 1/(2 gm) of about 47 Ω against 7 Ω of √(L_t/C_t)). `main_filter` at tt then read 1.91 Vpp of swing, 23 % above the mode without the filter, but at ss_cold the prescaler gave one edge every 36 tank periods. A run that saved the tank showed the swing cycling from 0.6 to 2.4 Vpp at about 70 MHz, and the same happens at tt (0.81 to 1.93 Vpp over 2 ns windows), so the 1.91 Vpp was a crest. The damping argument holds for the L_t C_t resonance but says nothing about the envelope: a large C_t keeps the tail's drain where it was for longer than the tank's amplitude takes to settle, and the two form a relaxation loop. Sweeps of an ideal C_t in a scratch copy of the whole VCO (schematic core, 80 ns) put the onset between 9 and 12 pF at tt and at ss_cold, with a steady swing at 3 and 6 pF. C_t is now three units, 5.45 pF (6.1 pF at cap high). It still shunts the tail's noise at 2 f0 (6 Ω against 46 Ω of L_t), and its series resonance with L_t, 1.76 GHz, stays below f0. The swing now moves by 0.1 % over the run at tt and by 1 % at ss_cold. `tests/faults/tail_filter_oversized.patch` plants the first C_t again.
+
+### Tail filter that lowers the swing
+
+With C_t at 5.45 pF, the 2 f0 voltage on `top` in steady oscillation peaks at L_t = 1.4 to 1.6 nH (0.096 V at tt, schematic core), which is where L_t resonates with the pairs' common source, and L_t is 1.5 nH. The tank's swing is lowest near that point: 1.36 Vpp at 1.2 nH against 1.43 Vpp at 0.8 nH and 1.49 Vpp at 2.6 nH, and 1.55 Vpp without the filter. This core is current-limited and its pairs hardly enter triode, so there is no triode loading for the filter to remove, while the 2 f0 voltage on `top` modulates the PMOS pair's drive. At today's current the filter therefore costs about 10 % of swing.
+
 ## count bench
 
 ### Dead tank that was never reported
