@@ -16,7 +16,9 @@ set num_threads=1
 compose held_p values ${HELD_P}
 compose held_n values ${HELD_N}
 compose held_top values ${HELD_TOP}
+compose frequencies values ${FREQUENCIES}
 let count = length(held_p)
+let bands = length(frequencies)
 let k = 0
 while k < count
   let level_p = held_p[k]
@@ -25,13 +27,19 @@ while k < count
   alter vholdp dc = $&level_p
   alter vholdn dc = $&level_n
   alter vholdtop dc = $&level_top
-  ac lin 1 ${FREQUENCY} ${FREQUENCY}
-  let real_p = real(i(vholdp))
-  let imag_p = imag(i(vholdp))
-  let real_n = real(i(vholdn))
-  let imag_n = imag(i(vholdn))
-  echo "transfer $&k $&real_p $&imag_p $&real_n $&imag_n"
-  destroy all
+  let j = 0
+  while j < bands
+    let frequency = frequencies[j]
+    ac lin 1 $&frequency $&frequency
+    let real_p = real(i(vholdp))
+    let imag_p = imag(i(vholdp))
+    let real_n = real(i(vholdn))
+    let imag_n = imag(i(vholdn))
+    echo "transfer $&k $&j $&real_p $&imag_p $&real_n $&imag_n"
+    * the loop counters live in the const plot, so each analysis is destroyed before they move
+    destroy all
+    let j = j + 1
+  end
   let k = k + 1
 end
 .endc

@@ -29,6 +29,7 @@ SWING_SPREAD = 0.2
 FIRST_PULSE = 20e-9
 PULSE_FRACTION = 0.01
 FLICKER_OFFSET = 1e6
+FLICKER_FREQUENCIES = (1e4, 1e5, FLICKER_OFFSET)
 
 NOTE = ("model: phase noise is an estimate from .noise densities with the tank held at points along one cycle, "
         "since ngspice has no periodic noise analysis")
@@ -40,6 +41,7 @@ class Mode:
     vco: str
     core: str
     top: str  # the PMOS pair's sources in the core bench
+    inner: tuple  # nodes between the tank and the supplies whose transfers the model reads
 
     def vco_circuit(self):
         # The whole-VCO stimulus is shared with the main bench, which instantiates dalo_vco.
@@ -54,8 +56,8 @@ class Mode:
         return f'.include "{ngspice.ROOT}/benches/{self.core}"'
 
 
-PLAIN = Mode("dalo_vco", "core_code3.sp", "tail")
-FILTER = Mode("dalo_vco_filter", "core_code3_filter.sp", "top")
+PLAIN = Mode("dalo_vco", "core_code3.sp", "tail", ("tail",))
+FILTER = Mode("dalo_vco_filter", "core_code3_filter.sp", "top", ("top", "tail"))
 
 
 def mode_from(arguments):
@@ -152,6 +154,18 @@ class Bench:
         response = isf.extract(train, charge, *runs)
         return phase_noise.IsfTable(response.phase, response.sensitivity_p * tank.q_max_p, response.sensitivity_n * tank.q_max_n)
 
+    def transfers(self, held, node, frequencies, name):
+        """Frozen-phase transfers of a current into the node to both held tank nodes, {frequency: (h_p, h_n)}."""
+        log = self.run("model_transfer.sp", held | dict(CORE=self.mode.core, NODE=node, FREQUENCIES=numbers(frequencies)), name)
+        rows = ngspice.tagged_rows(log, "transfer")
+        if len(rows) != PHASES * len(frequencies):
+            raise ngspice.SimulationError(f"{name}: {len(rows)} of {PHASES * len(frequencies)} transfers")
+        found = {}
+        for index, frequency in enumerate(frequencies):
+            chosen = rows[rows[:, 1] == index]
+            found[frequency] = (chosen[:, 2] + 1j * chosen[:, 3], chosen[:, 4] + 1j * chosen[:, 5])
+        return found
+
     @staticmethod
     def held_levels(settled, table, period):
         """The tank and tail voltages of the settled run at each ISF phase of its last whole period."""
@@ -175,6 +189,9 @@ class Bench:
         ngspice.run("model_noise.sp", held | dict(CORE=self.mode.core, FREQUENCY=f"{wave.frequency:.6e}",
                                                   THIRD=f"{3 * wave.frequency:.6e}"), points, "noise")
         noise.write_table(self.folder / "noise.csv", noise.collect(points, table.phase))
+        frequencies = [*FLICKER_FREQUENCIES, *(harmonic * wave.frequency for harmonic in (1, 2, 3))]
+        inner = {node: self.transfers(held, node, frequencies, f"transfer_{node}") for node in self.mode.inner}
+        phase_noise.write_transfers(self.folder / "transfers.csv", phase_noise.Transfers(table.phase, inner))
 
         report["core_f_ghz"] = wave.frequency / 1e9
         for node in ("p", "n"):
@@ -192,7 +209,8 @@ def phase_noise_figures(folder, report):
     table = phase_noise.read_isf(folder / "isf.csv")
     tank = phase_noise.read_tank(folder / "tank.csv")
     densities = noise.read_table(folder / "noise.csv")
-    result = phase_noise.estimate(table, tank, densities, FLICKER_OFFSET, noise.device)
+    transfers = phase_noise.read_transfers(folder / "transfers.csv")
+    result = phase_noise.estimate(table, tank, densities, FLICKER_OFFSET, noise.device, transfers)
     report["pn_1mhz_dbc"] = phase_noise.dbc(result.total)
     report["pn_white_1mhz_dbc"] = phase_noise.dbc(result.white)
     if result.flicker > 0:
@@ -201,6 +219,8 @@ def phase_noise_figures(folder, report):
     for band, share in zip(("dc", "f0", "2f0", "3f0"), result.by_band):
         report[f"white_share_{band}"] = share
     before = phase_noise.estimate(table, tank, phase_noise.unfolded(densities), FLICKER_OFFSET, noise.device)
+    plain = phase_noise.estimate(table, tank, densities, FLICKER_OFFSET, noise.device)
+    report["pn_without_branches_1mhz_dbc"] = phase_noise.dbc(plain.total)
     report["pn_unfolded_1mhz_dbc"] = phase_noise.dbc(before.total)
     report["corner_unfolded_1f3_khz"] = before.corner / 1e3
     return sorted(result.by_device.items(), key=lambda item: -item[1])[:5]

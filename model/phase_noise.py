@@ -4,15 +4,16 @@ Each generator's effective ISF is G = Gamma_p h_p / q_max,p + Gamma_n h_n / q_ma
 contributions at both tank nodes added before squaring. In the harmonic form, its one-sided
 white density S_k near k f0 is weighed with the power of G's Fourier coefficients at k,
 
-    L(dw) = sum over sources of  [c_0^2 S_0 / 2 + c_1^2 S_1 + c_2^2 S_2 + c_rest^2 S_3] / (8 dw^2),
+    L(dw) = sum over sources of  [c_0^2 S_0 / 2 + c_1^2 S_1 + c_2^2 S_2 + c_rest^2 S_3] / (4 dw^2),
 
 with G = c_0 / 2 + sum c_k cos(k theta + theta_k) and c_rest^2 the power of G above 2 f0. This is
 Hajimiri and Lee's sum of c_k^2 i_k^2/df / (8 q_max^2 dw^2), scaled so that equal densities give
-<G^2> S / (2 dw^2), and with c_0 halved because the band near DC has one sideband, not two.
+<G^2> S / (2 dw^2), with c_0 at half the weight because the band near DC has one sideband, not two.
 The 1/f^3 region is <G>^2 with each source's flicker density at the offset, over 2 dw^2.
 """
 import csv
 import dataclasses
+import itertools
 import math
 from pathlib import Path
 
@@ -102,6 +103,37 @@ def read_isf(path):
     return IsfTable(*values.T)
 
 
+TRANSFER_COLUMNS = ("point", "phase_rad", "node", "frequency_hz", "real_p", "imag_p", "real_n", "imag_n")
+
+
+def write_transfers(path, transfers):
+    with open(path, "w", newline="") as out:
+        writer = csv.writer(out)
+        writer.writerow(TRANSFER_COLUMNS)
+        for node, table in transfers.nodes.items():
+            for frequency, (transfer_p, transfer_n) in table.items():
+                for point, phase in enumerate(transfers.phase):
+                    values = (phase, frequency, transfer_p[point].real, transfer_p[point].imag, transfer_n[point].real, transfer_n[point].imag)
+                    writer.writerow([point, f"{values[0]:.10g}", node, *(f"{value:.10g}" for value in values[1:])])
+
+
+def read_transfers(path):
+    rows = _rows(path, TRANSFER_COLUMNS, "transfer table")
+    points = sorted({int(row[0]) for row in rows})
+    if points != list(range(len(points))):
+        raise ModelInputError(f"transfer table {path} skips a point")
+    phase = np.zeros(len(points))
+    nodes = {}
+    for row in rows:
+        point = int(row[0])
+        phase[point], frequency, *parts = (_number(text, path, "transfer table") for text in (row[1], *row[3:]))
+        transfer_p, transfer_n = nodes.setdefault(row[2], {}).setdefault(
+            frequency, (np.zeros(len(points), complex), np.zeros(len(points), complex)))
+        transfer_p[point] = complex(parts[0], parts[1])
+        transfer_n[point] = complex(parts[2], parts[3])
+    return Transfers(phase, nodes)
+
+
 def write_tank(path, tank):
     with open(path, "w", newline="") as out:
         writer = csv.writer(out)
@@ -131,12 +163,17 @@ def effective_white(isf, tank, source):
     return weight_p ** 2 * source.p + weight_n ** 2 * source.n + weight_p * weight_n * cross
 
 
-def effective_isf(isf, tank, source):
+def effective_isf(isf, tank, source, nodes=None):
     """G sqrt(i_n^2/df) of one generator at each phase, complex, in 1/(s sqrt(Hz)).
 
-    The densities give |hp|, |hn| and the cosine of the angle between hp and hn, not the
-    angle's sign, so hp is taken real and hn leads it. Its square is effective_white exactly.
+    With the transfers of the nodes, a generator that sits in a branch between two of them
+    takes that branch's complex transfers. Otherwise the densities give |hp|, |hn| and the
+    cosine of the angle between hp and hn, not the angle's sign or the phase of hp, so hp is
+    taken real and hn leads it. Either way its square is effective_white exactly.
     """
+    found = branch(source, nodes) if nodes else None
+    if found is not None:
+        return isf.gamma_p * found[0] / tank.q_max_p + isf.gamma_n * found[1] / tank.q_max_n
     amplitude_p, amplitude_n = np.sqrt(source.p), np.sqrt(source.n)
     product = amplitude_p * amplitude_n
     cosine = np.divide(source.sum - source.p - source.n, 2 * product, out=np.ones_like(product), where=product > 0)
@@ -162,7 +199,7 @@ BANDS = 4  # densities near DC, f0, 2 f0 and 3 f0; the ISF's power above 2 f0 is
 
 
 def white_bands(white):
-    """{k: {generator: Source}} for k = 0 to 3 from the white densities by frequency.
+    """{k: (frequency, {generator: Source})} for k = 0 to 3 from the white densities by frequency.
 
     A frequency below a tenth of the highest is the band near DC. The others are numbered as
     multiples of the lowest of them, which is f0. A band that was not analysed takes f0's
@@ -177,11 +214,61 @@ def white_bands(white):
         harmonic = round(frequency / high[0]) if frequency in high else 0
         if frequency in high and abs(frequency / high[0] - harmonic) > 0.05 or harmonic >= BANDS or harmonic in bands:
             raise ModelInputError(f"white densities at {frequency:.6g} Hz are at no harmonic of {high[0]:.6g} Hz up to the third")
-        bands[harmonic] = white[frequency]
-    names = set().union(*bands.values())
-    length = len(next(iter(bands[1].values())).p)
-    zero = lambda: type(next(iter(bands[1].values())))(*(np.zeros(length) for _ in range(3)))
-    return {harmonic: {name: bands.get(harmonic, bands[1]).get(name) or zero() for name in names} for harmonic in range(BANDS)}
+        bands[harmonic] = frequency
+    if 1 not in bands:
+        raise ModelInputError("the noise table has no white densities at f0")
+    names = set().union(*white.values())
+    example = next(iter(white[bands[1]].values()))
+    zero = lambda: dataclasses.replace(example, **{field: np.zeros(len(example.p)) for field in ("p", "n", "sum")})
+    chosen = {harmonic: bands.get(harmonic, bands[1]) for harmonic in range(BANDS)}
+    return {harmonic: (frequency, {name: white[frequency].get(name) or zero() for name in names})
+            for harmonic, frequency in chosen.items()}
+
+
+# Transfers of a unit current into a tank node, or into a node whose transfer was analysed
+BRANCH_TOLERANCE = 0.02
+
+
+@dataclasses.dataclass
+class Transfers:
+    """Frozen-phase transfers of a current into each named node to both held tank nodes, by frequency."""
+    phase: np.ndarray
+    nodes: dict  # {node: {frequency: (h_p, h_n)}}, complex arrays over the phases
+
+    def at(self, frequency):
+        """{node: (h_p, h_n)} at the analysed frequency nearest to the given one, with the tank and ground added."""
+        ones, zeros = np.ones(len(self.phase), complex), np.zeros(len(self.phase), complex)
+        found = {"tankp": (ones, zeros), "tankn": (zeros, ones), "ground": (zeros, zeros)}
+        for node, table in self.nodes.items():
+            nearest = min(table, key=lambda analysed: abs(math.log(analysed / frequency)))
+            if abs(math.log(nearest / frequency)) > 0.05:
+                raise ModelInputError(f"no transfer of {node} near {frequency:.6g} Hz")
+            found[node] = table[nearest]
+        return found
+
+
+def branch(source, nodes):
+    """The complex transfer (h_p, h_n) of the branch between two nodes whose powers match the source's, or None.
+
+    A generator between nodes a and b injects h_a - h_b. Its densities give |h_p|^2 S, |h_n|^2 S
+    and |h_p + h_n|^2 S, and the branch whose transfers give the same ratios at every phase,
+    within BRANCH_TOLERANCE, is taken, with S from the sum of the three.
+    """
+    total = source.p + source.n + source.sum
+    if total.max() <= 0:
+        return None
+    counted = total > 1e-3 * total.max()
+    best = None
+    for first, second in itertools.combinations(nodes, 2):
+        transfer_p = nodes[first][0] - nodes[second][0]
+        transfer_n = nodes[first][1] - nodes[second][1]
+        powers = np.abs(transfer_p) ** 2, np.abs(transfer_n) ** 2, np.abs(transfer_p + transfer_n) ** 2
+        scale = np.divide(total, sum(powers), out=np.zeros_like(total), where=sum(powers) > 0)
+        miss = sum(np.abs(measured - scale * power) for measured, power in zip((source.p, source.n, source.sum), powers))
+        score = float(np.max(miss[counted] / total[counted]))
+        if best is None or score < best[0]:
+            best = (score, transfer_p * np.sqrt(scale), transfer_n * np.sqrt(scale))
+    return best[1:] if best[0] < BRANCH_TOLERANCE else None
 
 
 def unfolded(table):
@@ -191,12 +278,14 @@ def unfolded(table):
     return dataclasses.replace(table, white={fundamental: table.white[fundamental]})
 
 
-def folded_white(isf, tank, bands, name):
+def folded_white(isf, tank, bands, name, transfers=None):
     """Band-weighed <G^2 S> of one generator, in 1/(s^2 Hz), and its share in each band."""
-    shares = []
-    for harmonic in range(BANDS - 1):
-        shares.append(band_power(isf.phase, effective_isf(isf, tank, bands[harmonic][name]), harmonic))
-    top = effective_isf(isf, tank, bands[BANDS - 1][name])
+    def effective(harmonic):
+        frequency, sources = bands[harmonic]
+        return effective_isf(isf, tank, sources[name], transfers.at(frequency) if transfers else None)
+
+    shares = [band_power(isf.phase, effective(harmonic), harmonic) for harmonic in range(BANDS - 1)]
+    top = effective(BANDS - 1)
     rest = circular_mean(isf.phase, np.abs(top) ** 2) - sum(band_power(isf.phase, top, harmonic) for harmonic in range(BANDS - 1))
     shares.append(rest)
     return sum(shares), shares
@@ -217,8 +306,14 @@ def signed_amplitudes(source):
     return np.where(opposite, -amplitude_p, amplitude_p), amplitude_n
 
 
-def effective_dc(isf, tank, source):
-    """<G i_n> of one generator over the cycle, in 1/(s sqrt(Hz)); its square sets the 1/f^3 region."""
+def effective_dc(isf, tank, source, nodes=None):
+    """|<G i_n>| of one generator over the cycle, in 1/(s sqrt(Hz)); its square sets the 1/f^3 region.
+
+    A generator in a branch between analysed nodes takes that branch's transfers, as in effective_isf.
+    """
+    found = branch(source, nodes) if nodes else None
+    if found is not None:
+        return abs(fourier(isf.phase, isf.gamma_p * found[0] / tank.q_max_p + isf.gamma_n * found[1] / tank.q_max_n, 0))
     amplitude_p, amplitude_n = signed_amplitudes(source)
     return circular_mean(isf.phase, isf.gamma_p * amplitude_p / tank.q_max_p + isf.gamma_n * amplitude_n / tank.q_max_n)
 
@@ -243,18 +338,20 @@ class Estimate:
 
 def _matched(isf, table):
     if len(isf.phase) != len(table.phase) or not np.allclose(isf.phase, table.phase, atol=1e-3):
-        raise ModelInputError("the noise table is not held at the phases of the ISF table")
+        raise ModelInputError(f"the {'transfer' if isinstance(table, Transfers) else 'noise'} table is not held at the phases of the ISF table")
 
 
-def estimate(isf, tank, table, offset=1e6, device=lambda name: name):
+def estimate(isf, tank, table, offset=1e6, device=lambda name: name, transfers=None):
     """Phase noise at the offset, and the 1/f^3 corner."""
     _matched(isf, table)
+    if transfers is not None:
+        _matched(isf, transfers)
     omega = 2 * math.pi * offset
 
     bands = white_bands(table.white)
     per_source, by_band = {}, np.zeros(BANDS)
-    for name in bands[1]:
-        per_source[name], shares = folded_white(isf, tank, bands, name)
+    for name in bands[1][1]:
+        per_source[name], shares = folded_white(isf, tank, bands, name, transfers)
         by_band += shares
     white_sum = sum(per_source.values())
     if white_sum <= 0:
@@ -264,7 +361,8 @@ def estimate(isf, tank, table, offset=1e6, device=lambda name: name):
         by_device[device(name)] = by_device.get(device(name), 0) + value / white_sum
 
     frequencies = sorted(table.flicker)
-    flicker_sum = [sum(effective_dc(isf, tank, source) ** 2 for source in table.flicker[frequency].values()) for frequency in frequencies]
+    flicker_sum = [sum(effective_dc(isf, tank, source, transfers.at(frequency) if transfers else None) ** 2
+                       for source in table.flicker[frequency].values()) for frequency in frequencies]
     at_offset, corner = _flicker_at(frequencies, flicker_sum, offset, white_sum)
     return Estimate(offset, white_sum / (2 * omega ** 2), at_offset / (2 * omega ** 2), corner, by_device, list(by_band / white_sum))
 

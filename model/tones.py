@@ -44,8 +44,13 @@ class Tone:
 TONES = (Tone("f0", "tankp", 1), Tone("2f0", "top", 2), Tone("dc", "top", 0))
 
 
-def stop_time():
-    return READ_FROM + OFFSET_PERIODS / OFFSET
+def stop_time(offset=OFFSET):
+    return READ_FROM + OFFSET_PERIODS / offset
+
+
+def option(arguments, name, default):
+    """The value of --name=value among the arguments, or the default."""
+    return next((argument.split("=", 1)[1] for argument in arguments if argument.startswith(f"--{name}=")), default)
 
 
 # Measurement
@@ -129,26 +134,22 @@ def error_db(measured, predicted):
 # Bench
 
 class ToneBench(model_bench.Bench):
-    def transfers(self, held, node, tone_frequency, name):
-        log = self.run("model_transfer.sp", held | dict(CORE=self.mode.core, NODE=node, FREQUENCY=f"{tone_frequency:.6e}"), name)
-        rows = ngspice.tagged_rows(log, "transfer")
-        if len(rows) != model_bench.PHASES:
-            raise ToneError(f"{name}: {len(rows)} of {model_bench.PHASES} held points")
-        return rows[:, 1] + 1j * rows[:, 2], rows[:, 3] + 1j * rows[:, 4]
-
-    def tone_run(self, node, current, tone_frequency, name):
+    def tone_run(self, node, current, tone_frequency, stop, name):
         output = f"{name}.txt"
         self.run("model_tone.sp", dict(CORE=self.mode.core, NODE=node, CURRENT=f"{current:.6e}",
                                        FREQUENCY=f"{tone_frequency:.9e}", START=f"{TONE_START:.6e}", STEP=f"{STEP:.3e}",
-                                       STOP=f"{stop_time():.6e}", KEEP_FROM=f"{READ_FROM - 2e-9:.6e}", OUTPUT=output), name)
+                                       STOP=f"{stop:.6e}", KEEP_FROM=f"{READ_FROM - 2e-9:.6e}", OUTPUT=output), name)
         return read_run(self.folder / output)
 
 
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     supply = float(os.environ["SIGNOFF_VDD"])
+    # --scale, --offset (Hz) and --tones (names) are for checks outside CI
     mode = model_bench.mode_from(sys.argv[1:])
-    scale = next((float(argument.split("=")[1]) for argument in sys.argv[1:] if argument.startswith("--scale=")), 1.0)
+    scale = float(option(sys.argv[1:], "scale", 1.0))
+    offset = float(option(sys.argv[1:], "offset", OFFSET))
+    chosen = option(sys.argv[1:], "tones", ",".join(tone.name for tone in TONES)).split(",")
     bench = ToneBench(folder, supply, mode)
     report = {}
 
@@ -159,18 +160,18 @@ def main():
     held = bench.held_levels(settled, table, 1 / wave.frequency)
     report["core_f_ghz"] = wave.frequency / 1e9
 
-    reference = bench.tone_run("tankp", 0.0, wave.frequency + OFFSET, "tone_reference")
-    stop = stop_time()
+    stop = stop_time(offset)
+    reference = bench.tone_run("tankp", 0.0, wave.frequency + offset, stop, "tone_reference")
     errors = []
-    for tone in TONES:
+    for tone in (tone for tone in TONES if tone.name in chosen):
         node = "tankp" if tone.node == "tankp" else mode.top
-        tone_frequency = tone.harmonic * wave.frequency + OFFSET
-        transfer_p, transfer_n = bench.transfers(held, node, tone_frequency, f"transfer_{tone.name}")
+        tone_frequency = tone.harmonic * wave.frequency + offset
+        transfer_p, transfer_n = bench.transfers(held, node, [tone_frequency], f"transfer_{tone.name}")[tone_frequency]
         value = coefficient(table, tank, transfer_p, transfer_n, tone.harmonic)
-        current = scale * min(CAPS[tone.node], PHASE_TARGET * 2 * math.pi * OFFSET / abs(value))
-        predicted = predicted_deviation(current, value, OFFSET)
-        run = bench.tone_run(node, current, tone_frequency, f"tone_{tone.name}")
-        measured, residual = sideband(run, reference, OFFSET, READ_FROM, stop)
+        current = scale * min(CAPS[tone.node], PHASE_TARGET * 2 * math.pi * offset / abs(value))
+        predicted = predicted_deviation(current, value, offset)
+        run = bench.tone_run(node, current, tone_frequency, stop, f"tone_{tone.name}")
+        measured, residual = sideband(run, reference, offset, READ_FROM, stop)
         errors.append(error_db(measured, predicted))
         report[f"tone_{tone.name}_current_ua"] = current * 1e6
         report[f"tone_{tone.name}_model_mrad"] = predicted * 1e3
@@ -182,7 +183,7 @@ def main():
     report["tone_error_db"] = max(abs(error) for error in errors)
 
     print("tones: the model's frozen-phase prediction of the phase modulation at "
-          f"{OFFSET / 1e6:.0f} MHz against the transient core, one tone a run")
+          f"{offset / 1e6:.3g} MHz against the transient core, one tone a run")
     for name, value in report.items():
         print(f"{name} = {value:.6g}")
 

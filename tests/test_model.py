@@ -139,6 +139,19 @@ def test_density_at_twice_f0_alone_lands_on_its_closed_form():
     assert abs(phase_noise.dbc(result.white) - phase_noise.dbc(unfolded)) > 10
 
 
+def test_branch_transfers_keep_their_phase():
+    """G = (dc + second cos 2 theta) e^(2j theta) sqrt(S) / q: only dc reaches the 2 f0 band, so L = dc^2 S / (2 (q dw)^2)."""
+    q = case.SINE_CAPACITANCE * case.SINE_AMPLITUDE
+    isf_table, tank, table = load(CASES / "rotating")
+    transfers = phase_noise.read_transfers(CASES / "rotating" / "transfers.csv")
+    result = phase_noise.estimate(isf_table, tank, table, OFFSET, transfers=transfers)
+    expected = case.SINE_DC ** 2 * case.SECOND_COMMON / (2 * (q * OMEGA) ** 2)
+    assert phase_noise.dbc(result.white) == pytest.approx(phase_noise.dbc(expected), abs=0.01)
+    # from the densities alone the transfer's turn is lost, and the second harmonic folds instead
+    alone = phase_noise.estimate(isf_table, tank, table, OFFSET)
+    assert phase_noise.dbc(alone.white) == pytest.approx(phase_noise.dbc(case.SECOND ** 2 * case.SECOND_COMMON / (4 * (q * OMEGA) ** 2)), abs=0.01)
+
+
 def test_white_density_off_the_harmonics_fails(tmp_path):
     folder = copy_case("folded", tmp_path)
     text = (folder / "noise.csv").read_text()

@@ -121,6 +121,27 @@ def second():
     write(folder / "noise.csv", NOISE_HEADER, noise_rows(sources))
 
 
+def rotating():
+    """A generator at the pairs' source, whose transfer to both nodes turns with the phase: h = e^(2j theta) / 2."""
+    folder = HERE / "rotating"
+    write(folder / "isf.csv", ("phase_rad", "gamma_p", "gamma_n"),
+          [(number(theta), number(SINE_DC + SINE_FIRST * math.cos(theta) + SECOND * math.cos(2 * theta)),
+            number(SINE_DC - SINE_FIRST * math.cos(theta) + SECOND * math.cos(2 * theta))) for theta in phases()])
+    tank(folder / "tank.csv", SINE_CAPACITANCE, SINE_AMPLITUDE)
+    sources = []
+    for frequency in BANDS:
+        density = SECOND_COMMON if frequency == BANDS[2] else 0.0
+        sources.append(("onoise.m.tail.msky130_fd_pr__pfet_01v8.id", "white", frequency, density / 4, density / 4, density))
+    sources += [("onoise.m.quiet.msky130_fd_pr__nfet_01v8.1overf", "flicker", frequency, 0.0, 0.0, 0.0) for frequency in FLICKER_FREQUENCIES]
+    write(folder / "noise.csv", NOISE_HEADER, noise_rows(sources))
+    rows = []
+    for frequency in (*FLICKER_FREQUENCIES, *BANDS[1:]):
+        for point, theta in enumerate(phases()):
+            turn = complex(math.cos(2 * theta), math.sin(2 * theta)) / 2
+            rows.append((point, number(theta), "top", number(frequency), *(number(value) for value in (turn.real, turn.imag) * 2)))
+    write(folder / "transfers.csv", ("point", "phase_rad", "node", "frequency_hz", "real_p", "imag_p", "real_n", "imag_n"), rows)
+
+
 def lc_tank():
     """Tank loss alone: 4kT/R between the nodes, into tankp and out of tankn."""
     folder = HERE / "lc_tank"
@@ -136,6 +157,7 @@ def write_all():
     opposite()
     folded()
     second()
+    rotating()
     lc_tank()
 
 
