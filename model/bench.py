@@ -156,10 +156,12 @@ class Bench:
 
     def transfers(self, held, node, frequencies, name):
         """Frozen-phase transfers of a current into the node to both held tank nodes, {frequency: (h_p, h_n)}."""
-        log = self.run("model_transfer.sp", held | dict(CORE=self.mode.core, NODE=node, FREQUENCIES=numbers(frequencies)), name)
+        # compose makes a scalar of a single value, which cannot be indexed, so a lone frequency is sent twice
+        sent = list(frequencies) * (2 if len(frequencies) == 1 else 1)
+        log = self.run("model_transfer.sp", held | dict(CORE=self.mode.core, NODE=node, FREQUENCIES=numbers(sent)), name)
         rows = ngspice.tagged_rows(log, "transfer")
-        if len(rows) != PHASES * len(frequencies):
-            raise ngspice.SimulationError(f"{name}: {len(rows)} of {PHASES * len(frequencies)} transfers")
+        if len(rows) != PHASES * len(sent):
+            raise ngspice.SimulationError(f"{name}: {len(rows)} of {PHASES * len(sent)} transfers")
         found = {}
         for index, frequency in enumerate(frequencies):
             chosen = rows[rows[:, 1] == index]

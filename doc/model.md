@@ -106,16 +106,22 @@ Results at tt from `signoff sim signoff/dalo.toml tones --corner tt` (extracted 
 | 2 f0 + 20 MHz | schematic | 39.9 | 20.0 | 16.39 | −1.73 | 0.15 | −0.010 |
 | 20 MHz | schematic | 41.9 | 20.0 | 22.86 | +1.16 | 0.37 | −0.019 |
 
-TONE_SECOND_AMPLITUDE
+The same runs with half the current (`python3 -m model.tones --scale=0.5`, through a copy of the configuration outside CI) give the same differences, so every tone is in its linear range and well above the error that the reference run leaves. At half current the fit's residual is 0.06 to 0.12 mrad against a 10 mrad sideband, and the swing moves by less than 0.01 % (0.07 % for the capped 20 MHz tone).
 
-The tone at the tank agrees within 0.2 dB, so the ISF and q_max are right. The transfers from top are not: the model overstates the 2 f0 path by 1.1 to 1.7 dB and understates the low-frequency path. A denser set of held phases (64 instead of 16, with Γ interpolated) moved the schematic's predictions by less than 0.05 dB, so the sampling is not the cause. The pairs' sources swing with the tank and their capacitance against the pairs' conductance gives a time constant of about a quarter of a 2 f0 period, which the held transfers ignore. On the extracted core the low-frequency path nearly cancels in the model (G's DC term is 0.016 in units of 1/q_max), so a small absolute error of the transfers becomes a large one in dB, and the 200 µA cap was reached. `model_tone_error_db` therefore misses at tt in this state.
+| Tone | Extracted, full | Extracted, half | Schematic, full | Schematic, half |
+|---|---|---|---|---|
+| f0 + 20 MHz (dB) | −0.15 | −0.15 | −0.18 | −0.19 |
+| 2 f0 + 20 MHz (dB) | −1.08 | −1.08 | −1.73 | −1.73 |
+| 20 MHz (dB) | +7.83 | +8.02 | +1.16 | +1.14 |
+
+The predictions use the same complex transfers that the noise model gives every generator it places in a branch at top (the tail and the PMOS pair's drain currents). Built from the three `.noise` powers alone, as the first cut of the folding did, the 2 f0 prediction on the extracted core would be 3.3 mrad instead of 20.0. The tone at the tank agrees within 0.2 dB, so the ISF and q_max are right. The transfers from top are not: the model overstates the 2 f0 path by 1.1 to 1.7 dB and understates the low-frequency path. A denser set of held phases (64 instead of 16, with Γ interpolated) moved the schematic's predictions by less than 0.05 dB, so the sampling is not the cause. The pairs' sources swing with the tank and their capacitance against the pairs' conductance gives a time constant of about a quarter of a 2 f0 period, which the held transfers ignore. On the extracted core the low-frequency path nearly cancels in the model (G's DC term is 0.016 in units of 1/q_max), so a small absolute error of the transfers becomes a large one in dB, and the 200 µA cap was reached. `model_tone_error_db` therefore misses at tt in this state.
 
 The tone bench takes 314 CPU-seconds at tt with the extracted core and 249 s on the schematic (the ISF runs are about 160 s of that). Its limit is 10 minutes.
 
 ## Limits of the estimate
 
 - The density near DC is read at the 1 MHz offset and kept at every offset. The bias filter's resistor is filtered above about 130 kHz, so at lower offsets its share of the white term grows.
-- The densities give no sign for the angle between a generator's transfers to the two nodes, so the harmonics above DC take the power of both sidebands.
+- A generator that sits in no branch between the tank, the pairs' source and ground has no phase for its transfers, so its harmonics above DC take the power of both sidebands.
 - Transfers are frozen at each phase. The tone check shows what that costs for the node between the pairs (below).
 - A flicker generator's path to the node that takes most of its power is taken to keep its sign over the cycle, which holds for drain currents and for the tail current through the pair.
 - The model's sweep points keep the main point's V_cm, amplitude and tail voltage, so the error at the sweep ends shows what that costs.
