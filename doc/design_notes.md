@@ -285,3 +285,11 @@ With the tail current doubled, the swing at ff_hot took the lowest C-V levels be
 ### Dead tank that stopped on a reference edge
 
 With the tank dead the circuit is quiet, so the count bench stepped evenly at its 4 ps limit. The reference was a pulse with edges at 4.95 ns and every 10 ns after, half a step off that grid. ngspice cut the step before each edge, and at 44.95 ns the sum of the steps landed 2.6e-21 s short of the breakpoint. The remaining steps of a few 1e-23 s set the supply current ringing (-62 to +31 µA from one step to the next) and the run stopped on "Timestep too small". A `minbreak` option did not help. The reference is now a 100 MHz sine through the same 50 Ω and pad, which puts no breakpoint in the run. The dead tank then reads done 1, count 0, pass 0 and error 1 at tt, ss_cold and ff_hot (`signoff sim signoff/dalo.toml count --corner tt,ss_cold,ff_hot`), and the live tank's count error is 0.52, 0.02 and 0.57 counts.
+
+### Squegging tank read as an ISF
+
+With the first C_t (21.8 pF, see "C_t that made the VCO squeg"), `model_filter` and `tones_filter` at tt stopped in the ISF extraction with "the tankn pulses do not land at the phases of the tankp pulses". The tank frequency moved by about 15 MHz with the envelope, so pulses a whole number of periods apart no longer landed at the same phase, and the message did not say why. The model bench now measures the spread of the per-period swing of tankp − tankn between 16 and 20 ns and stops with "the tank's swing moves by N % from cycle to cycle" above 20 %. It read 91 % with 21.8 pF and 0.02 % without the filter.
+
+### Harmonics of a transfer that turns with the phase
+
+The first cut of the harmonic folding built each generator's effective ISF from its three `.noise` powers, with the transfer to tankp taken real at every phase. For the current into the pairs' common source, whose transfers to the held tank turn by tens of degrees over the cycle at 2 f0, that gave a second-harmonic coefficient 6 times too small on the extracted core (3.3 mrad against 20.0 mrad from the complex `.ac` transfers for the same 2 f0 tone, and 17.7 mrad in the transient). The model now takes the complex transfers of the branch that each generator sits in (see `doc/model.md`). The tone check still finds the held transfers from the common source 1.1 dB high at 2 f0 and, on the extracted core, 7.8 dB low at 20 MHz, where the model's path nearly cancels. Held phases 4 times denser changed the prediction by less than 0.05 dB. Both are open, and `model_tone_error_db` misses.
