@@ -4,7 +4,8 @@
 * 1.5 nH, Q = 10 at 4.9 GHz: R = 2 pi 2f0 L / Q = 4.62 ohm, 7 mV at 1.6 mA
 * The .ac at top gives 0.82 pF with the tail moved off it, which wants 1.13 nH at the schematic's
 * 2 f0 (5.2 GHz) and 0.17 nH more to cancel C_t. In steady oscillation the pairs are off for
-* part of each cycle, and the 2 f0 voltage on top peaks at 1.4 to 1.6 nH.
+* part of each cycle, and the 2 f0 voltage on top peaks at 1.4 to 1.6 nH (schematic core).
+* The extracted core's lower f0 and its wiring on top move that peak, so it is read again there.
 l1 tail mid 1.5n
 r1 mid top 4.62
 .ends dalo_tail_inductor

@@ -134,5 +134,6 @@ Each bench carries a time limit (`minutes` in `signoff/dalo.toml`). The CPU time
 | `datasheet/` | The configuration of the datasheet's sweeps and the script behind its plots |
 | `signoff/` | Locked limits, the configurations (whole VCO, drawn core, balance point) and the pending list |
 | `crossings/` | The configuration that adds the crossings for `make crossings` |
+| `filter_mode/` | The configuration that adds the tail filter mode's coverage, count and ISF for `make filter-mode` |
 | `tests/` | pytest checks, their inputs in `tests/cases/` and the planted faults in `tests/faults/` |
 | `doc/` | Datasheet, design review table, design notes, the model's description, the crossings record and the plots |
