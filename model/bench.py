@@ -93,7 +93,11 @@ class Bench:
         return frequency.settled_waveform(time, tankp, tankn, top)
 
     def capacitance(self, circuit, nodes, wave, supply, tune, name):
-        """C_eff of both nodes, with the tank held along the trajectory of wave."""
+        """C_eff of both nodes, with the tank held along the trajectory of wave.
+
+        The pairs' common source is held at the mean of the tail's drain. It carries no f0 in
+        oscillation, and with the filter L_t drops only a few millivolts between the two.
+        """
         centre = (wave.centre_p + wave.centre_n) / 2
         reach = 1.15 * max(wave.amplitude_p, wave.amplitude_n) + abs(wave.centre_p - wave.centre_n)
         levels = np.linspace(centre - reach, centre + reach, LEVELS)
@@ -110,7 +114,7 @@ class Bench:
                 frequency.effective_capacitance(curve_n, wave.centre_n, wave.amplitude_n))
 
     def model_frequency(self, wave, supply, tune, name):
-        nodes = ("xvco.tankp", "xvco.tankn", "xvco.tail")
+        nodes = ("xvco.tankp", "xvco.tankn", f"xvco.{self.mode.top}")
         capacitance_p, capacitance_n = self.capacitance(self.mode.vco_circuit(), nodes, wave, supply, tune, name)
         return frequency.tank_frequency(capacitance_p, capacitance_n, self.inductor), capacitance_p, capacitance_n
 
@@ -136,7 +140,7 @@ class Bench:
         if spread > SWING_SPREAD:
             raise frequency.FrequencyError(f"the tank's swing moves by {100 * spread:.0f} % from cycle to cycle "
                                            f"before the pulses, so the oscillation is not steady")
-        capacitance_p, capacitance_n = self.capacitance(self.mode.core_circuit(), ("tankp", "tankn", "tail"), wave, self.supply,
+        capacitance_p, capacitance_n = self.capacitance(self.mode.core_circuit(), ("tankp", "tankn", self.mode.top), wave, self.supply,
                                                         self.supply / 2, "core_cv")
         tank = phase_noise.Tank(capacitance_p, capacitance_n, wave.amplitude_p, wave.amplitude_n)
         return wave, tank, (time, tankp, tankn, tail)
