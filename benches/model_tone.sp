@@ -1,9 +1,9 @@
-* dalo model: the core with one small current tone, or none for the reference run
+* dalo model: the core with one small current tone
 .include "${SIGNOFF_HEADER}"
 .include "${SIGNOFF_NETLIST}"
 .include "${ROOT}/benches/${CORE}"
 
-* The reference run keeps the source at zero amplitude, so both runs meet the same breakpoints.
+* The run with the opposite tone meets the same breakpoints.
 itone 0 ${NODE} dc 0 sin(0 ${CURRENT} ${FREQUENCY} ${START})
 
 .ic v(tankp)={0.7+0.0005} v(tankn)={0.7-0.0005}

@@ -2,9 +2,10 @@
 
 Each tone is injected alone into the core's transient, at f0 + df into tankp, at 2 f0 + df
 into the pair's sources (top) and at df into top, the path that flicker takes. The phase
-modulation at df is read from the tank's zero crossings against a run without a tone, which
-cancels most of the simulator's own phase error, and compared with what the model predicts from
-its ISF and the frozen-phase transfer of that injection to the held tank nodes.
+modulation at df is read from the tank's zero crossings against a run with the opposite tone,
+which cancels the simulator's own phase error and the tone's even-order effects, and compared
+with what the model predicts from its ISF and the frozen-phase transfer of that injection to
+the held tank nodes.
 """
 import dataclasses
 import math
@@ -99,6 +100,17 @@ def differential_amplitude(run):
     return frequency.settled_waveform(time, difference, np.zeros_like(difference)).amplitude_p
 
 
+def odd_sideband(plus, minus, offset, start, stop):
+    """Peak deviation (rad) and fit residual (rad) of the part of the response that follows the tone's sign.
+
+    plus and minus carry the same tone with opposite signs. Half their phase difference keeps
+    the odd part, so the simulator's own error and the tone's even-order effects (a shift of
+    the frequency, a term at twice the offset) cancel.
+    """
+    deviation, residual = sideband(plus, minus, offset, start, stop)
+    return deviation / 2, residual / 2
+
+
 def read_run(path):
     """(time, v(tankp) - v(tankn)) of a tone run's wrdata file."""
     path = Path(path)
@@ -161,8 +173,7 @@ def main():
     report["core_f_ghz"] = wave.frequency / 1e9
 
     stop = stop_time(offset)
-    reference = bench.tone_run("tankp", 0.0, wave.frequency + offset, stop, "tone_reference")
-    errors = []
+    errors, swings = [], []
     for tone in (tone for tone in TONES if tone.name in chosen):
         node = "tankp" if tone.node == "tankp" else mode.top
         tone_frequency = tone.harmonic * wave.frequency + offset
@@ -170,16 +181,18 @@ def main():
         value = coefficient(table, tank, transfer_p, transfer_n, tone.harmonic)
         current = scale * min(CAPS[tone.node], PHASE_TARGET * 2 * math.pi * offset / abs(value))
         predicted = predicted_deviation(current, value, offset)
-        run = bench.tone_run(node, current, tone_frequency, stop, f"tone_{tone.name}")
-        measured, residual = sideband(run, reference, offset, READ_FROM, stop)
+        plus = bench.tone_run(node, current, tone_frequency, stop, f"tone_{tone.name}_plus")
+        minus = bench.tone_run(node, -current, tone_frequency, stop, f"tone_{tone.name}_minus")
+        measured, residual = odd_sideband(plus, minus, offset, READ_FROM, stop)
         errors.append(error_db(measured, predicted))
         report[f"tone_{tone.name}_current_ua"] = current * 1e6
         report[f"tone_{tone.name}_model_mrad"] = predicted * 1e3
         report[f"tone_{tone.name}_measured_mrad"] = measured * 1e3
         report[f"tone_{tone.name}_residual_mrad"] = residual * 1e3
         report[f"tone_{tone.name}_error_db"] = errors[-1]
-        report[f"tone_{tone.name}_swing_change_pct"] = 100 * (differential_amplitude(run) / differential_amplitude(reference) - 1)
-    report["swing_v"] = differential_amplitude(reference)
+        report[f"tone_{tone.name}_swing_difference_pct"] = 100 * (differential_amplitude(plus) / differential_amplitude(minus) - 1)
+        swings.append(differential_amplitude(minus))
+    report["swing_v"] = min(swings)
     report["tone_error_db"] = max(abs(error) for error in errors)
 
     print("tones: the model's frozen-phase prediction of the phase modulation at "

@@ -421,6 +421,23 @@ def test_tone_sideband_is_read_within_a_tenth_of_a_db():
     assert residual < 1e-3
 
 
+def test_odd_part_of_opposite_tones_cancels_even_order_effects():
+    from model import tones
+    generator = np.random.default_rng(5)
+    time = np.cumsum(generator.uniform(0.8e-12, 2e-12, 95000))
+    time = time[time < 130e-9]
+    swing = 0.012 * np.sin(2 * math.pi * 20e6 * time + 0.4)
+    error = 0.01 * np.sin(2 * math.pi * 20e6 * time + 2.1) + 3e5 * time
+    even = 0.03 * np.sin(2 * math.pi * 20e6 * time + 0.4) ** 2
+    runs = [(time, 0.9 * np.sin(2 * math.pi * 2.62e9 * time + error + even + sign * swing)) for sign in (1, -1)]
+    measured, _ = tones.odd_sideband(*runs, 20e6, 26e-9, 126e-9)
+    assert abs(tones.error_db(measured, 0.012)) < 0.1
+    # the same tone in both runs, a swapped sign, leaves nothing to read
+    same = (time, 0.9 * np.sin(2 * math.pi * 2.62e9 * time + error + even + swing))
+    measured, _ = tones.odd_sideband(runs[0], same, 20e6, 26e-9, 126e-9)
+    assert measured < 1e-4
+
+
 def tone_prediction(transfer_n):
     """Peak deviation that the model predicts for 10 uA at f0 + df into tankp and out of tankn."""
     from model import tones

@@ -15,7 +15,7 @@ Every deck includes the corner's header and the bench's netlist, in which the co
 | `benches/model_isf.sp` | `benches/core_code3.sp`: core, inductor, bias, buffers and peak detector, no prescaler | A settled 20 ns run, then two runs of 281 ns at 1 ps with pulses of +1 % and −1 % of q_max, alternating between tankp and tankn, 16 phases at each |
 | `benches/model_noise.sp` | the core circuit | At each ISF phase, the tank held by ideal sources and the tail's drain held for DC through 1 H. `.noise` of the current into tankp, into tankn and of their sum at 10 kHz, 100 kHz, 1 MHz, f0, 2 f0 and 3 f0 |
 | `benches/model_transfer.sp` | the core circuit, held as for `.noise` | `.ac` transfer of a current into the pairs' common source (and with the filter also the tail's drain) to both held tank nodes at each ISF phase, at the noise deck's six frequencies, and for the tone bench at each tone's frequency |
-| `benches/model_tone.sp` | the core circuit | Tone bench: 126 ns at a 2 ps step with one current tone from 20 ns, or none for the reference run |
+| `benches/model_tone.sp` | the core circuit | Tone bench: 126 ns at a 2 ps step with one current tone from 20 ns |
 
 The whole VCO also runs at the ends of the supply sweep (1.6 and 1.98 V, vtune at half the supply) and of the tuning sweep (0 V and vdd). The model gives every point of both sweeps from the C-V at that point, keeping the main point's waveform.
 
@@ -60,32 +60,33 @@ The settled run must show a steady swing before the pulses. If the swing of sing
 
 ## Results
 
-From `signoff sim signoff/dalo.toml model --corner tt`, with the core extracted from the layout of the split core (tail and top as pins, mirror diode in the tail array), and from the same bench on the schematic core (a copy of the configuration without the core's layout keys). The unfolded figures are today's model, f0's white densities taken for every band, computed by the same run from the same tables. The CPU time is that of the whole command under `/usr/bin/time`, and the bench's limit is 15 minutes.
+From `signoff sim signoff/dalo.toml model --corner NAME` (and `model_filter`), one corner at a time, with the core extracted from the layout of the split core (tail and top as pins, mirror diode in the tail array) and the other blocks, the filter's included, as schematics. The schematic column comes from the same bench on a copy of the configuration without the core's layout keys. The unfolded figures are the model before folding (f0's white densities for every band), computed by the same run from the same tables. The CPU time is that of the whole command under `/usr/bin/time`, and the bench's limit is 15 minutes.
 
-| Figure | Limit | tt, extracted | tt, schematic |
-|---|---|---|---|
-| pn_1mhz_dbc (dBc/Hz) | −108 at most, −115 stretch at tt | −123.0 | −120.6 |
-| pn_without_branches_1mhz_dbc (dBc/Hz) | | −122.9 | −120.7 |
-| pn_unfolded_1mhz_dbc (dBc/Hz) | | −123.1 | −122.5 |
-| pn_flicker_1mhz_dbc (dBc/Hz) | | −152.5 | −143.8 |
-| corner_1f3_khz (kHz) | 200 stretch | 5.3 | 43.9 |
-| corner_unfolded_1f3_khz (kHz) | | 5.4 | 66.1 |
-| white_share_dc, _f0, _2f0, _3f0 | | 0.02, 0.62, 0.30, 0.06 | 0.36, 0.38, 0.21, 0.04 |
-| freq_error_pct (%) | 1 at most | 0.26 | 0.36 |
-| f_transient_ghz, f_model_ghz (GHz) | | 2.4476, 2.4412 | 2.6209, 2.6115 |
-| gamma_dc_over_rms_p, _n | | 0.017, 0.014 | 0.067, 0.070 |
-| gamma_rms_p | | 0.358 | 0.361 |
-| CPU time (s) | | 336 | 262 |
+| Figure | Limit | tt | ss_cold | ff_hot | tt, filter | tt, schematic |
+|---|---|---|---|---|---|---|
+| pn_1mhz_dbc (dBc/Hz) | −108 at most, −115 stretch at tt | −123.0 | −123.8 | −116.5 | −122.5 | −120.6 |
+| pn_without_branches_1mhz_dbc (dBc/Hz) | | −122.9 | −123.9 | −116.4 | −122.5 | −120.7 |
+| pn_unfolded_1mhz_dbc (dBc/Hz) | | −123.1 | −124.7 | −121.0 | −122.3 | −122.5 |
+| pn_flicker_1mhz_dbc (dBc/Hz) | | −152.5 | −148.9 | −136.3 | −156.9 | −143.8 |
+| corner_1f3_khz (kHz) | 200 stretch | 5.3 | 30.9 | 67.0 | 2.4 | 43.9 |
+| corner_unfolded_1f3_khz (kHz) | | 5.4 | 37.3 | 141.4 | 2.3 | 66.1 |
+| white_share_dc, _f0, _2f0, _3f0 | | 0.02, 0.62, 0.30, 0.06 | 0.18, 0.48, 0.26, 0.08 | 0.67, 0.23, 0.09, 0.01 | 0.01, 0.69, 0.24, 0.06 | 0.36, 0.38, 0.21, 0.04 |
+| freq_error_pct (%) | 1 at most | 0.26 | 0.36 | 0.02 | 0.76 | 0.36 |
+| f_transient_ghz, f_model_ghz (GHz) | | 2.4476, 2.4412 | 2.3970, 2.3883 | 2.4425, 2.4429 | 2.4568, 2.4381 | 2.6209, 2.6115 |
+| gamma_dc_over_rms_p, _n | | 0.017, 0.014 | 0.060, 0.087 | 0.110, 0.102 | 0.088, 0.087 | 0.067, 0.070 |
+| CPU time (s) | | 336 | 278 | 310 | 329 | 262 |
 
 On the extracted core the folded estimate is 0.11 dB above the unfolded one. The NMOS and PMOS pairs take their 2 f0 densities through the ISF's second harmonic, which moves little, and the tail's share falls from 5.6 to 2.7 % because its density at 2 f0 is lower than at f0. The inductor's loss gives 30 % of the 1/f^2 region, the NMOS pair 35 % and the PMOS pair 26 %.
 
-On the schematic core the folded estimate is 1.9 dB above the unfolded one, and the difference is the band near DC. The bias filter's resistor (25 kΩ into 16 pF and the tail's gate, a corner near 130 kHz) still passes its thermal noise at 1 MHz, which the unfolded model never saw because it read every density at f0, where the filter removes it. It reaches the tail current and is weighed with c_0 of the tail's path, like flicker. The schematic's ISF has a DC term four times the extracted one (Γ_dc/Γ_rms of 0.07 against 0.017), so the resistor gives 33 % of the schematic's 1/f^2 region and 2 % of the extracted one. Without the bias resistor and the mirror diode, the schematic's folded figure is within 0.1 dB of the unfolded one. The 1/f^3 corner falls with the larger white term.
+At ss_cold the folded estimate is 0.9 dB above the unfolded one, at ff_hot 4.5 dB and on the schematic core at tt 1.9 dB, and in each case the difference is the band near DC. The bias filter's resistor (25 kΩ into 16 pF and the tail's gate, a corner near 130 kHz) still passes its thermal noise at 1 MHz, which the unfolded model never saw because it read every density at f0, where the filter removes it. It reaches the tail current and is weighed with c_0 of the tail's path, like flicker. Where the ISF's DC term is larger, so is its share: 2 % of the 1/f^2 region at tt (Γ_dc/Γ_rms of 0.017), 16 % at ss_cold, 60 % at ff_hot (0.11) and 33 % on the schematic core (0.07). Without the bias resistor and the mirror diode, the schematic's folded figure is within 0.1 dB of the unfolded one. The 1/f^3 corner falls with the larger white term. A lower corner of the bias filter, or a larger capacitor, would take this term out, and the tone check below suggests that the model understates the tail's low-frequency path.
+
+With the tail filter the folded estimate is 0.2 dB below the unfolded one at tt. The tail's own noise, which folds only from 2 f0, falls from 2.7 % of the 1/f^2 region to 0.4 %, and L_t's series resistance adds 2.3 %. The filter mode still comes out 0.5 dB worse than the mode without it, because its swing is lower (0.333 V a node against 0.360 V, see the design notes on the filter).
 
 Before the core was split, the README gave −123.2 dBc/Hz and 8.5 kHz at tt on the extracted core with the unfolded model. The figures above are from the new layout.
 
 ## Tone check
 
-The frozen-phase decks hold the tank at each phase, so a node with memory between the tank and a generator (the pairs' sources, `top`, and with the filter the L_t resonance there) is seen through transfers that the running oscillator may not have. The tone bench (`tones`, and `tones_filter` with the filter) checks those transfers against the circuit. It runs the core's settled transient, the C-V and the pulsed ISF runs exactly as the model bench does, holds the tank at the same phases and takes the `.ac` transfer of a current into the node to both held tank nodes. Then it runs the core four times for 126 ns at a 2 ps step: once without a tone, and once with each of these tones, starting at 20 ns:
+The frozen-phase decks hold the tank at each phase, so a node with memory between the tank and a generator (the pairs' sources, `top`, and with the filter the L_t resonance there) is seen through transfers that the running oscillator may not have. The tone bench (`tones`, and `tones_filter` with the filter) checks those transfers against the circuit. It runs the core's settled transient, the C-V and the pulsed ISF runs exactly as the model bench does, holds the tank at the same phases and takes the `.ac` transfer of a current into the node to both held tank nodes. Then it runs the core twice for each of these tones, for 126 ns at a 2 ps step, with the tone starting at 20 ns and with its sign reversed in the second run:
 
 | Tone | Node | Path it stands for |
 |---|---|---|
@@ -93,20 +94,23 @@ The frozen-phase decks hold the tank at each phase, so a node with memory betwee
 | 2 f0 + 20 MHz | top | the tail's and the pairs' noise near 2 f0 |
 | 20 MHz | top | flicker and low-frequency noise of the tail current |
 
-The phase modulation is read from every zero crossing of tankp − tankn between 26 and 126 ns (two periods of the offset), against the nearest crossing of the run without a tone, which takes out most of the integration error. A constant, a slope and a sine and cosine at the offset are fitted, and the sine's amplitude is the measured peak deviation. The model predicts I |⟨G(θ) e^(jkθ)⟩| / Δω for a tone of peak current I at k f0 + Δω, with G built from the ISF and the complex transfers. The bench aims each tone at 20 mrad of predicted deviation, at most 50 µA into tankp and 200 µA into top, and prints the current, both deviations, their difference in dB, the fit's residual and the change of the tank's swing. `tone_error_db`, the largest difference of the three, is held to 1 dB at tt by `model_tone_error_db` and `filter_model_tone_error_db`.
+The phase modulation is read from every zero crossing of tankp − tankn between 26 and 126 ns (two periods of the offset), against the nearest crossing of the run with the reversed tone. Half that difference is the part of the response that follows the tone's sign, so the integration error, common to both runs, cancels, and so do the tone's even-order effects (a shift of the frequency and a term at twice the offset), which a run without a tone would leave in. A constant, a slope and a sine and cosine at the offset are fitted, and the sine's amplitude is the measured peak deviation. The model predicts I |⟨G(θ) e^(jkθ)⟩| / Δω for a tone of peak current I at k f0 + Δω, with G built from the ISF and the complex transfers. The bench aims each tone at 20 mrad of predicted deviation, at most 50 µA into tankp and 200 µA into top, and prints the current, both deviations, their difference in dB, the fit's residual and the difference of the tank's swing between the two runs. `tone_error_db`, the largest difference of the three, is held to 1 dB at tt by `model_tone_error_db` and `filter_model_tone_error_db`.
 
-Results at tt from `signoff sim signoff/dalo.toml tones --corner tt` (extracted core) and from the schematic copy of the configuration:
+Results at tt from `signoff sim signoff/dalo.toml tones --corner tt` and `tones_filter`, with the core extracted, and from the schematic copy of the configuration. The schematic rows were made by the first version of the bench, which read each tone against a run without a tone. On the extracted core that version gave the same differences within 0.02 dB, with a residual up to 12 times larger for the 20 MHz tone.
 
-| Tone | Core | Current (µA) | Model (mrad) | Circuit (mrad) | Difference (dB) | Fit residual (mrad) | Swing change (%) |
-|---|---|---|---|---|---|---|---|
-| f0 + 20 MHz | extracted | 15.1 | 20.0 | 19.67 | −0.15 | 0.16 | −0.010 |
-| 2 f0 + 20 MHz | extracted | 63.6 | 20.0 | 17.67 | −1.08 | 0.23 | −0.010 |
-| 20 MHz | extracted | 200 (cap) | 16.7 | 41.2 | +7.83 | 5.2 | −0.36 |
-| f0 + 20 MHz | schematic | 14.1 | 20.0 | 19.58 | −0.18 | 0.14 | −0.011 |
-| 2 f0 + 20 MHz | schematic | 39.9 | 20.0 | 16.39 | −1.73 | 0.15 | −0.010 |
-| 20 MHz | schematic | 41.9 | 20.0 | 22.86 | +1.16 | 0.37 | −0.019 |
+| Tone | Circuit | Current (µA) | Model (mrad) | Circuit (mrad) | Difference (dB) | Fit residual (mrad) |
+|---|---|---|---|---|---|---|
+| f0 + 20 MHz | extracted | 15.1 | 20.0 | 19.67 | −0.14 | 0.16 |
+| 2 f0 + 20 MHz | extracted | 63.6 | 20.0 | 17.66 | −1.08 | 0.21 |
+| 20 MHz | extracted | 200 (cap) | 16.7 | 41.1 | +7.81 | 0.42 |
+| f0 + 20 MHz | extracted, filter | 13.5 | 20.0 | 19.69 | −0.14 | 0.29 |
+| 2 f0 + 20 MHz | extracted, filter | 18.8 | 20.0 | 19.32 | −0.30 | 0.51 |
+| 20 MHz | extracted, filter | 200 (cap) | 11.7 | 6.48 | −5.10 | 0.64 |
+| f0 + 20 MHz | schematic | 14.1 | 20.0 | 19.58 | −0.18 | 0.14 |
+| 2 f0 + 20 MHz | schematic | 39.9 | 20.0 | 16.39 | −1.73 | 0.15 |
+| 20 MHz | schematic | 41.9 | 20.0 | 22.86 | +1.16 | 0.37 |
 
-The same runs with half the current (`python3 -m model.tones --scale=0.5`, through a copy of the configuration outside CI) give the same differences, so every tone is in its linear range and well above the error that the reference run leaves. At half current the fit's residual is 0.06 to 0.12 mrad against a 10 mrad sideband, and the swing moves by less than 0.01 % (0.07 % for the capped 20 MHz tone).
+The same runs with half the current (`python3 -m model.tones --scale=0.5`, through a copy of the configuration outside CI, first version of the bench) give the same differences, so every tone is in its linear range and well above the error that the reference leaves. At half current the fit's residual is 0.06 to 0.12 mrad against a 10 mrad sideband, and the swing moves by less than 0.01 % (0.07 % for the capped 20 MHz tone).
 
 | Tone | Extracted, full | Extracted, half | Schematic, full | Schematic, half |
 |---|---|---|---|---|
@@ -114,9 +118,9 @@ The same runs with half the current (`python3 -m model.tones --scale=0.5`, throu
 | 2 f0 + 20 MHz (dB) | −1.08 | −1.08 | −1.73 | −1.73 |
 | 20 MHz (dB) | +7.83 | +8.02 | +1.16 | +1.14 |
 
-The predictions use the same complex transfers that the noise model gives every generator it places in a branch at top (the tail and the PMOS pair's drain currents). Built from the three `.noise` powers alone, as the first cut of the folding did, the 2 f0 prediction on the extracted core would be 3.3 mrad instead of 20.0. The tone at the tank agrees within 0.2 dB, so the ISF and q_max are right. The transfers from top are not: the model overstates the 2 f0 path by 1.1 to 1.7 dB and understates the low-frequency path. A denser set of held phases (64 instead of 16, with Γ interpolated) moved the schematic's predictions by less than 0.05 dB, so the sampling is not the cause. The pairs' sources swing with the tank and their capacitance against the pairs' conductance gives a time constant of about a quarter of a 2 f0 period, which the held transfers ignore. On the extracted core the low-frequency path nearly cancels in the model (G's DC term is 0.016 in units of 1/q_max), so a small absolute error of the transfers becomes a large one in dB, and the 200 µA cap was reached. `model_tone_error_db` therefore misses at tt in this state.
+The predictions use the same complex transfers that the noise model gives every generator it places in a branch at top (the tail and the PMOS pair's drain currents). Built from the three `.noise` powers alone, as the first cut of the folding did, the 2 f0 prediction on the extracted core would be 3.3 mrad instead of 20.0. The tone at the tank agrees within 0.2 dB in both modes, so the ISF and q_max are right. With the filter the 2 f0 tone into top agrees within 0.3 dB as well, so the frozen-phase transfers describe L_t's resonance on top well enough. Without the filter the model overstates the 2 f0 path by 1.1 dB (1.7 dB on the schematic core). A denser set of held phases (64 instead of 16, with Γ interpolated) moved the schematic's predictions by less than 0.05 dB, so the sampling is not the cause. The pairs' sources swing with the tank, and their capacitance against the pairs' conductance gives a time constant of about a quarter of a 2 f0 period, which the held transfers ignore. The 20 MHz tone into top misses by 7.8 dB without the filter and 5.1 dB with it, in opposite directions. The model's path nearly cancels there (G's DC term is 0.016 and 0.011 in units of 1/q_max, and the bench reached its 200 µA cap), so a small absolute error of the held transfers, or the envelope's lag at 20 MHz, becomes a large one in dB. This is the path of the tail's flicker and of the bias resistor's noise, so the 1/f^3 corner and the band near DC carry that uncertainty. `model_tone_error_db` and `filter_model_tone_error_db` therefore miss at tt in this state.
 
-The tone bench takes 314 CPU-seconds at tt with the extracted core and 249 s on the schematic (the ISF runs are about 160 s of that). Its limit is 10 minutes.
+The tone bench takes 395 CPU-seconds at tt with the extracted core in each mode (the ISF runs are about 160 s of that), and its limit is 15 minutes.
 
 ## Limits of the estimate
 
