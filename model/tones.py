@@ -196,7 +196,7 @@ def main():
     report["tone_error_db"] = max(abs(error) for error in errors)
 
     print("tones: the model's frozen-phase prediction of the phase modulation at "
-          f"{offset / 1e6:.3g} MHz against the transient core, one tone a run")
+          f"{offset / 1e6:.3g} MHz against the transient core, each tone against its reversal")
     for name, value in report.items():
         print(f"{name} = {value:.6g}")
 

@@ -11,7 +11,7 @@ Every deck includes the corner's header and the bench's netlist, in which the co
 | Deck | Circuit | What it gives |
 |---|---|---|
 | `benches/model_wave.sp` | `dalo_vco` with the main bench's pins (`vco_code3.sp`) | Settled waveform from 19 to 30 ns: frequency, mean and fundamental amplitude of each tank node, mean of the tail node |
-| `benches/model_cv.sp` | the same, and the core circuit for q_max | C(V) of each node from a 1 V differential drive at the tank frequency, with tankp at V, tankn at 2 V_cm − V and the tail node at its mean, 49 points |
+| `benches/model_cv.sp` | the same, and the core circuit for q_max | C(V) of each node from a 1 V differential drive at the tank frequency, with tankp at V, tankn at 2 V_cm − V and the pairs' common source at the tail's mean, 49 points |
 | `benches/model_isf.sp` | `benches/core_code3.sp`: core, inductor, bias, buffers and peak detector, no prescaler | A settled 20 ns run, then two runs of 281 ns at 1 ps with pulses of +1 % and −1 % of q_max, alternating between tankp and tankn, 16 phases at each |
 | `benches/model_noise.sp` | the core circuit | At each ISF phase, the tank held by ideal sources and the tail's drain held for DC through 1 H. `.noise` of the current into tankp, into tankn and of their sum at 10 kHz, 100 kHz, 1 MHz, f0, 2 f0 and 3 f0 |
 | `benches/model_transfer.sp` | the core circuit, held as for `.noise` | `.ac` transfer of a current into the pairs' common source (and with the filter also the tail's drain) to both held tank nodes at each ISF phase, at the noise deck's six frequencies, and for the tone bench at each tone's frequency |
@@ -44,7 +44,9 @@ The 1/f^3 region is L = Σ |⟨G a⟩|² / (2 Δω²), that is c_0²/4 of each f
 
 ## Filter mode
 
-With the filter, the tail's drain (`tail`) carries C_t to vdd and L_t joins it to the pairs' sources (`top`). The decks hold `tail` in both modes. The C-V deck holds it at its mean in oscillation, and the noise and transfer decks hold it for DC alone through 1 H. L_t carries no DC, so top sits at the same level. We leave top itself free in every deck, because the filter works through top's impedance at 2 f0 (L_t against top's own capacitance), and an ideal source there would short exactly that. The 1 H keeps `tail`'s noise and C_t in place above a few kHz, so the tail's drain noise reaches top through L_t as it does in oscillation.
+With the filter, the tail's drain (`tail`) carries C_t to vdd and L_t joins it to the pairs' sources (`top`). Without the filter the two are one net, `tail`. The noise and transfer decks hold `tail` for DC alone through 1 H in both modes, at its level in the settled run, and leave top free. L_t passes the tail current with a drop of a few millivolts, so top sits where it does in oscillation. The filter works through top's impedance at 2 f0 (L_t against top's own capacitance), and an ideal source on top would short exactly that. The 1 H keeps the tail's own noise and C_t in place above a few kHz, so the tail's noise reaches top through L_t as it does in oscillation, and the branches of the filter mode take the transfers of both top and tail.
+
+The C-V decks hold top instead, at the mean of the tail's drain. Top carries no f0 in oscillation, while at a held point with tankp and tankn apart the PMOS pair would drive it at f0. Held on `tail` with top free behind L_t, the filter mode's model frequency missed its transient by 1.5 % at tt, and with top held it misses by 0.8 %.
 
 The settled run must show a steady swing before the pulses. If the swing of single periods spreads by more than 20 % between 16 and 20 ns, the bench stops with "the tank's swing moves by N % from cycle to cycle", because such a tank has no ISF.
 
@@ -126,7 +128,7 @@ The tone bench takes 395 CPU-seconds at tt with the extracted core in each mode 
 
 - The density near DC is read at the 1 MHz offset and kept at every offset. The bias filter's resistor is filtered above about 130 kHz, so at lower offsets its share of the white term grows.
 - A generator that sits in no branch between the tank, the pairs' source and ground has no phase for its transfers, so its harmonics above DC take the power of both sidebands.
-- Transfers are frozen at each phase. The tone check shows what that costs for the node between the pairs (below).
-- A flicker generator's path to the node that takes most of its power is taken to keep its sign over the cycle, which holds for drain currents and for the tail current through the pair.
+- Transfers are frozen at each phase. The tone check shows what that costs for the node between the pairs.
+- A flicker generator outside the branches is taken to keep the sign of its path to the node that takes most of its power, over the cycle.
 - The model's sweep points keep the main point's V_cm, amplitude and tail voltage, so the error at the sweep ends shows what that costs.
 - The bench expects a settled oscillation by 20 ns and a tank close to the design's. On scratch copies run at ff_hot (`signoff sim signoff/dalo.toml model --corner ff_hot`) it stopped on its own checks for two slips: with the inductor's series resistance at 7.6 Ω (Q of 4) because the tankn pulses no longer landed at the phases of the tankp pulses, and with the bias diode four times wider (a quarter of the tail current) because a crossing moved by more than T/8 between the two pulsed runs. Such a design gives no figure rather than a wrong one. With the diode a quarter of its width (four times the tail current) the bench runs through, and the frequency misses the transistors by 2.7 % at ff_hot and 1.6 % at tt, which the planted fault `bias_diode_per_finger_width` uses.
