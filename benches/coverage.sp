@@ -4,5 +4,9 @@
 
 xvco vdd 0 vtune bank0 bank1 bank2 iref div vpeak dalo_vco
 
+* tuning ends at the rails
+vtune_low tune_low 0 0
+vtune_high tune_high 0 {vdd}
+
 .include coverage_measure.sp
 .end

@@ -1,20 +1,24 @@
-* frequency of every code at both tuning ends, for either top cell
+* frequency of every code at both tuning ends, for either top cell and either pair of ends
 
 .ic v(xvco.tankp)={0.7+0.0005} v(xvco.tankn)={0.7-0.0005}
 
 .control
 set num_threads=1
-save vdd xvco.tankp xvco.tankn div xvco.xcore.b0u0_platep xvco.xcore.b1u0_platep xvco.xcore.b2u0_platep xvco.xcore.b0u0_platen xvco.xcore.b1u0_platen xvco.xcore.b2u0_platen
+save vdd tune_low tune_high xvco.tankp xvco.tankn div xvco.xcore.b0u0_platep xvco.xcore.b1u0_platep xvco.xcore.b2u0_platep xvco.xcore.b0u0_platen xvco.xcore.b1u0_platen xvco.xcore.b2u0_platen
 
-* f_low[code] at vtune = vdd and f_high[code] at vtune = 0
+* f_low[code] at the upper tuning end and f_high[code] at the lower
 let f_low = 0*vector(8)
 let f_high = 0*vector(8)
 let plate_low = 0*vector(8)
 let failures = 0
 let divide_ratio_top = 0
 let supply = 0
+let tune_floor = 0
+let tune_ceiling = 0
 op
 let supply = v(vdd)
+let tune_floor = v(tune_low)
+let tune_ceiling = v(tune_high)
 destroy all
 
 let code = 0
@@ -27,7 +31,7 @@ while code < 8
     let level0 = bit0*supply
     let level1 = bit1*supply
     let level2 = bit2*supply
-    let level_tune = tune*supply
+    let level_tune = tune_floor + tune*(tune_ceiling - tune_floor)
     alter vbank0 dc = $&level0
     alter vbank1 dc = $&level1
     alter vbank2 dc = $&level2

@@ -14,7 +14,7 @@ rcode code_level 0 1meg
 
 * vtune in 0.1 V steps of 15 ns, held at vdd above it
 * The 1 kohm source and the varactors' channel settle within 2 ns, so each step is read
-* over its last 5 ns.
+* over its last 5.5 ns, which holds ten periods down to 2.0 GHz.
 vtune tune_src 0 pwl(0 0 20n 0 20.5n {min(0.1, vdd)} 35n {min(0.1, vdd)} 35.5n {min(0.2, vdd)}
 + 50n {min(0.2, vdd)} 50.5n {min(0.3, vdd)} 65n {min(0.3, vdd)} 65.5n {min(0.4, vdd)}
 + 80n {min(0.4, vdd)} 80.5n {min(0.5, vdd)} 95n {min(0.5, vdd)} 95.5n {min(0.6, vdd)}
@@ -62,13 +62,13 @@ let vd = v(xvco.tankp) - v(xvco.tankn)
 let failures = 0
 let step = 0
 while step <= steps
-  let t_look = 20n + step*15n - 5n
+  let t_look = 20n + step*15n - 5.5n
   let tank_first = 0
   let tank_last = 0
   meas tran tank_first when vd=0 rise=1 td=$&t_look
   meas tran tank_last when vd=0 rise=11 td=$&t_look
   meas tran tune_level avg v(vtune) from=$&t_look to=$&tank_last
-  if (tank_last > tank_first) and (tank_last < t_look + 5n)
+  if (tank_last > tank_first) and (tank_last < t_look + 5.5n)
     let frequency = 10/(tank_last - tank_first)/1e9
     echo "f_code{$&code}_tune{$&step}_ghz = $&frequency"
     echo "vtune_code{$&code}_tune{$&step}_v = $&tune_level"

@@ -12,6 +12,7 @@ import numpy as np
 CORNERS = ("tt", "ss_cold", "ff_hot")
 CODES = range(8)
 RATIO = 2.0
+BAND_GHZ = (2.35, 2.50)
 FIGURE = re.compile(r"^\s*([A-Za-z_][\w]*)\s*=\s*([-+0-9.eE]+)\s*$")
 
 
@@ -53,13 +54,15 @@ def read_sweep(run_log, code):
     return Sweep(np.array(vtune), np.array(frequency))
 
 
-def window(grid, groups, ratio=RATIO):
+def window(grid, groups, ratio=RATIO, reaches=None):
     """The widest span [low, high] of the grid in which, for each group, the largest gain over
     the smallest is at most ratio.
 
     grid: the nominal vtune levels. groups: for each code, a list of gain arrays (one a corner),
     each with a value for each interval of the grid that its corner reaches. A span counts only
-    where every corner of every group reaches it. Returns (low, high, worst ratio inside).
+    where every corner of every group reaches it. reaches(group, first, last), where given, says
+    whether a group's code is used inside the span (its frequencies there meet the band), and a
+    group that is not used does not bound the span. Returns (low, high, worst ratio inside).
     """
     grid = np.asarray(grid, dtype=float)
     reach = min(len(gain) for gains in groups for gain in gains)
@@ -69,20 +72,33 @@ def window(grid, groups, ratio=RATIO):
     for first in range(reach):
         for last in range(first, reach):
             worst = 0.0
-            for gains in groups:
-                inside = np.concatenate([np.asarray(gain[first:last + 1], dtype=float) for gain in gains])
+            used = [index for index in range(len(groups)) if reaches is None or reaches(index, first, last)]
+            for index in used:
+                inside = np.concatenate([np.asarray(gain[first:last + 1], dtype=float) for gain in groups[index]])
                 if np.any(inside <= 0):
                     worst = np.inf
                     break
                 worst = max(worst, inside.max() / inside.min())
             if worst > ratio:
-                break
+                continue
             width = grid[last + 1] - grid[first]
-            if best is None or width > best[1] - best[0] + 1e-9:
+            if used and (best is None or width > best[1] - best[0] + 1e-9):
                 best = (grid[first], grid[last + 1], worst)
     if best is None:
         raise TuningError(f"no interval of the grid holds the gain within {ratio}:1")
     return best
+
+
+def band_reach(sweeps, band=BAND_GHZ):
+    """reaches() for window(): whether a code's frequency meets the band inside the span at
+    any corner, from sweeps[code] as a list of Sweep, one a corner."""
+    def reaches(code, first, last):
+        for sweep in sweeps[code]:
+            inside = sweep.frequency[first:last + 2]
+            if inside.min() <= band[1] and inside.max() >= band[0]:
+                return True
+        return False
+    return reaches
 
 
 def read_runs(runs):
@@ -101,10 +117,13 @@ def main(runs):
     sweeps = read_runs(runs)
     grid = np.round(np.arange(0, 2.01, 0.1), 1)
     groups = [[sweeps[corner, code].gain()[1] for corner in CORNERS] for code in CODES]
-    low, high, worst = window(grid, groups)
+    reaches = band_reach([[sweeps[corner, code] for corner in CORNERS] for code in CODES])
+    low, high, worst = window(grid, groups, reaches=reaches)
+    first, last = int(round(low * 10)), int(round(high * 10)) - 1
     print(f"window_low_v = {low:.2f}")
     print(f"window_high_v = {high:.2f}")
     print(f"window_gain_ratio = {worst:.3f}")
+    print("window_codes = " + " ".join(str(code) for code in CODES if reaches(code, first, last)))
     for corner in CORNERS:
         for code in CODES:
             middle, gain = sweeps[corner, code].gain()

@@ -46,6 +46,15 @@ def test_every_group_and_corner_counts_in_either_order(order):
     assert worst == pytest.approx(1.0)
 
 
+def test_a_code_outside_the_band_does_not_bound_the_window():
+    inside = tuning_window.Sweep(GRID[:5], np.array([2.50, 2.49, 2.471, 2.452, 2.442]))
+    below = tuning_window.Sweep(GRID[:5], np.array([2.30, 2.29, 2.20, 2.19, 2.18]))
+    groups = [[inside.gain()[1]], [below.gain()[1]]]
+    reaches = tuning_window.band_reach([[inside], [below]])
+    assert tuning_window.window(GRID, groups, reaches=reaches)[:2] == (0.0, 0.4)
+    assert tuning_window.window(GRID, groups)[:2] == (0.2, 0.4)
+
+
 def test_corners_three_to_one_apart_leave_no_window():
     with pytest.raises(tuning_window.TuningError):
         tuning_window.window(GRID, [[[100], [300]]])
