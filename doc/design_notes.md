@@ -292,4 +292,4 @@ With the first C_t (21.8 pF, see "C_t that made the VCO squeg"), `model_filter` 
 
 ### Harmonics of a transfer that turns with the phase
 
-The first cut of the harmonic folding built each generator's effective ISF from its three `.noise` powers, with the transfer to tankp taken real at every phase. For the current into the pairs' common source, whose transfers to the held tank turn by tens of degrees over the cycle at 2 f0, that gave a second-harmonic coefficient 6 times too small on the extracted core (3.3 mrad against 20.0 mrad from the complex `.ac` transfers for the same 2 f0 tone, and 17.7 mrad in the transient). The model now takes the complex transfers of the branch that each generator sits in (see `doc/model.md`). The tone check still finds the held transfers from the common source 1.1 dB high at 2 f0 and, on the extracted core, 7.8 dB low at 20 MHz, where the model's path nearly cancels. Held phases 4 times denser changed the prediction by less than 0.05 dB. Both are open, and `model_tone_error_db` misses.
+The first cut of the harmonic folding built each generator's effective ISF from its three `.noise` powers, with the transfer to tankp taken real at every phase. For the current into the pairs' common source, whose transfers to the held tank turn by tens of degrees over the cycle at 2 f0, that gave a second-harmonic coefficient 6 times too small on the extracted core (3.3 mrad against 20.0 mrad from the complex `.ac` transfers for the same 2 f0 tone, and 17.7 mrad in the transient). The model now takes the complex transfers of the branch that each generator sits in (see `doc/model.md`). The tone check still finds the held transfers from the common source 1.1 dB high at 2 f0 and, on the extracted core, 7.8 dB low at 20 MHz (8.0 dB at 5 MHz), where the model's path nearly cancels. With the filter the 2 f0 tone agrees within 0.3 dB and the 20 MHz tone reads 5.1 dB below the model. Held phases 4 times denser changed the prediction by less than 0.05 dB. The low-frequency miss is most likely the pairs' capacitance moving with the common source's voltage (−142 MHz/V in the model's C-V at tt), a path that the tank's ISF cannot show. Both are open, and `model_tone_error_db` and `filter_model_tone_error_db` miss.

@@ -120,7 +120,7 @@ The same runs with half the current (`python3 -m model.tones --scale=0.5`, throu
 | 2 f0 + 20 MHz (dB) | −1.08 | −1.08 | −1.73 | −1.73 |
 | 20 MHz (dB) | +7.83 | +8.02 | +1.16 | +1.14 |
 
-The predictions use the same complex transfers that the noise model gives every generator it places in a branch at top (the tail and the PMOS pair's drain currents). Built from the three `.noise` powers alone, as the first cut of the folding did, the 2 f0 prediction on the extracted core would be 3.3 mrad instead of 20.0. The tone at the tank agrees within 0.2 dB in both modes, so the ISF and q_max are right. With the filter the 2 f0 tone into top agrees within 0.3 dB as well, so the frozen-phase transfers describe L_t's resonance on top well enough. Without the filter the model overstates the 2 f0 path by 1.1 dB (1.7 dB on the schematic core). A denser set of held phases (64 instead of 16, with Γ interpolated) moved the schematic's predictions by less than 0.05 dB, so the sampling is not the cause. The pairs' sources swing with the tank, and their capacitance against the pairs' conductance gives a time constant of about a quarter of a 2 f0 period, which the held transfers ignore. The 20 MHz tone into top misses by 7.8 dB without the filter and 5.1 dB with it, in opposite directions. The model's path nearly cancels there (G's DC term is 0.016 and 0.011 in units of 1/q_max, and the bench reached its 200 µA cap), so a small absolute error of the held transfers, or the envelope's lag at 20 MHz, becomes a large one in dB. This is the path of the tail's flicker and of the bias resistor's noise, so the 1/f^3 corner and the band near DC carry that uncertainty. `model_tone_error_db` and `filter_model_tone_error_db` therefore miss at tt in this state.
+The predictions use the same complex transfers that the noise model gives every generator it places in a branch at top (the tail and the PMOS pair's drain currents). Built from the three `.noise` powers alone, as the first cut of the folding did, the 2 f0 prediction on the extracted core would be 3.3 mrad instead of 20.0. The tone at the tank agrees within 0.2 dB in both modes, so the ISF and q_max are right. With the filter the 2 f0 tone into top agrees within 0.3 dB as well, so the frozen-phase transfers describe L_t's resonance on top well enough. Without the filter the model overstates the 2 f0 path by 1.1 dB (1.7 dB on the schematic core). A denser set of held phases (64 instead of 16, with Γ interpolated) moved the schematic's predictions by less than 0.05 dB, so the sampling is not the cause. The pairs' sources swing with the tank, and their capacitance against the pairs' conductance gives a time constant of about a quarter of a 2 f0 period, which the held transfers ignore. The 20 MHz tone into top misses by 7.8 dB without the filter and 5.1 dB with it, in opposite directions. The model's path nearly cancels there (G's DC term is 0.016 and 0.011 in units of 1/q_max, and the bench reached its 200 µA cap), so a small absolute error becomes a large one in dB. It is not the envelope's lag at 20 MHz: at 5 MHz (`--offset=5e6 --tones=dc`, run outside CI) the differences are +8.0 and −8.3 dB. A likely part of it is a path that the ISF of the tank nodes does not contain. The pairs' capacitance depends on the common source's voltage (the C-V with top held 20 mV higher moves the model frequency by −142 MHz/V at tt), so a low-frequency current into top also modulates the frequency directly. With top's impedance from the held `.ac` (about 50 Ω from the mean admittance) that path gives a deviation of the same order as the measured one, but not a match. This is the path of the tail's flicker and of the bias resistor's noise, so the 1/f^3 corner and the band near DC carry that uncertainty, and without the filter the model likely understates both. `model_tone_error_db` and `filter_model_tone_error_db` therefore miss at tt in this state.
 
 The tone bench takes 395 CPU-seconds at tt with the extracted core in each mode (the ISF runs are about 160 s of that), and its limit is 15 minutes.
 
