@@ -64,23 +64,23 @@ The settled run must show a steady swing before the pulses. If the swing of sing
 
 From `signoff sim signoff/dalo.toml model --corner NAME` (and `model_filter`), one corner at a time, with the core extracted from the layout of the split core (tail and top as pins, mirror diode in the tail array) and the other blocks, the filter's included, as schematics. The schematic column comes from the same bench on a copy of the configuration without the core's layout keys. The unfolded figures are the model before folding (f0's white densities for every band), computed by the same run from the same tables. The CPU time is that of the whole command under `/usr/bin/time`, and the bench's limit is 15 minutes.
 
-| Figure | Limit | tt | ss_cold | ff_hot | tt, filter | tt, schematic |
-|---|---|---|---|---|---|---|
-| pn_1mhz_dbc (dBc/Hz) | −108 at most, −115 stretch at tt | −123.0 | −123.8 | −116.5 | −122.5 | −120.6 |
-| pn_without_branches_1mhz_dbc (dBc/Hz) | | −122.9 | −123.9 | −116.4 | −122.5 | −120.7 |
-| pn_unfolded_1mhz_dbc (dBc/Hz) | | −123.1 | −124.7 | −121.0 | −122.3 | −122.5 |
-| pn_flicker_1mhz_dbc (dBc/Hz) | | −152.5 | −148.9 | −136.3 | −156.9 | −143.8 |
-| corner_1f3_khz (kHz) | 200 stretch | 5.3 | 30.9 | 67.0 | 2.4 | 43.9 |
-| corner_unfolded_1f3_khz (kHz) | | 5.4 | 37.3 | 141.4 | 2.3 | 66.1 |
-| white_share_dc, _f0, _2f0, _3f0 | | 0.02, 0.62, 0.30, 0.06 | 0.18, 0.48, 0.26, 0.08 | 0.67, 0.23, 0.09, 0.01 | 0.01, 0.69, 0.24, 0.06 | 0.36, 0.38, 0.21, 0.04 |
-| freq_error_pct (%) | 1 at most | 0.26 | 0.36 | 0.02 | 0.76 | 0.36 |
-| f_transient_ghz, f_model_ghz (GHz) | | 2.4476, 2.4412 | 2.3970, 2.3883 | 2.4425, 2.4429 | 2.4568, 2.4381 | 2.6209, 2.6115 |
-| gamma_dc_over_rms_p, _n | | 0.017, 0.014 | 0.060, 0.087 | 0.110, 0.102 | 0.088, 0.087 | 0.067, 0.070 |
-| CPU time (s) | | 336 | 278 | 310 | 329 | 262 |
+| Figure | Limit | tt | ss_cold | ff_hot | tt, filter | ss_cold, filter | ff_hot, filter | tt, schematic |
+|---|---|---|---|---|---|---|---|---|
+| pn_1mhz_dbc (dBc/Hz) | −108 at most, −115 stretch at tt | −123.0 | −123.8 | −116.5 | −122.5 | −121.8 | −115.0 | −120.6 |
+| pn_without_branches_1mhz_dbc (dBc/Hz) | | −122.9 | −123.9 | −116.4 | −122.5 | −121.9 | −115.0 | −120.7 |
+| pn_unfolded_1mhz_dbc (dBc/Hz) | | −123.1 | −124.7 | −121.0 | −122.3 | −123.6 | −120.0 | −122.5 |
+| pn_flicker_1mhz_dbc (dBc/Hz) | | −152.5 | −148.9 | −136.3 | −156.9 | −145.5 | −135.0 | −143.8 |
+| corner_1f3_khz (kHz) | 200 stretch | 5.3 | 30.9 | 67.0 | 2.4 | 61.4 | 70.6 | 43.9 |
+| corner_unfolded_1f3_khz (kHz) | | 5.4 | 37.3 | 141.4 | 2.3 | 90.9 | 154.6 | 66.1 |
+| white_share_dc, _f0, _2f0, _3f0 | | 0.02, 0.62, 0.30, 0.06 | 0.18, 0.48, 0.26, 0.08 | 0.67, 0.23, 0.09, 0.01 | 0.01, 0.69, 0.24, 0.06 | 0.40, 0.40, 0.15, 0.05 | 0.74, 0.20, 0.05, 0.01 | 0.36, 0.38, 0.21, 0.04 |
+| freq_error_pct (%) | 1 at most | 0.26 | 0.36 | 0.02 | 0.76 | 0.91 | 0.34 | 0.36 |
+| f_transient_ghz, f_model_ghz (GHz) | | 2.4476, 2.4412 | 2.3970, 2.3883 | 2.4425, 2.4429 | 2.4568, 2.4381 | 2.4026, 2.3808 | 2.4535, 2.4451 | 2.6209, 2.6115 |
+| gamma_dc_over_rms_p, _n | | 0.017, 0.014 | 0.060, 0.087 | 0.110, 0.102 | 0.088, 0.087 | 0.198, 0.195 | 0.127, 0.121 | 0.067, 0.070 |
+| CPU time (s) | | 336 | 278 | 310 | 329 | 345 | 354 | 262 |
 
 On the extracted core the folded estimate is 0.11 dB above the unfolded one. The NMOS and PMOS pairs take their 2 f0 densities through the ISF's second harmonic, which moves little, and the tail's share falls from 5.6 to 2.7 % because its density at 2 f0 is lower than at f0. The inductor's loss gives 30 % of the 1/f^2 region, the NMOS pair 35 % and the PMOS pair 26 %.
 
-At ss_cold the folded estimate is 0.9 dB above the unfolded one, at ff_hot 4.5 dB and on the schematic core at tt 1.9 dB, and in each case the difference is the band near DC. The bias filter's resistor (25 kΩ into 16 pF and the tail's gate, a corner near 130 kHz) still passes its thermal noise at 1 MHz, which the unfolded model never saw because it read every density at f0, where the filter removes it. It reaches the tail current and is weighed with c_0 of the tail's path, like flicker. Where the ISF's DC term is larger, so is its share: 2 % of the 1/f^2 region at tt (Γ_dc/Γ_rms of 0.017), 16 % at ss_cold, 60 % at ff_hot (0.11) and 33 % on the schematic core (0.07). Without the bias resistor and the mirror diode, the schematic's folded figure is within 0.1 dB of the unfolded one. The 1/f^3 corner falls with the larger white term. A lower corner of the bias filter, or a larger capacitor, would take this term out, and the tone check below suggests that the model understates the tail's low-frequency path.
+At ss_cold the folded estimate is 0.9 dB above the unfolded one, at ff_hot 4.5 dB and on the schematic core at tt 1.9 dB, and in each case the difference is the band near DC. The bias filter's resistor (25 kΩ into 16 pF and the tail's gate, a corner near 130 kHz) still passes its thermal noise at 1 MHz, which the unfolded model never saw because it read every density at f0, where the filter removes it. It reaches the tail current and is weighed with c_0 of the tail's path, like flicker. Where the ISF's DC term is larger, so is its share: 2 % of the 1/f^2 region at tt (Γ_dc/Γ_rms of 0.017), 16 % at ss_cold, 60 % at ff_hot (0.11) and 33 % on the schematic core (0.07), and with the filter 36 % at ss_cold and 66 % at ff_hot. Without the bias resistor and the mirror diode, the schematic's folded figure is within 0.1 dB of the unfolded one. The 1/f^3 corner falls with the larger white term. A lower corner of the bias filter, or a larger capacitor, would take this term out, and the tone check below suggests that the model understates the tail's low-frequency path.
 
 With the tail filter the folded estimate is 0.2 dB below the unfolded one at tt. The tail's own noise, which folds only from 2 f0, falls from 2.7 % of the 1/f^2 region to 0.4 %, and L_t's series resistance adds 2.3 %. The filter mode still comes out 0.5 dB worse than the mode without it, because its swing is lower (0.333 V a node against 0.360 V, see the design notes on the filter).
 
