@@ -23,6 +23,9 @@ acounter [ref_d rst_d start_d div_d k3_d k2_d k1_d k0_d]
 + [gate_d done_d error_d pass_d c12_d c11_d c10_d c9_d c8_d c7_d c6_d c5_d c4_d c3_d c2_d c1_d c0_d] dalo_counter
 .model dalo_counter d_cosim simulation="$ROOT/build/cosim/dalo_counter_cosim.so" delay=10p
 
+* the reference current's setting, read back before the run
+vlevel_iref iref_level 0 {iref_bias}
+
 * readback, 0 or 1 V
 aread [gate_d done_d error_d pass_d c12_d c11_d c10_d c9_d c8_d c7_d c6_d c5_d c4_d c3_d c2_d c1_d c0_d]
 + [gate done error pass c12 c11 c10 c9 c8 c7 c6 c5 c4 c3 c2 c1 c0] to_analog
@@ -34,7 +37,15 @@ save xvco.tankp xvco.tankn gate done error pass c12 c11 c10 c9 c8 c7 c6 c5 c4 c3
 * The gate is open from 103 to 263 ns. The run ends once done is raised, about 30 ns after
 * the gate closes, or 640 ns later when no acknowledge comes back from a dead prescaler.
 stop when v(done) > 0.99
-tran 2p 1000n 0 4p
+
+* With iref at 0 nothing oscillates until the time-out, and a 4 ps ceiling on the step cost
+* about 280 CPU-seconds. The ceiling is then 40 ps, still 250 points a reference period, and
+* the step control would shorten the step for any tank that did start.
+let step_ceiling = 4p
+if @vlevel_iref[dc] < 1e-9
+  let step_ceiling = 40p
+end
+tran 2p 1000n 0 $&step_ceiling
 
 * counter outputs at the end of the run
 let last = length(time) - 1

@@ -5,6 +5,10 @@
 .param shift=0
 .param spacing={period*floor(8n/period + 0.5) + period/32}
 
+* 1 runs the bench's own checks too (half pulses, a zero pulse), 0 the +1 % and -1 % pulses alone
+.param isf_checks=1
+vchecks checks_level 0 {isf_checks}
+
 * charge pulses, each 3 ps of charge time, advancing T/32 in phase from one to the next
 iinj 0 tankp pulse(0 {ipulse} {20n + shift} 1p 1p 2p {spacing} 32)
 
@@ -13,6 +17,7 @@ iinj 0 tankp pulse(0 {ipulse} {20n + shift} 1p 1p 2p {spacing} 32)
 .control
 set num_threads=1
 save tankp tankn
+let checks = @vchecks[dc]
 let period_value = 0
 let q_max = 0
 let fraction = 0*vector(6)
@@ -43,8 +48,14 @@ let fraction[3] = 0.005
 let fraction[4] = -0.005
 let first_pulse = 20n
 let spacing_value = period_value*floor(8n/period_value + 0.5) + period_value/32
+* The checks take three of the six runs. Where a row reads only the ratio (the +-10 %
+* reference currents), they are left out to save about 5 CPU-minutes a current.
+let runs = 3
+if checks > 0.5
+  let runs = 6
+end
 let run = 0
-while run < 6
+while run < runs
   let current_value = fraction[run]*q_max/3p
   alterparam ipulse = $&current_value
   let shift_value = 0
@@ -146,23 +157,25 @@ let rms_one = sqrt(mean(weight*gamma_one^2)*32/two_pi)
 let dc_half = mean(weight*gamma_half)*32/two_pi
 let rms_half = sqrt(mean(weight*gamma_half^2)*32/two_pi)
 let gamma_dc_over_rms = abs(dc_one)/rms_one
-let ratio_half_pulse = abs(dc_half)/rms_half
+let ratio_half_pulse = abs(dc_half)/(rms_half + 1e-30)
 let gamma_zero_max = vecmax(abs(gamma_zero))
 let ratio_difference = abs(gamma_dc_over_rms - ratio_half_pulse)
 let q_max_pc = q_max*1e12
 let period_ps = period_value*1e12
 
-if (rms_one > 0.05) and (rms_half > 0.05)
+if (rms_one > 0.05) and ((rms_half > 0.05) or (checks < 0.5))
   echo "period_ps = $&period_ps"
   echo "q_max_pc = $&q_max_pc"
   echo "phase_span_rad = $&phase_span"
   echo "gamma_rms = $&rms_one"
   echo "gamma_dc = $&dc_one"
   echo "gamma_dc_over_rms = $&gamma_dc_over_rms"
-  echo "gamma_dc_over_rms_half_pulse = $&ratio_half_pulse"
-  echo "gamma_zero_pulse_max = $&gamma_zero_max"
-  echo "gamma_ratio_difference = $&ratio_difference"
+  if checks > 0.5
+    echo "gamma_dc_over_rms_half_pulse = $&ratio_half_pulse"
+    echo "gamma_zero_pulse_max = $&gamma_zero_max"
+    echo "gamma_ratio_difference = $&ratio_difference"
+  end
 else
-  echo "isf: phase steps too small to read, gamma_rms $&rms_one"
+  echo "isf: phase steps too small to read, gamma_rms $&rms_one half $&rms_half"
 end
 .endc
