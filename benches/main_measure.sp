@@ -17,6 +17,7 @@ let vdsat_tail = @m.xprobe.msky130_fd_pr__pfet_01v8[vdsat]
 echo "vdsat_tail_v = $&vdsat_tail"
 
 save vdd xvco.tankp xvco.tankn xvco.tail div vpeak bank2 xvco.xcore.b2u0_platep xvco.xcore.b2u0_platen
+save @m.xprobe.msky130_fd_pr__pfet_01v8[id]
 tran 2p 60n 0 4p
 
 let vd = v(xvco.tankp) - v(xvco.tankn)
@@ -34,6 +35,12 @@ meas tran vpeak_avg avg v(vpeak) from=50n to=60n
 let vsd_tail_wave = v(vdd) - v(xvco.tail)
 meas tran vsd_tail_min min vsd_tail_wave from=50n to=60n
 meas tran top_avg avg v(xvco.tail) from=50n to=60n
+
+* core power, from the probe finger times the tail's 160 fingers, and the diode's iref
+let probe_id = abs(@m.xprobe.msky130_fd_pr__pfet_01v8[id])
+meas tran probe_id_avg avg probe_id from=50n to=60n
+let tail_ma = 160e3*probe_id_avg
+let core_mw = (tail_ma + 1e3*@iref[dc])*vecmax(v(vdd))
 
 * off plates of bit 2 and their switch gate-drain voltage
 let plate_gd = v(xvco.xcore.b2u0_platep) - v(bank2)
@@ -55,6 +62,8 @@ if (tank_last > tank_first) and (div_last > div_first)
   echo "vsd_tail_min_v = $&vsd_tail_min"
   echo "top_avg_v = $&top_avg"
   echo "tail_margin_v = $&tail_margin_v"
+  echo "tail_ma = $&tail_ma"
+  echo "core_mw = $&core_mw"
   echo "plate_max_v = $&plate_max"
   echo "plate_min_v = $&plate_min"
   echo "gate_drain_max_v = $&gate_drain_max"
