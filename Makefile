@@ -76,15 +76,16 @@ filter-mode: build
 flow:
 	flow/run.sh
 
-# Datasheet curves: the tuning sweep at tt and the peak detector at the three corners run
-# outside CI (about 20 and 12 CPU-minutes). The phase-noise and supply curves are read from
-# the model's runs of make check.
+# Datasheet curves outside CI: the tuning grid (about 70 CPU-minutes), supply pushing at
+# fixed vtune (about 2 CPU-minutes a corner) and the peak detector (about 12). The
+# phase-noise curve is read from the model's runs of make check.
 DATASHEET_CORNERS := tt,ss_cold,ff_hot
 
 datasheet-runs: build
 	rm -rf build/datasheet
 	$(MAKE) tuning-grid
 	$(SIGNOFF) sim datasheet/dalo_datasheet.toml peak_curve --corner $(DATASHEET_CORNERS) -j 3 --out build/datasheet/peak
+	$(SIGNOFF) sim datasheet/dalo_datasheet.toml pushing --corner $(DATASHEET_CORNERS) -j 3 --out build/datasheet/pushing
 
 # every code on a 0.1 V grid of vtune at the three corners, one run a code and corner
 # (about 3 CPU-minutes each), then the window where the gain stays within 2:1

@@ -12,6 +12,7 @@ import matplotlib.pyplot as plt
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from model import noise, phase_noise  # noqa: E402
+from datasheet import tuning_window  # noqa: E402
 
 CORNERS = ["tt", "ss_cold", "ff_hot"]
 FIGURE = re.compile(r"^\s*([A-Za-z_][\w{}]*)\s*=\s*([-+0-9.eE]+)\s*$")
@@ -36,18 +37,39 @@ def style(axes, xlabel, ylabel, legend="best", columns=1):
     axes.legend(frameon=False, fontsize=8, loc=legend, ncol=columns)
 
 
-def plot_tuning(runs, out):
-    values = figures(runs / "tuning" / "spec" / "tuning" / "tt" / "run.log")
-    supply = values["vtune_step_v"]
-    figure, axes = plt.subplots(figsize=(5.5, 3.6))
+def tuning_window_of(runs):
+    try:
+        return tuning_window.tuning_window(tuning_window.read_runs(runs / "tuning"))[:2]
+    except tuning_window.TuningError as failure:
+        sys.exit(f"plot_datasheet: {failure}; run make tuning-grid first")
+
+
+def tuning_sweep(runs, code, corner):
+    run_log = runs / "tuning" / f"code{code}" / "spec" / "tuning" / f"{corner}_code_{code}.0" / "run.log"
+    try:
+        return tuning_window.read_sweep(run_log, code)
+    except tuning_window.TuningError as failure:
+        sys.exit(f"plot_datasheet: {failure}; run make tuning-grid first")
+
+
+def plot_tuning(runs, out, window):
+    figure, (curves, gains) = plt.subplots(1, 2, figsize=(9, 3.6))
     for code in range(8):
-        steps = [step for step in range(5) if f"f_code{code}_tune{step}_ghz" in values]
-        vtune = [step * supply / 4 for step in steps]
-        frequency = [values[f"f_code{code}_tune{step}_ghz"] for step in steps]
-        axes.plot(vtune, frequency, marker="o", markersize=3, label=f"code {code}")
-    axes.axhspan(2.35, 2.50, color="#e8f0ff", zorder=0)
-    style(axes, "vtune (V)", "frequency (GHz)", legend="lower left", columns=2)
-    axes.set_title("Frequency against vtune, tt, extracted core", fontsize=9)
+        sweep = tuning_sweep(runs, code, "tt")
+        curves.plot(sweep.vtune, sweep.frequency, label=f"code {code}")
+    curves.axhspan(2.35, 2.50, color="#e8f0ff", zorder=0)
+    curves.axvspan(*window, color="#f4f4f4", zorder=0)
+    style(curves, "vtune (V)", "frequency (GHz)", legend="lower left", columns=2)
+    curves.set_title("Frequency against vtune, tt (extracted core)", fontsize=9)
+
+    for index, corner in enumerate(CORNERS):
+        for code in range(8):
+            midpoint, gain = tuning_sweep(runs, code, corner).gain()
+            gains.plot(midpoint, gain, color=f"C{index}", linewidth=1.6 if code == 3 else 0.6,
+                       label=corner if code == 3 else None)
+    gains.axvspan(*window, color="#f4f4f4", zorder=0)
+    style(gains, "vtune (V)", "gain (MHz/V)", legend="upper left")
+    gains.set_title("Gain of every code, code 3 bold (extracted core)", fontsize=9)
     figure.tight_layout()
     figure.savefig(out / "tuning.png", dpi=110)
 
@@ -69,7 +91,7 @@ def plot_peak(runs, out):
 
 def model_folder(runs, corner):
     folder = runs / "model" / corner
-    for name in ("isf.csv", "tank.csv", "noise.csv", "frequency_sweep.csv"):
+    for name in ("isf.csv", "tank.csv", "noise.csv"):
         if not (folder / name).is_file():
             sys.exit(f"plot_datasheet: {folder / name} is missing; run make check or make datasheet-runs first")
     return folder
@@ -93,18 +115,25 @@ def plot_phase_noise(runs, out):
     figure.savefig(out / "phase_noise.png", dpi=110)
 
 
-def plot_supply(runs, out):
-    figure, axes = plt.subplots(figsize=(5.5, 3.6))
-    for index, corner in enumerate(CORNERS):
-        colour = f"C{index}"
-        with open(model_folder(runs, corner) / "frequency_sweep.csv") as table:
-            rows = [row for row in csv.DictReader(table) if row["sweep"] == "supply"]
-        vdd = [float(row["vdd_v"]) for row in rows]
-        axes.plot(vdd, [float(row["model_ghz"]) for row in rows], color=colour, label=f"{corner} model")
-        measured = [(float(row["vdd_v"]), float(row["transient_ghz"])) for row in rows if row["transient_ghz"]]
-        axes.plot(*zip(*measured), color=colour, marker="o", linestyle="none", label=f"{corner} transistors")
-    style(axes, "vdd (V), vtune = vdd/2", "frequency (GHz)", columns=2)
-    axes.set_title("Frequency against supply, code 3 (extracted core)", fontsize=9)
+def plot_pushing(runs, out):
+    figure, panels = plt.subplots(1, 3, figsize=(9, 3.2), sharey=False)
+    for axes, corner in zip(panels, CORNERS):
+        table = runs / "pushing" / "spec" / "pushing" / corner / "pushing.csv"
+        if not table.is_file():
+            sys.exit(f"plot_datasheet: {table} is missing; run make datasheet-runs first")
+        with open(table) as rows:
+            rows = list(csv.DictReader(rows))
+        for index, tune in enumerate(sorted({row["vtune_v"] for row in rows}, key=float)):
+            points = [row for row in rows if row["vtune_v"] == tune]
+            vdd = [float(row["vdd_v"]) for row in points]
+            axes.plot(vdd, [float(row["model_ghz"]) for row in points], color=f"C{index}", label=f"{tune} V model")
+            axes.plot(vdd, [float(row["transient_ghz"]) for row in points], color=f"C{index}", marker="o",
+                      linestyle="none", label=f"{tune} V transistors")
+        style(axes, "vdd (V)", "frequency (GHz)" if corner == CORNERS[0] else "", legend="best")
+        axes.legend().set_visible(corner == CORNERS[0])
+        if corner == CORNERS[0]:
+            axes.legend(frameon=False, fontsize=6)
+        axes.set_title(f"{corner}, code 3, vtune fixed (extracted core)", fontsize=8)
     figure.tight_layout()
     figure.savefig(out / "supply.png", dpi=110)
 
@@ -114,8 +143,8 @@ def main():
     sweeps = Path(sys.argv[2] if len(sys.argv) > 2 else "build/datasheet")
     out = Path(sys.argv[3] if len(sys.argv) > 3 else "doc")
     plot_phase_noise(model_runs, out)
-    plot_supply(model_runs, out)
-    plot_tuning(sweeps, out)
+    plot_pushing(sweeps, out)
+    plot_tuning(sweeps, out, tuning_window_of(sweeps))
     plot_peak(sweeps, out)
 
 

@@ -113,12 +113,17 @@ def read_runs(runs):
     return sweeps
 
 
-def main(runs):
-    sweeps = read_runs(runs)
+def tuning_window(sweeps):
+    """The window of the grid over the codes that reach the band in it: (low, high, worst ratio, reaches)."""
     grid = np.round(np.arange(0, 2.01, 0.1), 1)
     groups = [[sweeps[corner, code].gain()[1] for corner in CORNERS] for code in CODES]
     reaches = band_reach([[sweeps[corner, code] for corner in CORNERS] for code in CODES])
-    low, high, worst = window(grid, groups, reaches=reaches)
+    return (*window(grid, groups, reaches=reaches), reaches)
+
+
+def main(runs):
+    sweeps = read_runs(runs)
+    low, high, worst, reaches = tuning_window(sweeps)
     first, last = int(round(low * 10)), int(round(high * 10)) - 1
     print(f"window_low_v = {low:.2f}")
     print(f"window_high_v = {high:.2f}")
