@@ -128,6 +128,14 @@ The bench now reads each pulse's phase from the reference run's rising crossing 
 
 The figures are from `signoff sim signoff/dalo.toml isf --corner tt -j 3` on the extracted core. The correction lifts Γ_dc by 0.015 to 0.025, more at the higher currents, where the phases drift further. The zero of Γ_dc moves from about 56 to about 61 µA, and its slope falls from 0.0047 to 0.0039 per µA. The ratio at 60 µA now agrees with the model's 0.010 at tankp. A Fourier series up to the seventh harmonic, fitted by least squares to the same samples in a scratch script, gave the same ratios within 0.0004. The zero pulse still reads 0.0004 at most and the 1 % and 0.5 % pulses agree within 0.0003. Each current takes 610 to 625 CPU-seconds.
 
+### Bias filter resistor heard at ff_hot
+
+Once the model read each generator's density near DC as well as at f0, the 25 kΩ resistor of `dalo_bias` gave 60 % of the 1/f² noise at ff_hot, where the estimate fell to −116.5 dBc/Hz at 1 MHz (model, extracted core). The filter's corner was about 130 kHz, so the resistor's noise near 1 MHz still moved the tail current, and the ISF's DC term, largest at ff_hot, turned that into phase. The resistor is now 100 kΩ and the corner about 33 kHz. A scratch copy then read −119.2 dBc/Hz and a 1/f³ corner of 65.7 kHz at ff_hot (`signoff sim signoff/dalo.toml model --corner ff_hot`), with the resistor still at 33 %. The price is a power-up settling time constant of about 5 µs instead of 1.2 µs. Start-up itself does not change, because the capacitor holds the tail gate at vss for far longer than the 50 ns the row allows either way.
+
+### ISF rows at ±10 % that ran every check
+
+At 54 and 66 µA the row reads Γ_dc/Γ_rms alone, but the bench also ran its half-pulse and zero-pulse runs there, six runs of 300 ns at a 1 ps step and about 620 CPU-seconds a current. The parameter `isf_checks` now leaves those three runs out at these two points, and 54 µA takes 244 CPU-seconds and reads 0.076 (extracted core, `signoff sim signoff/dalo.toml isf --corner tt --at iref_bias=54u --at isf_checks=0`). The first cut kept the flag in a vector made after the settled run, and `destroy all` removed it before the loop read it, so the run stopped with "vector checks is not available". The flag is now read from its source before any analysis.
+
 ### Coverage bench that stopped short of code 7
 
 With the 1000 µm varactor, code 7 at vtune = vdd runs near 2.06 GHz at ss_cold, and 20 periods from 15 ns no longer fitted in the 25 ns run. The measure found nothing and the row read no value. The runs now stop at 28 ns.
@@ -243,6 +251,10 @@ With C_t at 5.45 pF, the 2 f0 voltage on `top` in steady oscillation peaks at L_
 ### Dead tank that was never reported
 
 With iref at 0 (`signoff sim signoff/dalo.toml count --corner tt --at iref_bias=0`, extracted core) the tank died out after its initial kick and the prescaler stood still, but the run ended at 325 ns with done still low. The counter's time-out comes 64 reference cycles (640 ns) after the gate closes, so the bench stopped before the counter could flag the dead clock. The run now goes to 1 µs and stops once done is raised, which keeps a live tank's run at about 300 ns. The dead tank then reads count 0, pass 0, error 1 and done 1. An earlier scratch copy of the deck had stopped at 45 ns with "Timestep too small", and the first CI run with the dead-tank rows met it again at ss_cold (at 44.95 ns, trouble with the vdd source), while tt and ff_hot ran through. It needs signoff's start-up file (`ngbehavior=hsa`) to appear, which is why a plain ngspice run of the same deck did not show it.
+
+### Dead tank that cost 283 CPU-seconds
+
+With iref at 0 the run goes on to the counter's time-out at about 950 ns, and the 4 ps ceiling on the step made it the slowest single run of the bench. The bench now reads the reference current before the run and sets the ceiling to 40 ps when it is 0, which is still 250 points a reference period. At ss_cold the dead tank then takes 21 CPU-seconds and reads done 1, count 0, error 1 and pass 0 as before (`signoff sim signoff/dalo.toml count --corner ss_cold --at iref_bias=0`, extracted core).
 
 ## dalo_counter flow
 
