@@ -1,4 +1,4 @@
-* dalo model: frozen-phase transfer of a current into one node to both held tank nodes
+* dalo model: frozen-phase transfer of a current into one node to both held tank nodes, and the voltage it leaves on top
 .include "${SIGNOFF_HEADER}"
 .include "${SIGNOFF_NETLIST}"
 .include "${ROOT}/benches/${CORE}"
@@ -35,7 +35,9 @@ while k < count
     let imag_p = imag(i(vholdp))
     let real_n = real(i(vholdn))
     let imag_n = imag(i(vholdn))
-    echo "transfer $&k $&j $&real_p $&imag_p $&real_n $&imag_n"
+    let real_top = real(v(${TOP}))
+    let imag_top = imag(v(${TOP}))
+    echo "transfer $&k $&j $&real_p $&imag_p $&real_n $&imag_n $&real_top $&imag_top"
     * the loop counters live in the const plot, so each analysis is destroyed before they move
     destroy all
     let j = j + 1

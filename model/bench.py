@@ -1,5 +1,4 @@
 """The model's command bench: its own simulations at one corner, then phase noise and frequency."""
-import csv
 import dataclasses
 import math
 import re
@@ -10,9 +9,6 @@ from pathlib import Path
 import numpy as np
 
 from model import frequency, isf, noise, ngspice, phase_noise
-
-SUPPLIES = (1.6, 1.8, 1.98)
-TUNE_STEPS = 5
 
 # C-V points across each node's swing, and the AC drive on each node
 LEVELS = 49
@@ -41,7 +37,7 @@ class Mode:
     vco: str
     core: str
     top: str  # the PMOS pair's sources in the core bench
-    inner: tuple  # nodes between the tank and the supplies whose transfers the model reads
+    inner: tuple  # (role, node) of the nodes between the tank and the supplies whose transfers the model reads
 
     def vco_circuit(self):
         # The whole-VCO stimulus is shared with the main bench, which instantiates dalo_vco.
@@ -56,8 +52,9 @@ class Mode:
         return f'.include "{ngspice.ROOT}/benches/{self.core}"'
 
 
-PLAIN = Mode("dalo_vco", "core_code3.sp", "tail", ("tail",))
-FILTER = Mode("dalo_vco_filter", "core_code3_filter.sp", "top", ("top", "tail"))
+# Without the filter the tail's drain is the pairs' common source, which the model calls top.
+PLAIN = Mode("dalo_vco", "core_code3.sp", "tail", (("top", "tail"),))
+FILTER = Mode("dalo_vco_filter", "core_code3_filter.sp", "top", (("top", "top"), ("tail", "tail")))
 
 
 def mode_from(arguments):
@@ -159,17 +156,22 @@ class Bench:
         return phase_noise.IsfTable(response.phase, response.sensitivity_p * tank.q_max_p, response.sensitivity_n * tank.q_max_n)
 
     def transfers(self, held, node, frequencies, name):
-        """Frozen-phase transfers of a current into the node to both held tank nodes, {frequency: (h_p, h_n)}."""
+        """Frozen-phase transfers of a current into the node, {frequency: (h_p, h_n, z_top)}.
+
+        h_p and h_n are the currents into the held tank nodes and z_top the voltage on the pairs'
+        common source, each per ampere.
+        """
         # compose makes a scalar of a single value, which cannot be indexed, so a lone frequency is sent twice
         sent = list(frequencies) * (2 if len(frequencies) == 1 else 1)
-        log = self.run("model_transfer.sp", held | dict(CORE=self.mode.core, NODE=node, FREQUENCIES=numbers(sent)), name)
+        log = self.run("model_transfer.sp", held | dict(CORE=self.mode.core, NODE=node, TOP=self.mode.top,
+                                                        FREQUENCIES=numbers(sent)), name)
         rows = ngspice.tagged_rows(log, "transfer")
         if len(rows) != PHASES * len(sent):
             raise ngspice.SimulationError(f"{name}: {len(rows)} of {PHASES * len(sent)} transfers")
         found = {}
         for index, frequency in enumerate(frequencies):
             chosen = rows[rows[:, 1] == index]
-            found[frequency] = (chosen[:, 2] + 1j * chosen[:, 3], chosen[:, 4] + 1j * chosen[:, 5])
+            found[frequency] = tuple(chosen[:, column] + 1j * chosen[:, column + 1] for column in (2, 4, 6))
         return found
 
     @staticmethod
@@ -196,7 +198,7 @@ class Bench:
                                                   THIRD=f"{3 * wave.frequency:.6e}"), points, "noise")
         noise.write_table(self.folder / "noise.csv", noise.collect(points, table.phase))
         frequencies = [*FLICKER_FREQUENCIES, *(harmonic * wave.frequency for harmonic in (1, 2, 3))]
-        inner = {node: self.transfers(held, node, frequencies, f"transfer_{node}") for node in self.mode.inner}
+        inner = {role: self.transfers(held, node, frequencies, f"transfer_{role}") for role, node in self.mode.inner}
         phase_noise.write_transfers(self.folder / "transfers.csv", phase_noise.Transfers(table.phase, inner))
 
         report["core_f_ghz"] = wave.frequency / 1e9
@@ -227,6 +229,9 @@ def phase_noise_figures(folder, report):
     before = phase_noise.estimate(table, tank, phase_noise.unfolded(densities), FLICKER_OFFSET, noise.device)
     plain = phase_noise.estimate(table, tank, densities, FLICKER_OFFSET, noise.device)
     report["pn_without_branches_1mhz_dbc"] = phase_noise.dbc(plain.total)
+    frozen = phase_noise.estimate(table, tank, densities, FLICKER_OFFSET, noise.device, transfers, sidebands=False)
+    report["pn_frozen_top_1mhz_dbc"] = phase_noise.dbc(frozen.total)
+    report["corner_frozen_top_1f3_khz"] = frozen.corner / 1e3
     report["pn_unfolded_1mhz_dbc"] = phase_noise.dbc(before.total)
     report["corner_unfolded_1f3_khz"] = before.corner / 1e3
     return sorted(result.by_device.items(), key=lambda item: -item[1])[:5]
@@ -246,31 +251,6 @@ def main():
     report["c_eff_p_pf"] = capacitance_p * 1e12
     report["c_eff_n_pf"] = capacitance_n * 1e12
     report["freq_error_pct"] = frequency.error_percent(model_main, main_wave.frequency)
-
-    # Frequency against supply (mid-tune at each) and against vtune. The model keeps the main
-    # point's waveform and takes the C-V at each point; the transistors run at the ends.
-    points = [("supply", volts, volts / 2, name_of(volts)) for volts in SUPPLIES]
-    points += [("tune", supply, step * supply / (TUNE_STEPS - 1), str(step)) for step in range(TUNE_STEPS)]
-    ends = {("supply", name_of(SUPPLIES[0])), ("supply", name_of(SUPPLIES[-1])), ("tune", "0"), ("tune", str(TUNE_STEPS - 1))}
-    rows, compared = [], ([], [])
-    for kind, volts, tune, label in points:
-        if math.isclose(volts, supply) and math.isclose(tune, supply / 2):
-            model, transient = model_main, main_wave.frequency
-        else:
-            model = bench.model_frequency(main_wave, volts, tune, f"cv_{kind}_{label}")[0]
-            transient = bench.vco_waveform(volts, tune, f"wave_{kind}_{label}").frequency if (kind, label) in ends else math.nan
-        report[f"f_model_{kind}_{label}_ghz"] = model / 1e9
-        if not math.isnan(transient):
-            report[f"f_transient_{kind}_{label}_ghz"] = transient / 1e9
-            compared[0].append(model)
-            compared[1].append(transient)
-        rows.append((kind, volts, tune, model / 1e9, transient / 1e9))
-    report["sweep_error_max_pct"] = frequency.worst_error(*compared)[0]
-    with open(folder / "frequency_sweep.csv", "w", newline="") as out:
-        writer = csv.writer(out)
-        writer.writerow(("sweep", "vdd_v", "vtune_v", "model_ghz", "transient_ghz"))
-        for kind, volts, tune, model, transient in rows:
-            writer.writerow((kind, f"{volts:.4g}", f"{tune:.4g}", f"{model:.6f}", "" if math.isnan(transient) else f"{transient:.6f}"))
 
     bench.isf_and_noise(report)
     largest = phase_noise_figures(folder, report)

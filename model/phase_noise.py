@@ -10,6 +10,10 @@ with G = c_0 / 2 + sum c_k cos(k theta + theta_k) and c_rest^2 the power of G ab
 Hajimiri and Lee's sum of c_k^2 i_k^2/df / (8 q_max^2 dw^2), scaled so that equal densities give
 <G^2> S / (2 dw^2), with c_0 at half the weight because the band near DC has one sideband, not two.
 The 1/f^3 region is <G>^2 with each source's flicker density at the offset, over 2 dw^2.
+
+A generator at the pairs' common source (top) is taken through that node's sideband
+transfers rather than its frozen ones, because top holds its voltage over a cycle and the
+pairs' capacitances move with the phase (see sideband_row).
 """
 import csv
 import dataclasses
@@ -103,7 +107,7 @@ def read_isf(path):
     return IsfTable(*values.T)
 
 
-TRANSFER_COLUMNS = ("point", "phase_rad", "node", "frequency_hz", "real_p", "imag_p", "real_n", "imag_n")
+TRANSFER_COLUMNS = ("point", "phase_rad", "node", "frequency_hz", "real_p", "imag_p", "real_n", "imag_n", "real_top", "imag_top")
 
 
 def write_transfers(path, transfers):
@@ -111,9 +115,9 @@ def write_transfers(path, transfers):
         writer = csv.writer(out)
         writer.writerow(TRANSFER_COLUMNS)
         for node, table in transfers.nodes.items():
-            for frequency, (transfer_p, transfer_n) in table.items():
+            for frequency, parts in table.items():
                 for point, phase in enumerate(transfers.phase):
-                    values = (phase, frequency, transfer_p[point].real, transfer_p[point].imag, transfer_n[point].real, transfer_n[point].imag)
+                    values = [phase, frequency] + [number for part in parts for number in (part[point].real, part[point].imag)]
                     writer.writerow([point, f"{values[0]:.10g}", node, *(f"{value:.10g}" for value in values[1:])])
 
 
@@ -127,11 +131,11 @@ def read_transfers(path):
     for row in rows:
         point = int(row[0])
         phase[point], frequency, *parts = (_number(text, path, "transfer table") for text in (row[1], *row[3:]))
-        transfer_p, transfer_n = nodes.setdefault(row[2], {}).setdefault(
-            frequency, (np.zeros(len(points), complex), np.zeros(len(points), complex)))
-        transfer_p[point] = complex(parts[0], parts[1])
-        transfer_n[point] = complex(parts[2], parts[3])
+        found = nodes.setdefault(row[2], {}).setdefault(frequency, tuple(np.zeros(len(points), complex) for _ in range(3)))
+        for part, real, imaginary in zip(found, parts[0::2], parts[1::2]):
+            part[point] = complex(real, imaginary)
     return Transfers(phase, nodes)
+
 
 
 def write_tank(path, tank):
@@ -173,7 +177,9 @@ def effective_isf(isf, tank, source, nodes=None):
     """
     found = branch(source, nodes) if nodes else None
     if found is not None:
-        return isf.gamma_p * found[0] / tank.q_max_p + isf.gamma_n * found[1] / tank.q_max_n
+        first, second, amplitude = found
+        transfer_p, transfer_n = ((nodes[first][index] - nodes[second][index]) * amplitude for index in (0, 1))
+        return isf.gamma_p * transfer_p / tank.q_max_p + isf.gamma_n * transfer_n / tank.q_max_n
     amplitude_p, amplitude_n = np.sqrt(source.p), np.sqrt(source.n)
     product = amplitude_p * amplitude_n
     cosine = np.divide(source.sum - source.p - source.n, 2 * product, out=np.ones_like(product), where=product > 0)
@@ -231,14 +237,17 @@ BRANCH_TOLERANCE = 0.02
 
 @dataclasses.dataclass
 class Transfers:
-    """Frozen-phase transfers of a current into each named node to both held tank nodes, by frequency."""
+    """Frozen-phase transfers of a current into each named node, by frequency.
+
+    h_p and h_n are the currents into the held tank nodes, z_top the voltage on the pairs' common source.
+    """
     phase: np.ndarray
-    nodes: dict  # {node: {frequency: (h_p, h_n)}}, complex arrays over the phases
+    nodes: dict  # {node: {frequency: (h_p, h_n, z_top)}}, complex arrays over the phases
 
     def at(self, frequency):
-        """{node: (h_p, h_n)} at the analysed frequency nearest to the given one, with the tank and ground added."""
+        """{node: (h_p, h_n, z_top)} at the analysed frequency nearest to the given one, with the tank and ground added."""
         ones, zeros = np.ones(len(self.phase), complex), np.zeros(len(self.phase), complex)
-        found = {"tankp": (ones, zeros), "tankn": (zeros, ones), "ground": (zeros, zeros)}
+        found = {"tankp": (ones, zeros, zeros), "tankn": (zeros, ones, zeros), "ground": (zeros, zeros, zeros)}
         for node, table in self.nodes.items():
             nearest = min(table, key=lambda analysed: abs(math.log(analysed / frequency)))
             if abs(math.log(nearest / frequency)) > 0.05:
@@ -248,7 +257,7 @@ class Transfers:
 
 
 def branch(source, nodes):
-    """The complex transfer (h_p, h_n) of the branch between two nodes whose powers match the source's, or None.
+    """The branch (a, b, sqrt(S)) between two nodes whose powers match the source's, or None.
 
     A generator between nodes a and b injects h_a - h_b. Its densities give |h_p|^2 S, |h_n|^2 S
     and |h_p + h_n|^2 S, and the branch whose transfers give the same ratios at every phase,
@@ -260,15 +269,82 @@ def branch(source, nodes):
     counted = total > 1e-3 * total.max()
     best = None
     for first, second in itertools.combinations(nodes, 2):
-        transfer_p = nodes[first][0] - nodes[second][0]
-        transfer_n = nodes[first][1] - nodes[second][1]
+        transfer_p, transfer_n = (nodes[first][index] - nodes[second][index] for index in (0, 1))
         powers = np.abs(transfer_p) ** 2, np.abs(transfer_n) ** 2, np.abs(transfer_p + transfer_n) ** 2
         scale = np.divide(total, sum(powers), out=np.zeros_like(total), where=sum(powers) > 0)
         miss = sum(np.abs(measured - scale * power) for measured, power in zip((source.p, source.n, source.sum), powers))
         score = float(np.max(miss[counted] / total[counted]))
         if best is None or score < best[0]:
-            best = (score, transfer_p * np.sqrt(scale), transfer_n * np.sqrt(scale))
+            best = (score, first, second, np.sqrt(scale))
     return best[1:] if best[0] < BRANCH_TOLERANCE else None
+
+
+# Sidebands n f0 + df of the pairs' common source, for |n| up to this. The transfers' harmonics
+# then reach 2 ORDER, which sixteen phases still resolve.
+ORDER = 3
+INNER = ("top", "tail")
+
+
+def sideband_row(isf, tank, transfers, fundamental, offset, order=ORDER):
+    """Phase slope at the offset (rad/s) per ampere into top at each sideband n f0 + offset, {n: value}.
+
+    Top holds its voltage over a cycle (the pairs' sources against their capacitance), so its
+    sidebands are solved together: Y V = I, with Y[m, n] the harmonic m - n of top's frozen
+    admittance 1/z_top and the currents into the held tank nodes A V, A[m, n] the harmonic of
+    h / z_top. Both are read at the output's frequency m f0 + offset, because a capacitance
+    that moves with the phase passes d(C v)/dt, and frozen transfers read at the input's
+    frequency would drop the C' v part. A steady voltage on top thus moves the frequency
+    through the pairs' capacitance, as the C-V does. The ISF then weighs each tank sideband m
+    with its harmonic at -m.
+    """
+    sides = list(range(-order, order + 1))
+
+    def frozen(side):
+        frequency = side * fundamental + offset
+        parts = transfers.at(abs(frequency))["top"]
+        return parts if frequency > 0 else tuple(np.conj(part) for part in parts)
+
+    admittance = np.zeros((len(sides), len(sides)), complex)
+    response = np.zeros(len(sides), complex)
+    for row, output in enumerate(sides):
+        transfer_p, transfer_n, voltage = frozen(output)
+        if np.any(voltage == 0):
+            raise ModelInputError(f"top's transfers near {abs(output * fundamental + offset):.6g} Hz leave no voltage on top")
+        for column, side in enumerate(sides):
+            admittance[row, column] = fourier(isf.phase, 1 / voltage, output - side)
+        weight = fourier(isf.phase, isf.gamma_p / tank.q_max_p, -output), fourier(isf.phase, isf.gamma_n / tank.q_max_n, -output)
+        for column, side in enumerate(sides):
+            response[column] += (weight[0] * fourier(isf.phase, transfer_p / voltage, output - side)
+                                 + weight[1] * fourier(isf.phase, transfer_n / voltage, output - side))
+    return dict(zip(sides, np.linalg.solve(admittance.T, response)))
+
+
+def sideband_coefficient(isf, tank, transfers, fundamental, offset, found, harmonic, order=ORDER):
+    """Phase slope at the offset per unit of a generator's noise near harmonic f0 + offset, in its branch found.
+
+    found is (a, b, sqrt(S)) from branch, and S moves with the phase, so the generator's
+    sideband n carries harmonic n - k of sqrt(S). A current into the tail's drain reaches top
+    as the ratio of its voltage there to top's own, which holds no phase.
+    """
+    first, second, amplitude = found
+    row = sideband_row(isf, tank, transfers, fundamental, offset, order)
+    value = 0j
+    for node, sign in ((first, 1), (second, -1)):
+        if node in INNER:
+            for side, slope in row.items():
+                frequency = side * fundamental + offset
+                parts = transfers.at(abs(frequency))
+                share = 1.0 if node == "top" else fourier(isf.phase, parts["tail"][2] / parts["top"][2], 0)
+                share = share if frequency > 0 else np.conj(share)
+                value += sign * slope * share * fourier(isf.phase, amplitude, side - harmonic)
+        elif node in ("tankp", "tankn"):
+            gamma = isf.gamma_p / tank.q_max_p if node == "tankp" else isf.gamma_n / tank.q_max_n
+            value += sign * fourier(isf.phase, gamma * amplitude, -harmonic)
+    return value
+
+
+def at_top(found):
+    return found is not None and bool(set(INNER) & set(found[:2]))
 
 
 def unfolded(table):
@@ -278,13 +354,27 @@ def unfolded(table):
     return dataclasses.replace(table, white={fundamental: table.white[fundamental]})
 
 
-def folded_white(isf, tank, bands, name, transfers=None):
-    """Band-weighed <G^2 S> of one generator, in 1/(s^2 Hz), and its share in each band."""
+def folded_white(isf, tank, bands, name, transfers=None, sidebands=True):
+    """Band-weighed <G^2 S> of one generator, in 1/(s^2 Hz), and its share in each band.
+
+    A generator in a branch at the pairs' common source takes the sideband transfers up to
+    2 f0. Above, the ISF's remaining power is read from the frozen transfers.
+    """
     def effective(harmonic):
         frequency, sources = bands[harmonic]
         return effective_isf(isf, tank, sources[name], transfers.at(frequency) if transfers else None)
 
-    shares = [band_power(isf.phase, effective(harmonic), harmonic) for harmonic in range(BANDS - 1)]
+    def power(harmonic):
+        frequency, sources = bands[harmonic]
+        found = branch(sources[name], transfers.at(frequency)) if transfers else None
+        if not (sidebands and at_top(found)):
+            return band_power(isf.phase, effective(harmonic), harmonic)
+        offset = frequency if harmonic == 0 else bands[0][0]
+        fundamental = bands[1][0]
+        return sum(abs(sideband_coefficient(isf, tank, transfers, fundamental, offset, found, sign * harmonic)) ** 2
+                   for sign in ({1, -1} if harmonic else {1}))
+
+    shares = [power(harmonic) for harmonic in range(BANDS - 1)]
     top = effective(BANDS - 1)
     rest = circular_mean(isf.phase, np.abs(top) ** 2) - sum(band_power(isf.phase, top, harmonic) for harmonic in range(BANDS - 1))
     shares.append(rest)
@@ -313,9 +403,18 @@ def effective_dc(isf, tank, source, nodes=None):
     """
     found = branch(source, nodes) if nodes else None
     if found is not None:
-        return abs(fourier(isf.phase, isf.gamma_p * found[0] / tank.q_max_p + isf.gamma_n * found[1] / tank.q_max_n, 0))
+        return abs(fourier(isf.phase, effective_isf(isf, tank, source, nodes), 0))
     amplitude_p, amplitude_n = signed_amplitudes(source)
     return circular_mean(isf.phase, isf.gamma_p * amplitude_p / tank.q_max_p + isf.gamma_n * amplitude_n / tank.q_max_n)
+
+
+def flicker_dc(isf, tank, source, transfers, fundamental, frequency, sidebands=True):
+    """effective_dc of a flicker generator at the frequency, through top's sidebands when its branch is at top."""
+    nodes = transfers.at(frequency) if transfers else None
+    found = branch(source, nodes) if nodes else None
+    if sidebands and at_top(found):
+        return abs(sideband_coefficient(isf, tank, transfers, fundamental, frequency, found, 0))
+    return effective_dc(isf, tank, source, nodes)
 
 
 def dbc(value):
@@ -341,8 +440,11 @@ def _matched(isf, table):
         raise ModelInputError(f"the {'transfer' if isinstance(table, Transfers) else 'noise'} table is not held at the phases of the ISF table")
 
 
-def estimate(isf, tank, table, offset=1e6, device=lambda name: name, transfers=None):
-    """Phase noise at the offset, and the 1/f^3 corner."""
+def estimate(isf, tank, table, offset=1e6, device=lambda name: name, transfers=None, sidebands=True):
+    """Phase noise at the offset, and the 1/f^3 corner.
+
+    Without sidebands, generators at top take their frozen transfers, as the model did before.
+    """
     _matched(isf, table)
     if transfers is not None:
         _matched(isf, transfers)
@@ -351,7 +453,7 @@ def estimate(isf, tank, table, offset=1e6, device=lambda name: name, transfers=N
     bands = white_bands(table.white)
     per_source, by_band = {}, np.zeros(BANDS)
     for name in bands[1][1]:
-        per_source[name], shares = folded_white(isf, tank, bands, name, transfers)
+        per_source[name], shares = folded_white(isf, tank, bands, name, transfers, sidebands)
         by_band += shares
     white_sum = sum(per_source.values())
     if white_sum <= 0:
@@ -361,7 +463,8 @@ def estimate(isf, tank, table, offset=1e6, device=lambda name: name, transfers=N
         by_device[device(name)] = by_device.get(device(name), 0) + value / white_sum
 
     frequencies = sorted(table.flicker)
-    flicker_sum = [sum(effective_dc(isf, tank, source, transfers.at(frequency) if transfers else None) ** 2
+    fundamental = bands[1][0]
+    flicker_sum = [sum(flicker_dc(isf, tank, source, transfers, fundamental, frequency, sidebands) ** 2
                        for source in table.flicker[frequency].values()) for frequency in frequencies]
     at_offset, corner = _flicker_at(frequencies, flicker_sum, offset, white_sum)
     return Estimate(offset, white_sum / (2 * omega ** 2), at_offset / (2 * omega ** 2), corner, by_device, list(by_band / white_sum))

@@ -4,8 +4,8 @@ Each tone is injected alone into the core's transient, at f0 + df into tankp, at
 into the pair's sources (top) and at df into top, the path that flicker takes. The phase
 modulation at df is read from the tank's zero crossings against a run with the opposite tone,
 which cancels the simulator's own phase error and the tone's even-order effects, and compared
-with what the model predicts from its ISF and the frozen-phase transfer of that injection to
-the held tank nodes.
+with what the model predicts from its ISF and the transfers of that injection to the held
+tank nodes, frozen-phase at tankp and through top's sidebands at top, as for the noise.
 """
 import dataclasses
 import math
@@ -132,6 +132,10 @@ def coefficient(table, tank, transfer_p, transfer_n, harmonic):
     return phase_noise.fourier(table.phase, effective, -harmonic)
 
 
+def sideband_frequencies(fundamental, offset, order=phase_noise.ORDER):
+    return sorted({offset} | {side * fundamental + sign * offset for side in range(1, order + 1) for sign in (-1, 1)})
+
+
 def predicted_deviation(current, coefficient_value, offset):
     """Peak phase deviation (rad) of a tone of peak current I: I |c| / dw."""
     return current * abs(coefficient_value) / (2 * math.pi * offset)
@@ -172,13 +176,23 @@ def main():
     held = bench.held_levels(settled, table, 1 / wave.frequency)
     report["core_f_ghz"] = wave.frequency / 1e9
 
+    # top's transfers at every sideband that the model solves together
+    sidebands = phase_noise.Transfers(table.phase, {"top": bench.transfers(held, mode.top, sideband_frequencies(wave.frequency, offset),
+                                                                           "transfer_sidebands")})
+    phase_noise.write_transfers(folder / "transfers.csv", sidebands)
+
     stop = stop_time(offset)
     errors, swings = [], []
     for tone in (tone for tone in TONES if tone.name in chosen):
         node = "tankp" if tone.node == "tankp" else mode.top
         tone_frequency = tone.harmonic * wave.frequency + offset
-        transfer_p, transfer_n = bench.transfers(held, node, [tone_frequency], f"transfer_{tone.name}")[tone_frequency]
-        value = coefficient(table, tank, transfer_p, transfer_n, tone.harmonic)
+        if tone.node == "tankp":
+            transfer_p, transfer_n, _ = bench.transfers(held, node, [tone_frequency], f"transfer_{tone.name}")[tone_frequency]
+            value = frozen = coefficient(table, tank, transfer_p, transfer_n, tone.harmonic)
+        else:
+            value = phase_noise.sideband_row(table, tank, sidebands, wave.frequency, offset)[tone.harmonic]
+            transfer_p, transfer_n, _ = sidebands.at(tone_frequency)["top"]
+            frozen = coefficient(table, tank, transfer_p, transfer_n, tone.harmonic)
         current = scale * min(CAPS[tone.node], PHASE_TARGET * 2 * math.pi * offset / abs(value))
         predicted = predicted_deviation(current, value, offset)
         plus = bench.tone_run(node, current, tone_frequency, stop, f"tone_{tone.name}_plus")
@@ -187,6 +201,7 @@ def main():
         errors.append(error_db(measured, predicted))
         report[f"tone_{tone.name}_current_ua"] = current * 1e6
         report[f"tone_{tone.name}_model_mrad"] = predicted * 1e3
+        report[f"tone_{tone.name}_frozen_mrad"] = predicted_deviation(current, frozen, offset) * 1e3
         report[f"tone_{tone.name}_measured_mrad"] = measured * 1e3
         report[f"tone_{tone.name}_residual_mrad"] = residual * 1e3
         report[f"tone_{tone.name}_error_db"] = errors[-1]

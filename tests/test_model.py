@@ -160,6 +160,94 @@ def test_white_density_off_the_harmonics_fails(tmp_path):
         phase_noise.estimate(*load(folder), OFFSET)
 
 
+
+# Sidebands of the pairs' common source
+
+CARRIER = 2.4e9
+TONE = 20e6
+TOP_RESISTANCE = 50.0
+KAPPA = 0.2e-12  # F/V, the slope of a capacitance between top and tankp against tankp's voltage
+
+
+def lc_table():
+    theta = np.array(case.phases())
+    return phase_noise.IsfTable(theta, np.cos(theta) / 2, -np.cos(theta) / 2), phase_noise.Tank(4.2e-12, 4.2e-12, 0.36, 0.36)
+
+
+def top_transfers(phase, frequencies, transfer):
+    """Transfers of a current into top, {frequency: transfer(frequency)} with transfer giving (h_p, h_n, z_top)."""
+    return phase_noise.Transfers(phase, {"top": {frequency: transfer(frequency) for frequency in frequencies}})
+
+
+def moving_capacitance(phase, amplitude, transconductance=0.0):
+    """Top with resistance R, a capacitance kappa v_p from top to tankp, and a transconductance into both nodes."""
+    def transfer(frequency):
+        omega = 2 * math.pi * frequency
+        through = 1j * omega * KAPPA * amplitude * np.sin(phase) + transconductance
+        return through * TOP_RESISTANCE, np.full(len(phase), transconductance * TOP_RESISTANCE, complex), np.full(len(phase), TOP_RESISTANCE, complex)
+    return transfer
+
+
+def test_a_steady_voltage_on_top_moves_the_frequency_through_a_moving_capacitance():
+    """R I on top adds kappa R I to tankp's capacitance, so w0 moves by w0 kappa R I / (4 C) with C per node."""
+    from model import tones
+    table, tank = lc_table()
+    transfers = top_transfers(table.phase, tones.sideband_frequencies(CARRIER, TONE),
+                              moving_capacitance(table.phase, tank.amplitude_p))
+    slope = phase_noise.sideband_row(table, tank, transfers, CARRIER, TONE)[0]
+    expected = 2 * math.pi * CARRIER * KAPPA * TOP_RESISTANCE / (4 * tank.capacitance_p)
+    assert abs(slope) == pytest.approx(expected, rel=1e-6)
+    # Frozen transfers at the tone's frequency carry the capacitance's current at 20 MHz alone, and nothing of C' v.
+    transfer_p, transfer_n, _ = transfers.at(TONE)["top"]
+    assert abs(tones.coefficient(table, tank, transfer_p, transfer_n, 0)) < 1e-6 * expected
+
+
+def test_top_sees_its_mean_conductance_when_its_capacitance_shorts_the_sidebands():
+    """g = g0 (1 + a cos 2 theta), C large at 2 f0 and a memoryless path g_m into tankp: slope = dc g_m / (q (g0 + j dw C))."""
+    from model import tones
+    theta = np.array(case.phases())
+    dc, conductance, depth, capacitance, transconductance = 0.05, 0.02, 0.5, 20e-12, 0.01
+    table = phase_noise.IsfTable(theta, np.full(len(theta), dc), np.zeros(len(theta)))
+    tank = phase_noise.Tank(4.2e-12, 4.2e-12, 0.36, 0.36)
+
+    def transfer(frequency):
+        impedance = 1 / (conductance * (1 + depth * np.cos(2 * theta)) + 2j * math.pi * frequency * capacitance)
+        return transconductance * impedance, np.zeros(len(theta), complex), impedance
+
+    transfers = top_transfers(theta, tones.sideband_frequencies(CARRIER, TONE), transfer)
+    slope = phase_noise.sideband_row(table, tank, transfers, CARRIER, TONE)[0]
+    expected = dc * transconductance / (tank.q_max_p * (conductance + 2j * math.pi * TONE * capacitance))
+    assert slope == pytest.approx(expected, rel=0.01)
+    # the frozen transfers average the impedance instead, 1/sqrt(1 - a^2) higher
+    transfer_p, transfer_n, _ = transfers.at(TONE)["top"]
+    frozen = tones.coefficient(table, tank, transfer_p, transfer_n, 0)
+    assert abs(frozen) > 1.1 * abs(expected)
+
+
+def test_flicker_at_top_takes_the_moving_capacitance():
+    """The tail's flicker through kappa: L = (w0 kappa R / 4 C)^2 S(df) / (2 dw^2), next to a tank generator's closed form."""
+    table, tank = lc_table()
+    phase = table.phase
+    transfer = moving_capacitance(phase, tank.amplitude_p, transconductance=0.004)
+    transfers = top_transfers(phase, (*case.FLICKER_FREQUENCIES, CARRIER, 2 * CARRIER, 3 * CARRIER), transfer)
+    zeros = np.zeros(len(phase))
+
+    def at_top(frequency, density):
+        transfer_p, transfer_n, _ = transfer(frequency)
+        return noise.Source(np.abs(transfer_p) ** 2 * density, np.abs(transfer_n) ** 2 * density, np.abs(transfer_p + transfer_n) ** 2 * density)
+
+    differential = noise.Source(np.full(len(phase), case.SINE_DIFFERENTIAL), np.full(len(phase), case.SINE_DIFFERENTIAL), zeros.copy())
+    white = {CARRIER: {"onoise_differential_thermal": differential}}
+    flicker = {frequency: {"onoise.m.tail.msky130_fd_pr__pfet_01v8.1overf": at_top(frequency, case.SINE_FLICKER / frequency)}
+               for frequency in case.FLICKER_FREQUENCIES}
+    result = phase_noise.estimate(table, tank, noise.NoiseTable(phase, white, flicker), OFFSET, transfers=transfers)
+    slope = 2 * math.pi * CARRIER * KAPPA * TOP_RESISTANCE / (4 * tank.capacitance_p)
+    assert result.flicker == pytest.approx(slope ** 2 * case.SINE_FLICKER / OFFSET / (2 * OMEGA ** 2), rel=1e-3)
+    assert result.white == pytest.approx(2 * 0.5 ** 2 * case.SINE_DIFFERENTIAL / tank.q_max_p ** 2 / (2 * OMEGA ** 2), rel=1e-3)
+    frozen = phase_noise.estimate(table, tank, noise.NoiseTable(phase, white, flicker), OFFSET, transfers=transfers, sidebands=False)
+    assert frozen.flicker < 1e-6 * result.flicker
+
+
 # Linear LC tank, its ISF read from charge-pulse waveforms
 
 def lc_waveform(train, charge, time):

@@ -25,6 +25,9 @@ SECOND = 0.12
 SECOND_COMMON = 3.0e-22  # white at 2 f0 alone, into both nodes alike, A^2/Hz
 SECOND_DIFFERENTIAL = 5.0e-22  # white at 2 f0 alone, into tankp and out of tankn
 
+# top's impedance in the rotating case, the same at every phase and frequency
+TOP_RESISTANCE = 40.0
+
 # linear LC tank with its parallel loss alone, differential
 TANK_CAPACITANCE = 4.3e-12
 TANK_AMPLITUDE = 0.68
@@ -62,6 +65,7 @@ def noise_rows(sources):
 
 
 NOISE_HEADER = ("point", "phase_rad", "generator", "kind", "frequency_hz", "p", "n", "sum")
+TRANSFER_HEADER = ("point", "phase_rad", "node", "frequency_hz", "real_p", "imag_p", "real_n", "imag_n", "real_top", "imag_top")
 
 
 def sine():
@@ -138,8 +142,9 @@ def rotating():
     for frequency in (*FLICKER_FREQUENCIES, *BANDS[1:]):
         for point, theta in enumerate(phases()):
             turn = complex(math.cos(2 * theta), math.sin(2 * theta)) / 2
-            rows.append((point, number(theta), "top", number(frequency), *(number(value) for value in (turn.real, turn.imag) * 2)))
-    write(folder / "transfers.csv", ("point", "phase_rad", "node", "frequency_hz", "real_p", "imag_p", "real_n", "imag_n"), rows)
+            rows.append((point, number(theta), "top", number(frequency), *(number(value) for value in (turn.real, turn.imag) * 2),
+                         number(TOP_RESISTANCE), "0"))
+    write(folder / "transfers.csv", TRANSFER_HEADER, rows)
 
 
 def lc_tank():

@@ -304,4 +304,11 @@ With the first C_t (21.8 pF, see "C_t that made the VCO squeg"), `model_filter` 
 
 ### Harmonics of a transfer that turns with the phase
 
-The first cut of the harmonic folding built each generator's effective ISF from its three `.noise` powers, with the transfer to tankp taken real at every phase. For the current into the pairs' common source, whose transfers to the held tank turn by tens of degrees over the cycle at 2 f0, that gave a second-harmonic coefficient 6 times too small on the extracted core (3.3 mrad against 20.0 mrad from the complex `.ac` transfers for the same 2 f0 tone, and 17.7 mrad in the transient). The model now takes the complex transfers of the branch that each generator sits in (see `doc/model.md`). The tone check still finds the held transfers from the common source 1.1 dB high at 2 f0 and, on the extracted core, 7.8 dB low at 20 MHz (8.0 dB at 5 MHz), where the model's path nearly cancels. With the filter the 2 f0 tone agrees within 0.3 dB and the 20 MHz tone reads 5.1 dB below the model. Held phases 4 times denser changed the prediction by less than 0.05 dB. The low-frequency miss is most likely the pairs' capacitance moving with the common source's voltage (−142 MHz/V in the model's C-V at tt), a path that the tank's ISF cannot show. Both are open, and `model_tone_error_db` and `filter_model_tone_error_db` miss.
+The first cut of the harmonic folding built each generator's effective ISF from its three `.noise` powers, with the transfer to tankp taken real at every phase. For the current into the pairs' common source, whose transfers to the held tank turn by tens of degrees over the cycle at 2 f0, that gave a second-harmonic coefficient 6 times too small on the extracted core (3.3 mrad against 20.0 mrad from the complex `.ac` transfers for the same 2 f0 tone, and 17.7 mrad in the transient). The model now takes the complex transfers of the branch that each generator sits in (see `doc/model.md`). The tone check still finds the held transfers from the common source 1.1 dB high at 2 f0 and, on the extracted core, 7.8 dB low at 20 MHz (8.0 dB at 5 MHz), where the model's path nearly cancels. With the filter the 2 f0 tone agrees within 0.3 dB and the 20 MHz tone reads 5.1 dB below the model. Held phases 4 times denser changed the prediction by less than 0.05 dB. The low-frequency miss looked like the pairs' capacitance moving with the common source's voltage (−142 MHz/V in the model's C-V at tt). See the next note.
+
+### Tones into the common source read through frozen transfers
+
+Adding the common source's direct path to the model made the 20 MHz tone worse, not better. With K_top from the C-V at top ±20 mV (−142.5 MHz/V at tt, −150.1 MHz/V with the filter) and top's voltage from the held `.ac` at 20 MHz, the term 2π K_top z_top came out 9 times the tank's path and in the same direction, and the tone read −11.6 dB without the filter and −32.4 dB with it. Two things were wrong. Top's capacitance holds its voltage over a cycle, so a steady current sees the pairs' mean conductance (53 Ω at tt), while the mean of the frozen impedances (102 Ω) is dominated by the phases where both pairs nearly turn off (up to 330 Ω). And the direct path is already part of the tank's currents: a steady voltage on top changes the charge that the pairs' capacitance puts on each tank node at every phase, which flows as d(C v)/dt. The frozen `.ac` at 20 MHz keeps only the 20 MHz part of that current and drops C′v, so the path looked missing. Adding K_top on top of it would count it twice.
+
+The model now solves top's sidebands together (`sideband_row` in `model/phase_noise.py`). The harmonics of the held admittance of top and of its transfers to the tank are read at the output's frequency, which keeps d(C v)/dt. Tones and noise at top both go through it. On the extracted core at tt the three tones now agree within 0.73 dB without the filter (−0.14, −0.16 and +0.73 dB), so the 2 f0 tone's 1.1 dB was the same cause. With the filter the 2 f0 tone reads +0.57 dB and the 20 MHz tone still misses by 6.6 dB. There the path nearly cancels (the response is a tenth of the mode's without the filter), and at the 200 µA cap the tone is no longer linear: aimed at 20 mrad with 31 µA, the first run read 1.9e9 rad/s per ampere, against 4.1e9 at 200 µA. That miss is open.
+

@@ -2,7 +2,7 @@
 
 The model bench (`model` in `signoff/dalo.toml`, run as `python3 -m model.bench`) makes its own simulations at each corner and turns them into the tank frequency, the phase noise at 1 MHz and the 1/f^3 corner. Nothing is read from another bench. Phase noise is an estimate from `.noise` densities with the tank held at points along one cycle, because ngspice has no periodic noise analysis, and the bench prints that caveat with its figures. The same command with `--filter` (bench `model_filter`) runs the VCO with the tail filter, `dalo_vco_filter`.
 
-A second command, `python3 -m model.tones` (benches `tones` and `tones_filter`), checks the frozen-phase part of the estimate against the circuit with small current tones injected into the core's transient.
+A second command, `python3 -m model.tones` (benches `tones` and `tones_filter`), checks the estimate's transfers against the circuit with small current tones injected into the core's transient.
 
 ## Simulations
 
@@ -14,7 +14,7 @@ Every deck includes the corner's header and the bench's netlist, in which the co
 | `benches/model_cv.sp` | the same, and the core circuit for q_max | C(V) of each node from a 1 V differential drive at the tank frequency, with tankp at V, tankn at 2 V_cm − V and the pairs' common source at the tail's mean, 49 points |
 | `benches/model_isf.sp` | `benches/core_code3.sp`: core, inductor, bias, buffers and peak detector, no prescaler | A settled 20 ns run, then two runs of 281 ns at 1 ps with pulses of +1 % and −1 % of q_max, alternating between tankp and tankn, 16 phases at each |
 | `benches/model_noise.sp` | the core circuit | At each ISF phase, the tank held by ideal sources and the tail's drain held for DC through 1 H. `.noise` of the current into tankp, into tankn and of their sum at 10 kHz, 100 kHz, 1 MHz, f0, 2 f0 and 3 f0 |
-| `benches/model_transfer.sp` | the core circuit, held as for `.noise` | `.ac` transfer of a current into the pairs' common source (and with the filter also the tail's drain) to both held tank nodes at each ISF phase, at the noise deck's six frequencies, and for the tone bench at each tone's frequency |
+| `benches/model_transfer.sp` | the core circuit, held as for `.noise` | `.ac` transfer of a current into the pairs' common source (and with the filter also the tail's drain) to both held tank nodes, and the voltage it leaves on the common source, at each ISF phase, at the noise deck's six frequencies, and for the tone bench at 20 MHz and at n f0 ± 20 MHz up to 3 f0 |
 | `benches/model_tone.sp` | the core circuit | Tone bench: 126 ns at a 2 ps step with one current tone from 20 ns |
 
 The whole VCO also runs at the ends of the supply sweep (1.6 and 1.98 V, vtune at half the supply) and of the tuning sweep (0 V and vdd). The model gives every point of both sweeps from the C-V at that point, keeping the main point's waveform.
@@ -38,6 +38,8 @@ where S_k is the white density near k f0 (S_0 at the 1 MHz offset), G is built f
 
 The harmonics of G depend on how the phase of each transfer turns over the cycle, and `.noise` gives only |h_p|², |h_n|² and |h_p + h_n|². The transfers of a unit current into the tank nodes are known (1 and 0), and `model_transfer.sp` gives those of a current into the pairs' common source. A generator in a branch between two of these nodes or ground (a drain current of either pair or of the tail, the inductor's loss, the bias filter's resistor through the tail's gate) injects h_a − h_b. The model finds the branch whose three powers have the same ratios as the generator's densities at every phase, within 2 %, and takes its complex transfers scaled by the density. Every other generator (body resistors, gate noise, the bank) gets a complex G built from its three powers with h_p real and h_n leading it, and each band above DC then takes the power of both coefficients, at +k and −k. Both ways |G|² is exact, and the branch decides only how it divides among the harmonics. For the current into the pairs' source at 2 f0 this matters: on the extracted core the branch gives 6 times the coefficient that the three powers alone would (see the tone check). The bench prints the estimate without the branches too (`pn_without_branches_1mhz_dbc`).
 
+The pairs' common source (top) holds its voltage over a cycle, because its capacitance is close to a short at 2 f0, while the pairs' capacitances move with the phase. Transfers frozen at each phase see neither, so a generator whose branch ends at top (or, with the filter, at the tail's drain) is taken through top's sidebands. A current into top at n f0 + Δf, for |n| up to 3, leaves voltages V_n on top at every sideband, solved together from Y V = I, where Y[m, n] is the harmonic m − n of top's held admittance 1/z_top. The currents into the held tank nodes are A V, with A[m, n] the harmonic m − n of h/z_top, and the ISF weighs the tank's sideband m with its harmonic at −m. Y and A are read at the output's frequency m f0 + Δf. A capacitance that moves with the phase passes d(C v)/dt, and its C′v part is how a steady voltage on top shifts the frequency (the pairs' capacitance follows top, by −142 MHz/V in the C-V at tt). Transfers read at the input's frequency drop that part, so at 20 MHz they see almost none of it. A current into the tail's drain reaches top in the ratio of the voltage it leaves there to top's own z_top. The generator's density moves with the phase, so its sideband n carries the harmonic n − k of √S. With a memoryless top this gives back the frozen G exactly. It applies to the bands near DC, f0 and 2 f0 and to flicker, and the ISF's power above 2 f0 keeps the frozen transfers. The bench also prints the estimate with frozen transfers at top (`pn_frozen_top_1mhz_dbc`, `corner_frozen_top_1f3_khz`).
+
 A generator without density in a band (the bias filter's resistor at f0) contributes nothing there, and a table with white densities at f0 alone reduces to the unfolded model, which the bench also prints (`pn_unfolded_1mhz_dbc`, `corner_unfolded_1f3_khz`).
 
 The 1/f^3 region is L = Σ |⟨G a⟩|² / (2 Δω²), that is c_0²/4 of each flicker generator over 2 Δω², with its branch's transfers at that frequency or else its signed amplitude a at the offset. The corner is where the two regions meet, with the flicker term interpolated on log scales between its three frequencies.
@@ -57,7 +59,7 @@ The settled run must show a steady swing before the pulses. If the swing of sing
 | `isf.csv` | phase_rad, gamma_p, gamma_n |
 | `tank.csv` | node, capacitance_f, amplitude_v |
 | `noise.csv` | point, phase_rad, generator, kind, frequency_hz, p, n, sum (one-sided, A²/Hz). White generators at 1 MHz, f0, 2 f0 and 3 f0, flicker generators at 10 kHz, 100 kHz and 1 MHz |
-| `transfers.csv` | point, phase_rad, node, frequency_hz, real_p, imag_p, real_n, imag_n (the current into each held node per ampere into the named node) |
+| `transfers.csv` | point, phase_rad, node, frequency_hz, real_p, imag_p, real_n, imag_n, real_top, imag_top (the current into each held node and the voltage on the pairs' common source, per ampere into the named node, `top` or `tail`) |
 | `frequency_sweep.csv` | sweep, vdd_v, vtune_v, model_ghz, transient_ghz (blank where the transistors did not run) |
 
 ## Results
@@ -84,11 +86,28 @@ At ss_cold the folded estimate is 0.9 dB above the unfolded one, at ff_hot 4.5 d
 
 With the tail filter the folded estimate is 0.2 dB below the unfolded one at tt. The tail's own noise, which folds only from 2 f0, falls from 2.7 % of the 1/f^2 region to 0.4 %, and L_t's series resistance adds 2.3 %. The filter mode still comes out 0.5 dB worse than the mode without it, because its swing is lower (0.333 V a node against 0.360 V, see the design notes on the filter).
 
+### With the sideband transfers at top
+
+The table above predates the sideband transfers. At tt they were re-run (`signoff sim signoff/dalo.toml model --corner tt` and `model_filter`), with the tail filter's C_t at three MIM units and the bias filter's resistor at 100 kΩ. The frozen figures come from the same runs. The other corners have not been re-run.
+
+| Figure | tt | tt, filter |
+|---|---|---|
+| pn_1mhz_dbc (dBc/Hz) | −122.9 | −122.9 |
+| pn_frozen_top_1mhz_dbc (dBc/Hz) | −123.1 | −122.6 |
+| pn_flicker_1mhz_dbc (dBc/Hz) | −146.2 | −146.4 |
+| corner_1f3_khz (kHz) | 16.6 | 7.4 |
+| corner_frozen_top_1f3_khz (kHz) | 6.3 | 2.5 |
+| white_share_dc, _f0, _2f0, _3f0 | 0.04, 0.62, 0.28, 0.06 | 0.01, 0.69, 0.23, 0.06 |
+| freq_error_pct (%) | 0.26 | 0.76 |
+| CPU time (s) | 179 | 175 |
+
+The sidebands raise the tail's low-frequency path through top, which the 20 MHz tone confirms without the filter, so the 1/f^3 corner rises 2.6 to 2.9 times and the flicker term at 1 MHz by 6 to 10 dB. The 1/f^2 region moves by 0.2 dB without the filter and by 0.3 dB with it.
+
 Before the core was split, the README gave −123.2 dBc/Hz and 8.5 kHz at tt on the extracted core with the unfolded model. The figures above are from the new layout.
 
 ## Tone check
 
-The frozen-phase decks hold the tank at each phase, so a node with memory between the tank and a generator (the pairs' sources, `top`, and with the filter the L_t resonance there) is seen through transfers that the running oscillator may not have. The tone bench (`tones`, and `tones_filter` with the filter) checks those transfers against the circuit. It runs the core's settled transient, the C-V and the pulsed ISF runs exactly as the model bench does, holds the tank at the same phases and takes the `.ac` transfer of a current into the node to both held tank nodes. Then it runs the core twice for each of these tones, for 126 ns at a 2 ps step, with the tone starting at 20 ns and with its sign reversed in the second run:
+The frozen-phase decks hold the tank at each phase, so a node with memory between the tank and a generator (the pairs' sources, `top`, and with the filter the L_t resonance there) is seen through transfers that the running oscillator may not have. The tone bench (`tones`, and `tones_filter` with the filter) checks those transfers against the circuit. It runs the core's settled transient, the C-V and the pulsed ISF runs exactly as the model bench does, holds the tank at the same phases and takes the `.ac` transfer of a current into the node to both held tank nodes and to top's voltage, at top at every sideband up to 3 f0 ± 20 MHz. Then it runs the core twice for each of these tones, for 126 ns at a 2 ps step, with the tone starting at 20 ns and with its sign reversed in the second run:
 
 | Tone | Node | Path it stands for |
 |---|---|---|
@@ -96,39 +115,34 @@ The frozen-phase decks hold the tank at each phase, so a node with memory betwee
 | 2 f0 + 20 MHz | top | the tail's and the pairs' noise near 2 f0 |
 | 20 MHz | top | flicker and low-frequency noise of the tail current |
 
-The phase modulation is read from every zero crossing of tankp − tankn between 26 and 126 ns (two periods of the offset), against the nearest crossing of the run with the reversed tone. Half that difference is the part of the response that follows the tone's sign, so the integration error, common to both runs, cancels, and so do the tone's even-order effects (a shift of the frequency and a term at twice the offset), which a run without a tone would leave in. A constant, a slope and a sine and cosine at the offset are fitted, and the sine's amplitude is the measured peak deviation. The model predicts I |⟨G(θ) e^(jkθ)⟩| / Δω for a tone of peak current I at k f0 + Δω, with G built from the ISF and the complex transfers. The bench aims each tone at 20 mrad of predicted deviation, at most 50 µA into tankp and 200 µA into top, and prints the current, both deviations, their difference in dB, the fit's residual and the difference of the tank's swing between the two runs. `tone_error_db`, the largest difference of the three, is held to 1 dB at tt by `model_tone_error_db` and `filter_model_tone_error_db`.
+The phase modulation is read from every zero crossing of tankp − tankn between 26 and 126 ns (two periods of the offset), against the nearest crossing of the run with the reversed tone. Half that difference is the part of the response that follows the tone's sign, so the integration error, common to both runs, cancels, and so do the tone's even-order effects (a shift of the frequency and a term at twice the offset), which a run without a tone would leave in. A constant, a slope and a sine and cosine at the offset are fitted, and the sine's amplitude is the measured peak deviation. The model predicts I |c| / Δω for a tone of peak current I at k f0 + Δω, with c = ⟨G(θ) e^(jkθ)⟩ at tankp and c from top's sidebands at top. The bench aims each tone at 20 mrad of predicted deviation, at most 50 µA into tankp and 200 µA into top, and prints the current, both deviations, their difference in dB, the fit's residual and the difference of the tank's swing between the two runs. `tone_error_db`, the largest difference of the three, is held to 1 dB at tt by `model_tone_error_db` and `filter_model_tone_error_db`.
 
-Results at tt from `signoff sim signoff/dalo.toml tones --corner tt` and `tones_filter`, with the core extracted, and from the schematic copy of the configuration. The schematic rows were made by the first version of the bench, which read each tone against a run without a tone. On the extracted core that version gave the same differences within 0.02 dB, with a residual up to 12 times larger for the 20 MHz tone.
+The prediction at top comes from top's sidebands, exactly as for the noise of a generator there, and the bench also prints the frozen prediction (`tone_NAME_frozen_mrad`). Results at tt from `signoff sim signoff/dalo.toml tones --corner tt` and `tones_filter`, with the core extracted, C_t at three MIM units and the bias filter's resistor still at 25 kΩ:
 
-| Tone | Circuit | Current (µA) | Model (mrad) | Circuit (mrad) | Difference (dB) | Fit residual (mrad) |
-|---|---|---|---|---|---|---|
-| f0 + 20 MHz | extracted | 15.1 | 20.0 | 19.67 | −0.14 | 0.16 |
-| 2 f0 + 20 MHz | extracted | 63.6 | 20.0 | 17.66 | −1.08 | 0.21 |
-| 20 MHz | extracted | 200 (cap) | 16.7 | 41.1 | +7.81 | 0.42 |
-| f0 + 20 MHz | extracted, filter | 13.5 | 20.0 | 19.69 | −0.14 | 0.29 |
-| 2 f0 + 20 MHz | extracted, filter | 18.8 | 20.0 | 19.32 | −0.30 | 0.51 |
-| 20 MHz | extracted, filter | 200 (cap) | 11.7 | 6.48 | −5.10 | 0.64 |
-| f0 + 20 MHz | schematic | 14.1 | 20.0 | 19.58 | −0.18 | 0.14 |
-| 2 f0 + 20 MHz | schematic | 39.9 | 20.0 | 16.39 | −1.73 | 0.15 |
-| 20 MHz | schematic | 41.9 | 20.0 | 22.86 | +1.16 | 0.37 |
+| Tone | Mode | Current (µA) | Model (mrad) | Frozen (mrad) | Circuit (mrad) | Difference (dB) | Fit residual (mrad) |
+|---|---|---|---|---|---|---|---|
+| f0 + 20 MHz | without filter | 15.1 | 20.0 | 20.0 | 19.67 | −0.14 | 0.16 |
+| 2 f0 + 20 MHz | without filter | 70.6 | 20.0 | 22.2 | 19.62 | −0.16 | 0.23 |
+| 20 MHz | without filter | 103.3 | 20.0 | 8.6 | 21.75 | +0.73 | 0.20 |
+| f0 + 20 MHz | filter | 13.5 | 20.0 | 20.0 | 19.69 | −0.14 | 0.29 |
+| 2 f0 + 20 MHz | filter | 20.8 | 20.0 | 22.1 | 21.36 | +0.57 | 0.55 |
+| 20 MHz | filter | 200 (cap) | 13.9 | 11.7 | 6.48 | −6.63 | 0.64 |
 
-The same runs with half the current (`python3 -m model.tones --scale=0.5`, through a copy of the configuration outside CI, first version of the bench) give the same differences, so every tone is in its linear range and well above the error that the reference leaves. At half current the fit's residual is 0.06 to 0.12 mrad against a 10 mrad sideband, and the swing moves by less than 0.01 % (0.07 % for the capped 20 MHz tone).
+`tone_error_db` is 0.73 dB without the filter, so `model_tone_error_db` is met at tt, and 6.63 dB with it, so `filter_model_tone_error_db` misses.
 
-| Tone | Extracted, full | Extracted, half | Schematic, full | Schematic, half |
-|---|---|---|---|---|
-| f0 + 20 MHz (dB) | −0.15 | −0.15 | −0.18 | −0.19 |
-| 2 f0 + 20 MHz (dB) | −1.08 | −1.08 | −1.73 | −1.73 |
-| 20 MHz (dB) | +7.83 | +8.02 | +1.16 | +1.14 |
+The check took three attempts. The first predictions used the frozen transfers at the tone's frequency, with the complex transfers of the branch (built from the three `.noise` powers alone, the 2 f0 prediction would have been 3.3 mrad instead of 20.0). They read −0.14, −1.08 and +7.81 dB without the filter and −0.14, −0.30 and −5.10 dB with it. Reading each tone against its reversed twin and a tone at 5 MHz (+8.0 and −8.3 dB) showed that neither the simulator's error nor the envelope's lag explained the 20 MHz tone. Half the current gave the same differences within 0.2 dB, and denser held phases (64 instead of 16) moved the predictions by less than 0.05 dB.
 
-The predictions use the same complex transfers that the noise model gives every generator it places in a branch at top (the tail and the PMOS pair's drain currents). Built from the three `.noise` powers alone, as the first cut of the folding did, the 2 f0 prediction on the extracted core would be 3.3 mrad instead of 20.0. The tone at the tank agrees within 0.2 dB in both modes, so the ISF and q_max are right. With the filter the 2 f0 tone into top agrees within 0.3 dB as well, so the frozen-phase transfers describe L_t's resonance on top well enough. Without the filter the model overstates the 2 f0 path by 1.1 dB (1.7 dB on the schematic core). A denser set of held phases (64 instead of 16, with Γ interpolated) moved the schematic's predictions by less than 0.05 dB, so the sampling is not the cause. The pairs' sources swing with the tank, and their capacitance against the pairs' conductance gives a time constant of about a quarter of a 2 f0 period, which the held transfers ignore. The 20 MHz tone into top misses by 7.8 dB without the filter and 5.1 dB with it, in opposite directions. The model's path nearly cancels there (G's DC term is 0.016 and 0.011 in units of 1/q_max, and the bench reached its 200 µA cap), so a small absolute error becomes a large one in dB. It is not the envelope's lag at 20 MHz: at 5 MHz (`--offset=5e6 --tones=dc`, run outside CI) the differences are +8.0 and −8.3 dB. A likely part of it is a path that the ISF of the tank nodes does not contain. The pairs' capacitance depends on the common source's voltage (the C-V with top held 20 mV higher moves the model frequency by −142 MHz/V at tt), so a low-frequency current into top also modulates the frequency directly. With top's impedance from the held `.ac` (about 50 Ω from the mean admittance) that path gives a deviation of the same order as the measured one, but not a match. This is the path of the tail's flicker and of the bias resistor's noise, so the 1/f^3 corner and the band near DC carry that uncertainty, and without the filter the model likely understates both. `model_tone_error_db` and `filter_model_tone_error_db` therefore miss at tt in this state.
+The third attempt added the direct path of the common source's voltage to G's DC term, 2π K_top z_top, with K_top from the C-V at top ±20 mV (−142.5 MHz/V at tt, −150.1 MHz/V with the filter) and z_top from the held `.ac` at 20 MHz. It came out about 9 times the tank's path and in the same direction, and the 20 MHz tone read −11.6 dB without the filter and −32.4 dB with it (from runs with that term, aimed at 20 mrad with 24.7 and 31.3 µA). The mean of the frozen impedances (102 Ω) is dominated by the phases where both pairs nearly turn off (up to 330 Ω), while top's capacitance holds it near the mean conductance (53 Ω). And the path is already in the tank's currents once the moving capacitance passes d(C v)/dt, so the term counted it twice. The sideband transfers in the equations above replaced it, and they also removed the 2 f0 tone's −1.1 dB, which the frozen transfers at the input's frequency had caused as well.
 
-The tone bench takes 395 CPU-seconds at tt with the extracted core in each mode (the ISF runs are about 160 s of that), and its limit is 15 minutes.
+With the filter the 20 MHz path nearly cancels. Its response is about a tenth of the mode's without the filter, and at the 200 µA cap it is no longer linear: the run aimed at 20 mrad with 31.3 µA read 1.9e9 rad/s per ampere, against 4.1e9 at 200 µA, while the sideband model gives 8.7e9. The difference is most likely the envelope's loop through C_t (see "C_t that made the VCO squeg" in the design notes), which the held tank cuts, and it is open. The filter's C_t is being changed, so the filter-mode figures may move with it.
+
+The tone bench takes about 270 CPU-seconds at tt with the extracted core in each mode (269 s and 270 s for the runs above), and its limit is 15 minutes.
 
 ## Limits of the estimate
 
 - The density near DC is read at the 1 MHz offset and kept at every offset. The bias filter's resistor is filtered above about 130 kHz, so at lower offsets its share of the white term grows.
 - A generator that sits in no branch between the tank, the pairs' source and ground has no phase for its transfers, so its harmonics above DC take the power of both sidebands.
-- Transfers are frozen at each phase. The tone check shows what that costs for the node between the pairs.
+- Transfers are frozen at each phase, except through top's sidebands, which count up to 3 f0 and take top's frequency sensitivity from the held admittances alone. The tone check shows what is left.
 - A flicker generator outside the branches is taken to keep the sign of its path to the node that takes most of its power, over the cycle.
 - The model's sweep points keep the main point's V_cm, amplitude and tail voltage, so the error at the sweep ends shows what that costs.
 - The bench expects a settled oscillation by 20 ns and a tank close to the design's. On scratch copies run at ff_hot (`signoff sim signoff/dalo.toml model --corner ff_hot`) it stopped on its own checks for two slips: with the inductor's series resistance at 7.6 Ω (Q of 4) because the tankn pulses no longer landed at the phases of the tankp pulses, and with the bias diode four times wider (a quarter of the tail current) because a crossing moved by more than T/8 between the two pulsed runs. Such a design gives no figure rather than a wrong one. With the diode a quarter of its width (four times the tail current) the bench runs through, and the frequency misses the transistors by 2.7 % at ff_hot and 1.6 % at tt, which the planted fault `bias_diode_per_finger_width` uses.
