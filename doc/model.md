@@ -17,7 +17,7 @@ Every deck includes the corner's header and the bench's netlist, in which the co
 | `benches/model_transfer.sp` | the core circuit, held as for `.noise` | `.ac` transfer of a current into the pairs' common source (and with the filter also the tail's drain) to both held tank nodes, and the voltage it leaves on the common source, at each ISF phase, at the noise deck's six frequencies, and for the tone bench at 20 MHz and at n f0 ± 20 MHz up to 3 f0 |
 | `benches/model_tone.sp` | the core circuit | Tone bench: 126 ns at a 2 ps step with one current tone from 20 ns |
 
-The whole VCO also runs at the ends of the supply sweep (1.6 and 1.98 V, vtune at half the supply) and of the tuning sweep (0 V and vdd). The model gives every point of both sweeps from the C-V at that point, keeping the main point's waveform.
+Supply pushing is a datasheet run outside CI (`model/pushing.py`, `make datasheet-runs`). It holds vtune at 1.1, 1.25 and 1.4 V, the tuning window's ends and centre, runs the whole VCO at 1.6, 1.8 and 1.98 V and gives the model's frequency at each supply from the C-V there, keeping the waveform at the corner's own supply. It writes `pushing.csv` (vtune_v, vdd_v, model_ghz, transient_ghz, swing_vpp).
 
 ## Equations
 
@@ -60,7 +60,6 @@ The settled run must show a steady swing before the pulses. If the swing of sing
 | `tank.csv` | node, capacitance_f, amplitude_v |
 | `noise.csv` | point, phase_rad, generator, kind, frequency_hz, p, n, sum (one-sided, A²/Hz). White generators at 1 MHz, f0, 2 f0 and 3 f0, flicker generators at 10 kHz, 100 kHz and 1 MHz |
 | `transfers.csv` | point, phase_rad, node, frequency_hz, real_p, imag_p, real_n, imag_n, real_top, imag_top (the current into each held node and the voltage on the pairs' common source, per ampere into the named node, `top` or `tail`) |
-| `frequency_sweep.csv` | sweep, vdd_v, vtune_v, model_ghz, transient_ghz (blank where the transistors did not run) |
 
 ## Results
 
@@ -144,5 +143,5 @@ The tone bench takes about 270 CPU-seconds at tt with the extracted core in each
 - A generator that sits in no branch between the tank, the pairs' source and ground has no phase for its transfers, so its harmonics above DC take the power of both sidebands.
 - Transfers are frozen at each phase, except through top's sidebands, which count up to 3 f0 and take top's frequency sensitivity from the held admittances alone. The tone check shows what is left.
 - A flicker generator outside the branches is taken to keep the sign of its path to the node that takes most of its power, over the cycle.
-- The model's sweep points keep the main point's V_cm, amplitude and tail voltage, so the error at the sweep ends shows what that costs.
+- The pushing run's points keep the waveform of the corner's own supply, so its error at the supply ends shows what that costs (0.03 to 0.37 %, `make datasheet-runs`, extracted core).
 - The bench expects a settled oscillation by 20 ns and a tank close to the design's. On scratch copies run at ff_hot (`signoff sim signoff/dalo.toml model --corner ff_hot`) it stopped on its own checks for two slips: with the inductor's series resistance at 7.6 Ω (Q of 4) because the tankn pulses no longer landed at the phases of the tankp pulses, and with the bias diode four times wider (a quarter of the tail current) because a crossing moved by more than T/8 between the two pulsed runs. Such a design gives no figure rather than a wrong one. With the diode a quarter of its width (four times the tail current) the bench runs through, and the frequency misses the transistors by 2.7 % at ff_hot and 1.6 % at tt, which the planted fault `bias_diode_per_finger_width` uses.
