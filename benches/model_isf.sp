@@ -2,6 +2,8 @@
 .include "${SIGNOFF_HEADER}"
 .include "${SIGNOFF_NETLIST}"
 .include "${ROOT}/benches/${CORE}"
+* the corner's parameters and those set with --at, after the stimulus's defaults
+.include "${PARAMETERS}"
 
 * Pulses of 3 ps of charge time, 1 ps edges. Each tankn pulse follows a tankp pulse by a
 * whole number of periods, so both nodes see the same phases, and each pair moves on by a

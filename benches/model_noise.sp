@@ -2,6 +2,8 @@
 .include "${SIGNOFF_HEADER}"
 .include "${SIGNOFF_NETLIST}"
 .include "${ROOT}/benches/${CORE}"
+* the corner's parameters and those set with --at, after the stimulus's defaults
+.include "${PARAMETERS}"
 
 * Ideal sources hold the tank nodes, so each generator's noise reaches them as a short-circuit current.
 vholdp tankp 0 dc 0.5 ac 1

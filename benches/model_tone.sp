@@ -2,6 +2,8 @@
 .include "${SIGNOFF_HEADER}"
 .include "${SIGNOFF_NETLIST}"
 .include "${ROOT}/benches/${CORE}"
+* the corner's parameters and those set with --at, after the stimulus's defaults
+.include "${PARAMETERS}"
 
 * The run with the opposite tone meets the same breakpoints.
 itone 0 ${NODE} dc 0 sin(0 ${CURRENT} ${FREQUENCY} ${START})

@@ -2,6 +2,8 @@
 .include "${SIGNOFF_HEADER}"
 .include "${SIGNOFF_NETLIST}"
 .include "${ROOT}/benches/${CORE}"
+* the corner's parameters and those set with --at, after the stimulus's defaults
+.include "${PARAMETERS}"
 
 * the tank and the tail's drain held as in the noise deck
 vholdp tankp 0 dc 0.5

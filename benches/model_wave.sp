@@ -2,6 +2,8 @@
 .include "${SIGNOFF_HEADER}"
 .include "${SIGNOFF_NETLIST}"
 ${CIRCUIT}
+* the corner's parameters and those set with --at, after the stimulus's defaults
+.include "${PARAMETERS}"
 
 .control
 set num_threads=1

@@ -8,7 +8,9 @@ vbank2 b2_src 0 0
 rbank0 b0_src bank0 1k
 rbank1 b1_src bank1 1k
 rbank2 b2_src bank2 1k
-iref iref 0 pwl(0 0 1n 60u)
+* reference current, ramped with the supply; signoff sim --at iref_bias=... moves it
+.param iref_bias=60u
+iref iref 0 pwl(0 0 1n {iref_bias})
 rref iref 0 1meg
 
 * counter clock pin and wire

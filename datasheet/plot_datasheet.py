@@ -89,9 +89,9 @@ def plot_peak(runs, out):
     figure.savefig(out / "peak_detector.png", dpi=110)
 
 
-def model_folder(runs, corner):
-    folder = runs / "model" / corner
-    for name in ("isf.csv", "tank.csv", "noise.csv"):
+def model_folder(runs, corner, bench="model"):
+    folder = runs / bench / corner
+    for name in ("isf.csv", "tank.csv", "noise.csv", "transfers.csv"):
         if not (folder / name).is_file():
             sys.exit(f"plot_datasheet: {folder / name} is missing; run make check or make datasheet-runs first")
     return folder
@@ -101,16 +101,21 @@ def plot_phase_noise(runs, out):
     # The flicker densities are analysed from 10 kHz, so the curve starts there.
     offsets = np.logspace(4, 8, 49)
     figure, axes = plt.subplots(figsize=(5.5, 3.6))
-    for corner in CORNERS:
-        folder = model_folder(runs, corner)
-        table = phase_noise.read_isf(folder / "isf.csv")
-        tank = phase_noise.read_tank(folder / "tank.csv")
-        densities = noise.read_table(folder / "noise.csv")
-        level = [phase_noise.dbc(phase_noise.estimate(table, tank, densities, offset).total) for offset in offsets]
-        axes.semilogx(offsets, level, label=corner)
+    # solid without the tail filter (model bench), dashed with it (model_filter bench)
+    for index, corner in enumerate(CORNERS):
+        for bench, line, label in (("model", "-", corner), ("model_filter", "--", f"{corner}, filter")):
+            folder = model_folder(runs, corner, bench)
+            table = phase_noise.read_isf(folder / "isf.csv")
+            tank = phase_noise.read_tank(folder / "tank.csv")
+            densities = noise.read_table(folder / "noise.csv")
+            transfers = phase_noise.read_transfers(folder / "transfers.csv")
+            # the estimate that the model bench prints, through top's sidebands
+            level = [phase_noise.dbc(one.total)
+                     for one in phase_noise.spectrum(table, tank, densities, offsets, noise.device, transfers)]
+            axes.semilogx(offsets, level, line, color=f"C{index}", label=label)
     axes.plot([1e6], [-108], marker="v", color="#aa0000", label="limit at 1 MHz")
-    style(axes, "offset (Hz)", "L (dBc/Hz)")
-    axes.set_title("Phase noise, code 3, mid-tune (model, extracted core)", fontsize=9)
+    style(axes, "offset (Hz)", "L (dBc/Hz)", legend="lower left", columns=2)
+    axes.set_title("Phase noise, code 3, mid-tune, 60 uA (model, extracted core)", fontsize=9)
     figure.tight_layout()
     figure.savefig(out / "phase_noise.png", dpi=110)
 

@@ -30,11 +30,27 @@ def deck(template, values):
     return PLACEHOLDER.sub(fill, text)
 
 
+def write_parameters(folder):
+    """The header's .param lines again, for a deck to read after its stimulus.
+
+    The stimulus holds defaults (iref_bias=60u) for running it by hand, and the last .param
+    wins, so a parameter that the corner or signoff sim --at sets is placed after it.
+    """
+    header = os.environ.get("SIGNOFF_HEADER", "")
+    lines = ["* parameters of the corner and of --at, copied from the run's header"]
+    if header:
+        lines += [line for line in Path(header).read_text().splitlines() if line.lower().startswith(".param")]
+    path = Path(folder) / "parameters.spice"
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
 def run(template, values, folder, name):
     """Write the deck into the folder, run it in batch mode and return its log."""
     folder = Path(folder)
     environment = {"SIGNOFF_HEADER": os.environ.get("SIGNOFF_HEADER", ""),
-                   "SIGNOFF_NETLIST": os.environ.get("SIGNOFF_NETLIST", ""), "ROOT": ROOT}
+                   "SIGNOFF_NETLIST": os.environ.get("SIGNOFF_NETLIST", ""), "ROOT": ROOT,
+                   "PARAMETERS": write_parameters(folder)}
     path = folder / f"{name}.sp"
     path.write_text(deck(template, environment | values))
     log = folder / f"{name}.log"

@@ -445,10 +445,15 @@ def estimate(isf, tank, table, offset=1e6, device=lambda name: name, transfers=N
 
     Without sidebands, generators at top take their frozen transfers, as the model did before.
     """
+    return spectrum(isf, tank, table, [offset], device, transfers, sidebands)[0]
+
+
+def spectrum(isf, tank, table, offsets, device=lambda name: name, transfers=None, sidebands=True):
+    """The estimate at each offset; the sources are weighed once, since only the division by
+    2 omega^2 and the flicker term's interpolation depend on the offset."""
     _matched(isf, table)
     if transfers is not None:
         _matched(isf, transfers)
-    omega = 2 * math.pi * offset
 
     bands = white_bands(table.white)
     per_source, by_band = {}, np.zeros(BANDS)
@@ -466,8 +471,13 @@ def estimate(isf, tank, table, offset=1e6, device=lambda name: name, transfers=N
     fundamental = bands[1][0]
     flicker_sum = [sum(flicker_dc(isf, tank, source, transfers, fundamental, frequency, sidebands) ** 2
                        for source in table.flicker[frequency].values()) for frequency in frequencies]
-    at_offset, corner = _flicker_at(frequencies, flicker_sum, offset, white_sum)
-    return Estimate(offset, white_sum / (2 * omega ** 2), at_offset / (2 * omega ** 2), corner, by_device, list(by_band / white_sum))
+    estimates = []
+    for offset in offsets:
+        omega = 2 * math.pi * offset
+        at_offset, corner = _flicker_at(frequencies, flicker_sum, offset, white_sum)
+        estimates.append(Estimate(offset, white_sum / (2 * omega ** 2), at_offset / (2 * omega ** 2), corner, by_device,
+                                  list(by_band / white_sum)))
+    return estimates
 
 
 def _flicker_at(frequencies, values, offset, white):

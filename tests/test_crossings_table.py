@@ -72,3 +72,36 @@ def test_filter_mode_value_at_another_current_fails(tmp_path):
 def test_crossing_run_is_no_filter_mode_run(tmp_path):
     with pytest.raises(crossings_table.RunError, match="no reference current"):
         crossings_table.write(CASE, tmp_path / "filter_mode.md", layout="filter-mode")
+
+
+def moved_case(folder, old, new):
+    """The filter-mode case with its wheres rewritten, in its own folder."""
+    folder.mkdir()
+    shutil.copy(FILTER_CASE / "table.md", folder / "table.md")
+    text = (FILTER_CASE / "values.csv").read_text()
+    for before, after in zip(old, new):
+        text = text.replace(before, after)
+    (folder / "values.csv").write_text(text)
+    return folder
+
+
+def test_best_current_sections_take_their_columns_from_the_run(tmp_path):
+    best = moved_case(tmp_path / "best", ["54u", "60u", "66u"], ["57u", "63u", "69u"])
+    rows = moved_case(tmp_path / "rows", ["tt iref_bias=54u", "tt iref_bias=60u", "tt iref_bias=66u"],
+                      ["ss_cold iref_bias=63u", "tt iref_bias=63u", "ff_hot iref_bias=63u"])
+    crossings_table.write_filter_mode(tmp_path / "filter_mode.md", FILTER_CASE, best, rows, "63")
+    text = (tmp_path / "filter_mode.md").read_text()
+    sections = text.split("\n## ")
+    assert len(sections) == 4 and "--at iref_bias=57u,63u,69u" in sections[2]
+    # the values file lists 66u (now 69u) first, and the columns go by current
+    best_row = [cell.strip() for cell in row(sections[2], "filter_coverage_low").strip("|").split("|")]
+    assert best_row[-4:] == ["2.18", "no value", "2.21", "met"]
+    rows_row = [cell.strip() for cell in row(sections[3], "filter_coverage_low").strip("|").split("|")]
+    assert rows_row[-4:] == ["2.21", "2.18", "no value", "met"]
+    assert "| ss_cold iref_bias=63u | ss_cold, iref 63 uA |" in sections[3]
+
+
+def test_best_current_run_with_another_parameter_fails(tmp_path):
+    best = moved_case(tmp_path / "best", ["iref_bias=54u"], ["iref_bias=54u isf_checks=0"])
+    with pytest.raises(crossings_table.RunError, match="no corner and reference current"):
+        crossings_table.write_filter_mode(tmp_path / "filter_mode.md", FILTER_CASE, best, best, "63")

@@ -459,7 +459,7 @@ def test_raw_generators_add_up_to_the_total(noise_raw):
 
 def test_deck_fills_every_placeholder_or_fails():
     from model import ngspice
-    values = dict(SIGNOFF_HEADER="h.spice", SIGNOFF_NETLIST="c.spice", ROOT="/root", CIRCUIT=".include vco.sp", SUPPLY=1.8,
+    values = dict(SIGNOFF_HEADER="h.spice", SIGNOFF_NETLIST="c.spice", ROOT="/root", CIRCUIT=".include vco.sp", PARAMETERS="p.spice", SUPPLY=1.8,
                   TUNE=0.9, STOP="30n", KEEP_FROM="19n", OUTPUT="wave.txt")
     text = ngspice.deck("model_wave.sp", values)
     assert '.include "h.spice"' in text and "alter vtune dc = 0.9" in text and "${" not in text
@@ -567,3 +567,14 @@ def test_swing_spread_tells_a_squegging_tank():
     squegging = steady * (1 + 0.4 * np.sin(2 * math.pi * 77e6 * time + 1))
     assert frequency.swing_spread(time, steady) < 1e-3
     assert frequency.swing_spread(time, squegging) > 0.2
+
+
+def test_spectrum_is_the_estimate_at_each_offset():
+    # the sine case, which has white and flicker terms, at three offsets at once and one at a time
+    isf, tank, table = load(CASES / "sine")
+    offsets = [3e4, 1e6, 2e7]
+    together = phase_noise.spectrum(isf, tank, table, offsets)
+    for offset, one in zip(offsets, together):
+        alone = phase_noise.estimate(isf, tank, table, offset)
+        assert one.total == pytest.approx(alone.total, rel=1e-12)
+        assert one.corner == pytest.approx(alone.corner, rel=1e-12)
