@@ -61,15 +61,25 @@ crossings: build
 	status=$$?; \
 	$(PYTHON) doc/crossings_table.py build/crossings/spec doc/crossings.md && exit $$status
 
-# The tail filter option's coverage, count and ISF at tt and three reference currents, outside CI
-# (about 55 CPU-minutes). The document is written whatever the verdict, as for the crossings.
+# The tail filter option outside CI (about 110 CPU-minutes): coverage, count and ISF at tt at
+# today's reference current and 10 % either side, the same at the current of the best phase
+# noise with the filter, and the filter mode's CI rows at that current at every corner.
+# FILTER_BEST is the best of model_filter at tt over 48 to 84 uA of iref (doc/datasheet.md,
+# section "Tail filter option"). The document is written whatever the verdict, as for the crossings.
 FILTER_CURRENTS ?= 54u,60u,66u
+FILTER_BEST ?= 63
+FILTER_BEST_CURRENTS ?= 57u,63u,69u
 FILTER_JOBS ?= 6
 
 filter-mode: build
 	$(SIGNOFF) sim filter_mode/dalo_filter_mode.toml coverage_filter count_filter isf_filter --corner tt --at iref_bias=$(FILTER_CURRENTS) --samples 0 -j $(FILTER_JOBS) --out build/filter-mode; \
-	status=$$?; \
-	$(PYTHON) doc/crossings_table.py --filter-mode build/filter-mode/spec doc/filter_mode.md && exit $$status
+	today=$$?; \
+	$(SIGNOFF) sim filter_mode/dalo_filter_mode.toml coverage_filter count_filter isf_filter --corner tt --at iref_bias=$(FILTER_BEST_CURRENTS) --samples 0 -j $(FILTER_JOBS) --out build/filter-mode-best; \
+	best=$$?; \
+	$(SIGNOFF) sim signoff/dalo.toml main_filter startup_filter power_filter model_filter --corner tt,ss_cold,ff_hot --at iref_bias=$(FILTER_BEST)u --samples 0 -j $(FILTER_JOBS) --out build/filter-mode-rows; \
+	rows=$$?; \
+	$(PYTHON) doc/crossings_table.py --filter-mode doc/filter_mode.md build/filter-mode/spec build/filter-mode-best/spec build/filter-mode-rows/spec $(FILTER_BEST) && \
+	exit $$(( today || best || rows ))
 
 # the counter's OpenROAD flow, as its bench runs it, into build/orfs
 .PHONY: flow

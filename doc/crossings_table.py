@@ -1,7 +1,8 @@
 """Writes doc/crossings.md from the spec folder of a `make crossings` run, or doc/filter_mode.md from
-one of `make filter-mode`.
+the three of `make filter-mode`.
 
-Usage: crossings_table.py [--filter-mode] RUN_SPEC_FOLDER OUTPUT
+Usage: crossings_table.py RUN_SPEC_FOLDER OUTPUT
+       crossings_table.py --filter-mode OUTPUT TODAY_SPEC BEST_SPEC BEST_ROWS_SPEC BEST_CURRENT_UA
 The limit and the status of each row are signoff's own (table.md); the values at each
 crossing, or at each reference current, come from values.csv.
 """
@@ -44,15 +45,54 @@ CURRENTS = {
     "tt iref_bias=66u": "tt, iref 66 uA, 10 percent high",
 }
 
-FILTER_MODE_HEADER = """# DALO with the tail filter at three reference currents
+FILTER_MODE_HEADER = """# DALO with the tail filter at today's and at its best reference current
 
-This file is written by `doc/crossings_table.py --filter-mode` from the run of `make filter-mode`,
-which is `signoff sim filter_mode/dalo_filter_mode.toml coverage_filter count_filter isf_filter
---corner tt --at iref_bias=54u,60u,66u --samples 0`. It simulates the VCO with the tail second-harmonic
-filter (`dalo_vco_filter`, and the core with the filter cells for the ISF) at tt with the reference
-current 10 percent low, nominal and 10 percent high, with nominal devices. The limits are those of the
-rows without the filter, and the status of each row is signoff's over the three currents. The filter
-mode's frequency, division, headroom, start-up and power are rows of `signoff/dalo.toml` and run in CI.
+This file is written by `doc/crossings_table.py --filter-mode` from the three runs of
+`make filter-mode`. It simulates the VCO with the tail second-harmonic filter (`dalo_vco_filter`,
+and the core with the filter cells for the ISF) with the extracted core and nominal devices. The
+limits are those of the rows without the filter, and the status of each row is signoff's over the
+columns of its table. Signoff calls each status "on the schematic" because the blocks other than
+the core are schematics. The filter mode's frequency, division, headroom, start-up, power and phase
+noise at 60 uA are rows of `signoff/dalo.toml` and run in CI.
+
+## Today's reference current, 60 uA, and 10 percent either side
+
+`signoff sim filter_mode/dalo_filter_mode.toml coverage_filter count_filter isf_filter --corner tt
+--at iref_bias={currents} --samples 0`
+
+| Column | Corner and reference current |
+|---|---|
+{crossing_rows}
+
+| Row | Limit | Unit | {corner_heads} | Status |
+|---|---|---|{corner_rules}---|
+"""
+
+FILTER_BEST_HEADER = """
+## The reference current of the best phase noise, and 10 percent either side
+
+The model's phase noise at 1 MHz with the filter at tt is best at {best} uA of iref (the search
+is in `doc/datasheet.md`, section "Tail filter option"). Coverage, count and ISF there and 10
+percent either side:
+
+`signoff sim filter_mode/dalo_filter_mode.toml coverage_filter count_filter isf_filter --corner tt
+--at iref_bias={currents} --samples 0`
+
+| Column | Corner and reference current |
+|---|---|
+{crossing_rows}
+
+| Row | Limit | Unit | {corner_heads} | Status |
+|---|---|---|{corner_rules}---|
+"""
+
+FILTER_ROWS_HEADER = """
+## The filter mode's CI rows at the best reference current
+
+The rows that CI runs at 60 uA, run at {best} uA at every corner (mismatch samples left out):
+
+`signoff sim signoff/dalo.toml main_filter startup_filter power_filter model_filter
+--corner tt,ss_cold,ff_hot --at iref_bias={best}u --samples 0`
 
 | Column | Corner and reference current |
 |---|---|
@@ -103,12 +143,33 @@ def read_values(path, columns=CROSSINGS, noun="crossing"):
     return values
 
 
-def write(folder, output, layout="crossings"):
-    columns, header, noun = LAYOUTS[layout]
+def current_columns(path):
+    """{where: description} for every corner and reference current of a run's values.csv, by current."""
+    wheres = []
+    with path.open() as handle:
+        for record in csv.DictReader(handle):
+            if record["where"] not in wheres:
+                wheres.append(record["where"])
+    columns = {}
+    for where in wheres:
+        words = dict(word.split("=", 1) for word in where.split() if "=" in word)
+        corner = " ".join(word for word in where.split() if "=" not in word)
+        if set(words) != {"iref_bias"} or not words["iref_bias"].endswith("u"):
+            raise RunError(f"{path}: a value at {where}, which is no corner and reference current")
+        columns[where] = f"{corner}, iref {words['iref_bias'][:-1]} uA"
+    # by current, and in the run's order at one current
+    order = sorted(columns, key=lambda where: float(where.split("=")[1][:-1]))
+    return {where: columns[where] for where in order}
+
+
+def section(folder, columns, header, noun, layout, **fields):
+    """One table of a run's rows, its columns in the given order."""
     folder = Path(folder)
     for name in ("table.md", "values.csv"):
         if not (folder / name).is_file():
             raise RunError(f"{folder / name} is missing: run make {layout} first")
+    if columns is None:
+        columns = current_columns(folder / "values.csv")
     table, values = read_table(folder / "table.md"), read_values(folder / "values.csv", columns, noun)
     if len(table) != len(values):
         raise RunError(f"table.md has {len(table)} rows and values.csv {len(values)}")
@@ -117,6 +178,7 @@ def write(folder, output, layout="crossings"):
         crossing_rows="\n".join(f"| {name} | {what} |" for name, what in columns.items()),
         corner_heads=" | ".join(columns),
         corner_rules="---|" * len(columns),
+        **fields,
     )
     # table.md and values.csv list the rows in the same order
     for (about, (limit, unit, status)), (name, found) in zip(table.items(), values.items()):
@@ -125,18 +187,38 @@ def write(folder, output, layout="crossings"):
             numbers = found.get(crossing)
             cells.append("no value" if not numbers else " / ".join(f"{number:.4g}" for number in numbers))
         text += f"| {name}: {about} | {limit} | {unit} | {' | '.join(cells)} | {status} |\n"
+    return text
+
+
+def write(folder, output, layout="crossings"):
+    """One table: the crossings, or the filter mode at today's three currents."""
+    columns, header, noun = LAYOUTS[layout]
+    Path(output).write_text(section(folder, columns, header, noun, layout, currents=currents_of(columns)))
+
+
+def currents_of(columns):
+    """54u,60u,66u from the columns' wheres, as the run's --at gave them."""
+    return ",".join(where.split("=")[1] for where in columns if "=" in where)
+
+
+def write_filter_mode(output, today, best, best_rows, best_current):
+    """doc/filter_mode.md from the three runs of make filter-mode."""
+    text = section(today, CURRENTS, FILTER_MODE_HEADER, "reference current", "filter-mode", currents=currents_of(CURRENTS))
+    best_columns = current_columns(Path(best) / "values.csv")
+    text += section(best, best_columns, FILTER_BEST_HEADER, "reference current", "filter-mode", best=best_current,
+                    currents=currents_of(best_columns))
+    text += section(best_rows, None, FILTER_ROWS_HEADER, "corner and reference current", "filter-mode", best=best_current)
     Path(output).write_text(text)
 
 
 if __name__ == "__main__":
     arguments = sys.argv[1:]
-    layout = "crossings"
-    if arguments[:1] == ["--filter-mode"]:
-        layout = "filter-mode"
-        arguments = arguments[1:]
-    if len(arguments) != 2:
-        sys.exit(__doc__.strip())
     try:
-        write(*arguments, layout=layout)
+        if arguments[:1] == ["--filter-mode"] and len(arguments) == 6:
+            write_filter_mode(*arguments[1:])
+        elif len(arguments) == 2:
+            write(*arguments)
+        else:
+            sys.exit(__doc__.strip())
     except (RunError, OSError, KeyError, ValueError) as error:
         sys.exit(f"crossings_table: {error}")

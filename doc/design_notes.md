@@ -242,6 +242,14 @@ With the mirror diode drawn in the tail rows, a planted diode fault has to chang
 
 The first C_t was twelve MIM units (21.8 pF), sized only so that the L_t C_t loop near 1 GHz is overdamped (the pairs' 1/(2 gm) of about 47 Ω against 7 Ω of √(L_t/C_t)). `main_filter` at tt then read 1.91 Vpp of swing, 23 % above the mode without the filter, but at ss_cold the prescaler gave one edge every 36 tank periods. A run that saved the tank showed the swing cycling from 0.6 to 2.4 Vpp at about 70 MHz, and the same happens at tt (0.81 to 1.93 Vpp over 2 ns windows), so the 1.91 Vpp was a crest. The damping argument holds for the L_t C_t resonance but says nothing about the envelope: a large C_t keeps the tail's drain where it was for longer than the tank's amplitude takes to settle, and the two form a relaxation loop. Sweeps of an ideal C_t in a scratch copy of the whole VCO (schematic core, 80 ns) put the onset between 9 and 12 pF at tt and at ss_cold, with a steady swing at 3 and 6 pF. C_t is now three units, 5.45 pF (6.1 pF at cap high). It still shunts the tail's noise at 2 f0 (6 Ω against 46 Ω of L_t), and its series resonance with L_t, 1.76 GHz, stays below f0. The swing now moves by 0.1 % over the run at tt and by 1 % at ss_cold. `tests/faults/tail_filter_oversized.patch` plants the first C_t again.
 
+### C_t of 20 pF behind a damping resistor
+
+C_t of 20 pF or more was tried again as 5.45 pF straight on `tail` and 21.8 pF in series with a 200 Ω poly resistor (fifteen MIM units in all). In a scratch copy with the extracted core, `main_filter` read 1.336 and 1.473 Vpp at tt and ss_cold, 0.474 and 0.121 V of tail headroom and 16.000 and 16.001 of division, so the prescaler lost no edge (the swing's spread over the run was not measured). At the envelope's 70 MHz the branch is mostly resistive and damps it. Above 36 MHz, though, the branch is the resistor, so at 2 f0 it presents 200 Ω beside the 6 Ω of the direct part and shunts nothing that the 5.45 pF does not. The branch would add 10,800 µm² of MIM and no filtering, so C_t stays at 5.45 pF, and C_t of 20 pF or more is an open item in `signoff/pending` (`tail_filter_ct_20pf`). A C_t that is large at 2 f0 and stable needs the envelope's loop itself damped, which has not been designed.
+
+### ISF window of the filter mode
+
+`make filter-mode` read Γ_dc/Γ_rms at tankp with the filter at 0.211, 0.084 and 0.002 for 54, 60 and 66 µA of iref, and 0.130, 0.044 and 0.046 for 57, 63 and 69 µA (tt, extracted core, `doc/filter_mode.md`). Two more runs put the edges of the met span near 59 and 71 µA (`signoff sim filter_mode/dalo_filter_mode.toml isf_filter --corner tt --at iref_bias=59u,72u --at isf_checks=0`: 0.098 and 0.101). Without the filter the zero of the DC term sits near 61 µA and the term moves by about 0.011 of the rms per µA. With the filter the zero moves to about 66 µA and the term moves by about 0.015 per µA between 59 and 72 µA, so the met span, 1.21:1, is narrower than the 1.22:1 that the rows at ±10 % ask for, and no reference current meets both. The filter mode's ISF row stays open in `signoff/pending`. Its cause has not been isolated, and no fix has been tried: L_t sets the 2 f0 voltage on `top` that the filter is there to allow, and moving it off resonance would give up the filter.
+
 ### Tail filter that lowers the swing
 
 With C_t at 5.45 pF, the 2 f0 voltage on `top` in steady oscillation peaks at L_t = 1.4 to 1.6 nH (0.096 V at tt, schematic core), which is where L_t resonates with the pairs' common source, and L_t is 1.5 nH. The tank's swing is lowest near that point: 1.36 Vpp at 1.2 nH against 1.43 Vpp at 0.8 nH and 1.49 Vpp at 2.6 nH, and 1.55 Vpp without the filter. This core is current-limited and its pairs hardly enter triode, so there is no triode loading for the filter to remove, while the 2 f0 voltage on `top` modulates the PMOS pair's drive. At today's current the filter therefore costs about 10 % of swing.
