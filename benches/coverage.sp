@@ -8,5 +8,8 @@ xvco vdd 0 vtune bank0 bank1 bank2 iref div vpeak dalo_vco
 vtune_low tune_low 0 0
 vtune_high tune_high 0 {vdd}
 
+* every code, 0 to 7
+vcodes codes_level 0 8
+
 .include coverage_measure.sp
 .end

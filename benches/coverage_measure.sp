@@ -1,4 +1,5 @@
 * frequency of every code at both tuning ends, for either top cell and either pair of ends
+* The including deck sets the codes that it runs, 0 to N-1, with a source vcodes (its dc value).
 
 .ic v(xvco.tankp)={0.7+0.0005} v(xvco.tankn)={0.7-0.0005}
 
@@ -20,9 +21,10 @@ let supply = v(vdd)
 let tune_floor = v(tune_low)
 let tune_ceiling = v(tune_high)
 destroy all
+let codes = @vcodes[dc]
 
 let code = 0
-while code < 8
+while code < codes
   let bit0 = code % 2
   let bit1 = floor(code/2) % 2
   let bit2 = floor(code/4)
@@ -95,10 +97,23 @@ while code < 8
   let code = code + 1
 end
 
-* codes run from high frequency (code 0) to low (code 7)
-let plate_min_v = vecmin(plate_low)
-let f_min_ghz = vecmin(f_low)
-let f_max_ghz = vecmax(f_high)
+* codes run from high frequency (code 0) to low (code 7), so the last code run is the lowest
+let plate_min_v = plate_low[0]
+let f_max_ghz = f_high[0]
+let f_min_ghz = f_low[0]
+let code = 1
+while code < codes
+  if plate_low[code] < plate_min_v
+    let plate_min_v = plate_low[code]
+  end
+  if f_high[code] > f_max_ghz
+    let f_max_ghz = f_high[code]
+  end
+  if f_low[code] < f_min_ghz
+    let f_min_ghz = f_low[code]
+  end
+  let code = code + 1
+end
 let margin_low_mhz = (2.35 - f_min_ghz)*1000
 let margin_high_mhz = (f_max_ghz - 2.50)*1000
 
@@ -108,7 +123,7 @@ let margin_high_mhz = (f_max_ghz - 2.50)*1000
 let overlap_min_mhz = 1000
 let pairs = 0
 let code = 0
-while code < 7
+while code < codes - 1
   let upper = f_low[code]
   let lower = f_high[code + 1]
   let bottom = upper
@@ -133,7 +148,7 @@ end
 
 if failures = 0
   let code = 0
-  while code < 8
+  while code < codes
     let low = f_low[code]
     let high = f_high[code]
     let plate = plate_low[code]

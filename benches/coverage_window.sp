@@ -10,5 +10,9 @@ xvco vdd 0 vtune bank0 bank1 bank2 iref div vpeak dalo_vco
 vtune_low tune_low 0 1.1
 vtune_high tune_high 0 1.4
 
+* codes 0 to 4, which reach the band inside the window (make tuning-grid); codes 5 to 7
+* stay below 2.35 GHz there at every corner and take no part in band selection
+vcodes codes_level 0 5
+
 .include coverage_measure.sp
 .end

@@ -3,7 +3,9 @@
 .control
 set num_threads=1
 save xvco.tankp xvco.tankn bank2 xvco.xcore.b2u0_platep xvco.xcore.b2u0_platen
-tran 2p 55n 0 4p uic
+* A ceiling of 8 ps is 50 points a period at 2.45 GHz. Against 4 ps it moved t_start by
+* 0.013 ns at ss_cold and 0.002 ns at tt and took 41 % less CPU (doc/design_notes.md).
+tran 2p 55n 0 8p uic
 
 * 0.6 Vpp differential once both polarities have reached 0.3 V
 let vd = v(xvco.tankp) - v(xvco.tankn)

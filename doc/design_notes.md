@@ -264,6 +264,12 @@ With iref at 0 (`signoff sim signoff/dalo.toml count --corner tt --at iref_bias=
 
 With iref at 0 the run goes on to the counter's time-out at about 950 ns, and the 4 ps ceiling on the step made it the slowest single run of the bench. The bench now reads the reference current before the run and sets the ceiling to 40 ps when it is 0, which is still 250 points a reference period. At ss_cold the dead tank then takes 21 CPU-seconds and reads done 1, count 0, error 1 and pass 0 as before (`signoff sim signoff/dalo.toml count --corner ss_cold --at iref_bias=0`, extracted core).
 
+## CI
+
+### CI over its CPU budget
+
+The first clean-clone run of `.ci/run` with both modes, the tone benches and the window coverage passed in 27.4 minutes of wall time but took 155 CPU-minutes (9301 s of user and system time under `/usr/bin/time`), over the 150 allowed. Read from the run folders, the start-up bench's 63 runs (60 mismatch samples) took about 27 minutes and the filter mode's 23 runs 10 more, with a 4 ps ceiling on the step over 55 ns. An 8 ps ceiling is still 50 points a period at 2.45 GHz. On the same extracted core it read 15.053 against 15.040 ns of start-up at ss_cold and 3.099 against 3.097 ns at tt, 0.784 V of start-up plate peak at ss_cold against 0.785 V, and took 36 instead of 60 CPU-seconds for the two runs (`signoff sim signoff/dalo.toml startup --corner ss_cold,tt --samples 0`). The window coverage ran all eight codes, while only codes 0 to 4 reach the band inside the window (codes 5 to 7 top out at 2.33 GHz there at every corner), so it now runs those five. `coverage_measure.sp` takes the number of codes from a source in the deck that includes it.
+
 ## dalo_counter flow
 
 ### Ripple incrementer on div_clk
