@@ -45,6 +45,15 @@ CURRENTS = {
     "tt iref_bias=66u": "tt, iref 66 uA, 10 percent high",
 }
 
+# the columns and the head of the rows' table, under each section of doc/filter_mode.md
+CURRENT_TABLE = """| Column | Corner and reference current |
+|---|---|
+{crossing_rows}
+
+| Row | Limit | Unit | {corner_heads} | Status |
+|---|---|---|{corner_rules}---|
+"""
+
 FILTER_MODE_HEADER = """# DALO with the tail filter at today's and at its best reference current
 
 This file is written by `doc/crossings_table.py --filter-mode` from the three runs of
@@ -60,13 +69,7 @@ noise at 60 uA are rows of `signoff/dalo.toml` and run in CI.
 `signoff sim filter_mode/dalo_filter_mode.toml coverage_filter count_filter isf_filter --corner tt
 --at iref_bias={currents} --samples 0`
 
-| Column | Corner and reference current |
-|---|---|
-{crossing_rows}
-
-| Row | Limit | Unit | {corner_heads} | Status |
-|---|---|---|{corner_rules}---|
-"""
+""" + CURRENT_TABLE
 
 FILTER_BEST_HEADER = """
 ## The reference current of the best phase noise, and 10 percent either side
@@ -78,13 +81,7 @@ percent either side:
 `signoff sim filter_mode/dalo_filter_mode.toml coverage_filter count_filter isf_filter --corner tt
 --at iref_bias={currents} --samples 0`
 
-| Column | Corner and reference current |
-|---|---|
-{crossing_rows}
-
-| Row | Limit | Unit | {corner_heads} | Status |
-|---|---|---|{corner_rules}---|
-"""
+""" + CURRENT_TABLE
 
 FILTER_ROWS_HEADER = """
 ## The filter mode's CI rows at the best reference current
@@ -94,13 +91,7 @@ The rows that CI runs at 60 uA, run at {best} uA at every corner (mismatch sampl
 `signoff sim signoff/dalo.toml main_filter startup_filter power_filter model_filter
 --corner tt,ss_cold,ff_hot --at iref_bias={best}u --samples 0`
 
-| Column | Corner and reference current |
-|---|---|
-{crossing_rows}
-
-| Row | Limit | Unit | {corner_heads} | Status |
-|---|---|---|{corner_rules}---|
-"""
+""" + CURRENT_TABLE
 
 LAYOUTS = {
     "crossings": (CROSSINGS, HEADER, "crossing"),

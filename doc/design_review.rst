@@ -2,7 +2,8 @@ DALO design review
 ==================
 
 The plan was reviewed before any circuit was designed, again later for three further cases
-(B1 to B3), and once more after the first whole-circuit cut (C1 and C2). Each row gives the
+(B1 to B3), once more after the first whole-circuit cut (C1 and C2), and for the second round
+(D1 to D5: tuning gain, tail filter option, model check, CI budget, tail mirror). Each row gives the
 failing case, its severity, the fix now in the design and the test or run that shows it holds.
 No limit of the specification was eased by any review.
 
@@ -150,3 +151,63 @@ No limit of the specification was eased by any review.
        66 µA. Met on the extracted core: 0.070, 0.011 and 0.059 at 54, 60 and 66 µA once the
        bench averaged over the measured pulse phases. The plain means over the pulse index had
        read 0.029, 0.045 and 0.128.
+   * - D1
+     - An AC-coupled varactor gate cannot centre the tuning gain: the C-V step moves only to
+       about 0.3 V at tt and 0.45 V at ss_cold, and the flatter C-V removes the varactor's help
+       against the ISF's DC term.
+     - serious
+     - No centring this round. The datasheet gives the gain of every code on a 0.1 V grid at
+       every corner and names the window where it stays within 2:1, and coverage is re-read
+       with band selection inside it. Pushing is taken with vtune fixed in volts.
+     - ``make tuning-grid`` (outside CI): window 1.1 to 1.4 V, worst ratio 1.79 within a code
+       over the corners (code 4), 172 to 365 MHz/V over codes 0 to 4. The project rows on
+       ``coverage_window`` (codes 0 to 4, vtune at 1.1 and 1.4 V): at least 44.9, 24.1 and
+       40.7 MHz of overlap at tt, ss_cold and ff_hot against 20 MHz. Met. The ISF rows at 54
+       and 66 µA read 0.071 and 0.055 (met). Pushing at fixed vtune, 23 to 54 MHz/V
+       (``make datasheet-runs``).
+   * - D2
+     - A resistor-fed varactor gate adds FM noise that the held-tank ``.noise`` cannot see, and
+       a power-up settling of microseconds.
+     - serious
+     - Deferred with D1: no resistor-fed varactor gate is built.
+     - None this round, since the design is not built.
+   * - D3
+     - The frozen-phase noise analysis cannot represent a resonant ``top``, so the filter's
+       2 f0 figures would come from the method; a C_t in the core would change the mode
+       without the filter.
+     - serious
+     - The model folds each generator's densities near 0, f0, 2 f0 and 3 f0 with its
+       effective ISF's harmonics, takes generators at ``top`` through its sidebands, and is
+       checked against tones at f0 + 20 MHz, 2 f0 + 20 MHz and 20 MHz injected into the
+       core's transient. C_t is in ``dalo_tail_filter``, never in the core.
+     - Project rows ``model_tone_error_db`` and ``filter_model_tone_error_db`` at tt (1 dB at
+       most). Without the filter 0.42 dB (met). With it 10.5 dB, from the 20 MHz tone into
+       ``top``, where the path nearly cancels; open in ``signoff/pending`` after three
+       recorded attempts (``doc/model.md``).
+   * - D4
+     - Both modes on every locked row would take about 245 CPU-minutes and break the CI
+       budget.
+     - serious
+     - The locked configuration runs the mode without the filter. The filter mode adds its
+       short rows in CI and runs coverage, count and ISF outside CI (``make filter-mode``,
+       ``doc/filter_mode.md``). The fix also held the L_t C_t loop overdamped, so that no
+       squegging run was needed. That premise failed: with 21.8 pF of C_t the tank's envelope
+       relaxed against the tail's drain at about 70 MHz (the L_t C_t resonance was damped,
+       the envelope was not). C_t is 5.45 pF, and the planted fault
+       ``tail_filter_oversized`` (21.8 pF) must fail ``filter_main_division``.
+     - The CI run: 25.9 minutes of wall time and 142 CPU-minutes on 8 cores
+       (README, "CPU time"). The first run with both modes took 155 CPU-minutes, and the
+       start-up benches' step ceiling and the window coverage's codes were cut (design
+       notes, "CI over its CPU budget"). The fault is caught on every run. C_t of 20 pF or
+       more stays open in ``signoff/pending``.
+   * - D5
+     - A mirror diode drawn in ``dalo_bias``, away from the tail array, with other fingers,
+       wells and vdd strap, could move the tail current by 5 %, half the margin of the ISF
+       rows at ±10 %, and nothing would check it.
+     - serious
+     - The diode is six fingers of the tail's 10/1 µm in the tail's rows, in common centroid
+       with the tail's 160, with dummies and one vdd strap; ``dalo_bias`` keeps the filter's
+       resistor (now 100 kΩ) and capacitor. Ratio 80/3 and 1.6 mA kept.
+     - ``signoff run signoff/dalo_core.toml``: DRC, LVS (with the diode) and extraction pass.
+       With the extracted core, ``isf_ratio_current`` reads 0.071 and 0.055 at 54 and 66 µA
+       and ``tail_headroom`` 0.18 V at ss_cold. Met.

@@ -1,12 +1,12 @@
 # DALO datasheet
 
-DALO is a 2.4 GHz differential LC VCO for the clock PLL of a 2.5 Gb/s optical-link transceiver, built as a hard macro in SKY130. Each figure on this page is marked as schematic, extracted or model and names the run that made it.
+DALO is a 2.4 GHz differential LC VCO for the clock PLL of a 2.5 Gb/s optical-link transceiver, built as a hard macro in SKY130. It comes in two modes, with and without a tail second-harmonic filter. Each figure on this page is marked as schematic, extracted or model and names the run that made it. "CI run" is `.ci/run` on a clean clone of commit 254af32 with an empty HOME (`signoff run signoff/dalo.toml` inside `make check`).
 
 ## How it works
 
-The oscillator is a complementary cross-coupled pair. An nfet_01v8_lvt pair (100/0.25 µm) sits below the tank and a pfet_01v8 pair (512/0.15 µm) above it, and one long-channel PMOS tail (2 × 700/1 µm) feeds the PMOS pair's sources from vdd. The tail mirrors the 60 µA taken from the iref pin by 80/3, so the core runs at 1.6 mA. A 25 kΩ and 16 pF filter sits between the mirror diode and the tail gate, and its capacitor returns to vss so that a supply ramp turns the tail on hard.
+The oscillator is a complementary cross-coupled pair. An nfet_01v8_lvt pair (100/0.25 µm) sits below the tank and a pfet_01v8 pair (512/0.15 µm) above it, and one long-channel PMOS tail feeds the PMOS pair's sources from vdd. The tail is 160 fingers of 10/1 µm in two halves. Its mirror diode is 6 fingers of the same 10/1 µm, drawn in the tail's own rows, so the 60 µA taken from the iref pin is mirrored by 80/3 and the core runs at 1.65 mA at tt (1.89 mA at ss_cold, 1.68 mA at ff_hot, CI run, extracted). A filter of 100 kΩ (res_high_po) and 16 pF sits between the diode and the tail gate in `dalo_bias`. Its corner is near 33 kHz, so the resistor's noise no longer moves the tail current at 1 MHz, and its capacitor returns to vss so that a supply ramp turns the tail on hard.
 
-The two pairs are sized for equal gm at the balance point (gm_n/gm_p = 1.06 at tt). With equal gm the rising and falling halves of the tank waveform are alike, the DC term of the impulse sensitivity function (ISF) stays small, and little of the devices' flicker noise is converted into phase noise. This is the design's defining choice, and it is why the 1/f³ corner sits in the kHz range at the typical corner.
+The two pairs are sized for equal gm at the balance point (gm_n/gm_p = 1.06 at tt). With equal gm the rising and falling halves of the tank waveform are alike, the DC term of the impulse sensitivity function (ISF) stays small, and little of the devices' flicker noise is converted into phase noise. This is the design's defining choice, and it is why the 1/f³ corner sits in the tens of kHz at tt.
 
 The tank is a lumped 2 nH differential inductor with a Q of 10 (3.05 Ω in series), which stays outside the drawn core. Each tank node carries about 4.2 pF at mid-tune: the pairs, a fixed MIM capacitor, an I-MOS varactor (pfet_01v8, 1000/0.15 µm, gate on the tank, source and drain on vtune, n-well on vdd) and a 3-bit binary MIM bank. A bank bit joins two MIM units through an NMOS series switch. An off bit's plates are held near vdd/2 through res_high_po dividers, so no junction is forward biased and no switch sees more than the supply.
 
@@ -14,9 +14,20 @@ Both tank nodes drive an identical self-biased inverter buffer, so the tank stay
 
 For production test, div clocks the counter `dalo_counter`. A start edge opens a gate of 2^k cycles of the 100 MHz tester reference (k from 4 to 12), the prescaler edges inside it are counted and latched, and pass compares the count with the band limits on pins. At 2.448 GHz and k = 4 the exact count is 2.448 GHz / 16 × 160 ns = 24.48. A dead prescaler gives count 0, pass 0 and error 1 after a time-out of 64 reference cycles.
 
-The core (both pairs, the tail, the varactors and the bank) is drawn with klayout.db: the pairs interdigitated ABBA with dummies, the varactors and the bank mirrored about the core's axis, and tankp and tankn routed as mirror images on met4. It covers 150.8 × 224.3 µm (33,823 µm²) and adds 447 fF of wiring on tankp and 442 fF on tankn.
+The core (both pairs, the tail with its mirror diode, the varactors and the bank) is drawn with klayout.db: the pairs interdigitated ABBA with dummies, the diode's fingers in common centroid with the tail's, with dummies at the row ends and one vdd strap shared with the tail, the varactors and the bank mirrored about the core's axis, and tankp and tankn routed as mirror images on met4. It covers 150.8 × 241.2 µm (36,371 µm²), passes the kit's KLayout deck and Magic's DRC, and matches its schematic in netgen (`signoff run signoff/dalo_core.toml`, CI run). Magic finds 447 fF of wiring on tankp, 443 fF on tankn, 403 fF on the tail's drain and 396 fF on the pairs' common source.
 
 ![Drawn core](layout.png)
+
+## Choosing the mode
+
+The core brings the tail's drain (`tail`) and the PMOS pair's common source (`top`) out as separate pins, and the integrator picks the mode by the top cell:
+
+| Top cell | Between tail and top | Use |
+|---|---|---|
+| `dalo_vco` (`cells/dalo_vco.spice`) | joined: the circuit without the filter | The signed-off design. Every locked row runs it |
+| `dalo_vco_filter` (`cells/dalo_vco_filter.spice`) | `dalo_tail_inductor` (L_t = 1.5 nH, Q = 10, lumped, outside the drawn blocks like the tank inductor) from tail to top, and `dalo_tail_filter` (C_t, 5.45 pF of MIM) from tail to vdd | The tail second-harmonic filter option |
+
+Both top cells have the same pins. L_t resonates at 2 f0 with the capacitance left on top (0.82 pF from an `.ac` at top, then tuned by the 2 f0 voltage on top in steady oscillation). C_t belongs to the option and is never in the core. The option gains nothing measurable at this core's current (section "Tail filter option"), so `dalo_vco` is the recommended mode.
 
 ## Ports
 
@@ -52,79 +63,159 @@ The tester counter `dalo_counter` is delivered as RTL and sits outside the macro
 | Temperature | -20 | 27 | 85 | C |
 | iref | | 60 | | µA |
 | vtune | 0 | | vdd | V |
+| vtune for a PLL (tuning window) | 1.1 | | 1.4 | V |
 | Reference clock of the counter | | 100 | | MHz |
 
 Sign-off runs three corners: tt (1.8 V, 27 C), ss_cold (ss, 1.6 V, -20 C, res and cap high) and ff_hot (ff, 1.98 V, 85 C, res and cap low). Five more crossings of process, supply and temperature are run outside CI (`make crossings`, recorded in `doc/crossings.md`).
 
 ## Results
 
-Every figure below comes from `signoff run signoff/dalo.toml` (run by `make check` and CI) unless its run says otherwise. "Extracted" means the whole VCO simulated with Magic's extraction of the drawn core and the other blocks as schematics. "Schematic" means no block is extracted. "Model" means the Python model fed by simulations of the extracted core at that corner.
+Every figure below comes from the CI run unless its run says otherwise, for `dalo_vco` (no filter) at 60 µA of iref. "Extracted" means the whole VCO simulated with Magic's extraction of the drawn core and the other blocks as schematics. "Schematic" means no block is extracted. "Model" means the Python model fed by simulations of the extracted core at that corner.
 
 | Figure | Limit | tt | ss_cold | ff_hot | Source | Run |
 |---|---|---|---|---|---|---|
-| Frequency, code 3, mid-tune | 2.35 to 2.50 GHz at tt | 2.448 GHz | 2.398 GHz | 2.443 GHz | extracted | main |
-| Division ratio of div | 15.99 to 16.01 | 16.000 | 16.001 | 16.000 | extracted | main |
-| Differential swing, code 3, steady | | 1.45 Vpp | 1.61 Vpp | 1.41 Vpp | extracted | main |
-| vpeak, code 3, steady | | 0.135 V | 0.128 V | 0.163 V | extracted | main |
-| Phase noise at 1 MHz, mid-tune | -108 dBc/Hz at most (-115 stretch at tt) | -123.2 dBc/Hz | -124.7 dBc/Hz | -121.0 dBc/Hz | model | model |
-| 1/f³ corner | 200 kHz at most (stretch) | 8.5 kHz | 41.5 kHz | 151.7 kHz | model | model |
-| Model frequency against the transient, code 3, mid-tune | 1 % at most | 0.29 % | 0.39 % | 0.00 % | model and extracted | model |
-| Largest model error at the ends of the supply and vtune sweeps | | 0.31 % | 0.39 % | 0.29 % | model and extracted | model |
-| Γ_dc/Γ_rms at tankp, iref 54, 60 and 66 µA | 0.1 at most, tt | 0.070, 0.011, 0.059 | | | extracted | isf |
-| Start-up to 0.6 Vpp after a 1 ns supply ramp | 50 ns at most | 3.1 ns | 13.6 ns | 2.6 ns | extracted | startup |
-| Start-up, 30 mismatch samples at each of -20 and 85 C | 50 ns at most | | 14.0 ns worst | | extracted | startup |
-| Tail V_SD less V_dsat over the steady cycles | 0.1 V at least | 0.50 V | 0.16 V | 0.84 V | extracted | main |
-| Supply power, mid-tune | 16 mW at most, tt | 4.61 mW | | | extracted | power |
-| Test-mode count error, k = 4 | 1 count at most | 0.52 | 0.02 | 0.57 | extracted and RTL | count |
-| Dead tank (iref at 0): count, pass, error | count 0 or error 1, pass 0 | 0, 0, 1 | 0, 0, 1 | 0, 0, 1 | extracted and RTL | count at iref 0 |
+| Frequency, code 3, mid-tune | 2.35 to 2.50 GHz at tt | 2.448 GHz | 2.397 GHz | 2.443 GHz | extracted | main |
+| Division ratio of div | 15.99 to 16.01 | 16.000 | 16.000 | 16.000 | extracted | main |
+| Differential swing, code 3, steady | | 1.44 Vpp | 1.63 Vpp | 1.40 Vpp | extracted | main |
+| vpeak, code 3, steady | | 0.133 V | 0.131 V | 0.162 V | extracted | main |
+| Tail current, from its probe finger | | 1.65 mA | 1.89 mA | 1.68 mA | extracted | main |
+| Core power (tail current × vdd, and iref) | | 3.08 mW | 3.12 mW | 3.44 mW | extracted | main |
+| Phase noise at 1 MHz, mid-tune | -108 dBc/Hz at most (-115 stretch at tt) | -122.9 dBc/Hz | -124.6 dBc/Hz | -118.8 dBc/Hz | model | model |
+| 1/f³ corner | 200 kHz at most (stretch) | 16.6 kHz | 26.3 kHz | 72.0 kHz | model | model |
+| FoM with core power, and with total power | | 185.8 and 184.1 dB | | | model and extracted | model, main, power |
+| Model frequency against the transient, code 3, mid-tune | 1 % at most | 0.26 % | 0.36 % | 0.02 % | model and extracted | model |
+| Largest difference of tone sidebands, model against transient | 1 dB at most, tt | 0.42 dB | | | model and extracted | tones |
+| Γ_dc/Γ_rms at tankp, iref 54, 60 and 66 µA | 0.1 at most, tt | 0.071, 0.013, 0.055 | | | extracted | isf |
+| Start-up to 0.6 Vpp after a 1 ns supply ramp | 50 ns at most | 3.1 ns | 15.1 ns | 2.6 ns | extracted | startup |
+| Start-up, 30 mismatch samples at each of -20 and 85 C | 50 ns at most | | 15.7 ns worst | | extracted | startup |
+| Tail V_SD less V_dsat over the steady cycles | 0.1 V at least | 0.51 V | 0.18 V | 0.85 V | extracted | main |
+| Supply power, mid-tune | 16 mW at most, tt | 4.59 mW | | | extracted | power |
+| Test-mode count error, k = 4 | 1 count at most | 0.52 | 0.03 | 0.57 | extracted and RTL | count |
+| Dead tank (iref at 0): done, count without error, pass | 1, 0, 0 | 1, 0, 0 | 1, 0, 0 | 1, 0, 0 | extracted and RTL | count at iref 0 |
 | Buffer start-up, loop phase margin | 20 ns, 45 deg | 0.93 ns, 83.7 deg | 0.93 ns, 64.8 deg | 0.92 ns, 90.5 deg | schematic | buffer |
-| Highest off-plate voltage, steady and start-up | 1.98 V at most | | | 1.13 and 1.49 V | extracted | main, startup |
-| gm_n/gm_p at the balance point | | 1.06 | 1.09 | 1.14 | schematic | balance (`signoff run signoff/dalo_balance.toml` at tt, `signoff sim` of the same bench at ss_cold and ff_hot) |
-| Core alone with its inductor, code 3 | 2.35 to 2.50 GHz at tt | 2.446 GHz | | | extracted | `signoff run signoff/dalo_core.toml` |
-| Core area | | 33,823 µm² (150.8 × 224.3 µm) | | | layout | `layout/dalo_core.py` |
+| Highest off-plate voltage, steady and start-up | 1.98 V at most | | | 1.12 and 1.51 V | extracted | main, startup |
+| gm_n/gm_p at the balance point | 0.85 to 1.15 | 1.06 | 1.09 | 1.146 | schematic | balance (`signoff run signoff/dalo_balance.toml` at tt in the CI run, `signoff sim` of the same bench at ss_cold and ff_hot) |
+| Core alone with its inductor, code 3 | 2.35 to 2.50 GHz at tt | 2.445 GHz | | | extracted | `signoff run signoff/dalo_core.toml` |
+| Core area | | 36,371 µm² (150.8 × 241.2 µm) | | | layout | `layout/dalo_core.py` |
 | Logic bench failures (1586 checks) | 0 at most | 0 | | | RTL in Icarus | logic |
 | Output bits unknown after reset | 0 at most | 0 | | | RTL in Icarus | reset |
 | Worst setup and hold slack, slow and fast Liberty, 5 % derate | 0 ns at least | +0.351 and +0.100 ns | | | OpenROAD, routed | flow |
-| Routing violations, cells | 0 at most | 0, 521 cells | | | OpenROAD, routed | flow |
+| Routing violations | 0 at most | 0 | | | OpenROAD, routed | flow |
 
-Phase noise is an estimate. ngspice has no periodic noise analysis and its devices are silent in transient, so the model takes the ISF from impulse injection into a settled transient and the noise densities from `.noise` with the tank held at 16 points along one cycle. `doc/model.md` gives the method. At tt the 1/f² region comes 35 % from the NMOS pair, 30 % from the inductor's loss, 23 % from the PMOS pair and 5 % from the tail.
+FoM = −L(1 MHz) + 20 log(f0 / 1 MHz) − 10 log(P / 1 mW). Phase noise is an estimate. ngspice has no periodic noise analysis and its devices are silent in transient, so the model takes the ISF from impulse injection into a settled transient and the noise densities from `.noise` with the tank held at 16 points along one cycle, folds each generator's densities near 0, f0, 2 f0 and 3 f0 with the harmonics of its effective ISF, and is checked against small current tones injected into the core's transient. `doc/model.md` gives the method and the check.
+
+## Tail filter option
+
+`dalo_vco_filter` puts L_t between the tail's drain and the pairs' common source and C_t from the tail's drain to vdd, so that the tail's noise near 2 f0 is shunted and the pairs' common source sees a high impedance at 2 f0. The filter mode's rows with the limits of their counterparts run in CI at 60 µA. Its coverage, count and ISF run outside CI (`make filter-mode`, recorded in `doc/filter_mode.md`).
+
+Figures at tt, extracted core, beside the mode without the filter:
+
+| Figure | Without filter, 60 µA | Filter, 60 µA | Filter, 63 µA (best phase noise) |
+|---|---|---|---|
+| Phase noise at 1 MHz (model) | -122.9 dBc/Hz | -122.9 dBc/Hz | -123.1 dBc/Hz |
+| 1/f³ corner (model) | 16.6 kHz | 7.4 kHz | 19.0 kHz |
+| Frequency, code 3, mid-tune | 2.448 GHz | 2.457 GHz | 2.457 GHz |
+| Differential swing | 1.44 Vpp | 1.34 Vpp | 1.40 Vpp |
+| Tail current | 1.65 mA | 1.64 mA | 1.72 mA |
+| Core power | 3.08 mW | 3.06 mW | 3.22 mW |
+| Total supply power | 4.59 mW | 4.59 mW | 4.74 mW |
+| FoM with core power | 185.8 dB | 185.8 dB | 185.8 dB |
+| FoM with total power | 184.1 dB | 184.1 dB | 184.1 dB |
+| Γ_dc/Γ_rms at tankp, iref −10 %, nominal, +10 % | 0.071, 0.013, 0.055 | 0.211, 0.084, 0.002 | 0.130, 0.044, 0.046 |
+| Tail V_SD less V_dsat, tt and ss_cold | 0.51 and 0.18 V | 0.47 and 0.12 V | 0.48 and 0.12 V |
+| Start-up, ss_cold, nominal and worst of 30 mismatch samples at each of -20 and 85 C | 15.1 and 15.7 ns | 15.5 and 15.9 ns | 15.5 ns (nominal) |
+| Runs | CI run: main, model, power, isf, startup | CI run: main_filter, model_filter, power_filter, startup_filter; `make filter-mode`: isf_filter | `make filter-mode`: all |
+
+At the other corners (model, extracted core), the filter reads -124.0 and -117.7 dBc/Hz at ss_cold and ff_hot at 60 µA (CI run) against -124.6 and -118.8 without it, and -124.7 and -117.5 dBc/Hz at 63 µA (`make filter-mode`). Its 1/f³ corner is 36.2 and 81.9 kHz at 60 µA.
+
+The best current was found with `signoff sim signoff/dalo.toml model_filter --corner tt --at iref_bias=...` (model, extracted core):
+
+| iref (µA) | 48 | 56 | 60 | 63 | 66 | 69 | 72 | 84 |
+|---|---|---|---|---|---|---|---|---|
+| Phase noise at 1 MHz (dBc/Hz) | -119.9 | -122.2 | -122.9 | -123.1 | -123.0 | -122.6 | -121.8 | -118.2 |
+| 1/f³ corner (kHz) | 34.1 | 10.7 | 7.4 | 19.0 | 33.8 | 50.9 | 67.7 | 102.3 |
+
+The filter gains nothing that the figures can resolve: 0.04 dB at 60 µA and 0.2 dB at its best current, with the same FoM. The figures show why. This core is current-limited, so its pairs hardly enter triode and there is no triode loading for the filter to remove. At tt 62 % of the 1/f² noise comes in near f0, and the largest generators are the inductor's loss (29 %) and the pair devices (13 to 17 % each), which the filter does not touch; the tail and its bias are not among the five largest, which give 89 % together (model bench, CI run). And the 2 f0 voltage that the filter lets grow on `top` modulates the PMOS pair's drive: the swing falls by 7 % at 60 µA, which costs about as much as the filtering saves. Above about 66 µA the ISF's DC term grows again and the phase noise worsens.
+
+Two points of the filter mode are open, and `signoff/pending` lists them:
+
+- C_t is 5.45 pF, not 20 pF or more. Held straight on the tail's drain, a C_t from about 10 pF up keeps that node where it was for longer than the tank's envelope takes to settle, and the two relax against each other: with 21.8 pF the swing cycled from 0.8 to 1.9 Vpp at about 70 MHz at tt (design notes, "C_t that made the VCO squeg"). A further 21.8 pF behind 200 Ω would leave the steady figures where they are (scratch copy, `main_filter` at tt and ss_cold, extracted core), but at 2 f0 that branch is its resistor and filters nothing.
+- With the filter the ISF's DC term stays within 0.1 of the rms from about 59 to 71 µA of iref (isf_filter, tt, extracted core), narrower than ±10 % of any current. At 60 µA the −10 % point reads 0.211, and at 63 µA the −10 % point reads 0.130. Without the filter all three points are met.
+
+The filter mode's division at ss_cold reads 16.006 at 60 µA (CI run) against 16.001 at 63 µA and 16.000 without the filter, inside the 15.99 to 16.01 limit.
 
 ## Frequency coverage
 
-A PLL selects the coarse band once, at power-up, and then tunes with vtune alone. The table gives each code's range from vtune = vdd (low end) to vtune = 0 (high end), from the `coverage` bench of `signoff run signoff/dalo.toml` on the extracted core.
+A PLL selects the coarse band once, at power-up, and then tunes with vtune alone. The table gives each code's range from vtune = vdd (low end) to vtune = 0 (high end), from the `coverage` bench of the CI run on the extracted core.
 
 | Code | tt (GHz) | ss_cold (GHz) | ff_hot (GHz) |
 |---|---|---|---|
-| 0 | 2.388 to 2.643 | 2.401 to 2.591 | 2.405 to 2.675 |
-| 1 | 2.341 to 2.580 | 2.345 to 2.523 | 2.365 to 2.621 |
-| 2 | 2.296 to 2.521 | 2.293 to 2.460 | 2.327 to 2.570 |
-| 3 | 2.254 to 2.466 | 2.245 to 2.401 | 2.291 to 2.521 |
-| 4 | 2.214 to 2.414 | 2.200 to 2.346 | 2.255 to 2.475 |
-| 5 | 2.176 to 2.365 | 2.157 to 2.294 | 2.222 to 2.431 |
-| 6 | 2.139 to 2.318 | 2.117 to 2.245 | 2.189 to 2.388 |
-| 7 | 2.105 to 2.274 | 2.080 to 2.199 | 2.158 to 2.348 |
+| 0 | 2.387 to 2.642 | 2.401 to 2.590 | 2.405 to 2.675 |
+| 1 | 2.340 to 2.580 | 2.345 to 2.523 | 2.365 to 2.621 |
+| 2 | 2.296 to 2.521 | 2.293 to 2.459 | 2.327 to 2.570 |
+| 3 | 2.253 to 2.465 | 2.244 to 2.401 | 2.290 to 2.521 |
+| 4 | 2.213 to 2.413 | 2.199 to 2.346 | 2.255 to 2.475 |
+| 5 | 2.175 to 2.364 | 2.157 to 2.294 | 2.221 to 2.430 |
+| 6 | 2.138 to 2.317 | 2.117 to 2.245 | 2.189 to 2.388 |
+| 7 | 2.104 to 2.273 | 2.080 to 2.199 | 2.157 to 2.348 |
 
-After band selection the whole 2.35 to 2.50 GHz band is reached with one code at every corner: code 1 at tt and ss_cold, code 2 at ff_hot. Over all codes the VCO covers 2.105 to 2.643 GHz at tt, 2.080 to 2.591 GHz at ss_cold and 2.158 to 2.675 GHz at ff_hot without a gap, since adjacent codes overlap by at least 151, 108 and 167 MHz.
+Over the whole of vtune, code 1 reaches the 2.35 to 2.50 GHz band at tt and ss_cold and code 2 at ff_hot, and adjacent codes overlap by at least 151, 108 and 167 MHz. A PLL should keep vtune inside the tuning window below, though, and there each code spans about 90 MHz:
 
-Note that the tuning curve is far from linear (plot below). Below vtune ≈ vdd/2 the varactors barely move, about 4 to 35 MHz/V for code 3 at tt, and between vdd/2 and vdd the gain is 180 to 250 MHz/V. Mid-tune (vtune = 0.9 V), where the main figures are taken, sits on the knee. A PLL around DALO must therefore allow for a loop gain that changes by a factor of about seven across vtune. The band selection above uses the full range of vtune.
+| Code | tt, vtune 1.1 to 1.4 V (GHz) | ss_cold (GHz) | ff_hot (GHz) |
+|---|---|---|---|
+| 0 | 2.466 to 2.572 | 2.466 to 2.555 | 2.450 to 2.542 |
+| 1 | 2.414 to 2.515 | 2.407 to 2.491 | 2.408 to 2.495 |
+| 2 | 2.365 to 2.462 | 2.353 to 2.432 | 2.367 to 2.451 |
+| 3 | 2.320 to 2.412 | 2.302 to 2.377 | 2.329 to 2.409 |
+| 4 | 2.277 to 2.365 | 2.255 to 2.325 | 2.292 to 2.369 |
 
-![Frequency against vtune for every code, tt (extracted core, make datasheet-runs)](tuning.png)
+Inside the window the band is covered by codes 1 to 3 at tt and 0 to 3 at ss_cold and ff_hot, with at least 44.9, 24.1 and 40.7 MHz of overlap between adjacent codes that reach it (`coverage_window`, CI run; the project row asks for 20 MHz). The band selection must therefore pick among three or four codes for the target frequency, which the test mode's counter can do at power-up.
+
+## Tuning gain
+
+The I-MOS varactor's C-V step lies where vtune is a threshold above the tank's common mode, so the tuning curve is an S: below about 0.8 V the gain is under 50 MHz/V, and it peaks near 1.15 to 1.45 V depending on the corner. `make tuning-grid` (outside CI, extracted core) runs every code at every corner on a 0.1 V grid of vtune and finds the widest window in which the gain of each code that reaches the band stays within 2:1 over the three corners: **1.1 to 1.4 V**, with a worst ratio of 1.79 (code 4). Inside it:
+
+| Code | tt (MHz/V) | ss_cold (MHz/V) | ff_hot (MHz/V) |
+|---|---|---|---|
+| 0 | 335 to 365 | 243 to 348 | 258 to 351 |
+| 1 | 317 to 351 | 224 to 334 | 246 to 338 |
+| 2 | 298 to 338 | 207 to 318 | 234 to 323 |
+| 3 | 284 to 322 | 190 to 305 | 225 to 310 |
+| 4 | 267 to 309 | 172 to 292 | 215 to 300 |
+
+For the charge pump and loop filter this means:
+
+- Within one code the gain spans at most 1.79:1 over the window and the corners (code 4), and over codes 0 to 4 it spans 172 to 365 MHz/V, 2.1:1, or +46 % and −31 % about 250 MHz/V. The loop's bandwidth follows the gain unless the charge-pump current compensates it, so a pump current set per code (or measured at power-up with the counter at two vtune values) keeps the spread to the 1.79:1 of one code.
+- The window's top, 1.4 V, leaves 0.2 V for the charge pump's up source at a 1.6 V supply, and its bottom, 1.1 V, leaves 1.1 V for the down source. A pump with a cascoded PMOS source needs its outputs held inside the window, so the loop's lock range is the window's 90 MHz a code, not the whole vtune range.
+- Outside the window the gain falls to a few MHz/V below 0.8 V. A loop that leaves the window in a transient sees its gain collapse, so the band selection should land the target near the window's centre.
+
+![Frequency against vtune for every code at tt, and the gain of every code at three corners with the window shaded (extracted core, make tuning-grid)](tuning.png)
+
+## Supply pushing
+
+A PLL holds vtune where the loop puts it, so pushing is taken with vtune fixed in volts at the window's ends and centre, code 3, from 1.6 to 1.98 V (`model/pushing.py`, `make datasheet-runs`, outside CI). The transistors run the whole VCO with the extracted core, and the model gives the frequency from its C-V at each supply.
+
+| vtune | tt, transistors / model (MHz/V) | ss_cold | ff_hot |
+|---|---|---|---|
+| 1.1 V | 42.4 / 41.7 | 36.3 / 33.1 | 40.6 / 45.7 |
+| 1.25 V | 48.8 / 52.5 | 51.1 / 43.2 | 35.4 / 39.7 |
+| 1.4 V | 44.8 / 50.9 | 53.6 / 56.6 | 23.3 / 25.4 |
+
+Pushing is 23 to 54 MHz/V, a tenth to a fifth of the tuning gain, so 10 mV of supply ripple moves the frequency by at most 0.54 MHz, which the loop corrects like any other error within its bandwidth. The model's frequency is within 0.03 to 0.38 % of the transistors' at every point.
+
+![Frequency against supply with vtune fixed, at three corners (model, and transistors, extracted core)](supply.png)
 
 ## Curves
 
-![Phase noise against offset at the three corners (model, extracted core)](phase_noise.png)
+![Phase noise against offset at the three corners, with and without the tail filter (model, extracted core)](phase_noise.png)
 
-The phase-noise curves are the model's estimate at each corner from the same run as the table, with the 1/f² and 1/f³ regions summed. Above the 1/f³ corner the curve falls at 20 dB a decade.
-
-![Frequency against supply at code 3 (model, and transistors at the ends, extracted core)](supply.png)
-
-Frequency against supply is taken with vtune at vdd/2, so it includes the tuning voltage's move with the supply. The model gives all three supplies, and the transistors are run at 1.6 V and 1.98 V and at the corner's own supply.
+The phase-noise curves are the model's estimate at each corner from the model and model_filter runs of the CI run, with the 1/f² and 1/f³ regions summed. Above the 1/f³ corner the curve falls at 20 dB a decade.
 
 ![Peak detector output against the differential swing (extracted core, make datasheet-runs)](peak_detector.png)
 
-The peak detector's curve is taken on the whole VCO at code 3 and mid-tune, with iref swept from 30 to 90 µA to set the swing. vpeak reads 0.11 to 0.21 V for 1.2 to 1.8 Vpp at tt. Between the corners it moves by about 30 mV at a given swing, so vpeak serves as an amplitude monitor and not as an absolute measurement.
+The peak detector's curve is taken on the whole VCO at code 3 and mid-tune, with iref swept from 30 to 90 µA to set the swing. vpeak reads 0.07 to 0.24 V for 0.6 to 2.0 Vpp at tt. At 1.4 Vpp it reads about 0.11 V at ss_cold, 0.13 V at tt and 0.16 V at ff_hot, so vpeak serves as an amplitude monitor and not as an absolute measurement.
 
-The plots are written by `datasheet/plot_datasheet.py` (`make datasheet`). The phase-noise and supply curves read the model's run folders of `make check`, and the tuning and peak-detector curves read the sweeps of `make datasheet-runs`, which CI does not run.
+The plots are written by `datasheet/plot_datasheet.py` (`make datasheet`). The phase-noise curve reads the model's run folders of `make check`, and the tuning, supply and peak-detector curves read the sweeps of `make datasheet-runs`, which CI does not run.
 
 ## Test mode
 
