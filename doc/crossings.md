@@ -19,20 +19,23 @@ says where the centre code lands; the coverage rows judge the band at every cros
 
 | Row | Limit | Unit | ss_hot | ff_low_hot | ff_cold | ff_cap_high | ss_cap_low | Status |
 |---|---|---|---|---|---|---|---|---|
-| main_frequency: Tank frequency at mid-tune and the centre bank code, typical (transistors) | at least 2.35, at most 2.5 | GHz | 2.374 | 2.476 | 2.519 | 2.313 | 2.55 | missed on the schematic |
+| main_frequency: Tank frequency at mid-tune and the centre bank code, typical (transistors) | at least 2.35, at most 2.5 | GHz | 2.373 | 2.476 | 2.519 | 2.313 | 2.549 | missed on the schematic |
 | main_division: Tank frequency over prescaler output frequency at mid-tune, steady state, every corner (transistors) | at least 15.99, at most 16.01 |  | 16 | 16 | 16 | 16 | 16 | met on the schematic |
-| startup_corners: Time to 0.6 Vpp differential, nominal devices, every corner (transistors) | at most 50 | ns | 4.884 | 4.081 | 2.445 | 2.464 | 17.38 | met on the schematic |
+| startup_corners: Time to 0.6 Vpp differential, nominal devices, every corner (transistors) | at most 50 | ns | 5.097 | 4.486 | 2.448 | 2.469 | 25.59 | met on the schematic |
 | buffer_startup: Buffer output toggling between 10 and 90 percent of the supply after a 1 ns supply ramp (transistors) | at most 20 | ns | 0.9575 | 0.9357 | 0.9129 | 0.9226 | 0.9306 | met on the schematic |
 | buffer_stability: Phase margin of the buffer's resistive self-bias loop (transistors) | at least 45 | deg | 72.96 | 87.86 | 90.66 | 93.21 | 60.48 | met on the schematic |
-| coverage_low: Lowest frequency reached over all bank codes and the tuning range (extracted core) | at most 2.35 | GHz | 2.047 | 2.166 | 2.171 | 2.026 | 2.223 | met on the schematic |
-| coverage_high: Highest frequency reached over all bank codes and the tuning range (extracted core) | at least 2.5 | GHz | 2.573 | 2.669 | 2.711 | 2.556 | 2.719 | met on the schematic |
-| coverage_gaps: Least overlap of adjacent codes' tuning ranges inside 2.35 to 2.50 GHz; negative is a gap (extracted core) | at least 0 | MHz | 136.9 | 153.1 | 159 | 153.5 | 116.3 | met on the schematic |
-| count_error: \|test-mode count - transient frequency x window / 16\|, 16-cycle window of a 100 MHz reference (transistors plus logic) | at most 1 | counts | 0.2581 | 0.2343 | 0.1972 | 0.1372 | 0.5075 | met on the schematic |
-| tail_headroom: Least V_SD of the tail over the last steady cycles less its V_dsat (review C1) (transistors) | at least 0.1 | V | 0.2832 | 0.4568 | 0.6996 | 0.8188 | 0.1949 | met on the schematic |
-| bank_plate_peak: Highest voltage on an off bank plate, steady state, code 3 (review R9) (transistors) | at most 1.98 | V | 0.9481 | 0.9273 | 1.155 | 1.1 | 1.037 | met on the schematic |
-| bank_gate_drain: Highest gate-drain voltage of an off bank switch, steady state, code 3 (review R9) (transistors) | at most 1.98 | V | 0.9493 | 0.9284 | 1.155 | 1.101 | 1.039 | met on the schematic |
-| bank_plate_peak_startup: Highest voltage on an off bank plate during start-up (review R9) (transistors) | at most 1.98 | V | 1.099 | 0.9888 | 1.482 | 1.558 | 0.7239 | met on the schematic |
-| bank_plate_low: Lowest bank plate voltage over every code and both tuning ends, so no plate junction conducts (review B1) (transistors) | at least -0.25 | V | -0.03977 | -0.02721 | -0.02769 | -0.0261 | -0.03782 | met on the schematic |
+| coverage_low: Lowest frequency reached over all bank codes and the tuning range (extracted core) | at most 2.35 | GHz | 2.046 | 2.165 | 2.17 | 2.025 | 2.223 | met on the schematic |
+| coverage_high: Highest frequency reached over all bank codes and the tuning range (extracted core) | at least 2.5 | GHz | 2.572 | 2.669 | 2.71 | 2.556 | 2.718 | met on the schematic |
+| coverage_gaps: Least overlap of adjacent codes' tuning ranges inside 2.35 to 2.50 GHz; negative is a gap (extracted core) | at least 0 | MHz | 136.8 | 153 | 158.9 | 153.5 | 116 | met on the schematic |
+| count_error: \|test-mode count - transient frequency x window / 16\|, 16-cycle window of a 100 MHz reference (transistors plus logic) | at most 1 | counts | 0.2634 | 0.7621 | 0.1899 | 0.134 | 0.4971 | met on the schematic |
+| tail_headroom: Least V_SD of the tail over the last steady cycles less its V_dsat (review C1) (transistors) | at least 0.1 | V | 0.2951 | 0.4691 | 0.7105 | 0.8309 | 0.2066 | met on the schematic |
+| bank_plate_peak: Highest voltage on an off bank plate, steady state, code 3 (review R9) (transistors) | at most 1.98 | V | 0.9468 | 0.9258 | 1.153 | 1.098 | 1.046 | met on the schematic |
+| bank_gate_drain: Highest gate-drain voltage of an off bank switch, steady state, code 3 (review R9) (transistors) | at most 1.98 | V | 0.948 | 0.9268 | 1.153 | 1.099 | 1.047 | met on the schematic |
+| bank_plate_peak_startup: Highest voltage on an off bank plate during start-up (review R9) (transistors) | at most 1.98 | V | 1.095 | 0.9703 | 1.478 | 1.57 | 0.6792 | met on the schematic |
+| bank_plate_low: Lowest bank plate voltage over every code and both tuning ends, so no plate junction conducts (review B1) (transistors) | at least -0.25 | V | -0.03968 | -0.02701 | -0.02746 | -0.02603 | -0.03816 | met on the schematic |
 | band_top_division: Tank over prescaler output frequency at code 0 and vtune 0, the top of the band (review R8) (transistors) | at least 15.99, at most 16.01 |  | 16 | 16 | 16 | 16 | 16 | met on the schematic |
 | prescaler_top: Prescaler division at 2.9 GHz, 2.85 GHz at 1.6 V and 3.1 GHz at 1.98 V (review R8) (transistors) | at least 15.99, at most 16.01 |  | 16 | 16 | 16 | 16 | 16 | met on the schematic |
 | buffer_idle: Prescaler output edges with no tank signal after a supply ramp (review R10) (transistors) | at most 0 |  | 0 | 0 | 0 | 0 | 0 | met on the schematic |
+| dead_tank_done: Counter reports a result with iref at 0 and the tank dead (review R10) (transistors plus logic) | at least 1 |  | 1 | 1 | 1 | 1 | 1 | met on the schematic |
+| dead_tank_count: Count reported without error with iref at 0 and the tank dead (review R10) (transistors plus logic) | at most 0 |  | 0 | 0 | 0 | 0 | 0 | met on the schematic |
+| dead_tank_pass: Pass bit with iref at 0 and the tank dead (review R10) (transistors plus logic) | at most 0 |  | 0 | 0 | 0 | 0 | 0 | met on the schematic |
