@@ -248,7 +248,15 @@ C_t of 20 pF or more was tried again as 5.45 pF straight on `tail` and 21.8 pF i
 
 ### ISF window of the filter mode
 
-`make filter-mode` read Γ_dc/Γ_rms at tankp with the filter at 0.211, 0.084 and 0.002 for 54, 60 and 66 µA of iref, and 0.130, 0.044 and 0.046 for 57, 63 and 69 µA (tt, extracted core, `doc/filter_mode.md`). Two more runs put the edges of the met span near 59 and 71 µA (`signoff sim filter_mode/dalo_filter_mode.toml isf_filter --corner tt --at iref_bias=59u,72u --at isf_checks=0`: 0.098 and 0.101). Without the filter the zero of the DC term sits near 61 µA and the term moves by about 0.011 of the rms per µA. With the filter the zero moves to about 66 µA and the term moves by about 0.015 per µA between 59 and 72 µA, so the met span, 1.21:1, is narrower than the 1.22:1 that the rows at ±10 % ask for, and no reference current meets both. The filter mode's ISF row stays open in `signoff/pending`. Its cause has not been isolated, and no fix has been tried: L_t sets the 2 f0 voltage on `top` that the filter is there to allow, and moving it off resonance would give up the filter.
+`make filter-mode` read Γ_dc/Γ_rms at tankp with the filter at 0.211, 0.084 and 0.002 for 54, 60 and 66 µA of iref, and 0.130, 0.044 and 0.046 for 57, 63 and 69 µA (tt, extracted core, `doc/filter_mode.md`). Two more runs put the edges of the met span near 59 and 71 µA (`signoff sim filter_mode/dalo_filter_mode.toml isf_filter --corner tt --at iref_bias=59u,72u --at isf_checks=0`: 0.098 and 0.101). Without the filter the zero of the DC term sits near 61 µA and the term moves by about 0.011 of the rms per µA. With the filter the zero moves to about 66 µA and the term moves by about 0.015 per µA between 59 and 72 µA, so the met span, 1.21:1, is narrower than the 1.22:1 that the rows at ±10 % ask for, and no reference current meets both. The cause has not been isolated.
+
+Three attempts moved L_t, which sets the phase of the 2 f0 voltage on `top` against the tank. The 2 f0 voltage on top at tt and 60 µA (scratch deck from the main bench, extracted core, 1.5 nH's 4.62 Ω in series) is 66, 75, 81, 85, 86 and 85 mV at 0.9, 1.0, 1.1, 1.2, 1.3 and 1.5 nH, a broad peak near 1.3 nH.
+
+1. 2.0 nH (4.62 Ω): 0.134 and 0.056 at 54 and 66 µA. The zero moves down to about 62 µA, and 54 µA still misses.
+2. 1.2 nH: 0.039 and 0.033 at 54 and 66 µA with 4.62 Ω, nearly still against the current. With 3.69 Ω for a Q of 10, though, `main_filter` at ss_cold read a division of 16.54 (the prescaler lost edges) and 0.098 V of tail headroom, both missed, and the model read -122.3 dBc/Hz at tt against -122.9 with 1.5 nH (`signoff sim signoff/dalo.toml main_filter startup_filter power_filter model_filter --corner tt,ss_cold,ff_hot --samples 0`).
+3. 1.3 nH (4.0 Ω): 0.123 and 0.031 at 54 and 66 µA, and a division of 16.43 at ss_cold.
+
+L_t stays at 1.5 nH, and the filter mode's ISF row stays open in `signoff/pending` with its best figure, 0.211 at 54 µA. The attempts also show that the filter mode at ss_cold sits near the envelope's instability: at 1.5 nH its division reads 16.006 against 16.01 at most, and L_t nearer the 2 f0 peak loses edges.
 
 ### Tail filter that lowers the swing
 
