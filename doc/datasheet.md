@@ -123,7 +123,7 @@ Figures at tt, extracted core, beside the mode without the filter:
 | FoM with total power | 184.1 dB | 184.1 dB | 184.1 dB |
 | Γ_dc/Γ_rms at tankp, iref −10 %, nominal, +10 % | 0.071, 0.013, 0.055 | 0.211, 0.084, 0.002 | 0.130, 0.044, 0.046 |
 | Tail V_SD less V_dsat, tt and ss_cold | 0.51 and 0.18 V | 0.47 and 0.12 V | 0.48 and 0.12 V |
-| Start-up, ss_cold, nominal and worst of 30 mismatch samples at each of -20 and 85 C | 15.1 and 15.7 ns | 15.5 and 15.9 ns | 15.5 ns (nominal) |
+| Start-up, ss_cold, nominal and worst mismatch sample at -20 and 85 C (30 samples each without the filter, 10 with it) | 15.1 and 15.7 ns | 15.5 and 15.9 ns | 15.5 ns (nominal) |
 | Runs | CI run: main, model, power, isf, startup | CI run: main_filter, model_filter, power_filter, startup_filter; `make filter-mode`: isf_filter | `make filter-mode`: all |
 
 At the other corners (model, extracted core), the filter reads -124.0 and -117.7 dBc/Hz at ss_cold and ff_hot at 60 µA (CI run) against -124.6 and -118.8 without it, and -124.7 and -117.5 dBc/Hz at 63 µA (`make filter-mode`). Its 1/f³ corner is 36.2 and 81.9 kHz at 60 µA.
@@ -135,12 +135,13 @@ The best current was found with `signoff sim signoff/dalo.toml model_filter --co
 | Phase noise at 1 MHz (dBc/Hz) | -119.9 | -122.2 | -122.9 | -123.1 | -123.0 | -122.6 | -121.8 | -118.2 |
 | 1/f³ corner (kHz) | 34.1 | 10.7 | 7.4 | 19.0 | 33.8 | 50.9 | 67.7 | 102.3 |
 
-The filter gains nothing that the figures can resolve: 0.04 dB at 60 µA and 0.2 dB at its best current, with the same FoM. The figures show why. This core is current-limited, so its pairs hardly enter triode and there is no triode loading for the filter to remove. At tt 62 % of the 1/f² noise comes in near f0, and the largest generators are the inductor's loss (29 %) and the pair devices (13 to 17 % each), which the filter does not touch; the tail and its bias are not among the five largest, which give 89 % together (model bench, CI run). And the 2 f0 voltage that the filter lets grow on `top` modulates the PMOS pair's drive: the swing falls by 7 % at 60 µA, which costs about as much as the filtering saves. Above about 66 µA the ISF's DC term grows again and the phase noise worsens.
+The filter gains nothing that the figures can resolve: 0.04 dB at 60 µA and 0.2 dB at its best current, with the same FoM. The figures show why. This core is current-limited, so its pairs hardly enter triode and there is no triode loading for the filter to remove. At tt 62 % of the 1/f² noise comes in near f0, and the largest generators are the inductor's loss (29 %) and the pair devices (13 to 17 % each), which the filter does not touch; the tail and its bias are not among the five largest, which give 89 % together (model bench, CI run). And the 2 f0 voltage that the filter lets grow on `top` modulates the PMOS pair's drive: the swing falls by 7 % at 60 µA (1.44 to 1.34 Vpp). Above about 66 µA the ISF's DC term grows again and the phase noise worsens.
 
-Two points of the filter mode are open, and `signoff/pending` lists them:
+Three points of the filter mode are open, and `signoff/pending` lists them:
 
 - C_t is 5.45 pF, not 20 pF or more. Held straight on the tail's drain, a C_t from about 10 pF up keeps that node where it was for longer than the tank's envelope takes to settle, and the two relax against each other: with 21.8 pF the swing cycled from 0.8 to 1.9 Vpp at about 70 MHz at tt (design notes, "C_t that made the VCO squeg"). A further 21.8 pF behind 200 Ω would leave the steady figures where they are (scratch copy, `main_filter` at tt and ss_cold, extracted core), but at 2 f0 that branch is its resistor and filters nothing.
 - With the filter the ISF's DC term stays within 0.1 of the rms from about 59 to 71 µA of iref (isf_filter, tt, extracted core), narrower than ±10 % of any current. At 60 µA the −10 % point reads 0.211, and at 63 µA the −10 % point reads 0.130. Without the filter all three points are met. An L_t of 1.2 nH held the DC term within 0.04 from 54 to 66 µA, but then the prescaler lost edges at ss_cold; 1.3 and 2.0 nH missed at 54 µA (design notes, "ISF window of the filter mode").
+- The model's check against injected tones misses with the filter: the 20 MHz tone into `top` reads 4.9 mrad against the model's 16.5 mrad, 10.5 dB (`tones_filter`, CI run), where the low-frequency path through top nearly cancels. The f0 and 2 f0 tones agree within 0.6 dB, and without the filter all three agree within 0.42 dB. The filter mode's phase noise therefore carries a larger uncertainty in its flicker and low-frequency terms than the mode without it.
 
 The filter mode's division at ss_cold reads 16.006 at 60 µA (CI run) against 16.001 at 63 µA and 16.000 without the filter, inside the 15.99 to 16.01 limit but close to it: with L_t at 1.2 or 1.3 nH it read 16.54 and 16.43, the prescaler losing edges as the envelope moves.
 
