@@ -125,23 +125,23 @@ The project needs these tools on the machine:
 
 Each bench carries a time limit (`minutes` in `signoff/dalo.toml`). The CI run took 25.9 minutes of wall time and 142 CPU-minutes on 8 cores (user and system time of `.ci/run` under `/usr/bin/time`), of which `signoff run signoff/dalo.toml` took 24.0 minutes (15.9 for the rows and 8.0 for the faults). The table gives each bench's share of that run, as the time from the first to the last file of each of its run folders, with at most 8 runs on 8 cores, so it stands for CPU time.
 
-| Bench | What it runs in CI | Runs | Time |
-|---|---|---|---|
-| isf | dalo_core with its buffers and detector: at 60 µA six runs of 300 ns at 1 ps (the ±1 % and ±0.5 % pulses, a zero pulse and their references), at 54 and 66 µA the ±1 % pulses alone | 3 | 1382 s |
-| startup | dalo_vco from a 1 ns supply ramp, 55 ns at an 8 ps ceiling: three corners and 60 mismatch samples | 63 | 998 s |
-| model | C-V, whole-VCO transients, ISF of both nodes, `.noise` and transfers at 16 phases, at three corners | 3 | 772 s |
-| model_filter | the same with the tail filter | 3 | 744 s |
-| coverage | dalo_vco, 8 codes at both tuning ends, 28 ns each (50 ns at code 0) | 3 | 700 s |
-| count | dalo_vco with dalo_counter through d_cosim until done, live and with iref at 0 | 6 | 620 s |
-| coverage_window | codes 0 to 4 at vtune 1.1 and 1.4 V | 3 | 415 s |
-| startup_filter | as startup with the filter: three corners and 20 mismatch samples | 23 | 397 s |
-| tones, tones_filter | the core's transient with six tone runs and the model's held transfers, at tt | 1 each | 372 s and 373 s |
-| prescaler | five dividers at 2.45 GHz, the top frequency, 2.0 GHz and stopped clocks, 44 ns | 3 | 194 s |
-| flow | dalo_counter through OpenROAD on 2 cores | 1 | 137 s of wall time |
-| main, main_filter | whole VCO at code 3, mid-tune, 60 ns | 3 each | 101 s and 97 s |
-| buffer | dalo_buffer into dalo_prescaler, tone and idle, 40 ns, and the loop's .ac | 3 | 65 s |
-| power, power_filter | whole VCO, code 3, mid-tune, 40 ns | 1 each | 21 s and 20 s |
-| logic, reset | dalo_counter in Icarus | 1 each | 12 s and under 1 s |
+| Bench | What it runs in CI | Runs | Time, all runs | One run at tt |
+|---|---|---|---|---|
+| isf | dalo_core with its buffers and detector: at 60 µA six runs of 300 ns at 1 ps (the ±1 % and ±0.5 % pulses, a zero pulse and their references), at 54 and 66 µA the ±1 % pulses alone | 3 | 1382 s | 691 s at 60 µA, 338 and 353 s at 54 and 66 µA |
+| startup | dalo_vco from a 1 ns supply ramp, 55 ns at an 8 ps ceiling: three corners and 60 mismatch samples | 63 | 998 s | 20 s |
+| model | C-V, whole-VCO transients, ISF of both nodes, `.noise` and transfers at 16 phases, at three corners | 3 | 772 s | 261 s |
+| model_filter | the same with the tail filter | 3 | 744 s | 254 s |
+| coverage | dalo_vco, 8 codes at both tuning ends, 28 ns each (50 ns at code 0) | 3 | 700 s | 230 s |
+| count | dalo_vco with dalo_counter through d_cosim until done, live and with iref at 0 | 6 | 620 s | 201 s live, 25 s dead |
+| coverage_window | codes 0 to 4 at vtune 1.1 and 1.4 V | 3 | 415 s | 141 s |
+| startup_filter | as startup with the filter: three corners and 20 mismatch samples | 23 | 397 s | 24 s |
+| tones, tones_filter | the core's transient with six tone runs and the model's held transfers, at tt | 1 each | 372 s and 373 s | the same |
+| prescaler | five dividers at 2.45 GHz, the top frequency, 2.0 GHz and stopped clocks, 44 ns | 3 | 194 s | 71 s |
+| flow | dalo_counter through OpenROAD on 2 cores | 1 | 137 s of wall time | the same |
+| main, main_filter | whole VCO at code 3, mid-tune, 60 ns | 3 each | 101 s and 97 s | 35 s and 33 s |
+| buffer | dalo_buffer into dalo_prescaler, tone and idle, 40 ns, and the loop's .ac | 3 | 65 s | 20 s |
+| power, power_filter | whole VCO, code 3, mid-tune, 40 ns | 1 each | 21 s and 20 s | the same |
+| logic, reset | dalo_counter in Icarus | 1 each | 12 s and under 1 s | the same |
 
 The faults take 481 s of wall time, nearly all in `bias_diode_per_finger_width`, which rebuilds the extraction and runs the model bench at three corners at once; the others take 79, 67 and 14 s. `signoff run signoff/dalo_core.toml` (DRC, LVS, extraction, the core bench and the layout fault) takes under two minutes.
 
