@@ -7,7 +7,7 @@
 * to 1.9 Vpp at about 70 MHz at tt, and the divider loses edges at ss_cold). 5.45 pF still
 * shunts the tail's noise at 2 f0 (6 ohm against 46 ohm of L_t), and its series resonance
 * with L_t, 1.76 GHz, stays below f0.
-* The L_t C_t loop is overdamped, sqrt(L_t/C_t) being 16.6 ohm against the pairs' 1/(2 gm) of 47 ohm.
+* Only the L_t C_t resonance is damped (16.6 ohm of sqrt(L_t/C_t) against 47 ohm of 1/(2 gm)), not the envelope.
 * Top plates on tail, bottom plates on the quiet vdd.
 xc0 tail vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xc1 tail vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30

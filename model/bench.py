@@ -169,9 +169,9 @@ class Bench:
         if len(rows) != PHASES * len(sent):
             raise ngspice.SimulationError(f"{name}: {len(rows)} of {PHASES * len(sent)} transfers")
         found = {}
-        for index, frequency in enumerate(frequencies):
+        for index, hertz in enumerate(frequencies):
             chosen = rows[rows[:, 1] == index]
-            found[frequency] = tuple(chosen[:, column] + 1j * chosen[:, column + 1] for column in (2, 4, 6))
+            found[hertz] = tuple(chosen[:, column] + 1j * chosen[:, column + 1] for column in (2, 4, 6))
         return found
 
     @staticmethod
@@ -257,14 +257,31 @@ def main():
 
     print(NOTE)
     print("model: largest shares of the 1/f^2 region: " + ", ".join(f"{name} {100 * share:.1f} %" for name, share in largest))
+    print_figures(report)
+
+
+# what stops a model command with its message, and no figures
+FAILURES = (ngspice.SimulationError, isf.IsfError, noise.NoiseFileError, phase_noise.ModelInputError,
+            frequency.FrequencyError, KeyError)
+
+
+def print_figures(report):
+    """The figures as signoff reads them, one 'name = value' a line, once every one is a number."""
+    for name, value in report.items():
+        if not math.isfinite(value):
+            raise frequency.FrequencyError(f"{name} is not a number")
     for name, value in report.items():
         print(f"{name} = {value:.6g}")
 
 
-if __name__ == "__main__":
+def run_command(name, main, failures=()):
+    """Run a model command's main; a known failure prints its reason and exits with status 1."""
     try:
         main()
-    except (ngspice.SimulationError, isf.IsfError, noise.NoiseFileError, phase_noise.ModelInputError,
-            frequency.FrequencyError, KeyError) as failure:
-        print(f"model failed: {failure}", file=sys.stderr)
+    except FAILURES + tuple(failures) as failure:
+        print(f"{name} failed: {failure}", file=sys.stderr)
         sys.exit(1)
+
+
+if __name__ == "__main__":
+    run_command("model", main)

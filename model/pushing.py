@@ -1,12 +1,11 @@
 """Supply pushing with vtune held in volts inside the tuning window, from the model and from the transistors."""
 import csv
-import math
 import os
 import sys
 from pathlib import Path
 
-from model import frequency, isf, ngspice, noise, phase_noise
-from model.bench import Bench, mode_from, name_of
+from model import frequency
+from model.bench import Bench, mode_from, name_of, print_figures, run_command
 
 SUPPLIES = (1.6, 1.8, 1.98)
 
@@ -46,16 +45,8 @@ def main():
         for tune, volts, model_ghz, transient_ghz, swing in rows:
             writer.writerow((f"{tune:.4g}", f"{volts:.4g}", f"{model_ghz:.6f}", f"{transient_ghz:.6f}", f"{swing:.4f}"))
 
-    for name, value in report.items():
-        if not math.isfinite(value):
-            raise frequency.FrequencyError(f"{name} is not a number")
-        print(f"{name} = {value:.6g}")
+    print_figures(report)
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (ngspice.SimulationError, isf.IsfError, noise.NoiseFileError, phase_noise.ModelInputError,
-            frequency.FrequencyError, KeyError) as failure:
-        print(f"pushing failed: {failure}", file=sys.stderr)
-        sys.exit(1)
+    run_command("pushing", main)

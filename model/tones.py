@@ -212,14 +212,8 @@ def main():
 
     print("tones: the model's frozen-phase prediction of the phase modulation at "
           f"{offset / 1e6:.3g} MHz against the transient core, each tone against its reversal")
-    for name, value in report.items():
-        print(f"{name} = {value:.6g}")
+    model_bench.print_figures(report)
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (ngspice.SimulationError, isf.IsfError, phase_noise.ModelInputError, frequency.FrequencyError,
-            ToneError, KeyError) as failure:
-        print(f"tones failed: {failure}", file=sys.stderr)
-        sys.exit(1)
+    model_bench.run_command("tones", main, (ToneError,))

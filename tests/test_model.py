@@ -578,3 +578,13 @@ def test_spectrum_is_the_estimate_at_each_offset():
         alone = phase_noise.estimate(isf, tank, table, offset)
         assert one.total == pytest.approx(alone.total, rel=1e-12)
         assert one.corner == pytest.approx(alone.corner, rel=1e-12)
+
+
+def test_figures_print_only_when_every_one_is_a_number(capsys):
+    from model import bench, frequency
+    bench.print_figures({"pn_1mhz_dbc": -122.9, "corner_1f3_khz": 16.6})
+    assert capsys.readouterr().out.splitlines() == ["pn_1mhz_dbc = -122.9", "corner_1f3_khz = 16.6"]
+    with pytest.raises(frequency.FrequencyError, match="corner_1f3_khz is not a number"):
+        bench.print_figures({"pn_1mhz_dbc": -122.9, "corner_1f3_khz": float("nan")})
+    # nothing of a report with a hole in it reaches signoff
+    assert capsys.readouterr().out == ""

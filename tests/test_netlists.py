@@ -56,3 +56,22 @@ def test_rules_catch_a_bad_line(tmp_path):
     bad.write_text("xm1 d g s b sky130_fd_pr__nfet_01v8 w=1 l=0.15\n")
     found = [text for _, text in device_lines(bad) if MOSFET.match(text)]
     assert found and not re.search(r"\bad=", found[0])
+
+
+def sizes(text):
+    return {key: float(value) for key, value in re.findall(r"\b(w|l|nf)=([0-9.]+)", text)}
+
+
+def test_main_bench_probe_stands_for_one_tail_finger():
+    """main_measure.sp reads the tail current as its probe finger times the tail's fingers."""
+    core = (CELLS / "dalo_core.spice").read_text()
+    tails = [sizes(line) for line in core.splitlines() if re.match(r"^xtail\d*\s", line)]
+    assert tails, "no tail instances in dalo_core"
+    fingers = sum(tail["nf"] for tail in tails)
+    measure = (CELLS.parent / "benches" / "main_measure.sp").read_text()
+    probe = sizes(re.search(r"^xprobe\s.*$", measure, re.MULTILINE)[0])
+    assert probe["nf"] == 1
+    for tail in tails:
+        assert (tail["w"] / tail["nf"], tail["l"]) == (probe["w"], probe["l"])
+    scale = float(re.search(r"^let tail_ma = ([0-9.e]+)\*probe_id_avg", measure, re.MULTILINE)[1])
+    assert scale == fingers * 1e3

@@ -34,31 +34,31 @@ The counter (`rtl/dalo_counter.sv`) has the ports ref_clk, rst_n, start, div_clk
 
 ## Results
 
-The figures below come from the CI run, `.ci/run` on a clean clone of commit 254af32 with an empty HOME, whose `make check` runs `signoff run` on every configuration. The core is extracted in every run, and the other blocks are schematics. The Run column names the bench. Corners are tt (1.8 V, 27 C), ss_cold (ss, 1.6 V, -20 C, res and cap high) and ff_hot (ff, 1.98 V, 85 C, res and cap low).
+The figures below come from the CI run, `.ci/run` on a clean clone of commit 254af32 with an empty HOME, whose `make check` runs `signoff run` on every configuration. The core is extracted in every run, and the other blocks are schematics. The Run column names the bench and whether the figure is from the extracted core (with the other blocks as schematics), a schematic, the model or the RTL. Corners are tt (1.8 V, 27 C), ss_cold (ss, 1.6 V, -20 C, res and cap high) and ff_hot (ff, 1.98 V, 85 C, res and cap low).
 
 | Figure | Limit | tt | ss_cold | ff_hot | Status | Run |
 |---|---|---|---|---|---|---|
-| Frequency at code 3, mid-tune | 2.35 to 2.50 GHz at tt | 2.448 GHz | 2.397 GHz | 2.443 GHz | met | main |
-| Division ratio | 15.99 to 16.01 | 16.000 | 16.000 | 16.000 | met | main |
-| Tail V_SD over the steady cycles less V_dsat | 0.1 V at least | 0.51 V | 0.18 V | 0.85 V | met | main |
-| Start-up to 0.6 Vpp, nominal | 50 ns | 3.10 ns | 15.05 ns | 2.59 ns | met | startup |
-| Start-up, 30 mismatch samples at -20 and 85 C | 50 ns | | 15.66 ns worst | | met | startup |
-| Lowest frequency over all codes | 2.35 GHz at most | 2.104 GHz | 2.080 GHz | 2.157 GHz | met | coverage |
-| Highest frequency over all codes | 2.50 GHz at least | 2.642 GHz | 2.590 GHz | 2.675 GHz | met | coverage |
-| Least overlap of adjacent codes | 0 MHz at least | 150.7 MHz | 107.9 MHz | 166.9 MHz | met | coverage |
-| Least overlap of codes 0 to 4 with vtune in 1.1 to 1.4 V (review D1) | 20 MHz at least | 44.9 MHz | 24.1 MHz | 40.7 MHz | met | coverage_window |
-| Γ_dc/Γ_rms, injection at tankp, 60 µA | 0.1 at most, tt | 0.013 | | | met | isf |
-| Γ_dc/Γ_rms at 54 and 66 µA of iref | 0.1 at most, tt | 0.071 and 0.055 | | | met | isf |
-| Supply power, mid-tune | 16 mW at most, tt | 4.59 mW | | | met | power |
-| Count error, k = 4 | 1 count at most | 0.52 | 0.03 | 0.57 | met | count, with the RTL |
-| Dead tank (iref at 0): done, unflagged count, pass | 1, 0, 0 | 1, 0, 0 | 1, 0, 0 | 1, 0, 0 | met | count at iref 0, with the RTL |
+| Frequency at code 3, mid-tune | 2.35 to 2.50 GHz at tt | 2.448 GHz | 2.397 GHz | 2.443 GHz | met | main, extracted core |
+| Division ratio | 15.99 to 16.01 | 16.000 | 16.000 | 16.000 | met | main, extracted core |
+| Tail V_SD over the steady cycles less V_dsat | 0.1 V at least | 0.51 V | 0.18 V | 0.85 V | met | main, extracted core |
+| Start-up to 0.6 Vpp, nominal | 50 ns | 3.10 ns | 15.05 ns | 2.59 ns | met | startup, extracted core |
+| Start-up, 30 mismatch samples at -20 and 85 C | 50 ns | | 15.66 ns worst | | met | startup, extracted core |
+| Lowest frequency over all codes | 2.35 GHz at most | 2.104 GHz | 2.080 GHz | 2.157 GHz | met | coverage, extracted core |
+| Highest frequency over all codes | 2.50 GHz at least | 2.642 GHz | 2.590 GHz | 2.675 GHz | met | coverage, extracted core |
+| Least overlap of adjacent codes | 0 MHz at least | 150.7 MHz | 107.9 MHz | 166.9 MHz | met | coverage, extracted core |
+| Least overlap of codes 0 to 4 with vtune in 1.1 to 1.4 V (review D1) | 20 MHz at least | 44.9 MHz | 24.1 MHz | 40.7 MHz | met | coverage_window, extracted core |
+| Γ_dc/Γ_rms, injection at tankp, 60 µA | 0.1 at most, tt | 0.013 | | | met | isf, extracted core |
+| Γ_dc/Γ_rms at 54 and 66 µA of iref | 0.1 at most, tt | 0.071 and 0.055 | | | met | isf, extracted core |
+| Supply power, mid-tune | 16 mW at most, tt | 4.59 mW | | | met | power, extracted core |
+| Count error, k = 4 | 1 count at most | 0.52 | 0.03 | 0.57 | met | count, extracted core and RTL |
+| Dead tank (iref at 0): done, unflagged count, pass | 1, 0, 0 | 1, 0, 0 | 1, 0, 0 | 1, 0, 0 | met | count at iref 0, extracted core and RTL |
 | Buffer start-up | 20 ns at most | 0.93 ns | 0.93 ns | 0.92 ns | met | buffer, schematic |
 | Buffer loop phase margin | 45 deg at least | 83.7 deg | 64.8 deg | 90.5 deg | met | buffer, schematic |
-| Core alone with its inductor, code 3 | 2.35 to 2.50 GHz at tt | 2.445 GHz | | | met | core in `signoff/dalo_core.toml` |
-| Phase noise at 1 MHz, mid-tune | -108 dBc/Hz at most (-115 stretch at tt) | -122.9 dBc/Hz | -124.6 dBc/Hz | -118.8 dBc/Hz | met | model |
-| 1/f³ corner | 200 kHz at most (stretch) | 16.6 kHz | 26.3 kHz | 72.0 kHz | met | model |
-| Model frequency against the transient | 1 % at most | 0.26 % | 0.36 % | 0.02 % | met | model |
-| Model against injected tones, largest difference (review D3) | 1 dB at most, tt | 0.42 dB | | | met | tones |
+| Core alone with its inductor, code 3 | 2.35 to 2.50 GHz at tt | 2.445 GHz | | | met | core in `signoff/dalo_core.toml`, extracted |
+| Phase noise at 1 MHz, mid-tune | -108 dBc/Hz at most (-115 stretch at tt) | -122.9 dBc/Hz | -124.6 dBc/Hz | -118.8 dBc/Hz | met | model, model on the extracted core |
+| 1/f³ corner | 200 kHz at most (stretch) | 16.6 kHz | 26.3 kHz | 72.0 kHz | met | model, model on the extracted core |
+| Model frequency against the transient | 1 % at most | 0.26 % | 0.36 % | 0.02 % | met | model, model on the extracted core |
+| Model against injected tones, largest difference (review D3) | 1 dB at most, tt | 0.42 dB | | | met | tones, model against the extracted core |
 | Failed checks of the logic bench (1586 checks) | 0 at most | 0 | | | met | logic, RTL in Icarus |
 | Output bits unknown after reset | 0 at most | 0 | | | met | reset, RTL in Icarus |
 | Worst setup and hold slack of the routed counter, slow and fast | 0 ns at least | +0.351 and +0.100 ns | | | met | flow, OpenROAD on sky130_fd_sc_hd |
@@ -68,14 +68,14 @@ The same rows with the tail filter (`dalo_vco_filter`, project rows with the lim
 
 | Figure | Limit | tt | ss_cold | ff_hot | Status | Run |
 |---|---|---|---|---|---|---|
-| Frequency at code 3, mid-tune | 2.35 to 2.50 GHz at tt | 2.457 GHz | 2.403 GHz | 2.453 GHz | met | main_filter |
-| Division ratio | 15.99 to 16.01 | 16.000 | 16.006 | 16.000 | met | main_filter |
-| Tail V_SD over the steady cycles less V_dsat | 0.1 V at least | 0.47 V | 0.12 V | 0.83 V | met | main_filter |
-| Start-up to 0.6 Vpp, nominal | 50 ns | 2.90 ns | 15.49 ns | 2.49 ns | met | startup_filter |
-| Start-up, 10 mismatch samples at -20 and 85 C | 50 ns | | 15.94 ns worst | | met | startup_filter |
-| Supply power, mid-tune | 16 mW at most, tt | 4.59 mW | | | met | power_filter |
-| Phase noise at 1 MHz, mid-tune | -108 dBc/Hz at most | -122.9 dBc/Hz | -124.0 dBc/Hz | -117.7 dBc/Hz | met | model_filter |
-| Model against injected tones, largest difference | 1 dB at most, tt | 10.5 dB | | | missed, pending | tones_filter |
+| Frequency at code 3, mid-tune | 2.35 to 2.50 GHz at tt | 2.457 GHz | 2.403 GHz | 2.453 GHz | met | main_filter, extracted core |
+| Division ratio | 15.99 to 16.01 | 16.000 | 16.006 | 16.000 | met | main_filter, extracted core |
+| Tail V_SD over the steady cycles less V_dsat | 0.1 V at least | 0.47 V | 0.12 V | 0.83 V | met | main_filter, extracted core |
+| Start-up to 0.6 Vpp, nominal | 50 ns | 2.90 ns | 15.49 ns | 2.49 ns | met | startup_filter, extracted core |
+| Start-up, 10 mismatch samples at -20 and 85 C | 50 ns | | 15.94 ns worst | | met | startup_filter, extracted core |
+| Supply power, mid-tune | 16 mW at most, tt | 4.59 mW | | | met | power_filter, extracted core |
+| Phase noise at 1 MHz, mid-tune | -108 dBc/Hz at most | -122.9 dBc/Hz | -124.0 dBc/Hz | -117.7 dBc/Hz | met | model_filter, model on the extracted core |
+| Model against injected tones, largest difference | 1 dB at most, tt | 10.5 dB | | | missed, pending | tones_filter, model against the extracted core |
 
 Outside CI, `make filter-mode` runs the filter mode's coverage, count and ISF at 54, 60 and 66 µA and at 57, 63 and 69 µA, and its CI rows at 63 µA at every corner (`doc/filter_mode.md`). Coverage and count are met at all six currents. The ISF ratio reads 0.211, 0.084 and 0.002 at 54, 60 and 66 µA, so the −10 % point misses, and with the filter no reference current meets both ±10 % points (it stays within 0.1 from about 59 to 71 µA). Three values of L_t were tried against it (design notes, "ISF window of the filter mode").
 

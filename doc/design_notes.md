@@ -276,7 +276,7 @@ With iref at 0 the run goes on to the counter's time-out at about 950 ns, and th
 
 ### CI over its CPU budget
 
-The first clean-clone run of `.ci/run` with both modes, the tone benches and the window coverage passed in 27.4 minutes of wall time but took 155 CPU-minutes (9301 s of user and system time under `/usr/bin/time`), over the 150 allowed. Read from the run folders, the start-up bench's 63 runs (60 mismatch samples) took about 27 minutes and the filter mode's 23 runs 10 more, with a 4 ps ceiling on the step over 55 ns. An 8 ps ceiling is still 50 points a period at 2.45 GHz. On the same extracted core it read 15.053 against 15.040 ns of start-up at ss_cold and 3.099 against 3.097 ns at tt, 0.784 V of start-up plate peak at ss_cold against 0.785 V, and took 36 instead of 60 CPU-seconds for the two runs (`signoff sim signoff/dalo.toml startup --corner ss_cold,tt --samples 0`). The window coverage ran all eight codes, while only codes 0 to 4 reach the band inside the window (codes 5 to 7 top out at 2.33 GHz there at every corner), so it now runs those five. `coverage_measure.sp` takes the number of codes from a source in the deck that includes it.
+The first clean-clone run of `.ci/run` with both modes, the tone benches and the window coverage passed in 27.4 minutes of wall time but took 155 CPU-minutes (9301 s of user and system time under `/usr/bin/time`), over the 150 allowed. Read from the run folders, the start-up bench's 63 runs (60 mismatch samples) took about 27 minutes and the filter mode's 23 runs 10 more, with a 4 ps ceiling on the step over 55 ns. An 8 ps ceiling is still 50 points a period at 2.45 GHz. On the same extracted core it read 15.053 against 15.040 ns of start-up at ss_cold and 3.099 against 3.097 ns at tt, 0.784 V of start-up plate peak at ss_cold against 0.785 V, and took 36 instead of 60 CPU-seconds for the two runs (`signoff sim signoff/dalo.toml startup --corner ss_cold,tt --samples 0`). The window coverage ran all eight codes, while only codes 0 to 4 reach the band inside the window (codes 5 to 7 top out at 2.33 GHz there at every corner), so it now runs those five. `coverage_measure.sp` takes the number of codes from a source in the deck that includes it. The first cut read that source's node voltage after the operating point, but the deck's `save` list left it out, so the loop ran no code and every run printed "no pair of adjacent codes meets inside the band". It now reads the source's own value (`@vcodes[dc]`), as the isf bench reads its checks switch, and the window rows read 44.9, 24.1 and 40.7 MHz as before.
 
 ## dalo_counter flow
 
@@ -334,3 +334,10 @@ Adding the common source's direct path to the model made the 20 MHz tone worse, 
 
 The model now solves top's sidebands together (`sideband_row` in `model/phase_noise.py`). The harmonics of the held admittance of top and of its transfers to the tank are read at the output's frequency, which keeps d(C v)/dt. Tones and noise at top both go through it. On the extracted core at tt the three tones now agree within 0.73 dB without the filter (−0.14, −0.16 and +0.73 dB), so the 2 f0 tone's 1.1 dB was the same cause. With the filter the 2 f0 tone reads +0.57 dB and the 20 MHz tone still misses by 6.6 dB. There the path nearly cancels (the response is a tenth of the mode's without the filter), and at the 200 µA cap the tone is no longer linear: aimed at 20 mrad with 31 µA, the first run read 1.9e9 rad/s per ampere, against 4.1e9 at 200 µA. That miss is open.
 
+### Reference current that never reached the model's decks
+
+The search for the filter mode's best current runs `model_filter` with `--at iref_bias=...`, and a reading of the model's decks before it showed that the current would not reach them. Signoff puts a parameter set with `--at` in the run's header, which the model's decks include first, and the stimulus that they include after it sets `iref_bias=60u` for runs by hand; the last `.param` wins. The model now writes the header's `.param` lines to `parameters.spice` in its run folder, and every model deck includes that file after the circuit. The start-up stimulus had its 60 µA typed into the ramp, and signoff refused `--at iref_bias` for it ("the deck never uses {iref_bias}"); it now ramps to `{iref_bias}`. The phase noise then moved with the current as expected (-119.9 dBc/Hz at 48 µA, -118.2 at 84 µA, tt).
+
+### Phase-noise plot that took 25 minutes
+
+The datasheet's phase-noise plot called the model's estimate at each of 49 offsets for six curves, and each call weighed every generator's harmonics through top's sidebands again (about 5 s at tt), so the plot ran for about 25 minutes. Only the division by 2 Δω² and the flicker term's interpolation depend on the offset. `phase_noise.spectrum` weighs the generators once and returns the estimate at every offset; a pytest case holds it to `estimate` at three offsets, and the plot takes about 20 s.
