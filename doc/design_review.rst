@@ -195,7 +195,7 @@ No limit of the specification was eased by any review.
        relaxed against the tail's drain at about 70 MHz (the L_t C_t resonance was damped,
        the envelope was not). C_t is 5.45 pF, and the planted fault
        ``tail_filter_oversized`` (21.8 pF) must fail ``filter_main_division``.
-     - The CI run: 25.9 minutes of wall time and 142 CPU-minutes on 8 cores
+     - The CI run: 24.9 minutes of wall time and 136 CPU-minutes on 8 cores
        (README, "CPU time"). The first run with both modes took 155 CPU-minutes, and the
        start-up benches' step ceiling and the window coverage's codes were cut (design
        notes, "CI over its CPU budget"). The fault is caught on every run. C_t of 20 pF or

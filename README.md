@@ -34,7 +34,7 @@ The counter (`rtl/dalo_counter.sv`) has the ports ref_clk, rst_n, start, div_clk
 
 ## Results
 
-The figures below come from the CI run, `.ci/run` on a clean clone of commit 254af32 with an empty HOME, whose `make check` runs `signoff run` on every configuration. The core is extracted in every run, and the other blocks are schematics. The Run column names the bench and whether the figure is from the extracted core (with the other blocks as schematics), a schematic, the model or the RTL. Corners are tt (1.8 V, 27 C), ss_cold (ss, 1.6 V, -20 C, res and cap high) and ff_hot (ff, 1.98 V, 85 C, res and cap low).
+The figures below come from the CI run, `.ci/run` on a clean clone of commit df0ca90 with an empty HOME, whose `make check` runs `signoff run` on every configuration. The core is extracted in every run, and the other blocks are schematics. The Run column names the bench and whether the figure is from the extracted core (with the other blocks as schematics), a schematic, the model or the RTL. Corners are tt (1.8 V, 27 C), ss_cold (ss, 1.6 V, -20 C, res and cap high) and ff_hot (ff, 1.98 V, 85 C, res and cap low).
 
 | Figure | Limit | tt | ss_cold | ff_hot | Status | Run |
 |---|---|---|---|---|---|---|
@@ -123,27 +123,27 @@ The project needs these tools on the machine:
 
 ## CPU time
 
-Each bench carries a time limit (`minutes` in `signoff/dalo.toml`). The CI run took 25.9 minutes of wall time and 142 CPU-minutes on 8 cores (user and system time of `.ci/run` under `/usr/bin/time`), of which `signoff run signoff/dalo.toml` took 24.0 minutes (15.9 for the rows and 8.0 for the faults). The table gives each bench's share of that run, as the time from the first to the last file of each of its run folders, with at most 8 runs on 8 cores, so it stands for CPU time.
+Each bench carries a time limit (`minutes` in `signoff/dalo.toml`). The CI run took 24.9 minutes of wall time and 136 CPU-minutes on 8 cores (8071 s of user and 90 s of system time of `.ci/run` under `/usr/bin/time`), of which `signoff run signoff/dalo.toml` took 22.8 minutes (15.4 for the rows and 7.4 for the faults). The table gives each bench's share of that run, as the time from the first to the last file of each of its run folders, with at most 8 runs on 8 cores, so it stands for CPU time.
 
 | Bench | What it runs in CI | Runs | Time, all runs | One run at tt |
 |---|---|---|---|---|
-| isf | dalo_core with its buffers and detector: at 60 µA six runs of 300 ns at 1 ps (the ±1 % and ±0.5 % pulses, a zero pulse and their references), at 54 and 66 µA the ±1 % pulses alone | 3 | 1382 s | 691 s at 60 µA, 338 and 353 s at 54 and 66 µA |
-| startup | dalo_vco from a 1 ns supply ramp, 55 ns at an 8 ps ceiling: three corners and 60 mismatch samples | 63 | 998 s | 20 s |
-| model | C-V, whole-VCO transients, ISF of both nodes, `.noise` and transfers at 16 phases, at three corners | 3 | 772 s | 261 s |
-| model_filter | the same with the tail filter | 3 | 744 s | 254 s |
-| coverage | dalo_vco, 8 codes at both tuning ends, 28 ns each (50 ns at code 0) | 3 | 700 s | 230 s |
-| count | dalo_vco with dalo_counter through d_cosim until done, live and with iref at 0 | 6 | 620 s | 201 s live, 25 s dead |
-| coverage_window | codes 0 to 4 at vtune 1.1 and 1.4 V | 3 | 415 s | 141 s |
-| startup_filter | as startup with the filter: three corners and 20 mismatch samples | 23 | 397 s | 24 s |
-| tones, tones_filter | the core's transient with six tone runs and the model's held transfers, at tt | 1 each | 372 s and 373 s | the same |
-| prescaler | five dividers at 2.45 GHz, the top frequency, 2.0 GHz and stopped clocks, 44 ns | 3 | 194 s | 71 s |
-| flow | dalo_counter through OpenROAD on 2 cores | 1 | 137 s of wall time | the same |
-| main, main_filter | whole VCO at code 3, mid-tune, 60 ns | 3 each | 101 s and 97 s | 35 s and 33 s |
-| buffer | dalo_buffer into dalo_prescaler, tone and idle, 40 ns, and the loop's .ac | 3 | 65 s | 20 s |
-| power, power_filter | whole VCO, code 3, mid-tune, 40 ns | 1 each | 21 s and 20 s | the same |
-| logic, reset | dalo_counter in Icarus | 1 each | 12 s and under 1 s | the same |
+| isf | dalo_core with its buffers and detector: at 60 µA six runs of 300 ns at 1 ps (the ±1 % and ±0.5 % pulses, a zero pulse and their references), at 54 and 66 µA the ±1 % pulses alone | 3 | 1352 s | 650 s at 60 µA, 348 and 355 s at 54 and 66 µA |
+| startup | dalo_vco from a 1 ns supply ramp, 55 ns at an 8 ps ceiling: three corners and 60 mismatch samples | 63 | 959 s | 17 s |
+| model_filter | C-V, whole-VCO transients, ISF of both nodes, `.noise` and transfers at 16 phases, with the tail filter, at three corners | 3 | 755 s | 246 s |
+| model | the same without the filter | 3 | 679 s | 231 s |
+| count | dalo_vco with dalo_counter through d_cosim until done, live and with iref at 0 | 6 | 578 s | 159 s live, 27 s dead |
+| coverage | dalo_vco, 8 codes at both tuning ends, 28 ns each (50 ns at code 0) | 3 | 574 s | 197 s |
+| coverage_window | codes 0 to 4 at vtune 1.1 and 1.4 V | 3 | 441 s | 143 s |
+| startup_filter | as startup with the filter: three corners and 20 mismatch samples | 23 | 396 s | 23 s |
+| tones, tones_filter | the core's transient with six tone runs and the model's held transfers, at tt | 1 each | 372 s and 382 s | the same |
+| prescaler | five dividers at 2.45 GHz, the top frequency, 2.0 GHz and stopped clocks, 44 ns | 3 | 205 s | 74 s |
+| flow | dalo_counter through OpenROAD on 2 cores | 1 | 149 s of wall time | the same |
+| main, main_filter | whole VCO at code 3, mid-tune, 60 ns | 3 each | 101 s and 95 s | 33 s and 35 s |
+| buffer | dalo_buffer into dalo_prescaler, tone and idle, 40 ns, and the loop's .ac | 3 | 57 s | 18 s |
+| power, power_filter | whole VCO, code 3, mid-tune, 40 ns | 1 each | 18 s and 22 s | the same |
+| logic, reset | dalo_counter in Icarus | 1 each | 14 s and 1 s | the same |
 
-The faults take 481 s of wall time, nearly all in `bias_diode_per_finger_width`, which rebuilds the extraction and runs the model bench at three corners at once; the others take 79, 67 and 14 s. `signoff run signoff/dalo_core.toml` (DRC, LVS, extraction, the core bench and the layout fault) takes under two minutes.
+The faults take 443 s of wall time, nearly all in `bias_diode_per_finger_width`, which rebuilds the extraction and runs the model bench at three corners at once; the others take 67, 58 and 14 s. `signoff run signoff/dalo_core.toml` (DRC, LVS, extraction, the core bench and the layout fault) takes under two minutes. The run before it, on commit 254af32 with the same benches, took 25.9 minutes and 142 CPU-minutes, and the first clean run with both modes 155 CPU-minutes (design notes, "CI over its CPU budget").
 
 Outside CI: the first of the three runs of `make filter-mode` (54, 60 and 66 µA) took 51 CPU-minutes (16 minutes of wall time on 4 jobs), and the other two ran beside other work and were not timed. `make datasheet-runs` took 61 CPU-minutes (17 minutes of wall time with 4 tuning jobs).
 

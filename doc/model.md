@@ -63,7 +63,7 @@ The settled run must show a steady swing before the pulses. If the swing of sing
 
 ## Results
 
-From the model and model_filter benches of the CI run (`.ci/run` on a clean clone of commit 254af32, `signoff run signoff/dalo.toml`), with the core extracted from the layout of the split core, the bias filter's resistor at 100 kΩ, C_t at three MIM units, and the other blocks, the filter's included, as schematics. The unfolded figures are the model before folding (f0's white densities for every band), and the frozen ones take top's generators through frozen transfers; both are computed by the same run from the same tables. The CPU time is the span of each run folder inside the CI run, with up to 8 runs on 8 cores, and the bench's limit is 15 minutes.
+From the model and model_filter benches of the CI run (`.ci/run` on a clean clone of commit df0ca90, `signoff run signoff/dalo.toml`), with the core extracted from the layout of the split core, the bias filter's resistor at 100 kΩ, C_t at three MIM units, and the other blocks, the filter's included, as schematics. The unfolded figures are the model before folding (f0's white densities for every band), and the frozen ones take top's generators through frozen transfers; both are computed by the same run from the same tables. The CPU time is the span of each run folder inside the CI run, with up to 8 runs on 8 cores, and the bench's limit is 15 minutes.
 
 | Figure | Limit | tt | ss_cold | ff_hot | tt, filter | ss_cold, filter | ff_hot, filter |
 |---|---|---|---|---|---|---|---|
@@ -77,7 +77,7 @@ From the model and model_filter benches of the CI run (`.ci/run` on a clean clon
 | freq_error_pct (%) | 1 at most | 0.26 | 0.36 | 0.02 | 0.76 | 0.91 | 0.34 |
 | f_transient_ghz, f_model_ghz (GHz) | | 2.4476, 2.4412 | 2.3970, 2.3883 | 2.4425, 2.4429 | 2.4568, 2.4381 | 2.4027, 2.3808 | 2.4534, 2.4451 |
 | gamma_dc_over_rms_p, _n | | 0.012, 0.013 | 0.052, 0.053 | 0.112, 0.108 | 0.083, 0.085 | 0.174, 0.169 | 0.130, 0.126 |
-| CPU time (s) | | 261 | 249 | 262 | 254 | 245 | 245 |
+| CPU time (s) | | 231 | 219 | 229 | 246 | 251 | 258 |
 
 The largest generators of the 1/f^2 region at tt are the inductor's loss (29 %) and the pairs' devices (13 to 17 % each). At ff_hot, where the ISF's DC term is 0.11 of the rms, the bias filter's resistor still gives 40 % through the band near DC, and 52 % with the filter; at ss_cold it is not among the five largest. The filter mode is within 0.05 dB of the mode without it at tt, 0.6 dB worse at ss_cold and 1.1 dB worse at ff_hot, where its ISF's DC term is larger.
 
@@ -136,7 +136,7 @@ The frozen-phase decks hold the tank at each phase, so a node with memory betwee
 
 The phase modulation is read from every zero crossing of tankp − tankn between 26 and 126 ns (two periods of the offset), against the nearest crossing of the run with the reversed tone. Half that difference is the part of the response that follows the tone's sign, so the integration error, common to both runs, cancels, and so do the tone's even-order effects (a shift of the frequency and a term at twice the offset), which a run without a tone would leave in. A constant, a slope and a sine and cosine at the offset are fitted, and the sine's amplitude is the measured peak deviation. The model predicts I |c| / Δω for a tone of peak current I at k f0 + Δω, with c = ⟨G(θ) e^(jkθ)⟩ at tankp and c from top's sidebands at top. The bench aims each tone at 20 mrad of predicted deviation, at most 50 µA into tankp and 200 µA into top, and prints the current, both deviations, their difference in dB, the fit's residual and the difference of the tank's swing between the two runs. `tone_error_db`, the largest difference of the three, is held to 1 dB at tt by `model_tone_error_db` and `filter_model_tone_error_db`.
 
-The prediction at top comes from top's sidebands, exactly as for the noise of a generator there, and the bench also prints the frozen prediction (`tone_NAME_frozen_mrad`). Results at tt from the tones and tones_filter benches of the CI run (commit 254af32), with the core extracted, C_t at three MIM units and the bias filter's resistor at 100 kΩ:
+The prediction at top comes from top's sidebands, exactly as for the noise of a generator there, and the bench also prints the frozen prediction (`tone_NAME_frozen_mrad`). Results at tt from the tones and tones_filter benches of the CI run (commit df0ca90), with the core extracted, C_t at three MIM units and the bias filter's resistor at 100 kΩ:
 
 | Tone | Mode | Current (µA) | Model (mrad) | Frozen (mrad) | Circuit (mrad) | Difference (dB) | Fit residual (mrad) | Swing difference (%) |
 |---|---|---|---|---|---|---|---|---|
