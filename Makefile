@@ -15,11 +15,13 @@ include tb/logic.mk
 
 build: cosim layout extracted
 
-# the drawn core, with KLayout's Python
-layout: build/layout/dalo_core.gds
+# every drawn block, one klayout.db script each, with KLayout's Python
+LAYOUTS := $(patsubst layout/%.py,build/layout/%.gds,$(wildcard layout/dalo_*.py))
 
-build/layout/dalo_core.gds: layout/dalo_core.py
-	$(PYTHON_EXE) layout/dalo_core.py $@
+layout: $(LAYOUTS)
+
+build/layout/%.gds: layout/%.py layout/draw.py
+	$(PYTHON_EXE) layout/$*.py $@
 
 # Magic's extraction of the core, as signoff writes it, with its parallel fingers merged.
 # Finger by finger, the whole VCO simulates about 20 times slower.
