@@ -196,16 +196,7 @@ def mos_row(pen, x0, y0, w, l, gates, regions, sides, tracks, body, ptype, lvt=F
 
     # Latch-up wants a body tap within 15 um of every diffusion, which a long row's end taps miss.
     if strip:
-        yc = y0 - STRIP_DROP
-        pen.rect("tap", tap_left, yc - 0.205, tap_right, yc + 0.205)
-        pen.rect("nsdm" if ptype else "psdm", tap_left - 0.125, yc - 0.33, tap_right + 0.125, yc + 0.33)
-        for x in column(tap_left, tap_right, 0.17, 0.17, 0.12):
-            pen.rect("licon", x, yc - 0.085, x + 0.17, yc + 0.085)
-        pen.rect("li", tap_left, yc - 0.165, tap_right, yc + 0.165)
-        for x in column(tap_left, tap_right, 0.17, 0.19, 0.06):
-            pen.rect("mcon", x, yc - 0.085, x + 0.17, yc + 0.085)
-        pen.rect("m1", tap_left, yc - 0.3, tap_right, yc + 0.3)
-        result["strip"] = (tap_left, yc - 0.3, tap_right, yc + 0.3)
+        result["strip"] = tap_strip(pen, tap_left, tap_right, y0 - STRIP_DROP, ptype)
     for net, (x1, x2, y1, y2) in buses.items():
         left, right = reach.get(net, (None, None))
         x1, x2 = min(x1, x1 if left is None else left), max(x2, x2 if right is None else right)
@@ -217,6 +208,19 @@ def mos_row(pen, x0, y0, w, l, gates, regions, sides, tracks, body, ptype, lvt=F
         pen.rect("m2", x1, y0 + bottom, x2, y0 + top)
         result["tracks"][net] = (x1, y0 + bottom, x2, y0 + top)
     return result
+
+
+def tap_strip(pen, x1, x2, yc, ptype):
+    """A body tap along x centred on yc (n-tap in a p row's n-well), returned as its met1 box."""
+    pen.rect("tap", x1, yc - 0.205, x2, yc + 0.205)
+    pen.rect("nsdm" if ptype else "psdm", x1 - 0.125, yc - 0.33, x2 + 0.125, yc + 0.33)
+    for x in column(x1, x2, 0.17, 0.17, 0.12):
+        pen.rect("licon", x, yc - 0.085, x + 0.17, yc + 0.085)
+    pen.rect("li", x1, yc - 0.165, x2, yc + 0.165)
+    for x in column(x1, x2, 0.17, 0.19, 0.06):
+        pen.rect("mcon", x, yc - 0.085, x + 0.17, yc + 0.085)
+    pen.rect("m1", x1, yc - 0.3, x2, yc + 0.3)
+    return (x1, yc - 0.3, x2, yc + 0.3)
 
 
 def row_height(w, strip=False):
