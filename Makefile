@@ -6,7 +6,7 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all build layout extracted main check test signoff isf-sweep crossings datasheet-runs tuning-grid datasheet clean
+.PHONY: all build layout extracted main check test signoff isf-sweep crossings montecarlo datasheet-runs tuning-grid datasheet clean
 
 all: main
 
@@ -62,6 +62,19 @@ crossings: build
 	$(SIGNOFF) sim crossings/dalo_crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 -j 6 --out build/crossings; \
 	status=$$?; \
 	$(PYTHON) doc/crossings_table.py build/crossings/spec doc/crossings.md && exit $$status
+
+# Start-up yield over 300 fixed-seed mismatch samples at 1.6 V, slow, -20 and 85 C, outside CI
+# (about 130 CPU-minutes); CI runs the first 30 seeds of the same draw. The record is written
+# whatever the verdict, as for the crossings.
+MONTECARLO_SAMPLES ?= 300
+MONTECARLO_JOBS ?= 8
+MONTECARLO_RUN = signoff sim signoff/dalo.toml startup --corner ss_cold --at temp=-20,85 --samples $(MONTECARLO_SAMPLES)
+
+montecarlo: build
+	$(MONTECARLO_RUN) -j $(MONTECARLO_JOBS) --out build/montecarlo > build/montecarlo.log; \
+	status=$$?; \
+	tail -n 4 build/montecarlo.log; \
+	$(PYTHON) doc/montecarlo_table.py build/montecarlo/spec $(MONTECARLO_SAMPLES) doc/montecarlo.md $(MONTECARLO_RUN) && exit $$status
 
 # The tail filter option outside CI (about 110 CPU-minutes): coverage, count and ISF at tt at
 # today's reference current and 10 % either side, the same at the current of the best phase

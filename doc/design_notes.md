@@ -341,3 +341,9 @@ The search for the filter mode's best current runs `model_filter` with `--at ire
 ### Phase-noise plot that took 25 minutes
 
 The datasheet's phase-noise plot called the model's estimate at each of 49 offsets for six curves, and each call weighed every generator's harmonics through top's sidebands again (about 5 s at tt), so the plot ran for about 25 minutes. Only the division by 2 Δω² and the flicker term's interpolation depend on the offset. `phase_noise.spectrum` weighs the generators once and returns the estimate at every offset; a pytest case holds it to `estimate` at three offsets, and the plot takes about 20 s.
+
+## dalo_peak layout
+
+### vdd pin below the met3 minimum area
+
+The first layout took vdd out through a via stack of 0.4 × 0.5 µm on the vdd track over the followers, and its met3 landing came to 0.20 µm² against 0.24 µm² (KLayout m3.6, Magic met3.6). It has to stay 0.4 µm wide to pass between the tank gate buses, so the met3 now runs on up to the top of those buses and serves as the vdd pin.
