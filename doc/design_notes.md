@@ -347,3 +347,37 @@ The datasheet's phase-noise plot called the model's estimate at each of 49 offse
 ### vdd pin below the met3 minimum area
 
 The first layout took vdd out through a via stack of 0.4 × 0.5 µm on the vdd track over the followers, and its met3 landing came to 0.20 µm² against 0.24 µm² (KLayout m3.6, Magic met3.6). It has to stay 0.4 µm wide to pass between the tank gate buses, so the met3 now runs on up to the top of those buses and serves as the vdd pin.
+
+## dalo_buffer layout
+
+The buffer is drawn as two top cells in `build/layout/dalo_buffer.gds`. `dalo_buffer_core` brings the first inverter's drain and the feedback resistor's far head out as separate pins, so the buffer bench can open the self-bias loop there. `dalo_buffer` is the same drawing with a 0.4 × 0.75 µm met2 strap across the gap. Both are flat, because signoff refuses a cell whose parent in the GDS holds more than that cell, and each is extracted on its own.
+
+### PMOS sources left off the vdd rail
+
+The first LVS of the core found both PMOS devices with their sources and n-well on a net of their own. The met1 that carries each source and tap stripe up to the vdd rail started 0.1 µm below the top of the 4 µm diffusion, but `mos_row` ends a stripe's met1 about 0.24 µm inside the diffusion. The straps now start at the middle of the row.
+
+### Gate via stack beside the coupling MIM
+
+KLayout (capm.2b_a, 1.2 µm from the bottom plate to other met3) and Magic (capm.11, 1.34 µm from the capacitor to unrelated met3) both flagged the met3 of the via stack that takes the top plate down to the first inverter's gate bus. It sat 0.4 µm from the bottom plate. The MIM moved 0.9 µm away from the stack, which leaves 1.3 µm to the bottom plate and 1.5 µm to capm.
+
+### Rows held on a schematic prescaler
+
+In a configuration of kind analog every cell that a bench holds needs a layout, and the buffer bench holds `dalo_prescaler` as its load. With the prescaler still a schematic, all three rows failed as "met on the schematic" although the buffer was extracted. The configuration now points at the prescaler's drawn layout. The draft of that layout taken at 19:00 passed DRC and LVS but divided the 2.45 GHz tone by 40 (divider rises at 5.9, 22.3 and 38.6 ns at tt), so the bench's `edge_last` measure failed and signoff voided every run. The buffer's rows then wait for the drawn prescaler.
+
+### Input capacitance of the drawn buffer
+
+The extracted buffer adds 5.4 fF at tt to the 13.3 fF that the schematic shows the tank (18.7 fF, read as `input_ff`). About 2.0 fF is the bottom plate's own capacitance to the substrate, with the met4 pin. The rest is parasitic capacitance on the gate node (2.8 fF to vss, 0.4 fF to vdd and 0.6 fF to the drain, which the first inverter's gain multiplies), seen through the 100 fF coupling capacitor. Magic runs on cut-down copies of the layout split the 2.8 fF into 0.9 fF from the MIM's top plate alone, 0.5 fF from the feedback resistor's gate end, 0.5 fF from the first inverter, and the rest from the met4 tab, via stack and met1 that join them. Moving the drain line off the gate link between the two gate buses and narrowing the drain and output met2 tracks took the wiring from 30.8 to 29.0 fF, and the met4 input pin brought it back to 29.2 fF.
+
+## dalo_prescaler layout
+
+The prescaler is drawn as one row of strips in signal order, p devices under the vdd rail and n devices over the vss rail, with every gate contacted towards a met2 channel between them. A net that both sides reach gets one track, and the tracks are stacked so that a p stub coming down never meets an n stub coming up. Each keeper starver is a column under the end region of its keeper's strip, with the channel along y. The bench `prescaler_block` drives one divider at 3.1 GHz through a copy of the buffer's output inverter.
+
+### Wiring that stops the division at 3.1 GHz
+
+The schematic divides at 3.1 GHz at every corner, but with almost no room for wiring. Adding load to the schematic at tt (every stage's q, a and b, and clk) still divided with 8 fF on each q and 4 fF on a and b, and failed with 12 fF and 6 fF, where stage 2 went first. At ss_cold, 4 fF on each q and 2 fF on a, b and clk already stopped it. The first draft, two banks with the starvers drawn along x and a met2 track a side for every net, put 27.9 fF of wiring on q1 and 16.5 fF on a1, and at tt its first stage divided by about 5.5. The present layout has 10.2 fF on q1 and q2, 10.3 fF on q3, 4.8 fF on a1, 5.4 fF on b1 and 4.9 fF on clk. About two thirds of it is coupling to other signal nets, mostly between neighbouring stubs and tracks (q1 has 1.8 fF to q2, 1.8 fF to clk and 1.1 fF to a1). The extracted divider divided by 16 up to 2.95 GHz at tt (20 at 3.0 GHz), and at ss_cold the first stage divided by 4 even at 2.0 GHz, below the bottom of the band, so the whole VCO would have lost the count at its slow corner.
+
+The stages were sized up for the wiring instead. A scratch copy of the schematic with the extracted wiring lumped on each node, half as much again for the coupling, divided at 3.1 GHz at ss_cold with stages 1 and 2 at 2.5 times and stages 3 and 4 at twice their widths (the keepers and the output inverter unchanged), and failed at 2 and 2 times. With those sizes drawn, the extraction keeps about 10 fF on each q, and the drawn divider divides by 16 at 3.1 GHz at every corner (`prescaler_block`, the first stage fails between 3.1 and 3.3 GHz at ss_cold). The bench also ran too short for ss_cold, where the first output edge comes about 12 ns after the start, so it now runs 40 ns.
+
+### Keeper nodes routed through the channel
+
+A draft that put all the starvers in a bank of their own across the vdd rail gave the node between each keeper and its starver about 7 fF of wiring. When the keeper turns on, that node shares its charge with a, b or q, and the extracted divider failed at ss_cold already at 2.0 GHz. With those capacitors deleted from the extracted netlist, stages 1 to 3 divided by 2 again at that frequency. The starver's diffusion now continues from the keeper's end region, so the node is uncontacted diffusion with about 10 aF of wiring.
