@@ -362,7 +362,15 @@ KLayout (capm.2b_a, 1.2 µm from the bottom plate to other met3) and Magic (capm
 
 ### Rows held on a schematic prescaler
 
-In a configuration of kind analog every cell that a bench holds needs a layout, and the buffer bench holds `dalo_prescaler` as its load. With the prescaler still a schematic, all three rows failed as "met on the schematic" although the buffer was extracted. The configuration now points at the prescaler's drawn layout. The draft of that layout taken at 19:00 passed DRC and LVS but divided the 2.45 GHz tone by 40 (divider rises at 5.9, 22.3 and 38.6 ns at tt), so the bench's `edge_last` measure failed and signoff voided every run. The buffer's rows then wait for the drawn prescaler.
+In a configuration of kind analog every cell that a bench holds needs a layout, and the buffer bench holds `dalo_prescaler` as its load. With the prescaler still a schematic, all three rows failed as "met on the schematic" although the buffer was extracted. The configuration now points at the prescaler's drawn layout.
+
+With both blocks extracted, the divider in the buffer bench divides the 2.45 GHz tone by 32 at ss_cold (rises 13.06 ns apart), so the bench's `edge_last` measure fails and signoff voids that run. The buffer's output is clean there (full swing every 408 ps), but it is high for 66.2 % of the period. The same drawn prescaler divides by 16 behind the schematic buffer (65.1 %), and the schematic prescaler divides by 16 behind the drawn buffer (64.9 %). The drawn buffer's wiring adds about a point of duty cycle, and the drawn prescaler had less than that in hand at ss_cold.
+
+### Duty cycle at ss_cold
+
+The output inverter's trip point sits about 0.24 V above the first inverter's self-bias point, so that the output rests at vdd with a dead tank. At ss_cold the first inverter's drain swings only about half a volt at 2.4 GHz, and the skew then holds the output high for two thirds of each cycle. The divider's first stage precharges a and b in the low phase, which came to about 120 ps, and with its drawn wiring a1 rose only to 0.7 V before the clock rose again, so the stage divided by 4. Sizing its precharge stack up twice (a scratch copy of the extraction) changed nothing, and an inverter at the divider's input, which swaps the phases, stopped it altogether, so both phases need close to half the cycle.
+
+The fix is in the buffer. Both inverters are 2 to 2.5 times their first widths (first inverter 10 and 20 µm, output inverter 8 and 16 µm), which sharpens the drain's swing, and the output inverter's n device is twice as wide as the first scaling gave it, which lowers its trip point. The output is then high for 60 % of the cycle at ss_cold, both at code 3 and at the top of the band, the drawn divider divides by 16 behind the drawn buffer at every corner, and the idle output still gives no divider edge at any corner (`signoff run signoff/dalo_buffer.toml`). With 1.5 times the widths and the first trip point the divider still divided by 4 at the top of the band.
 
 ### Input capacitance of the drawn buffer
 
