@@ -18,15 +18,18 @@ echo "vdsat_tail_v = $&vdsat_tail"
 
 save vdd xvco.tankp xvco.tankn xvco.tail div vpeak bank2 xvco.xcore.b2u0_platep xvco.xcore.b2u0_platen
 save @m.xprobe.msky130_fd_pr__pfet_01v8[id]
-tran 2p 60n 0 4p
+tran 2p 66n 0 4p
 
 let vd = v(xvco.tankp) - v(xvco.tankn)
 let half = vecmax(v(vdd))/2
 * tank over 64 cycles and divider over 4 periods, both after 20 ns
+* The divider's first period after 20 ns is left out. The buffers' self-bias is still
+* settling there, and at ss_cold with the tail filter it made that period 44 ps long.
+* The run goes on to 66 ns so that the fifth period after that ends at the slow corner.
 meas tran tank_first when vd=0 rise=1 td=20n
 meas tran tank_last when vd=0 rise=65 td=20n
-meas tran div_first when v(div)=half rise=1 td=20n
-meas tran div_last when v(div)=half rise=5 td=20n
+meas tran div_first when v(div)=half rise=2 td=20n
+meas tran div_last when v(div)=half rise=6 td=20n
 meas tran vd_max max vd from=50n to=60n
 meas tran vd_min min vd from=50n to=60n
 meas tran vpeak_avg avg v(vpeak) from=50n to=60n
