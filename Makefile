@@ -6,7 +6,7 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all build layout extracted main check test signoff isf-sweep crossings montecarlo datasheet-runs tuning-grid datasheet clean
+.PHONY: all build layout layout-plots extracted main check test signoff isf-sweep crossings montecarlo datasheet-runs tuning-grid datasheet clean
 
 all: main
 
@@ -22,6 +22,11 @@ layout: $(LAYOUTS)
 
 build/layout/%.gds: layout/%.py layout/draw.py
 	$(PYTHON_EXE) layout/$*.py $@
+
+# the core's plot and one of the other drawn blocks side by side
+layout-plots: layout
+	$(PYTHON_EXE) layout/plot_layout.py build/layout/dalo_core.gds doc/layout.png
+	$(PYTHON_EXE) layout/plot_blocks.py doc/blocks.png
 
 # Magic's extraction of the core, as signoff writes it, with its parallel fingers merged.
 # Finger by finger, the whole VCO simulates about 20 times slower.

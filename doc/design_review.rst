@@ -3,7 +3,9 @@ DALO design review
 
 The plan was reviewed before any circuit was designed, again later for three further cases
 (B1 to B3), once more after the first whole-circuit cut (C1 and C2), and for the second round
-(D1 to D5: tuning gain, tail filter option, model check, CI budget, tail mirror). Each row gives the
+(D1 to D5: tuning gain, tail filter option, model check, CI budget, tail mirror). Rows F1 to F4 are
+findings of drawing the remaining leaf blocks and simulating the whole VCO with all of them
+extracted. Each row gives the
 failing case, its severity, the fix now in the design and the test or run that shows it holds.
 No limit of the specification was eased by any review.
 
@@ -211,3 +213,41 @@ No limit of the specification was eased by any review.
      - ``signoff run signoff/dalo_core.toml``: DRC, LVS (with the diode) and extraction pass.
        With the extracted core, ``isf_ratio_current`` reads 0.071 and 0.055 at 54 and 66 µA
        and ``tail_headroom`` 0.18 V at ss_cold. Met.
+   * - F1
+     - The divider was sized without wiring. Drawn, it carries about 10 fF on each q and 5 fF
+       on each a and b, and at ss_cold its first stage divided by 4 even at 2.0 GHz, below the
+       bottom of the band, so the count would be lost at the slow corner.
+     - serious
+     - Stages 1 and 2 at 2.5 times and stages 3 and 4 at twice their widths, keepers and output
+       inverter unchanged.
+     - ``signoff run signoff/dalo_prescaler.toml``: DRC, LVS and the row on the drawn divider
+       alone, division by 16 at 3.1 GHz at every corner. Met. ``main_division`` and
+       ``band_top_division`` at every corner with every block extracted. Met.
+   * - F2
+     - The buffer's skewed output, which holds it at vdd with a dead tank, is high for two
+       thirds of each cycle at ss_cold. The drawn divider's first stage then has about 120 ps
+       to precharge, and it divided by 4 behind the drawn buffer.
+     - serious
+     - Both buffer inverters 2 to 2.5 times wider, and the output inverter's n device twice
+       that, which lowers its trip point. The output is high for 60 % of the cycle at
+       ss_cold.
+     - ``main_division``, ``band_top_division`` and ``filter_main_division`` at every corner,
+       and ``buffer_idle`` (no divider edge with a dead tank) at every corner, with every block
+       extracted, and the rows of ``signoff/dalo_buffer.toml`` on the drawn buffer. Met.
+   * - F3
+     - Drawn blocks load the tank more than their schematics. The larger buffers present
+       about 34 fF each (13 fF before), and the drawn wiring adds its share.
+     - moderate
+     - None needed. Code 3 moves from 2.448 to 2.441 GHz at tt and stays inside the band, and
+       the coverage rows keep more than 100 MHz of code overlap.
+     - ``main_frequency``, ``coverage_gaps`` and ``window_overlap`` with every block extracted.
+       Met.
+   * - F4
+     - The main bench read the division across the first divider period after 20 ns, where
+       the buffers' self-bias still settles. With the tail filter at ss_cold that period was
+       44 ps long and the row read 16.027 although every period held 16 tank cycles.
+     - moderate
+     - The divider is read from its second to its sixth period after 20 ns, and the bench
+       runs to 66 ns.
+     - ``filter_main_division`` reads 16.001 at ss_cold, and the planted 21.8 pF C_t, now
+       drawn as well, still fails it on every run.

@@ -4,7 +4,7 @@ from pathlib import Path
 
 import klayout.db as db
 
-from draw import Pen, column
+from draw import Pen, column, tap_strip
 
 # The stages run in signal order in one bank, the p devices by the vdd rail on top and the n
 # devices by the vss rail below, with their gates contacted towards a channel between them.
@@ -283,18 +283,8 @@ class Bank:
                 if track_zone == zone:
                     self.box("m2", t1, y - TRACK_W / 2, t2, y + TRACK_W / 2)
 
-            self.tap_rail(rail, x_left, x_right, ptype)
+            tap_strip(self.pen, x_left, x_right, rail, ptype)
         self.box("nwell", x_left - 0.3, self.y_p - 0.8, x_right + 0.3, self.rail_p + 0.6)
-
-    def tap_rail(self, yc, x1, x2, ntap):
-        self.box("tap", x1, yc - 0.205, x2, yc + 0.205)
-        self.box("nsdm" if ntap else "psdm", x1 - 0.125, yc - 0.33, x2 + 0.125, yc + 0.33)
-        for x in column(x1, x2, 0.17, 0.17, 0.12):
-            self.box("licon", x, yc - 0.085, x + 0.17, yc + 0.085)
-        self.box("li", x1, yc - 0.165, x2, yc + 0.165)
-        for x in column(x1, x2, 0.17, 0.19, 0.06):
-            self.box("mcon", x, yc - 0.085, x + 0.17, yc + 0.085)
-        self.box("m1", x1, yc - 0.3, x2, yc + 0.3)
 
     def via1(self, x, y):
         self.box("via1", x - 0.075, y - 0.075, x + 0.075, y + 0.075)

@@ -2,18 +2,17 @@
 
 Usage: plot_blocks.py [OUTPUT] with the blocks' GDS in build/layout.
 """
-import os
 import sys
 from pathlib import Path
 
 import klayout.db as db
-import klayout.lay as lay
+
+from plot_layout import render
 
 BLOCKS = ["dalo_bias", "dalo_tail_filter", "dalo_buffer", "dalo_peak", "dalo_prescaler"]
 GAP_UM = 15.0
 
 png = sys.argv[1] if len(sys.argv) > 1 else "doc/blocks.png"
-layers = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/klayout/tech/sky130A.lyp"
 
 layout = db.Layout()
 layout.dbu = 0.001
@@ -38,25 +37,4 @@ options = db.SaveLayoutOptions()
 options.select_cell(top.cell_index())
 layout.write(str(path), options)
 
-view = lay.LayoutView()
-view.load_layout(str(path), True)
-view.load_layer_props(str(layers))
-view.max_hier()
-view.zoom_fit()
-view.set_config("background-color", "#ffffff")
-view.set_config("grid-visible", "false")
-view.set_config("text-visible", "true")
-view.set_config("default-text-size", "6")
-
-# the implants and markers hide the devices at this scale
-hidden = {(93, 44), (94, 20), (95, 20), (125, 44), (86, 20), (66, 13), (64, 20)}
-node = view.begin_layers()
-while not node.at_end():
-    props = node.current()
-    if (props.source_layer, props.source_datatype) in hidden:
-        props.visible = False
-        view.set_layer_properties(node, props)
-    node.next()
-
-Path(png).parent.mkdir(parents=True, exist_ok=True)
-view.save_image(png, 1600, 700)
+render(path, png, 1600, 700)

@@ -15,7 +15,7 @@ DALO is a 2.4 GHz differential complementary LC VCO hard macro in SKY130, built 
   tankp, tankn ──► dalo_peak ──► vpeak
 ```
 
-Every block is at transistor level. The core (`dalo_core`: both pairs, the tail and its mirror diode, the varactors and the bank) is drawn by `layout/dalo_core.py` with klayout.db. The diode's six fingers are the tail's own 10/1 µm fingers, in common centroid with the tail's 160, with dummies at the row ends and one vdd strap shared with the tail, so the mirror ratio is 80/3 by construction. The core passes the kit's KLayout deck and Magic's DRC, matches its schematic in netgen and covers 36,371 µm² (150.8 × 241.2 µm). Magic finds 447 fF of wiring on tankp, 443 fF on tankn, 403 fF on the tail's drain and 396 fF on the pairs' common source. Every bench of `signoff/dalo.toml` simulates that extracted core, with its parallel fingers merged by `layout/merge_fingers.py`, and the other blocks as schematics. The layout is shown in `doc/layout.png`. The datasheet, which explains the design and gives its curves, is [doc/datasheet.md](doc/datasheet.md).
+Every block is at transistor level, and every block but the two lumped inductors is drawn with klayout.db, one short script a block in `layout/` sharing the drawing helpers of `layout/draw.py`. Each drawn block passes the kit's KLayout deck and Magic's DRC, matches its schematic in netgen, and has its own configuration of kind analog in `signoff/` with a row on that block alone. The core (`dalo_core`: both pairs, the tail and its mirror diode, the varactors and the bank) is drawn by `layout/dalo_core.py`. The diode's six fingers are the tail's own 10/1 µm fingers, in common centroid with the tail's 160, with dummies at the row ends and one vdd strap shared with the tail, so the mirror ratio is 80/3 by construction. The core covers 36,371 µm² (150.8 × 241.2 µm), and with the bias filter, two buffers, the peak detector and two prescalers the drawn leaves cover 49,505 µm² (section "Drawn blocks" of the datasheet). Every bench of `signoff/dalo.toml` simulates all drawn blocks extracted, the core with its parallel fingers merged by `layout/merge_fingers.py`, and only the inductors as models. The layouts are shown in `doc/layout.png` (core) and `doc/blocks.png` (the other leaves). The datasheet, which explains the design and gives its curves, is [doc/datasheet.md](doc/datasheet.md).
 
 ## Ports and modes
 
@@ -83,9 +83,9 @@ The pairs are sized for equal gm at the balance point. `signoff/dalo_balance.tom
 
 The ISF's DC term still moves with the tail current, by about 0.011 of the rms per µA without the filter. It reads 0.071, 0.013 and 0.055 of the rms at 54, 60 and 66 µA on the extracted core. The rows at 54 and 66 µA run only the ±1 % pulses (`isf_checks = 0`), and the run at 60 µA also runs the bench's own checks. `make isf-sweep` runs the bench at five currents, and the design notes give the curves and the three attempts that moved the zero.
 
-Project rows in `signoff/dalo.toml` hold the findings of the design reviews: bank plate and switch voltages (at most 1.12 V steady and 1.51 V during start-up, lowest plate -0.04 V), the tail's headroom, the division at the top of the band (16 at every corner), the idle buffer (0 prescaler edges), the accuracy of the ISF bench, the coverage inside the tuning window, the model against injected tones and the filter mode's rows. Five planted faults are caught on every run: two patches leave the mirror diode one pair of fingers (a third of its width, 4.8 mA of tail), which must fail `tail_headroom` in one (−0.09 V at ss_cold) and `model_agreement` in the other (2.0 % at ff_hot, the tank in voltage limiting), a C_t of 21.8 pF makes the filter mode squeg and fails `filter_main_division`, a via left out between the NMOS pair and the tank trunk fails LVS, and a counter cleared on the gate's rising edge (review R4) fails `logic_bench`.
+Project rows in `signoff/dalo.toml` hold the findings of the design reviews: bank plate and switch voltages (at most 1.12 V steady and 1.51 V during start-up, lowest plate -0.04 V), the tail's headroom, the division at the top of the band (16 at every corner), the idle buffer (0 prescaler edges), the accuracy of the ISF bench, the coverage inside the tuning window, the model against injected tones and the filter mode's rows. Six planted faults are caught on every run: two patches leave the mirror diode one pair of fingers (a third of its width, 4.8 mA of tail), which must fail `tail_headroom` in one and `model_agreement` in the other, a C_t of 21.8 pF (schematic and drawing) makes the filter mode squeg and fails `filter_main_division`, a via left out between the NMOS pair and the tank trunk fails the core's LVS, the poly contacts of the prescaler's first-stage clock gates left out fail the prescaler's LVS, and a counter cleared on the gate's rising edge (review R4) fails `logic_bench`.
 
-Open items, each with its reason, go in `signoff/pending`, which `make check` prints. It holds three: C_t at 5.45 pF instead of 20 pF or more, the filter mode's tone check (10.5 dB against 1 dB) and the filter mode's ISF at −10 % of iref (a row of `make filter-mode`, outside CI).
+Open items, each with its reason, go in `signoff/pending`, which `make check` prints. It holds three: C_t at 5.45 pF instead of 20 pF or more, the filter mode's tone check (1.43 dB against 1 dB) and the filter mode's ISF at −10 % of iref (a row of `make filter-mode`, outside CI, not run again with the drawn blocks).
 
 The counter's own bench (`make logic-bench`) runs the RTL in Icarus around a behavioural VCO and prescaler. It counts at the band ends of each corner, at 24.1 and 24.9 counts with the reference phase swept (k = 4 and 12), with the prescaler stopped before or inside a window, through a dropout and a window that recovers halfway, with illegal windows, a held start and a reset inside a window. Each check is written to `logic_checks.log` in the run folder, and a miss is also printed. The reset test (`make reset-test`) powers up four counters with unknown registers, resets them with the clocks running, stopped, without a prescaler and from power-up, and counts every output bit that is unknown afterwards.
 
@@ -97,6 +97,7 @@ Each block's shortest bench has also been run outside CI at five crossings of pr
 make            # builds the counter's d_cosim library, draws and extracts the core, runs the main bench at tt
 make check      # pytest, then signoff run on every configuration in signoff/, then the pending list
 make crossings  # the shortest benches at the five crossings, outside CI, into doc/crossings.md
+make montecarlo # start-up over 300 fixed-seed mismatch samples at 1.6 V, slow, -20 and 85 C, outside CI, into doc/montecarlo.md
 make filter-mode  # the tail filter option at 60 uA and at its best current (63 uA), outside CI, into doc/filter_mode.md
 make isf-sweep  # the isf bench at five reference currents, outside CI
 make flow       # the counter through OpenROAD's stock flow, as the flow bench runs it
@@ -153,14 +154,14 @@ Outside CI: the first of the three runs of `make filter-mode` (54, 60 and 66 µA
 |---|---|
 | `cells/` | One SPICE subcircuit a block: dalo_vco and dalo_vco_filter (the two top cells), dalo_core, dalo_inductor, dalo_bias, dalo_buffer, dalo_prescaler, dalo_peak, dalo_tail_filter, dalo_tail_inductor |
 | `benches/` | ngspice decks, one a bench, and the shared stimuli: `vco_code3.sp` (main, power, count, balance, peak_curve and the model), `vco_bank_sweep.sp` (coverage and tuning) and `core_code3.sp` (isf and the model) |
-| `layout/` | The core's klayout.db script, its drawing helpers (`draw.py`), the finger merge of its extraction and the script behind `doc/layout.png` |
+| `layout/` | One klayout.db script a drawn block, their drawing helpers (`draw.py`), the finger merge of the core's extraction and the scripts behind `doc/layout.png` and `doc/blocks.png` |
 | `rtl/` | dalo_counter, its d_cosim wrapper and the make fragment that builds it |
 | `tb/` | The counter's self-checking bench, its behavioural VCO and prescaler, the reset test and their make fragment |
 | `model/` | The phase-noise and frequency model and the command of the model bench (`doc/model.md`) |
 | `flow/` | The counter's ORFS configuration, its constraints and the script that runs it |
 | `datasheet/` | The configuration of the datasheet's sweeps and the script behind its plots |
-| `signoff/` | Locked limits, the configurations (whole VCO, drawn core, balance point) and the pending list |
+| `signoff/` | Locked limits, the configurations (whole VCO, each drawn block, balance point) and the pending list |
 | `crossings/` | The configuration that adds the crossings for `make crossings` |
 | `filter_mode/` | The configuration that adds the tail filter mode's coverage, count and ISF for `make filter-mode` |
 | `tests/` | pytest checks, their inputs in `tests/cases/` and the planted faults in `tests/faults/` |
-| `doc/` | Datasheet, design review table, design notes, the model's description, the crossings and filter-mode records and the plots |
+| `doc/` | Datasheet, design review table, design notes, the model's description, the crossings, filter-mode and start-up mismatch records, their scripts and the plots |

@@ -4,7 +4,7 @@ DALO is a 2.4 GHz differential LC VCO for the clock PLL of a 2.5 Gb/s optical-li
 
 ## How it works
 
-The oscillator is a complementary cross-coupled pair. An nfet_01v8_lvt pair (100/0.25 µm) sits below the tank and a pfet_01v8 pair (512/0.15 µm) above it, and one long-channel PMOS tail feeds the PMOS pair's sources from vdd. The tail is 160 fingers of 10/1 µm in two halves. Its mirror diode is 6 fingers of the same 10/1 µm, drawn in the tail's own rows, so the 60 µA taken from the iref pin is mirrored by 80/3 and the core runs at 1.65 mA at tt (1.89 mA at ss_cold, 1.68 mA at ff_hot, CI run, extracted). A filter of 100 kΩ (res_high_po) and 16 pF sits between the diode and the tail gate in `dalo_bias`. Its corner is near 33 kHz, so the resistor's noise no longer moves the tail current at 1 MHz, and its capacitor returns to vss so that a supply ramp turns the tail on hard.
+The oscillator is a complementary cross-coupled pair. An nfet_01v8_lvt pair (100/0.25 µm) sits below the tank and a pfet_01v8 pair (512/0.15 µm) above it, and one long-channel PMOS tail feeds the PMOS pair's sources from vdd. The tail is 160 fingers of 10/1 µm in two halves. Its mirror diode is 6 fingers of the same 10/1 µm, drawn in the tail's own rows, so the 60 µA taken from the iref pin is mirrored by 80/3 and the core runs at 1.65 mA at tt (1.89 mA at ss_cold, 1.68 mA at ff_hot, CI run, extracted). A filter of 100 kΩ (res_high_po) and 16 pF sits between the diode and the tail gate in `dalo_bias`. With the tail's gate beside its capacitor the corner is near 60 kHz (`bias` bench, 60.1 kHz on the schematic and 57.4 kHz drawn at tt), so the resistor's noise no longer moves the tail current at 1 MHz, and its capacitor returns to vss so that a supply ramp turns the tail on hard.
 
 The two pairs are sized for equal gm at the balance point (gm_n/gm_p = 1.06 at tt). With equal gm the rising and falling halves of the tank waveform are alike, the DC term of the impulse sensitivity function (ISF) stays small, and little of the devices' flicker noise is converted into phase noise. This is the design's defining choice, and it is why the 1/f³ corner sits in the tens of kHz at tt.
 
@@ -17,6 +17,23 @@ For production test, div clocks the counter `dalo_counter`. A start edge opens a
 The core (both pairs, the tail with its mirror diode, the varactors and the bank) is drawn with klayout.db: the pairs interdigitated ABBA with dummies, the diode's fingers in common centroid with the tail's, with dummies at the row ends and one vdd strap shared with the tail, the varactors and the bank mirrored about the core's axis, and tankp and tankn routed as mirror images on met4. It covers 150.8 × 241.2 µm (36,371 µm²), passes the kit's KLayout deck and Magic's DRC, and matches its schematic in netgen (`signoff run signoff/dalo_core.toml`, CI run). Magic finds 447 fF of wiring on tankp, 443 fF on tankn, 403 fF on the tail's drain and 396 fF on the pairs' common source.
 
 ![Drawn core](layout.png)
+
+## Drawn blocks
+
+Every block of the macro but the two lumped inductors is drawn, each by its own short klayout.db script in `layout/` with the drawing helpers of `layout/draw.py`. Each passes the kit's KLayout deck and Magic's DRC, matches its schematic in netgen, and has a configuration of kind analog in `signoff/` with a row on the block alone. Every whole-VCO figure on this page that is marked extracted simulates all of them extracted (Magic, capacitance only), with only the inductors as models.
+
+| Block | Size (µm) | Area (µm²) | Wiring (fF) | Row on the block alone | Drawn, tt |
+|---|---|---|---|---|---|
+| `dalo_core` | 150.8 × 241.2 | 36,371 | CORE_WIRING | Tank frequency with its inductor, code 3 | 2.445 GHz |
+| `dalo_bias` | 89.8 × 97.9 | 8,794 | 692 | Filter corner within 10 % of the schematic's | 57.4 kHz (60.1) |
+| `dalo_buffer` (two) | 18.0 × 26.4 | 475 | 41 | Start-up, loop phase margin, idle divider edges | 0.95 ns, 84 deg, 0 |
+| `dalo_peak` | 22.8 × 30.9 | 704 | 55 | vpeak at 1.45 Vpp within 2 % of the schematic's | 0.419 V (0.417) |
+| `dalo_prescaler` (two) | 55.1 × 24.4 | 1,343 | 159 | Division by 16 at 3.1 GHz | 16 at every corner |
+| `dalo_tail_filter` (option) | 92.8 × 30.4 | 2,821 | 288 | C_t at 2 f0 within 10 % of the schematic's | 5.70 pF (5.45) |
+
+The macro's leaves without the filter option add up to 49,505 µm². The buffers' first inverter sits next to the coupling MIM, whose bottom plate is the tank input, and each buffer adds about 34 fF to its tank node at tt (bias point, through the MIM). The detector's followers are a matched pair with tankp and tankn mirror images about the block's axis, 1 fF of wiring on each. The divider is one row of strips in signal order with its first stage beside the clock input and each keeper's starver drawn on from the keeper's own diffusion. Magic counts each MIM's met4 top plate over its met3 bottom plate as wiring as well, 4 to 5 % of the MIM, which is most of the bias filter's and C_t's wiring.
+
+![Drawn leaf blocks at one scale: bias filter, tail filter capacitor, buffer, peak detector and prescaler](blocks.png)
 
 ## Choosing the mode
 
@@ -70,37 +87,39 @@ Sign-off runs three corners: tt (1.8 V, 27 C), ss_cold (ss, 1.6 V, -20 C, res an
 
 ## Results
 
-Every figure below comes from the CI run unless its run says otherwise, for `dalo_vco` (no filter) at 60 µA of iref. "Extracted" means the whole VCO simulated with Magic's extraction of the drawn core and the other blocks as schematics. "Schematic" means no block is extracted. "Model" means the Python model fed by simulations of the extracted core at that corner.
+Every figure below comes from the CI run unless its run says otherwise, for `dalo_vco` (no filter) at 60 µA of iref and vtune = vdd/2 (mid-tune). "Extracted" means the whole VCO simulated with Magic's extraction of every drawn block (core, bias filter, buffers, peak detector and prescalers) and the two inductors as models. "Schematic" means no block is extracted. "Model" means the Python model fed by simulations of the extracted blocks at that corner.
 
 | Figure | Limit | tt | ss_cold | ff_hot | Source | Run |
 |---|---|---|---|---|---|---|
-| Frequency, code 3, mid-tune | 2.35 to 2.50 GHz at tt | 2.448 GHz | 2.397 GHz | 2.443 GHz | extracted | main |
+| Frequency, code 3, mid-tune | 2.35 to 2.50 GHz at tt | 2.441 GHz | 2.391 GHz | 2.437 GHz | extracted | main |
 | Division ratio of div | 15.99 to 16.01 | 16.000 | 16.000 | 16.000 | extracted | main |
-| Differential swing, code 3, steady | | 1.44 Vpp | 1.63 Vpp | 1.40 Vpp | extracted | main |
-| vpeak, code 3, steady | | 0.133 V | 0.131 V | 0.162 V | extracted | main |
-| Tail current, from its probe finger | | 1.65 mA | 1.89 mA | 1.68 mA | extracted | main |
-| Core power (tail current × vdd, and iref) | | 3.08 mW | 3.12 mW | 3.44 mW | extracted | main |
-| Phase noise at 1 MHz, mid-tune | -108 dBc/Hz at most (-115 stretch at tt) | -122.9 dBc/Hz | -124.6 dBc/Hz | -118.8 dBc/Hz | model | model |
-| 1/f³ corner | 200 kHz at most (stretch) | 16.6 kHz | 26.3 kHz | 72.0 kHz | model | model |
-| FoM with core power, and with total power | | 185.8 and 184.1 dB | | | model and extracted | model, main, power |
-| Model frequency against the transient, code 3, mid-tune | 1 % at most | 0.26 % | 0.36 % | 0.02 % | model and extracted | model |
-| Largest difference of tone sidebands, model against transient | 1 dB at most, tt | 0.42 dB | | | model and extracted | tones |
-| Γ_dc/Γ_rms at tankp, iref 54, 60 and 66 µA | 0.1 at most, tt | 0.071, 0.013, 0.055 | | | extracted | isf |
-| Start-up to 0.6 Vpp after a 1 ns supply ramp | 50 ns at most | 3.1 ns | 15.1 ns | 2.6 ns | extracted | startup |
-| Start-up, 30 mismatch samples at each of -20 and 85 C | 50 ns at most | | 15.7 ns worst | | extracted | startup |
-| Tail V_SD less V_dsat over the steady cycles | 0.1 V at least | 0.51 V | 0.18 V | 0.85 V | extracted | main |
-| Supply power, mid-tune | 16 mW at most, tt | 4.59 mW | | | extracted | power |
-| Test-mode count error, k = 4 | 1 count at most | 0.52 | 0.03 | 0.57 | extracted and RTL | count |
+| Differential swing, code 3, steady | | 1.43 Vpp | 1.61 Vpp | 1.40 Vpp | extracted | main |
+| vpeak, code 3, steady | | 0.133 V | 0.130 V | 0.162 V | extracted | main |
+| Tail current, from its probe finger | | 1.65 mA | 1.88 mA | 1.67 mA | extracted | main |
+| Core power (tail current × vdd, and iref) | | 3.08 mW | 3.10 mW | 3.44 mW | extracted | main |
+| Phase noise at 1 MHz, mid-tune | -108 dBc/Hz at most (-115 stretch at tt) | -123.0 dBc/Hz | -124.5 dBc/Hz | -119.0 dBc/Hz | model | model |
+| 1/f³ corner, mid-tune | 200 kHz at most (stretch) | 14.1 kHz | 30.5 kHz | 70.1 kHz | model | model |
+| FoM with core power, and with total power, mid-tune | | 185.8 and 182.2 dB | | | model and extracted | model, main, power |
+| Model frequency against the transient, code 3, mid-tune | 1 % at most | 0.27 % | 0.35 % | 0.01 % | model and extracted | model |
+| Largest difference of tone sidebands, model against transient, mid-tune | 1 dB at most, tt | 0.54 dB | | | model and extracted | tones |
+| Γ_dc/Γ_rms at tankp, iref 54, 60 and 66 µA, mid-tune | 0.1 at most, tt | 0.076, 0.018, 0.048 | | | extracted | isf |
+| Start-up to 0.6 Vpp after a 1 ns supply ramp | 50 ns at most | 3.1 ns | 14.2 ns | 2.6 ns | extracted | startup |
+| Start-up, 30 mismatch samples at each of -20 and 85 C | 50 ns at most | | 14.9 ns worst | | extracted | startup |
+| Tail V_SD less V_dsat over the steady cycles | 0.1 V at least | 0.51 V | 0.17 V | 0.85 V | extracted | main |
+| Supply power, mid-tune | 16 mW at most, tt | 7.01 mW | | | extracted | power |
+| Test-mode count error, k = 4 | 1 count at most | 0.58 | 0.09 | 0.63 | extracted and RTL | count |
 | Dead tank (iref at 0): done, count without error, pass | 1, 0, 0 | 1, 0, 0 | 1, 0, 0 | 1, 0, 0 | extracted and RTL | count at iref 0 |
-| Buffer start-up, loop phase margin | 20 ns, 45 deg | 0.93 ns, 83.7 deg | 0.93 ns, 64.8 deg | 0.92 ns, 90.5 deg | schematic | buffer |
+| Buffer start-up, loop phase margin | 20 ns, 45 deg | 0.95 ns, 84.0 deg | 0.93 ns, 64.4 deg | 0.94 ns, 89.5 deg | extracted | buffer |
 | Highest off-plate voltage, steady and start-up | 1.98 V at most | | | 1.12 and 1.51 V | extracted | main, startup |
 | gm_n/gm_p at the balance point | 0.85 to 1.15 | 1.06 | 1.09 | 1.146 | schematic | balance (`signoff run signoff/dalo_balance.toml` at tt in the CI run, `signoff sim` of the same bench at ss_cold and ff_hot) |
 | Core alone with its inductor, code 3 | 2.35 to 2.50 GHz at tt | 2.445 GHz | | | extracted | `signoff run signoff/dalo_core.toml` |
-| Core area | | 36,371 µm² (150.8 × 241.2 µm) | | | layout | `layout/dalo_core.py` |
+| Area of the drawn leaves without the filter option | | 49,505 µm² | | | layout | section "Drawn blocks" |
 | Logic bench failures (1586 checks) | 0 at most | 0 | | | RTL in Icarus | logic |
 | Output bits unknown after reset | 0 at most | 0 | | | RTL in Icarus | reset |
 | Worst setup and hold slack, slow and fast Liberty, 5 % derate | 0 ns at least | +0.351 and +0.100 ns | | | OpenROAD, routed | flow |
 | Routing violations | 0 at most | 0 | | | OpenROAD, routed | flow |
+
+Supply power rose from 4.59 to 7.01 mW when the buffers and prescalers were sized up for their drawn wiring (design notes, "Duty cycle at ss_cold" and "Wiring that stops the division at 3.1 GHz"). The code 3 frequency moved from 2.448 to 2.441 GHz at tt, nearly all of it from the larger buffers' input (about 34 fF a node against 13 fF before).
 
 FoM = −L(1 MHz) + 20 log(f0 / 1 MHz) − 10 log(P / 1 mW). Phase noise is an estimate. ngspice has no periodic noise analysis and its devices are silent in transient, so the model takes the ISF from impulse injection into a settled transient and the noise densities from `.noise` with the tank held at 16 points along one cycle, folds each generator's densities near 0, f0, 2 f0 and 3 f0 with the harmonics of its effective ISF, and is checked against small current tones injected into the core's transient. `doc/model.md` gives the method and the check.
 
@@ -108,7 +127,7 @@ FoM = −L(1 MHz) + 20 log(f0 / 1 MHz) − 10 log(P / 1 mW). Phase noise is an e
 
 `dalo_vco_filter` puts L_t between the tail's drain and the pairs' common source and C_t from the tail's drain to vdd, so that the tail's noise near 2 f0 is shunted and the pairs' common source sees a high impedance at 2 f0. The filter mode's rows with the limits of their counterparts run in CI at 60 µA. Its coverage, count and ISF run outside CI (`make filter-mode`, recorded in `doc/filter_mode.md`).
 
-Figures at tt, extracted core, beside the mode without the filter:
+Figures at tt and mid-tune, beside the mode without the filter. This table and the best-current sweep below come from the runs of commit df0ca90, with the core alone extracted and the other blocks as schematics, and were not run again with the drawn blocks. With every block extracted the CI run reads -122.9, -123.9 and -118.0 dBc/Hz with the filter at 60 µA (tt, ss_cold, ff_hot), 2.450 GHz at code 3 and tt, and 7.03 mW of supply power.
 
 | Figure | Without filter, 60 µA | Filter, 60 µA | Filter, 63 µA (best phase noise) |
 |---|---|---|---|
@@ -141,13 +160,13 @@ Three points of the filter mode are open, and `signoff/pending` lists them:
 
 - C_t is 5.45 pF, not 20 pF or more. Held straight on the tail's drain, a C_t from about 10 pF up keeps that node where it was for longer than the tank's envelope takes to settle, and the two relax against each other: with 21.8 pF the swing cycled from 0.8 to 1.9 Vpp at about 70 MHz at tt (design notes, "C_t that made the VCO squeg"). A further 21.8 pF behind 200 Ω would leave the steady figures where they are (scratch copy, `main_filter` at tt and ss_cold, extracted core), but at 2 f0 that branch is its resistor and filters nothing.
 - With the filter the ISF's DC term stays within 0.1 of the rms from about 59 to 71 µA of iref (isf_filter, tt, extracted core), narrower than ±10 % of any current. At 60 µA the −10 % point reads 0.211, and at 63 µA the −10 % point reads 0.130. Without the filter all three points are met. An L_t of 1.2 nH held the DC term within 0.04 from 54 to 66 µA, but then the prescaler lost edges at ss_cold; 1.3 and 2.0 nH missed at 54 µA (design notes, "ISF window of the filter mode").
-- The model's check against injected tones misses with the filter: the 20 MHz tone into `top` reads 4.9 mrad against the model's 16.5 mrad, 10.5 dB (`tones_filter`, CI run), where the low-frequency path through top nearly cancels. The f0 and 2 f0 tones agree within 0.6 dB, and without the filter all three agree within 0.42 dB. The filter mode's phase noise therefore carries a larger uncertainty in its flicker and low-frequency terms than the mode without it.
+- The model's check against injected tones misses with the filter: the 20 MHz tone into `top` reads 11.5 mrad against the model's 9.8 mrad, 1.43 dB (`tones_filter`, CI run, every block extracted; 10.5 dB with the core alone extracted), where the low-frequency path through top nearly cancels. The f0 and 2 f0 tones agree within 0.6 dB, and without the filter all three agree within 0.54 dB. The filter mode's phase noise therefore carries a larger uncertainty in its flicker and low-frequency terms than the mode without it.
 
-The filter mode's division at ss_cold reads 16.006 at 60 µA (CI run) against 16.001 at 63 µA and 16.000 without the filter, inside the 15.99 to 16.01 limit but close to it: with L_t at 1.2 or 1.3 nH it read 16.54 and 16.43, the prescaler losing edges as the envelope moves.
+The filter mode's division at ss_cold reads 16.001 at 60 µA (CI run, every block extracted) against 16.000 without the filter, inside the 15.99 to 16.01 limit: with L_t at 1.2 or 1.3 nH it read 16.54 and 16.43 (core alone extracted), the prescaler losing edges as the envelope moves.
 
 ## Frequency coverage
 
-A PLL selects the coarse band once, at power-up, and then tunes with vtune alone. The table gives each code's range from vtune = vdd (low end) to vtune = 0 (high end), from the `coverage` bench of the CI run on the extracted core.
+A PLL selects the coarse band once, at power-up, and then tunes with vtune alone. The table gives each code's range from vtune = vdd (low end) to vtune = 0 (high end), from the `coverage` bench of the runs of commit df0ca90 (core alone extracted). With every block extracted the CI run covers 2.099 to 2.634 GHz at tt, 2.076 to 2.583 GHz at ss_cold and 2.153 to 2.668 GHz at ff_hot, a few MHz lower than the table, with at least 149.6, 107.4 and 165.8 MHz of overlap between adjacent codes.
 
 | Code | tt (GHz) | ss_cold (GHz) | ff_hot (GHz) |
 |---|---|---|---|
@@ -174,7 +193,7 @@ Inside the window the band is covered by codes 1 to 3 at tt and 0 to 3 at ss_col
 
 ## Tuning gain
 
-The I-MOS varactor's C-V step lies where vtune is a threshold above the tank's common mode, so the tuning curve is an S: below about 0.8 V the gain is under 50 MHz/V, and it peaks near 1.15 to 1.45 V depending on the corner. `make tuning-grid` (outside CI, extracted core) runs every code at every corner on a 0.1 V grid of vtune and finds the widest window in which the gain of each code that reaches the band stays within 2:1 over the three corners: **1.1 to 1.4 V**, with a worst ratio of 1.79 (code 4). Inside it:
+The I-MOS varactor's C-V step lies where vtune is a threshold above the tank's common mode, so the tuning curve is an S: below about 0.8 V the gain is under 50 MHz/V, and it peaks near 1.15 to 1.45 V depending on the corner. `make tuning-grid` (outside CI, run on commit df0ca90 with the core alone extracted, not run again with the drawn blocks) runs every code at every corner on a 0.1 V grid of vtune and finds the widest window in which the gain of each code that reaches the band stays within 2:1 over the three corners: **1.1 to 1.4 V**, with a worst ratio of 1.79 (code 4). Inside it:
 
 | Code | tt (MHz/V) | ss_cold (MHz/V) | ff_hot (MHz/V) |
 |---|---|---|---|
@@ -194,7 +213,7 @@ For the charge pump and loop filter this means:
 
 ## Supply pushing
 
-A PLL holds vtune where the loop puts it, so pushing is taken with vtune fixed in volts at the window's ends and centre, code 3, from 1.6 to 1.98 V (`model/pushing.py`, `make datasheet-runs`, outside CI). The transistors run the whole VCO with the extracted core, and the model gives the frequency from its C-V at each supply.
+A PLL holds vtune where the loop puts it, so pushing is taken with vtune fixed in volts at the window's ends and centre, code 3, from 1.6 to 1.98 V (`model/pushing.py`, `make datasheet-runs`, outside CI, run on commit df0ca90 and not again with the drawn blocks). The transistors run the whole VCO with the extracted core, and the model gives the frequency from its C-V at each supply.
 
 | vtune | tt, transistors / model (MHz/V) | ss_cold | ff_hot |
 |---|---|---|---|
@@ -210,11 +229,11 @@ Pushing is 23 to 54 MHz/V, a tenth to a fifth of the tuning gain, so 10 mV of su
 
 ![Phase noise against offset at the three corners, with and without the tail filter (model, extracted core)](phase_noise.png)
 
-The phase-noise curves are the model's estimate at each corner from the model and model_filter runs of the CI run, with the 1/f² and 1/f³ regions summed. Above the 1/f³ corner the curve falls at 20 dB a decade.
+The phase-noise curves are the model's estimate at each corner, at mid-tune, from the model and model_filter runs of the CI run of commit df0ca90 (core alone extracted), with the 1/f² and 1/f³ regions summed. With every block extracted the figure at 1 MHz moves by at most 0.2 dB (section "Results"). Above the 1/f³ corner the curve falls at 20 dB a decade.
 
 ![Peak detector output against the differential swing (extracted core, make datasheet-runs)](peak_detector.png)
 
-The peak detector's curve is taken on the whole VCO at code 3 and mid-tune, with iref swept from 30 to 90 µA to set the swing. vpeak reads 0.07 to 0.24 V for 0.6 to 2.0 Vpp at tt. At 1.4 Vpp it reads about 0.11 V at ss_cold, 0.13 V at tt and 0.16 V at ff_hot, so vpeak serves as an amplitude monitor and not as an absolute measurement.
+The peak detector's curve is taken on the whole VCO at code 3 and mid-tune (commit df0ca90, core alone extracted), with iref swept from 30 to 90 µA to set the swing. vpeak reads 0.07 to 0.24 V for 0.6 to 2.0 Vpp at tt. At 1.4 Vpp it reads about 0.11 V at ss_cold, 0.13 V at tt and 0.16 V at ff_hot, so vpeak serves as an amplitude monitor and not as an absolute measurement.
 
 The plots are written by `datasheet/plot_datasheet.py` (`make datasheet`). The phase-noise curve reads the model's run folders of `make check`, and the tuning, supply and peak-detector curves read the sweeps of `make datasheet-runs`, which CI does not run.
 

@@ -389,3 +389,19 @@ The stages were sized up for the wiring instead. A scratch copy of the schematic
 ### Keeper nodes routed through the channel
 
 A draft that put all the starvers in a bank of their own across the vdd rail gave the node between each keeper and its starver about 7 fF of wiring. When the keeper turns on, that node shares its charge with a, b or q, and the extracted divider failed at ss_cold already at 2.0 GHz. With those capacitors deleted from the extracted netlist, stages 1 to 3 divided by 2 again at that frequency. The starver's diffusion now continues from the keeper's end region, so the node is uncontacted diffusion with about 10 aF of wiring.
+
+## Drawn bias filter and tail filter capacitor
+
+### MIM plates counted twice by Magic
+
+Magic extracts each MIM as the kit's device and also counts the met4 top plate over the met3 bottom plate as wiring, about 0.087 fF/µm² or 4 to 5 % of the MIM. In silicon the capm plate, which is on the top plate's net, lies between the two metals, so this looks like a second count of the same plate. It makes the drawn bias filter's corner 4.5 % lower than the schematic's (57.4 against 60.1 kHz at tt) and the drawn C_t 4 to 5 % larger (5.70 against 5.45 pF at tt). Every drawn MIM, the core's too, carries it in every extracted figure. The rows of the two blocks hold the drawn figure to its schematic's within 10 %, which a missing MIM unit (a third of C_t) or a resistor segment left out still fails.
+
+### Bias filter's corner at 60 kHz
+
+The bias cell's comment put the corner near 33 kHz, with about 32 pF of tail gate beside the 16 pF. The bias bench, with the mirror diode at the filter's input and the tail at its steady drain voltage as its load, reads 60.1 kHz at tt on the schematic, so the tail's gate adds about 9 pF, not 32. The comment now gives the bench's figure.
+
+## Whole VCO with every block extracted
+
+### Division read across the buffers' settling
+
+With every block extracted, `filter_main_division` read 16.027 at ss_cold against 16.006 before. The tank and divider crossings of that run show exactly 16 tank cycles in every divider period from 24.5 ns on, but the first divider period after 20 ns was 44 ps longer than the others, because the larger buffers' self-bias still settles there and moves the divider's delay. The main bench's measurement now leaves out the divider's first period after 20 ns and runs to 66 ns, so that the fifth period after it ends at ss_cold. It reads 16.001 at ss_cold with the filter and 16.0002 without it, and the planted C_t of 21.8 pF still loses divider edges there.
