@@ -22,11 +22,11 @@ HEADER = """# DALO at the crossings
 
 This file is written by `doc/crossings_table.py` from the run of `make crossings`, which is
 `signoff sim crossings/dalo_crossings.toml main startup buffer prescaler coverage count
---corner {corners} --samples 0`. It simulates the whole VCO with the extracted core at five
-crossings of process, supply and temperature beyond the three corners of sign-off, with nominal
-devices. The limits and the status of each row are signoff's. Mismatch is not run here.
-Signoff calls each status "on the schematic" because the blocks other than the core are
-schematics. The specification holds main_frequency at typical alone, so its status here only
+--corner {corners} --samples 0`. It simulates the whole VCO with every drawn block extracted at
+five crossings of process, supply and temperature beyond the three corners of sign-off, with
+nominal devices. The limits and the status of each row are signoff's. Mismatch is not run here.
+Signoff calls a status "on the schematic" where a bench holds the lumped inductor, which has no
+layout. The specification holds main_frequency at typical alone, so its status here only
 says where the centre code lands; the coverage rows judge the band at every crossing.
 
 | Crossing | Process, supply, temperature, passives |
@@ -58,10 +58,10 @@ FILTER_MODE_HEADER = """# DALO with the tail filter at today's and at its best r
 
 This file is written by `doc/crossings_table.py --filter-mode` from the three runs of
 `make filter-mode`. It simulates the VCO with the tail second-harmonic filter (`dalo_vco_filter`,
-and the core with the filter cells for the ISF) with the extracted core and nominal devices. The
-limits are those of the rows without the filter, and the status of each row is signoff's over the
-columns of its table. Signoff calls each status "on the schematic" because the blocks other than
-the core are schematics. The filter mode's frequency, division, headroom, start-up, power and phase
+and the core with the filter cells for the ISF) with every drawn block extracted and nominal
+devices. The limits are those of the rows without the filter, and the status of each row is
+signoff's over the columns of its table. Signoff calls a status "on the schematic" where a bench
+holds a lumped inductor, which has no layout. The filter mode's frequency, division, headroom, start-up, power and phase
 noise at 60 uA are rows of `signoff/dalo.toml` and run in CI.
 
 ## Today's reference current, 60 uA, and 10 percent either side

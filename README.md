@@ -89,7 +89,7 @@ Open items, each with its reason, go in `signoff/pending`, which `make check` pr
 
 The counter's own bench (`make logic-bench`) runs the RTL in Icarus around a behavioural VCO and prescaler. It counts at the band ends of each corner, at 24.1 and 24.9 counts with the reference phase swept (k = 4 and 12), with the prescaler stopped before or inside a window, through a dropout and a window that recovers halfway, with illegal windows, a held start and a reset inside a window. Each check is written to `logic_checks.log` in the run folder, and a miss is also printed. The reset test (`make reset-test`) powers up four counters with unknown registers, resets them with the clocks running, stopped, without a prescaler and from power-up, and counts every output bit that is unknown afterwards.
 
-Each block's shortest bench has also been run outside CI at five crossings of process, supply and temperature (`make crossings`: ss at 1.6 V and 85 C, ff at 1.6 V and 85 C, ff at 1.98 V and -20 C, ff with res and cap high, ss with res and cap low; recorded in `doc/crossings.md`, run on commit 97a1b37 with the extracted core, 45 CPU-minutes). Every row is met there but `main_frequency`, which the specification holds at typical alone, so that its status there only says where the centre code lands (2.313 to 2.549 GHz). The least margins are 0.21 V of tail headroom and 116 MHz of code overlap, both at ss with res and cap low, where start-up takes 25.6 ns. Before the mirror diode moved into the core and the bias filter's resistor went to 100 kΩ, start-up took 17.4 ns there; which change slowed it has not been isolated.
+Each block's shortest bench has also been run outside CI at five crossings of process, supply and temperature (`make crossings`: ss at 1.6 V and 85 C, ff at 1.6 V and 85 C, ff at 1.98 V and -20 C, ff with res and cap high, ss with res and cap low; recorded in `doc/crossings.md`, run with every drawn block extracted on the commit that drew them, beside `make montecarlo` and not timed). Every row is met there but `main_frequency`, which the specification holds at typical alone, so that its status there only says where the centre code lands (2.308 to 2.543 GHz). The least margins are 0.21 V of tail headroom and 115.5 MHz of code overlap, both at ss with res and cap low, where start-up takes 20.2 ns (25.6 ns with the core alone extracted, 17.4 ns before the mirror diode moved into the core and the bias filter's resistor went to 100 kΩ; which change slowed it has not been isolated). The count error reads up to 0.92 counts (ff with res and cap high), which is where the exact count's fraction falls at that crossing, not a lost edge.
 
 ## Running it
 
