@@ -76,6 +76,7 @@ def write(spec, expected, output, command=""):
         "Each sample draws every device's mismatch with its own fixed seed, at ss with res and cap high,",
         f"1.6 V, at -20 and 85 C. The VCO is simulated with every drawn block extracted. A sample has",
         f"started once the tank reaches 0.6 Vpp differential, and the specification's limit is {LIMIT_NS:g} ns.",
+        "The row `startup_mismatch` of CI runs seeds 1 to 30 of the same draw.",
         "",
         "| Temperature | Samples | Seeds | Shortest | Median | Mean | Sigma | Longest | Worst sample (seed) | Over the limit |",
         "|---|---|---|---|---|---|---|---|---|---|",

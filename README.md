@@ -77,6 +77,8 @@ The same rows with the tail filter (`dalo_vco_filter`, project rows with the lim
 | Phase noise at 1 MHz, mid-tune | -108 dBc/Hz at most | -122.9 dBc/Hz | -124.0 dBc/Hz | -117.7 dBc/Hz | met | model_filter, model on the extracted core |
 | Model against injected tones, largest difference | 1 dB at most, tt | 10.5 dB | | | missed, pending | tones_filter, model against the extracted core |
 
+Outside CI, `make montecarlo` runs the start-up over 300 fixed-seed mismatch samples at 1.6 V, slow, at -20 and 85 C with every drawn block extracted (`doc/montecarlo.md`). Every sample starts, the slowest in 15.27 ns (seed 129 at -20 C), with a median of 14.24 ns at -20 C and 4.90 ns at 85 C. The run took about 27 minutes of wall time on 8 cores beside `make crossings`.
+
 Outside CI, `make filter-mode` runs the filter mode's coverage, count and ISF at 54, 60 and 66 µA and at 57, 63 and 69 µA, and its CI rows at 63 µA at every corner (`doc/filter_mode.md`). Coverage and count are met at all six currents. The ISF ratio reads 0.211, 0.084 and 0.002 at 54, 60 and 66 µA, so the −10 % point misses, and with the filter no reference current meets both ±10 % points (it stays within 0.1 from about 59 to 71 µA). Three values of L_t were tried against it (design notes, "ISF window of the filter mode").
 
 The pairs are sized for equal gm at the balance point. `signoff/dalo_balance.toml` runs the operating point on the schematic, because device names do not survive extraction, and gives gm_n/gm_p = 1.06 at tt (1.09 at ss_cold and 1.146 at ff_hot from `signoff sim` of the same bench).

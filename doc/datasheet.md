@@ -105,6 +105,7 @@ Every figure below comes from the CI run unless its run says otherwise, for `dal
 | Γ_dc/Γ_rms at tankp, iref 54, 60 and 66 µA, mid-tune | 0.1 at most, tt | 0.076, 0.018, 0.048 | | | extracted | isf |
 | Start-up to 0.6 Vpp after a 1 ns supply ramp | 50 ns at most | 3.1 ns | 14.2 ns | 2.6 ns | extracted | startup |
 | Start-up, 30 mismatch samples at each of -20 and 85 C | 50 ns at most | | 14.9 ns worst | | extracted | startup |
+| Start-up, 300 mismatch samples at each of -20 and 85 C | 50 ns at most | | 15.3 ns worst (seed 129, -20 C) | | extracted | `make montecarlo`, outside CI (`doc/montecarlo.md`) |
 | Tail V_SD less V_dsat over the steady cycles | 0.1 V at least | 0.51 V | 0.17 V | 0.85 V | extracted | main |
 | Supply power, mid-tune | 16 mW at most, tt | 7.01 mW | | | extracted | power |
 | Test-mode count error, k = 4 | 1 count at most | 0.58 | 0.09 | 0.63 | extracted and RTL | count |
