@@ -23,8 +23,8 @@ tran 2p 66n 0 4p
 let vd = v(xvco.tankp) - v(xvco.tankn)
 let half = vecmax(v(vdd))/2
 * tank over 64 cycles and divider over 4 periods, both after 20 ns
-* The divider's first period after 20 ns is left out. The buffers' self-bias is still
-* settling there, and at ss_cold with the tail filter it made that period 44 ps long.
+* The divider's first period after 20 ns is left out. Its delay is still settling there,
+* and at ss_cold with the tail filter that period came out 44 ps long.
 * The run goes on to 66 ns so that the fifth period after that ends at the slow corner.
 meas tran tank_first when vd=0 rise=1 td=20n
 meas tran tank_last when vd=0 rise=65 td=20n

@@ -244,7 +244,7 @@ No limit of the specification was eased by any review.
        Met.
    * - F4
      - The main bench read the division across the first divider period after 20 ns, where
-       the buffers' self-bias still settles. With the tail filter at ss_cold that period was
+       the divider's delay still settles. With the tail filter at ss_cold that period was
        44 ps long and the row read 16.027 although every period held 16 tank cycles.
      - moderate
      - The divider is read from its second to its sixth period after 20 ns, and the bench

@@ -34,48 +34,60 @@ The counter (`rtl/dalo_counter.sv`) has the ports ref_clk, rst_n, start, div_clk
 
 ## Results
 
-The figures below come from the CI run, `.ci/run` on a clean clone of commit df0ca90 with an empty HOME, whose `make check` runs `signoff run` on every configuration. The core is extracted in every run, and the other blocks are schematics. The Run column names the bench and whether the figure is from the extracted core (with the other blocks as schematics), a schematic, the model or the RTL. Corners are tt (1.8 V, 27 C), ss_cold (ss, 1.6 V, -20 C, res and cap high) and ff_hot (ff, 1.98 V, 85 C, res and cap low).
+The figures below come from the CI run, `.ci/run` on a clean clone of commit b958a83 with an empty HOME, whose `make check` runs `signoff run` on every configuration. Every drawn block (core, bias filter, buffers, peak detector, prescalers and, in the filter mode, C_t) is extracted in every whole-VCO run, and only the two inductors are models. The Run column names the bench and whether the figure is extracted, a schematic, the model or the RTL. Corners are tt (1.8 V, 27 C), ss_cold (ss, 1.6 V, -20 C, res and cap high) and ff_hot (ff, 1.98 V, 85 C, res and cap low). Every ISF and phase-noise figure is taken at vtune = vdd/2 (mid-tune), and the window rows at vtune 1.1 to 1.4 V.
 
 | Figure | Limit | tt | ss_cold | ff_hot | Status | Run |
 |---|---|---|---|---|---|---|
-| Frequency at code 3, mid-tune | 2.35 to 2.50 GHz at tt | 2.448 GHz | 2.397 GHz | 2.443 GHz | met | main, extracted core |
-| Division ratio | 15.99 to 16.01 | 16.000 | 16.000 | 16.000 | met | main, extracted core |
-| Tail V_SD over the steady cycles less V_dsat | 0.1 V at least | 0.51 V | 0.18 V | 0.85 V | met | main, extracted core |
-| Start-up to 0.6 Vpp, nominal | 50 ns | 3.10 ns | 15.05 ns | 2.59 ns | met | startup, extracted core |
-| Start-up, 30 mismatch samples at -20 and 85 C | 50 ns | | 15.66 ns worst | | met | startup, extracted core |
-| Lowest frequency over all codes | 2.35 GHz at most | 2.104 GHz | 2.080 GHz | 2.157 GHz | met | coverage, extracted core |
-| Highest frequency over all codes | 2.50 GHz at least | 2.642 GHz | 2.590 GHz | 2.675 GHz | met | coverage, extracted core |
-| Least overlap of adjacent codes | 0 MHz at least | 150.7 MHz | 107.9 MHz | 166.9 MHz | met | coverage, extracted core |
-| Least overlap of codes 0 to 4 with vtune in 1.1 to 1.4 V (review D1) | 20 MHz at least | 44.9 MHz | 24.1 MHz | 40.7 MHz | met | coverage_window, extracted core |
-| Γ_dc/Γ_rms, injection at tankp, 60 µA | 0.1 at most, tt | 0.013 | | | met | isf, extracted core |
-| Γ_dc/Γ_rms at 54 and 66 µA of iref | 0.1 at most, tt | 0.071 and 0.055 | | | met | isf, extracted core |
-| Supply power, mid-tune | 16 mW at most, tt | 4.59 mW | | | met | power, extracted core |
-| Count error, k = 4 | 1 count at most | 0.52 | 0.03 | 0.57 | met | count, extracted core and RTL |
-| Dead tank (iref at 0): done, unflagged count, pass | 1, 0, 0 | 1, 0, 0 | 1, 0, 0 | 1, 0, 0 | met | count at iref 0, extracted core and RTL |
-| Buffer start-up | 20 ns at most | 0.93 ns | 0.93 ns | 0.92 ns | met | buffer, schematic |
-| Buffer loop phase margin | 45 deg at least | 83.7 deg | 64.8 deg | 90.5 deg | met | buffer, schematic |
+| Frequency at code 3, mid-tune | 2.35 to 2.50 GHz at tt | 2.441 GHz | 2.391 GHz | 2.437 GHz | met | main, extracted |
+| Division ratio | 15.99 to 16.01 | 16.000 | 16.000 | 16.000 | met | main, extracted |
+| Tail V_SD over the steady cycles less V_dsat | 0.1 V at least | 0.51 V | 0.17 V | 0.85 V | met | main, extracted |
+| Start-up to 0.6 Vpp, nominal | 50 ns | 3.10 ns | 14.24 ns | 2.59 ns | met | startup, extracted |
+| Start-up, 30 mismatch samples at -20 and 85 C | 50 ns | | 14.86 ns worst | | met | startup, extracted |
+| Lowest frequency over all codes | 2.35 GHz at most | 2.099 GHz | 2.076 GHz | 2.153 GHz | met | coverage, extracted |
+| Highest frequency over all codes | 2.50 GHz at least | 2.634 GHz | 2.583 GHz | 2.668 GHz | met | coverage, extracted |
+| Least overlap of adjacent codes | 0 MHz at least | 149.6 MHz | 107.4 MHz | 165.8 MHz | met | coverage, extracted |
+| Least overlap of codes 0 to 4 with vtune in 1.1 to 1.4 V (review D1) | 20 MHz at least | 44.8 MHz | 24.1 MHz | 40.5 MHz | met | coverage_window, extracted |
+| Γ_dc/Γ_rms, injection at tankp, 60 µA, mid-tune | 0.1 at most, tt | 0.018 | | | met | isf, extracted |
+| Γ_dc/Γ_rms at 54 and 66 µA of iref, mid-tune | 0.1 at most, tt | 0.076 and 0.048 | | | met | isf, extracted |
+| Supply power, mid-tune | 16 mW at most, tt | 7.01 mW | | | met | power, extracted |
+| Count error, k = 4 | 1 count at most | 0.58 | 0.09 | 0.63 | met | count, extracted and RTL |
+| Dead tank (iref at 0): done, unflagged count, pass | 1, 0, 0 | 1, 0, 0 | 1, 0, 0 | 1, 0, 0 | met | count at iref 0, extracted and RTL |
+| Buffer start-up | 20 ns at most | 0.95 ns | 0.93 ns | 0.94 ns | met | buffer, extracted |
+| Buffer loop phase margin | 45 deg at least | 84.0 deg | 64.4 deg | 89.5 deg | met | buffer, extracted |
 | Core alone with its inductor, code 3 | 2.35 to 2.50 GHz at tt | 2.445 GHz | | | met | core in `signoff/dalo_core.toml`, extracted |
-| Phase noise at 1 MHz, mid-tune | -108 dBc/Hz at most (-115 stretch at tt) | -122.9 dBc/Hz | -124.6 dBc/Hz | -118.8 dBc/Hz | met | model, model on the extracted core |
-| 1/f³ corner | 200 kHz at most (stretch) | 16.6 kHz | 26.3 kHz | 72.0 kHz | met | model, model on the extracted core |
-| Model frequency against the transient | 1 % at most | 0.26 % | 0.36 % | 0.02 % | met | model, model on the extracted core |
-| Model against injected tones, largest difference (review D3) | 1 dB at most, tt | 0.42 dB | | | met | tones, model against the extracted core |
+| Phase noise at 1 MHz, mid-tune | -108 dBc/Hz at most (-115 stretch at tt) | -123.0 dBc/Hz | -124.5 dBc/Hz | -119.0 dBc/Hz | met | model, model on the extracted blocks |
+| 1/f³ corner, mid-tune | 200 kHz at most (stretch) | 14.1 kHz | 30.5 kHz | 70.1 kHz | met | model, model on the extracted blocks |
+| Model frequency against the transient | 1 % at most | 0.27 % | 0.35 % | 0.01 % | met | model, model on the extracted blocks |
+| Model against injected tones, largest difference (review D3), mid-tune | 1 dB at most, tt | 0.54 dB | | | met | tones, model against the extracted blocks |
 | Failed checks of the logic bench (1586 checks) | 0 at most | 0 | | | met | logic, RTL in Icarus |
 | Output bits unknown after reset | 0 at most | 0 | | | met | reset, RTL in Icarus |
 | Worst setup and hold slack of the routed counter, slow and fast | 0 ns at least | +0.351 and +0.100 ns | | | met | flow, OpenROAD on sky130_fd_sc_hd |
 | Detailed-routing violations | 0 at most | 0 | | | met | flow, OpenROAD on sky130_fd_sc_hd |
 
+Each drawn block's own configuration holds it alone, drawn and extracted, at the three corners:
+
+| Block | Row | tt | ss_cold | ff_hot | Status | Run |
+|---|---|---|---|---|---|---|
+| dalo_bias | Filter corner, within 10 % of the schematic's 60.1, 51.3 and 71.9 kHz | 57.4 kHz | 49.1 kHz | 68.6 kHz | met | bias in `signoff/dalo_bias.toml` |
+| dalo_buffer | Start-up, phase margin, idle divider edges | 0.95 ns, 84.0 deg, 0 | 0.93 ns, 64.4 deg, 0 | 0.94 ns, 89.5 deg, 0 | met | buffer in `signoff/dalo_buffer.toml` |
+| dalo_peak | vpeak at a 1.45 Vpp tone, within 2 % of the schematic's 0.417, 0.291 and 0.540 V | 0.419 V | 0.292 V | 0.542 V | met | peak in `signoff/dalo_peak.toml` |
+| dalo_prescaler | Division at 3.1 GHz | 16.000 | 16.000 | 16.000 | met | prescaler_block in `signoff/dalo_prescaler.toml` |
+| dalo_tail_filter | C_t at 2 f0, within 10 % of the schematic's 5.45, 6.12 and 4.82 pF | 5.70 pF | 6.36 pF | 5.07 pF | met | tail_filter in `signoff/dalo_tail_filter.toml` |
+
+Drawing the blocks moved these figures (before: CI run of df0ca90 with the core alone extracted). Code 3 fell from 2.448 to 2.441 GHz at tt, nearly all from the buffers' larger input (about 34 fF a node against 13 fF), and the band edges moved down by 4 to 8 MHz. Supply power rose from 4.59 to 7.01 mW, because the buffers and prescalers were sized up for their drawn wiring (design notes, "Duty cycle at ss_cold" and "Wiring that stops the division at 3.1 GHz"). The ISF ratio moved from 0.013 to 0.018 at 60 µA and from 0.071 and 0.055 to 0.076 and 0.048 at 54 and 66 µA. Start-up at ss_cold went from 15.05 to 14.24 ns. Phase noise moved by at most 0.2 dB.
+
 The same rows with the tail filter (`dalo_vco_filter`, project rows with the limits of their counterparts, 60 µA):
 
 | Figure | Limit | tt | ss_cold | ff_hot | Status | Run |
 |---|---|---|---|---|---|---|
-| Frequency at code 3, mid-tune | 2.35 to 2.50 GHz at tt | 2.457 GHz | 2.403 GHz | 2.453 GHz | met | main_filter, extracted core |
-| Division ratio | 15.99 to 16.01 | 16.000 | 16.006 | 16.000 | met | main_filter, extracted core |
-| Tail V_SD over the steady cycles less V_dsat | 0.1 V at least | 0.47 V | 0.12 V | 0.83 V | met | main_filter, extracted core |
-| Start-up to 0.6 Vpp, nominal | 50 ns | 2.90 ns | 15.49 ns | 2.49 ns | met | startup_filter, extracted core |
-| Start-up, 10 mismatch samples at -20 and 85 C | 50 ns | | 15.94 ns worst | | met | startup_filter, extracted core |
-| Supply power, mid-tune | 16 mW at most, tt | 4.59 mW | | | met | power_filter, extracted core |
-| Phase noise at 1 MHz, mid-tune | -108 dBc/Hz at most | -122.9 dBc/Hz | -124.0 dBc/Hz | -117.7 dBc/Hz | met | model_filter, model on the extracted core |
-| Model against injected tones, largest difference | 1 dB at most, tt | 10.5 dB | | | missed, pending | tones_filter, model against the extracted core |
+| Frequency at code 3, mid-tune | 2.35 to 2.50 GHz at tt | 2.450 GHz | 2.397 GHz | 2.448 GHz | met | main_filter, extracted |
+| Division ratio | 15.99 to 16.01 | 16.000 | 16.001 | 16.000 | met | main_filter, extracted |
+| Tail V_SD over the steady cycles less V_dsat | 0.1 V at least | 0.47 V | 0.12 V | 0.83 V | met | main_filter, extracted |
+| Start-up to 0.6 Vpp, nominal | 50 ns | 2.91 ns | 14.68 ns | 2.50 ns | met | startup_filter, extracted |
+| Start-up, 10 mismatch samples at -20 and 85 C | 50 ns | | 15.12 ns worst | | met | startup_filter, extracted |
+| Supply power, mid-tune | 16 mW at most, tt | 7.03 mW | | | met | power_filter, extracted |
+| Phase noise at 1 MHz, mid-tune | -108 dBc/Hz at most | -122.9 dBc/Hz | -123.9 dBc/Hz | -118.0 dBc/Hz | met | model_filter, model on the extracted blocks |
+| Model against injected tones, largest difference, mid-tune | 1 dB at most, tt | 1.43 dB | | | missed, pending | tones_filter, model against the extracted blocks |
 
 Outside CI, `make montecarlo` runs the start-up over 300 fixed-seed mismatch samples at 1.6 V, slow, at -20 and 85 C with every drawn block extracted (`doc/montecarlo.md`). Every sample starts, the slowest in 15.27 ns (seed 129 at -20 C), with a median of 14.24 ns at -20 C and 4.90 ns at 85 C. The run took about 27 minutes of wall time on 8 cores beside `make crossings`.
 
@@ -126,27 +138,27 @@ The project needs these tools on the machine:
 
 ## CPU time
 
-Each bench carries a time limit (`minutes` in `signoff/dalo.toml`). The CI run took 24.9 minutes of wall time and 136 CPU-minutes on 8 cores (8071 s of user and 90 s of system time of `.ci/run` under `/usr/bin/time`), of which `signoff run signoff/dalo.toml` took 22.8 minutes (15.4 for the rows and 7.4 for the faults). The table gives each bench's share of that run, as the time from the first to the last file of each of its run folders, with at most 8 runs on 8 cores, so it stands for CPU time.
+Each bench carries a time limit (`minutes` in `signoff/dalo.toml`). The CI run took 26.2 minutes of wall time and 133 CPU-minutes on 8 cores (7925 s of user and 84 s of system time of `.ci/run` under `/usr/bin/time`), of which `signoff run signoff/dalo.toml` took about 24 minutes (17.0 for the rows and 6.9 for the faults) and the seven configurations of the drawn blocks and the balance point about 2 minutes together. The table gives each bench's share of that run, as the time from the first to the last file of each of its run folders, with at most 8 runs on 8 cores, so it stands for CPU time.
 
 | Bench | What it runs in CI | Runs | Time, all runs | One run at tt |
 |---|---|---|---|---|
-| isf | dalo_core with its buffers and detector: at 60 µA six runs of 300 ns at 1 ps (the ±1 % and ±0.5 % pulses, a zero pulse and their references), at 54 and 66 µA the ±1 % pulses alone | 3 | 1352 s | 650 s at 60 µA, 348 and 355 s at 54 and 66 µA |
-| startup | dalo_vco from a 1 ns supply ramp, 55 ns at an 8 ps ceiling: three corners and 60 mismatch samples | 63 | 959 s | 17 s |
-| model_filter | C-V, whole-VCO transients, ISF of both nodes, `.noise` and transfers at 16 phases, with the tail filter, at three corners | 3 | 755 s | 246 s |
-| model | the same without the filter | 3 | 679 s | 231 s |
-| count | dalo_vco with dalo_counter through d_cosim until done, live and with iref at 0 | 6 | 578 s | 159 s live, 27 s dead |
-| coverage | dalo_vco, 8 codes at both tuning ends, 28 ns each (50 ns at code 0) | 3 | 574 s | 197 s |
-| coverage_window | codes 0 to 4 at vtune 1.1 and 1.4 V | 3 | 441 s | 143 s |
-| startup_filter | as startup with the filter: three corners and 20 mismatch samples | 23 | 396 s | 23 s |
-| tones, tones_filter | the core's transient with six tone runs and the model's held transfers, at tt | 1 each | 372 s and 382 s | the same |
-| prescaler | five dividers at 2.45 GHz, the top frequency, 2.0 GHz and stopped clocks, 44 ns | 3 | 205 s | 74 s |
-| flow | dalo_counter through OpenROAD on 2 cores | 1 | 149 s of wall time | the same |
-| main, main_filter | whole VCO at code 3, mid-tune, 60 ns | 3 each | 101 s and 95 s | 33 s and 35 s |
-| buffer | dalo_buffer into dalo_prescaler, tone and idle, 40 ns, and the loop's .ac | 3 | 57 s | 18 s |
-| power, power_filter | whole VCO, code 3, mid-tune, 40 ns | 1 each | 18 s and 22 s | the same |
-| logic, reset | dalo_counter in Icarus | 1 each | 14 s and 1 s | the same |
+| isf | dalo_core with its buffers and detector: at 60 µA six runs of 300 ns at 1 ps (the ±1 % and ±0.5 % pulses, a zero pulse and their references), at 54 and 66 µA the ±1 % pulses alone | 3 | 1481 s | 768 s at 60 µA, 357 and 356 s at 54 and 66 µA |
+| startup | dalo_vco from a 1 ns supply ramp, 55 ns at an 8 ps ceiling: three corners and 60 mismatch samples | 63 | 1097 s | 25 s |
+| model | C-V, whole-VCO transients, ISF of both nodes, `.noise` and transfers at 16 phases, at three corners | 3 | 895 s | 295 s |
+| model_filter | the same with the tail filter | 3 | 779 s | 255 s |
+| coverage | dalo_vco, 8 codes at both tuning ends, 28 ns each (50 ns at code 0) | 3 | 749 s | 246 s |
+| count | dalo_vco with dalo_counter through d_cosim until done, live and with iref at 0 | 6 | 651 s | 221 s live, 28 s dead |
+| coverage_window | codes 0 to 4 at vtune 1.1 and 1.4 V | 3 | 430 s | 147 s |
+| tones, tones_filter | the core's transient with six tone runs and the model's held transfers, at tt | 1 each | 374 s and 374 s | the same |
+| startup_filter | as startup with the filter: three corners and 20 mismatch samples | 23 | 313 s | 18 s |
+| prescaler | five dividers at 2.45 GHz, the top frequency, 2.0 GHz and stopped clocks, 44 ns | 3 | 211 s | 77 s |
+| flow | dalo_counter through OpenROAD on 2 cores | 1 | 145 s of wall time | the same |
+| main, main_filter | whole VCO at code 3, mid-tune, 66 ns | 3 each | 90 s and 77 s | 30 s and 28 s |
+| buffer | dalo_buffer into dalo_prescaler, tone and idle, 40 ns, and the loop's .ac | 3 | 76 s | 26 s |
+| power, power_filter | whole VCO, code 3, mid-tune, 40 ns | 1 each | 19 s and 15 s | the same |
+| logic, reset | dalo_counter in Icarus | 1 each | 9 s and 1 s | the same |
 
-The faults take 443 s of wall time, nearly all in `bias_diode_per_finger_width`, which rebuilds the extraction and runs the model bench at three corners at once; the others take 67, 58 and 14 s. `signoff run signoff/dalo_core.toml` (DRC, LVS, extraction, the core bench and the layout fault) takes under two minutes. The run before it, on commit 254af32 with the same benches, took 25.9 minutes and 142 CPU-minutes, and the first clean run with both modes 155 CPU-minutes (design notes, "CI over its CPU budget").
+The faults take 415 s of wall time, nearly all in `bias_diode_per_finger_width`, which rebuilds the extraction and runs the model bench at three corners at once. Each drawn block's configuration (DRC in KLayout and Magic, LVS, extraction and its bench at three corners) takes 2 to 25 s, and the core's about a minute. The run before this one, on commit df0ca90 with the core alone drawn, took 24.9 minutes and 136 CPU-minutes; the ISF, model, coverage and count benches now take 10 to 32 % longer with every block extracted, while the start-up and tone benches and the faults took about as long or less.
 
 Outside CI: the first of the three runs of `make filter-mode` (54, 60 and 66 µA) took 51 CPU-minutes (16 minutes of wall time on 4 jobs), and the other two ran beside other work and were not timed. `make datasheet-runs` took 61 CPU-minutes (17 minutes of wall time with 4 tuning jobs).
 

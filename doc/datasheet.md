@@ -1,6 +1,6 @@
 # DALO datasheet
 
-DALO is a 2.4 GHz differential LC VCO for the clock PLL of a 2.5 Gb/s optical-link transceiver, built as a hard macro in SKY130. It comes in two modes, with and without a tail second-harmonic filter. Each figure on this page is marked as schematic, extracted or model and names the run that made it. "CI run" is `.ci/run` on a clean clone of commit df0ca90 with an empty HOME (`signoff run signoff/dalo.toml` inside `make check`).
+DALO is a 2.4 GHz differential LC VCO for the clock PLL of a 2.5 Gb/s optical-link transceiver, built as a hard macro in SKY130. It comes in two modes, with and without a tail second-harmonic filter. Each figure on this page is marked as schematic, extracted or model and names the run that made it. "CI run" is `.ci/run` on a clean clone of commit b958a83 with an empty HOME (`signoff run signoff/dalo.toml` inside `make check`), in which every drawn block is extracted.
 
 ## How it works
 
@@ -12,7 +12,7 @@ The tank is a lumped 2 nH differential inductor with a Q of 10 (3.05 Ω in serie
 
 Both tank nodes drive an identical self-biased inverter buffer, so the tank stays symmetric. The tankp buffer clocks a TSPC divide-by-16 prescaler whose output is the div pin, and the tankn buffer drives a dummy prescaler. A pair of NMOS source followers into a 1 pF hold capacitor gives vpeak, which rises with the swing.
 
-For production test, div clocks the counter `dalo_counter`. A start edge opens a gate of 2^k cycles of the 100 MHz tester reference (k from 4 to 12), the prescaler edges inside it are counted and latched, and pass compares the count with the band limits on pins. At 2.448 GHz and k = 4 the exact count is 2.448 GHz / 16 × 160 ns = 24.48. A dead prescaler gives count 0, pass 0 and error 1 after a time-out of 64 reference cycles.
+For production test, div clocks the counter `dalo_counter`. A start edge opens a gate of 2^k cycles of the 100 MHz tester reference (k from 4 to 12), the prescaler edges inside it are counted and latched, and pass compares the count with the band limits on pins. At 2.441 GHz and k = 4 the exact count is 2.441 GHz / 16 × 160 ns = 24.41. A dead prescaler gives count 0, pass 0 and error 1 after a time-out of 64 reference cycles.
 
 The core (both pairs, the tail with its mirror diode, the varactors and the bank) is drawn with klayout.db: the pairs interdigitated ABBA with dummies, the diode's fingers in common centroid with the tail's, with dummies at the row ends and one vdd strap shared with the tail, the varactors and the bank mirrored about the core's axis, and tankp and tankn routed as mirror images on met4. It covers 150.8 × 241.2 µm (36,371 µm²), passes the kit's KLayout deck and Magic's DRC, and matches its schematic in netgen (`signoff run signoff/dalo_core.toml`, CI run). Magic finds 447 fF of wiring on tankp, 443 fF on tankn, 403 fF on the tail's drain and 396 fF on the pairs' common source.
 
@@ -24,7 +24,7 @@ Every block of the macro but the two lumped inductors is drawn, each by its own 
 
 | Block | Size (µm) | Area (µm²) | Wiring (fF) | Row on the block alone | Drawn, tt |
 |---|---|---|---|---|---|
-| `dalo_core` | 150.8 × 241.2 | 36,371 | CORE_WIRING | Tank frequency with its inductor, code 3 | 2.445 GHz |
+| `dalo_core` | 150.8 × 241.2 | 36,371 | 2,713 | Tank frequency with its inductor, code 3 | 2.445 GHz |
 | `dalo_bias` | 89.8 × 97.9 | 8,794 | 692 | Filter corner within 10 % of the schematic's | 57.4 kHz (60.1) |
 | `dalo_buffer` (two) | 18.0 × 26.4 | 475 | 41 | Start-up, loop phase margin, idle divider edges | 0.95 ns, 84 deg, 0 |
 | `dalo_peak` | 22.8 × 30.9 | 704 | 55 | vpeak at 1.45 Vpp within 2 % of the schematic's | 0.419 V (0.417) |
@@ -244,4 +244,4 @@ The tester reads the frequency through `dalo_counter`. With a reference of f_ref
 
     count = f_vco / 16 × 2^k / f_ref
 
-so at 2.448 GHz a window of k = 4 reads 24.48 and k = 12 reads 6267. The count is an integer, so the reading is within one count of that figure, and a longer window gives a finer reading (one count is 100 MHz of tank frequency at k = 4, 6.25 MHz at k = 8 and 0.39 MHz at k = 12). At 2.8 GHz and k = 12 the count is about 7200, inside the 13-bit range. The `count` bench checks the whole chain at k = 4 on the transistors at every corner, and the `logic` bench checks the RTL at k = 4 and 12 and in the fault cases (a stopped prescaler, a dropout, an illegal k, a reset inside a window). A dead tank gives count 0, pass 0 and error 1.
+so at 2.441 GHz a window of k = 4 reads 24.41 and k = 12 reads 6249. The count is an integer, so the reading is within one count of that figure, and a longer window gives a finer reading (one count is 100 MHz of tank frequency at k = 4, 6.25 MHz at k = 8 and 0.39 MHz at k = 12). At 2.8 GHz and k = 12 the count is about 7200, inside the 13-bit range. The `count` bench checks the whole chain at k = 4 on the transistors at every corner, and the `logic` bench checks the RTL at k = 4 and 12 and in the fault cases (a stopped prescaler, a dropout, an illegal k, a reset inside a window). A dead tank gives count 0, pass 0 and error 1.

@@ -404,4 +404,4 @@ The bias cell's comment put the corner near 33 kHz, with about 32 pF of tail gat
 
 ### Division read across the buffers' settling
 
-With every block extracted, `filter_main_division` read 16.027 at ss_cold against 16.006 before. The tank and divider crossings of that run show exactly 16 tank cycles in every divider period from 24.5 ns on, but the first divider period after 20 ns was 44 ps longer than the others, because the larger buffers' self-bias still settles there and moves the divider's delay. The main bench's measurement now leaves out the divider's first period after 20 ns and runs to 66 ns, so that the fifth period after it ends at ss_cold. It reads 16.001 at ss_cold with the filter and 16.0002 without it, and the planted C_t of 21.8 pF still loses divider edges there.
+With every block extracted, `filter_main_division` read 16.027 at ss_cold against 16.006 before. The tank and divider crossings of that run show exactly 16 tank cycles in every divider period from 24.5 ns on, but the first divider period after 20 ns was 44 ps longer than the others, so the divider's delay was still settling there. Which node settles was not isolated (the buffers' self-bias has a time constant of about 7 ns, and the filter mode's tail node settles slowly too). The main bench's measurement now leaves out the divider's first period after 20 ns and runs to 66 ns, so that the fifth period after it ends at ss_cold. It reads 16.001 at ss_cold with the filter and 16.0002 without it, and the planted C_t of 21.8 pF still loses divider edges there.
