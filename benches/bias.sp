@@ -4,8 +4,8 @@
 vdd vdd 0 {vdd}
 
 * Mirror diode and tail as in the core, so the filter sees the diode's 1/gm at its input
-* and the tail's gate capacitance at its output. The tail's drain is held where it sits
-* over the steady cycles at tt.
+* and the tail's gate capacitance at its output. The tail's drain is held 0.9 V under vdd,
+* in saturation as over the steady cycles (0.7 V under vdd on average at tt).
 xdiode iref iref vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=1 nf=6 ad=9.3 as=9.3 pd=3.5 ps=3.5
 iref iref 0 dc {iref_bias} ac 1
 xtail0 tail vbias vdd vdd sky130_fd_pr__pfet_01v8 w=800 l=1 nf=80 ad=124 as=124 pd=46 ps=46

@@ -1,7 +1,7 @@
 * dalo_tail_filter: capacitance of C_t from the tail's drain to vdd at 2 f0
 vdd vdd 0 {vdd}
 
-* The tail's drain sits about 0.9 V under vdd at tt. The test voltage is AC only.
+* The tail's drain is held 0.9 V under vdd, near its steady level. The test voltage is AC only.
 vtail tail 0 dc {vdd-0.9} ac 1
 
 xfilter vdd tail dalo_tail_filter
