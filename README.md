@@ -68,7 +68,7 @@ Each drawn block's own configuration holds it alone, drawn and extracted, at the
 
 | Block | Row | tt | ss_cold | ff_hot | Status | Run |
 |---|---|---|---|---|---|---|
-| dalo_bias | Filter corner, within 10 % of the schematic's 60.1, 51.3 and 71.9 kHz | 57.4 kHz | 49.1 kHz | 68.6 kHz | met | bias in `signoff/dalo_bias.toml` |
+| dalo_bias | Filter corner, within 10 % of the schematic's 60.1, 51.3 and 72.0 kHz | 57.4 kHz | 49.1 kHz | 68.6 kHz | met | bias in `signoff/dalo_bias.toml` |
 | dalo_buffer | Start-up, phase margin, idle divider edges | 0.95 ns, 84.0 deg, 0 | 0.93 ns, 64.4 deg, 0 | 0.94 ns, 89.5 deg, 0 | met | buffer in `signoff/dalo_buffer.toml` |
 | dalo_peak | vpeak at a 1.45 Vpp tone, within 2 % of the schematic's 0.417, 0.291 and 0.540 V | 0.419 V | 0.292 V | 0.542 V | met | peak in `signoff/dalo_peak.toml` |
 | dalo_prescaler | Division at 3.1 GHz | 16.000 | 16.000 | 16.000 | met | prescaler_block in `signoff/dalo_prescaler.toml` |
