@@ -74,7 +74,7 @@ Each drawn block's own configuration holds it alone, drawn and extracted, at the
 | dalo_prescaler | Division at 3.1 GHz | 16.000 | 16.000 | 16.000 | met | prescaler_block in `signoff/dalo_prescaler.toml` |
 | dalo_tail_filter | C_t at 2 f0, within 10 % of the schematic's 5.45, 6.12 and 4.82 pF | 5.70 pF | 6.36 pF | 5.07 pF | met | tail_filter in `signoff/dalo_tail_filter.toml` |
 
-Drawing the blocks moved these figures (before: CI run of df0ca90 with the core alone extracted). Code 3 fell from 2.448 to 2.441 GHz at tt, nearly all from the buffers' larger input (about 34 fF a node against 13 fF), and the band edges moved down by 4 to 8 MHz. Supply power rose from 4.59 to 7.01 mW, because the buffers and prescalers were sized up for their drawn wiring (design notes, "Duty cycle at ss_cold" and "Wiring that stops the division at 3.1 GHz"). The ISF ratio moved from 0.013 to 0.018 at 60 µA and from 0.071 and 0.055 to 0.076 and 0.048 at 54 and 66 µA. Start-up at ss_cold went from 15.05 to 14.24 ns. Phase noise moved by at most 0.2 dB.
+Drawing the blocks moved these figures (before: CI run of df0ca90 with the core alone extracted). Code 3 fell from 2.448 to 2.441 GHz at tt, nearly all from the buffers' larger input (about 34 fF a node against 13 fF), and the band edges moved down by 4 to 8 MHz. Supply power rose from 4.59 to 7.01 mW, because the buffers and prescalers were sized up for their drawn wiring (design notes, "Duty cycle at ss_cold" and "Wiring that stops the division at 3.1 GHz"). The ISF ratio at mid-tune moved from 0.013 to 0.018 at 60 µA and from 0.071 and 0.055 to 0.076 and 0.048 at 54 and 66 µA. Start-up at ss_cold went from 15.05 to 14.24 ns. Phase noise at 1 MHz and mid-tune moved by at most 0.2 dB.
 
 The same rows with the tail filter (`dalo_vco_filter`, project rows with the limits of their counterparts, 60 µA):
 
@@ -91,11 +91,11 @@ The same rows with the tail filter (`dalo_vco_filter`, project rows with the lim
 
 Outside CI, `make montecarlo` runs the start-up over 300 fixed-seed mismatch samples at 1.6 V, slow, at -20 and 85 C with every drawn block extracted (`doc/montecarlo.md`). Every sample starts, the slowest in 15.27 ns (seed 129 at -20 C), with a median of 14.24 ns at -20 C and 4.90 ns at 85 C. The run took about 27 minutes of wall time on 8 cores beside `make crossings`.
 
-Outside CI, `make filter-mode` runs the filter mode's coverage, count and ISF at 54, 60 and 66 µA and at 57, 63 and 69 µA, and its CI rows at 63 µA at every corner (`doc/filter_mode.md`). Coverage and count are met at all six currents. The ISF ratio reads 0.211, 0.084 and 0.002 at 54, 60 and 66 µA, so the −10 % point misses, and with the filter no reference current meets both ±10 % points (it stays within 0.1 from about 59 to 71 µA). Three values of L_t were tried against it (design notes, "ISF window of the filter mode").
+Outside CI, `make filter-mode` runs the filter mode's coverage, count and ISF at 54, 60 and 66 µA and at 57, 63 and 69 µA, and its CI rows at 63 µA at every corner (`doc/filter_mode.md`). Coverage and count are met at all six currents. The ISF ratio at mid-tune reads 0.211, 0.084 and 0.002 at 54, 60 and 66 µA (core alone extracted), so the −10 % point misses, and with the filter no reference current meets both ±10 % points (it stays within 0.1 from about 59 to 71 µA). Three values of L_t were tried against it (design notes, "ISF window of the filter mode").
 
 The pairs are sized for equal gm at the balance point. `signoff/dalo_balance.toml` runs the operating point on the schematic, because device names do not survive extraction, and gives gm_n/gm_p = 1.06 at tt (1.09 at ss_cold and 1.146 at ff_hot from `signoff sim` of the same bench).
 
-The ISF's DC term still moves with the tail current, by about 0.011 of the rms per µA without the filter. It reads 0.071, 0.013 and 0.055 of the rms at 54, 60 and 66 µA on the extracted core. The rows at 54 and 66 µA run only the ±1 % pulses (`isf_checks = 0`), and the run at 60 µA also runs the bench's own checks. `make isf-sweep` runs the bench at five currents, and the design notes give the curves and the three attempts that moved the zero.
+The ISF's DC term still moves with the tail current, by about 0.011 of the rms per µA without the filter. At mid-tune it reads 0.076, 0.018 and 0.048 of the rms at 54, 60 and 66 µA with every drawn block extracted (CI run). The rows at 54 and 66 µA run only the ±1 % pulses (`isf_checks = 0`), and the run at 60 µA also runs the bench's own checks. `make isf-sweep` runs the bench at five currents, and the design notes give the curves and the three attempts that moved the zero.
 
 Project rows in `signoff/dalo.toml` hold the findings of the design reviews: bank plate and switch voltages (at most 1.12 V steady and 1.51 V during start-up, lowest plate -0.04 V), the tail's headroom, the division at the top of the band (16 at every corner), the idle buffer (0 prescaler edges), the accuracy of the ISF bench, the coverage inside the tuning window, the model against injected tones and the filter mode's rows. Six planted faults are caught on every run: two patches leave the mirror diode one pair of fingers (a third of its width, 4.8 mA of tail), which must fail `tail_headroom` in one and `model_agreement` in the other, a C_t of 21.8 pF (schematic and drawing) makes the filter mode squeg and fails `filter_main_division`, a via left out between the NMOS pair and the tank trunk fails the core's LVS, the poly contacts of the prescaler's first-stage clock gates left out fail the prescaler's LVS, and a counter cleared on the gate's rising edge (review R4) fails `logic_bench`.
 

@@ -6,7 +6,7 @@ DALO is a 2.4 GHz differential LC VCO for the clock PLL of a 2.5 Gb/s optical-li
 
 The oscillator is a complementary cross-coupled pair. An nfet_01v8_lvt pair (100/0.25 µm) sits below the tank and a pfet_01v8 pair (512/0.15 µm) above it, and one long-channel PMOS tail feeds the PMOS pair's sources from vdd. The tail is 160 fingers of 10/1 µm in two halves. Its mirror diode is 6 fingers of the same 10/1 µm, drawn in the tail's own rows, so the 60 µA taken from the iref pin is mirrored by 80/3 and the core runs at 1.65 mA at tt (1.89 mA at ss_cold, 1.68 mA at ff_hot, CI run, extracted). A filter of 100 kΩ (res_high_po) and 16 pF sits between the diode and the tail gate in `dalo_bias`. With the tail's gate beside its capacitor the corner is near 60 kHz (`bias` bench, 60.1 kHz on the schematic and 57.4 kHz drawn at tt), so the resistor's noise no longer moves the tail current at 1 MHz, and its capacitor returns to vss so that a supply ramp turns the tail on hard.
 
-The two pairs are sized for equal gm at the balance point (gm_n/gm_p = 1.06 at tt). With equal gm the rising and falling halves of the tank waveform are alike, the DC term of the impulse sensitivity function (ISF) stays small, and little of the devices' flicker noise is converted into phase noise. This is the design's defining choice, and it is why the 1/f³ corner sits in the tens of kHz at tt.
+The two pairs are sized for equal gm at the balance point (gm_n/gm_p = 1.06 at tt). With equal gm the rising and falling halves of the tank waveform are alike, the DC term of the impulse sensitivity function (ISF) stays small, and little of the devices' flicker noise is converted into phase noise. This is the design's defining choice, and it is why the 1/f³ corner sits in the tens of kHz at tt and mid-tune.
 
 The tank is a lumped 2 nH differential inductor with a Q of 10 (3.05 Ω in series), which stays outside the drawn core. Each tank node carries about 4.2 pF at mid-tune: the pairs, a fixed MIM capacitor, an I-MOS varactor (pfet_01v8, 1000/0.15 µm, gate on the tank, source and drain on vtune, n-well on vdd) and a 3-bit binary MIM bank. A bank bit joins two MIM units through an NMOS series switch. An off bit's plates are held near vdd/2 through res_high_po dividers, so no junction is forward biased and no switch sees more than the supply.
 
@@ -146,21 +146,21 @@ Figures at tt and mid-tune, beside the mode without the filter. This table and t
 | Start-up, ss_cold, nominal and worst mismatch sample at -20 and 85 C (30 samples each without the filter, 10 with it) | 15.1 and 15.7 ns | 15.5 and 15.9 ns | 15.5 ns (nominal) |
 | Runs | CI run: main, model, power, isf, startup | CI run: main_filter, model_filter, power_filter, startup_filter; `make filter-mode`: isf_filter | `make filter-mode`: all |
 
-At the other corners (model, extracted core), the filter reads -124.0 and -117.7 dBc/Hz at ss_cold and ff_hot at 60 µA (CI run) against -124.6 and -118.8 without it, and -124.7 and -117.5 dBc/Hz at 63 µA (`make filter-mode`). Its 1/f³ corner is 36.2 and 81.9 kHz at 60 µA.
+At the other corners (model, extracted core, mid-tune), the filter reads -124.0 and -117.7 dBc/Hz at ss_cold and ff_hot at 60 µA (CI run) against -124.6 and -118.8 without it, and -124.7 and -117.5 dBc/Hz at 63 µA (`make filter-mode`). Its 1/f³ corner is 36.2 and 81.9 kHz at 60 µA.
 
-The best current was found with `signoff sim signoff/dalo.toml model_filter --corner tt --at iref_bias=...` (model, extracted core):
+The best current was found with `signoff sim signoff/dalo.toml model_filter --corner tt --at iref_bias=...` (model, extracted core, mid-tune):
 
 | iref (µA) | 48 | 56 | 60 | 63 | 66 | 69 | 72 | 84 |
 |---|---|---|---|---|---|---|---|---|
 | Phase noise at 1 MHz (dBc/Hz) | -119.9 | -122.2 | -122.9 | -123.1 | -123.0 | -122.6 | -121.8 | -118.2 |
 | 1/f³ corner (kHz) | 34.1 | 10.7 | 7.4 | 19.0 | 33.8 | 50.9 | 67.7 | 102.3 |
 
-The filter gains nothing that the figures can resolve: 0.04 dB at 60 µA and 0.2 dB at its best current, with the same FoM. The figures show why. This core is current-limited, so its pairs hardly enter triode and there is no triode loading for the filter to remove. At tt 62 % of the 1/f² noise comes in near f0, and the largest generators are the inductor's loss (29 %) and the pair devices (13 to 17 % each), which the filter does not touch; the tail and its bias are not among the five largest, which give 89 % together (model bench, CI run). And the 2 f0 voltage that the filter lets grow on `top` modulates the PMOS pair's drive: the swing falls by 7 % at 60 µA (1.44 to 1.34 Vpp). Above about 66 µA the ISF's DC term grows again and the phase noise worsens.
+The filter gains nothing that the figures can resolve at mid-tune: 0.04 dB at 60 µA and 0.2 dB at its best current, with the same FoM. The figures show why. This core is current-limited, so its pairs hardly enter triode and there is no triode loading for the filter to remove. At tt 62 % of the 1/f² noise comes in near f0, and the largest generators are the inductor's loss (29 %) and the pair devices (13 to 17 % each), which the filter does not touch; the tail and its bias are not among the five largest, which give 89 % together (model bench, CI run). And the 2 f0 voltage that the filter lets grow on `top` modulates the PMOS pair's drive: the swing falls by 7 % at 60 µA (1.44 to 1.34 Vpp). Above about 66 µA the ISF's DC term grows again and the phase noise worsens.
 
 Three points of the filter mode are open, and `signoff/pending` lists them:
 
 - C_t is 5.45 pF, not 20 pF or more. Held straight on the tail's drain, a C_t from about 10 pF up keeps that node where it was for longer than the tank's envelope takes to settle, and the two relax against each other: with 21.8 pF the swing cycled from 0.8 to 1.9 Vpp at about 70 MHz at tt (design notes, "C_t that made the VCO squeg"). A further 21.8 pF behind 200 Ω would leave the steady figures where they are (scratch copy, `main_filter` at tt and ss_cold, extracted core), but at 2 f0 that branch is its resistor and filters nothing.
-- With the filter the ISF's DC term stays within 0.1 of the rms from about 59 to 71 µA of iref (isf_filter, tt, extracted core), narrower than ±10 % of any current. At 60 µA the −10 % point reads 0.211, and at 63 µA the −10 % point reads 0.130. Without the filter all three points are met. An L_t of 1.2 nH held the DC term within 0.04 from 54 to 66 µA, but then the prescaler lost edges at ss_cold; 1.3 and 2.0 nH missed at 54 µA (design notes, "ISF window of the filter mode").
+- With the filter the ISF's DC term stays within 0.1 of the rms from about 59 to 71 µA of iref (isf_filter, tt, mid-tune, core alone extracted), narrower than ±10 % of any current. At 60 µA the −10 % point reads 0.211, and at 63 µA the −10 % point reads 0.130. Without the filter all three points are met. An L_t of 1.2 nH held the DC term within 0.04 from 54 to 66 µA, but then the prescaler lost edges at ss_cold; 1.3 and 2.0 nH missed at 54 µA (design notes, "ISF window of the filter mode").
 - The model's check against injected tones misses with the filter: the 20 MHz tone into `top` reads 11.5 mrad against the model's 9.8 mrad, 1.43 dB (`tones_filter`, CI run, every block extracted; 10.5 dB with the core alone extracted), where the low-frequency path through top nearly cancels. The f0 and 2 f0 tones agree within 0.6 dB, and without the filter all three agree within 0.54 dB. The filter mode's phase noise therefore carries a larger uncertainty in its flicker and low-frequency terms than the mode without it.
 
 The filter mode's division at ss_cold reads 16.001 at 60 µA (CI run, every block extracted) against 16.000 without the filter, inside the 15.99 to 16.01 limit: with L_t at 1.2 or 1.3 nH it read 16.54 and 16.43 (core alone extracted), the prescaler losing edges as the envelope moves.
