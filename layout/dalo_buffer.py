@@ -4,7 +4,7 @@ from pathlib import Path
 
 import klayout.db as db
 
-from draw import SD, Pen, mim, mos_row, poly_resistor
+from draw import Pen, mim, mos_row, poly_resistor
 
 # Device sizes, as in cells/dalo_buffer.spice
 COUPLING_MIM = 7.0
@@ -33,13 +33,11 @@ DRAIN_X = (11.2, 11.6)        # drain line clear of the gate buses, down to the 
 STRAP = (0.45 - DROP, 1.0 - DROP)  # gap between the drain line and the feedback head
 
 
-def supply_stripes(pen, row, x0, l, regions, net, y_from, y_to):
+def supply_stripes(pen, row, net, y_from, y_to):
     """Source and tap stripes of a row carried on met1 to a rail."""
-    centres = [x0 + j * (l + SD) + SD / 2 for j in range(len(regions))]
-    centres = [xc for xc, region in zip(centres, regions) if region == net]
-    centres += [row["x0"] + 0.205, row["x1"] - 0.205]
-    for xc in centres:
-        pen.rect("m1", xc - 0.13, y_from, xc + 0.13, y_to)
+    for xc, region in row["stripes"]:
+        if region == net:
+            pen.rect("m1", xc - 0.13, y_from, xc + 0.13, y_to)
 
 
 def draw_core(layout, cell):
@@ -64,10 +62,10 @@ def draw_core(layout, cell):
     pen.rect("m1", RAIL_X[0], VSS_RAIL[0], RAIL_X[1], VSS_RAIL[1])
     pen.rect("m1", RAIL_X[0], VDD_RAIL[0], RAIL_X[1], VDD_RAIL[1])
     # mos_row ends a stripe's met1 inside the diffusion, so the straps start at mid-row
-    for row, x0, l, regions, w in ((n1, INVERTER_X, N1_L, n1_regions, n1_w), (n2, SECOND_X, N2_L, n2_regions, n2_w)):
-        supply_stripes(pen, row, x0, l, regions, "vss", VSS_RAIL[0], N_TOP - w + 1.0)
-    for row, x0, l, regions in ((p1, INVERTER_X, P1_L, p1_regions), (p2, SECOND_X, P2_L, p2_regions)):
-        supply_stripes(pen, row, x0, l, regions, "vdd", Y_PMOS + 2.0, VDD_RAIL[1])
+    for row, w in ((n1, n1_w), (n2, n2_w)):
+        supply_stripes(pen, row, "vss", VSS_RAIL[0], N_TOP - w + 1.0)
+    for row in (p1, p2):
+        supply_stripes(pen, row, "vdd", Y_PMOS + 2.0, VDD_RAIL[1])
     pen.stack(13.5, VSS_RAIL[0], 14.5, VSS_RAIL[1], "m1", "m2")
     pen.stack(13.5, VDD_RAIL[0], 14.5, VDD_RAIL[1], "m1", "m2")
 

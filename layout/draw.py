@@ -93,6 +93,7 @@ def mos_row(pen, x0, y0, w, l, gates, regions, sides, tracks, body, ptype, lvt=F
     gates[i] is the net of finger i, regions[j] the net of the stripe left of finger j.
     sides[net] puts a gate net's poly bars and met1 bus on "top" or "bottom".
     tracks[net] = (bottom, top) of its met2 bus over the diffusion, relative to y0.
+    The result's "stripes" lists the centre x and net of every source/drain and body tap stripe.
     reach[net] = (left, right) extends a met2 track or met1 gate bus to these x (None leaves a side).
     strip adds a body tap along the bottom, under the gate bars, with its met1 returned as "strip".
     diodes lists gate nets whose own stripes inside their runs are tied to the gate bar in li.
@@ -192,7 +193,8 @@ def mos_row(pen, x0, y0, w, l, gates, regions, sides, tracks, body, ptype, lvt=F
     for x1, x2, licon_y in npc.values():
         pen.rect("npc", x1 - 0.1, licon_y - 0.1, x2 + 0.1, licon_y + 0.27)
 
-    result = {"x0": tap_left, "x1": tap_right, "diff": (x0, x_end), "tracks": {}, "buses": {}}
+    result = {"x0": tap_left, "x1": tap_right, "diff": (x0, x_end), "tracks": {}, "buses": {},
+              "stripes": list(zip(centres, regions)) + [(tap_left + TAP_W / 2, body), (tap_right - TAP_W / 2, body)]}
 
     # Latch-up wants a body tap within 15 um of every diffusion, which a long row's end taps miss.
     if strip:
