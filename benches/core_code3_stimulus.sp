@@ -1,10 +1,14 @@
 * pins of the drawn core at code 3 and mid-tune, with its inductor, bias, buffers and peak detector, shared by both modes
 vdd vdd 0 {vdd}
-vtune tune_src 0 {vdd/2}
+* mid-tune unless --at sets vtune in volts
+.param vtune={vdd/2}
+vtune tune_src 0 {vtune}
 rtune tune_src vtune 1k
-vbank0 b0_src 0 {vdd}
-vbank1 b1_src 0 {vdd}
-vbank2 b2_src 0 0
+* code 3 unless --at sets code, its bits on bank0 to bank2
+.param code=3
+vbank0 b0_src 0 {vdd*(code - 2*floor(code/2))}
+vbank1 b1_src 0 {vdd*(floor(code/2) - 2*floor(code/4))}
+vbank2 b2_src 0 {vdd*floor(code/4)}
 rbank0 b0_src bank0 1k
 rbank1 b1_src bank1 1k
 rbank2 b2_src bank2 1k

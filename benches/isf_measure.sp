@@ -26,13 +26,16 @@ let anchor = 0*vector(33)
 let pulse_phase = 0*vector(32)
 
 * period and node charge from a settled run
-tran 1p 20n 0 1p
+* The pulses start at 20 ns, but the period is read from 30 ns on, because in the tuning
+* window it still lengthens by about 0.03 % after 20 ns, and 19 periods a step turn that
+* into a fifth of the cycle without a pulse.
+tran 1p 40n 0 1p
 let vd = v(tankp) - v(tankn)
-meas tran first when vd=0 rise=1 td=12n
-meas tran last when vd=0 rise=11 td=12n
-meas tran high max v(tankp) from=12n to=20n
-meas tran low min v(tankp) from=12n to=20n
-let period_measured = (last - first)/10
+meas tran first when vd=0 rise=1 td=30n
+meas tran last when vd=0 rise=21 td=30n
+meas tran high max v(tankp) from=30n to=40n
+meas tran low min v(tankp) from=30n to=40n
+let period_measured = (last - first)/20
 let inductance_node = 1n
 let capacitance_node = period_measured^2/(4*pi^2*inductance_node)
 let amplitude_node = (high - low)/2

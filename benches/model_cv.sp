@@ -17,8 +17,9 @@ vholdtop ${TOP} 0 dc ${TOP_MEAN}
 .control
 set num_threads=1
 alter vdd dc = ${SUPPLY}
-alter vbank0 dc = ${SUPPLY}
-alter vbank1 dc = ${SUPPLY}
+alter vbank0 dc = ${BANK0}
+alter vbank1 dc = ${BANK1}
+alter vbank2 dc = ${BANK2}
 alter vtune dc = ${TUNE}
 
 * tankn mirrors tankp about the common mode, as in the oscillation

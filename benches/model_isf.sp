@@ -2,8 +2,12 @@
 .include "${SIGNOFF_HEADER}"
 .include "${SIGNOFF_NETLIST}"
 .include "${ROOT}/benches/${CORE}"
+* steady current into tankp, none unless a run sets it
+.param inject_p=0
 * the corner's parameters and those set with --at, after the stimulus's defaults
 .include "${PARAMETERS}"
+
+idcp 0 tankp dc {inject_p}
 
 * Pulses of 3 ps of charge time, 1 ps edges. Each tankn pulse follows a tankp pulse by a
 * whole number of periods, so both nodes see the same phases, and each pair moves on by a

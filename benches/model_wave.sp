@@ -9,8 +9,9 @@ ${CIRCUIT}
 set num_threads=1
 save xvco.tankp xvco.tankn xvco.tail
 alter vdd dc = ${SUPPLY}
-alter vbank0 dc = ${SUPPLY}
-alter vbank1 dc = ${SUPPLY}
+alter vbank0 dc = ${BANK0}
+alter vbank1 dc = ${BANK1}
+alter vbank2 dc = ${BANK2}
 alter vtune dc = ${TUNE}
 
 * the main bench's step; only the settled end is kept

@@ -23,6 +23,10 @@ WAVE_KEEP = 19e-9
 PHASES = 16
 SWING_SPREAD = 0.2
 FIRST_PULSE = 20e-9
+# The quiet run goes on past the first pulse, because in the tuning window the period still
+# lengthens by about 0.03 % after 20 ns, and 38 periods between pulses at one node turn that
+# into a fifth of the cycle left without a pulse. Its last 8 ns give the period and the waveform.
+SETTLE_STOP = 40e-9
 PULSE_FRACTION = 0.01
 FLICKER_OFFSET = 1e6
 FLICKER_FREQUENCIES = (1e4, 1e5, FLICKER_OFFSET)
@@ -61,6 +65,34 @@ def mode_from(arguments):
     return FILTER if "--filter" in arguments else PLAIN
 
 
+def tune_from(environment, supply):
+    """vtune in volts as signoff sim --at vtune=... sets it, else mid-tune like the stimulus."""
+    text = environment.get("SIGNOFF_VTUNE")
+    if text is None:
+        return supply / 2
+    tune = frequency.spice_number(text)
+    if not 0 <= tune <= supply:
+        raise frequency.FrequencyError(f"vtune {tune:g} V lies outside 0 to vdd ({supply:g} V)")
+    return tune
+
+
+def code_from(environment):
+    """Bank code as signoff sim --at code=... sets it, else code 3 like the stimulus."""
+    text = environment.get("SIGNOFF_CODE", "3")
+    try:
+        code = float(text)
+    except ValueError:
+        code = math.nan
+    if code not in range(8):
+        raise frequency.FrequencyError(f"bank code {text!r} is not one of 0 to 7")
+    return int(code)
+
+
+def bank_levels(code, supply):
+    """Levels of bank0 to bank2 for a code, as the stimulus sets them."""
+    return {f"BANK{bit}": supply * ((code >> bit) & 1) for bit in range(3)}
+
+
 def numbers(values):
     # ngspice's compose reads "0.1 -0.2" as one difference, so each value is bracketed.
     return " ".join(f"({value:.6f})" for value in values)
@@ -71,26 +103,31 @@ def name_of(volts):
 
 
 class Bench:
-    def __init__(self, folder, supply, mode=PLAIN):
+    def __init__(self, folder, supply, mode=PLAIN, tune=None, code=3):
         self.folder = Path(folder)
         self.supply = supply
+        self.tune = supply / 2 if tune is None else tune
+        self.code = code
         self.mode = mode
         self.inductor = frequency.read_inductor(os.environ["SIGNOFF_NETLIST"])
 
-    def run(self, template, values, name):
-        return ngspice.run(template, values, self.folder, name)
+    def banks(self, supply):
+        return bank_levels(self.code, supply)
+
+    def run(self, template, values, name, settings=None):
+        return ngspice.run(template, values, self.folder, name, settings)
 
     # Whole VCO
 
     def vco_waveform(self, supply, tune, name):
         output = f"{name}.txt"
         self.run("model_wave.sp", dict(CIRCUIT=self.mode.vco_circuit(), SUPPLY=supply, TUNE=tune, STOP=WAVE_STOP,
-                                       KEEP_FROM=WAVE_KEEP, OUTPUT=output), name)
+                                       KEEP_FROM=WAVE_KEEP, OUTPUT=output) | self.banks(supply), name)
         time, tankp, tankn, top = ngspice.read_table(self.folder / output, 3)
         return frequency.settled_waveform(time, tankp, tankn, top)
 
-    def capacitance(self, circuit, nodes, wave, supply, tune, name):
-        """C_eff of both nodes, with the tank held along the trajectory of wave.
+    def capacitance_curves(self, circuit, nodes, wave, supply, tune, name):
+        """C(V) of both nodes, with the tank held along the trajectory of wave.
 
         The pairs' common source is held at the mean of the tail's drain. It carries no f0 in
         oscillation, and with the filter L_t drops only a few millivolts between the two.
@@ -101,12 +138,16 @@ class Bench:
         tankp, tankn, top = nodes
         log = self.run("model_cv.sp", dict(CIRCUIT=circuit, TANKP=tankp, TANKN=tankn, TOP=top, CENTRE=f"{centre:.6f}",
                                            TOP_MEAN=f"{wave.top:.6f}", DRIVE=DRIVE, SUPPLY=supply, TUNE=tune, LEVELS=numbers(levels),
-                                           FREQUENCY=f"{wave.frequency:.6e}"), name)
+                                           FREQUENCY=f"{wave.frequency:.6e}") | self.banks(supply), name)
         level_p, level_n, real_p, imag_p, real_n, imag_n = ngspice.tagged_rows(log, "cv").T
         if len(level_p) != LEVELS:
             raise ngspice.SimulationError(f"{name}: {len(level_p)} of {LEVELS} C-V points")
-        curve_p, curve_n = frequency.node_capacitances(level_p, level_n, real_p + 1j * imag_p, real_n + 1j * imag_n,
-                                                       DRIVE, wave.frequency, self.inductor)
+        return frequency.node_capacitances(level_p, level_n, real_p + 1j * imag_p, real_n + 1j * imag_n,
+                                           DRIVE, wave.frequency, self.inductor)
+
+    def capacitance(self, circuit, nodes, wave, supply, tune, name):
+        """C_eff of both nodes over their swing."""
+        curve_p, curve_n = self.capacitance_curves(circuit, nodes, wave, supply, tune, name)
         return (frequency.effective_capacitance(curve_p, wave.centre_p, wave.amplitude_p),
                 frequency.effective_capacitance(curve_n, wave.centre_n, wave.amplitude_n))
 
@@ -117,30 +158,35 @@ class Bench:
 
     # Core for the ISF and the noise
 
-    def core_runs(self, name, current, train, stop, keep_from, vectors, output):
+    def core_runs(self, name, current, train, stop, keep_from, vectors, output, settings=None):
         self.run("model_isf.sp", dict(CORE=self.mode.core, CURRENT=f"{current:.6e}", FIRST_P=f"{train.first:.6e}",
                                       FIRST_N=f"{train.first + train.spacing:.6e}",
                                       REPEAT=f"{2 * train.spacing + train.period / train.phases:.9e}", PULSES=train.phases,
-                                      STOP=f"{stop:.6e}", KEEP_FROM=f"{keep_from:.6e}", OUTPUT=output, VECTORS=vectors), name)
+                                      STOP=f"{stop:.6e}", KEEP_FROM=f"{keep_from:.6e}", OUTPUT=output, VECTORS=vectors), name, settings)
         return ngspice.read_table(self.folder / output, 3 if "tail" in vectors else 1)
 
-    def settled_core(self):
-        """The core's settled run: its waveform, and the time and node voltages of its last periods."""
+    def quiet_core(self, name="core_settle", settings=None):
+        """The core's run without pulses: its settled waveform, and the time and node voltages."""
         quiet = isf.PulseTrain(FIRST_PULSE, 8e-9, 0.41e-9, PHASES)
-        time, tankp, tankn, tail = self.core_runs("core_settle", 0.0, quiet, FIRST_PULSE, 0.0,
-                                                  "v(tankp) v(tankn) v(tail)", "core_settle.txt")
-        settled = time > 12e-9
+        time, tankp, tankn, tail = self.core_runs(name, 0.0, quiet, SETTLE_STOP, 0.0, "v(tankp) v(tankn) v(tail)",
+                                                  f"{name}.txt", settings)
+        settled = time > SETTLE_STOP - 8e-9
         wave = frequency.settled_waveform(time[settled], tankp[settled], tankn[settled], tail[settled])
         # A tank whose swing moves from cycle to cycle (a squegging tail loop) has no ISF to read.
-        last = time > FIRST_PULSE - 4e-9
+        last = time > SETTLE_STOP - 4e-9
         spread = frequency.swing_spread(time[last], tankp[last] - tankn[last])
         if spread > SWING_SPREAD:
             raise frequency.FrequencyError(f"the tank's swing moves by {100 * spread:.0f} % from cycle to cycle "
                                            f"before the pulses, so the oscillation is not steady")
+        return wave, (time, tankp, tankn, tail)
+
+    def settled_core(self):
+        """The core's settled run: its waveform, its tank, and the time and node voltages of its last periods."""
+        wave, settled = self.quiet_core()
         capacitance_p, capacitance_n = self.capacitance(self.mode.core_circuit(), ("tankp", "tankn", self.mode.top), wave, self.supply,
-                                                        self.supply / 2, "core_cv")
+                                                        self.tune, "core_cv")
         tank = phase_noise.Tank(capacitance_p, capacitance_n, wave.amplitude_p, wave.amplitude_n)
-        return wave, tank, (time, tankp, tankn, tail)
+        return wave, tank, settled
 
     def isf_table(self, wave, tank):
         """ISF of both nodes from the pair of pulsed runs, normalised to each node's q_max."""
@@ -240,12 +286,12 @@ def phase_noise_figures(folder, report):
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     supply = float(os.environ["SIGNOFF_VDD"])
-    bench = Bench(folder, supply, mode_from(sys.argv[1:]))
-    report = {}
+    bench = Bench(folder, supply, mode_from(sys.argv[1:]), tune_from(os.environ, supply), code_from(os.environ))
+    report = {"vtune_v": bench.tune}
 
     # frequency at the main bench's operating point, from the transistors and from the model
-    main_wave = bench.vco_waveform(supply, supply / 2, "wave_main")
-    model_main, capacitance_p, capacitance_n = bench.model_frequency(main_wave, supply, supply / 2, "cv_main")
+    main_wave = bench.vco_waveform(supply, bench.tune, "wave_main")
+    model_main, capacitance_p, capacitance_n = bench.model_frequency(main_wave, supply, bench.tune, "cv_main")
     report["f_transient_ghz"] = main_wave.frequency / 1e9
     report["f_model_ghz"] = model_main / 1e9
     report["c_eff_p_pf"] = capacitance_p * 1e12

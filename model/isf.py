@@ -97,11 +97,12 @@ def extract(train, charge, plus, minus):
     every_plus = np.sort(np.concatenate([rising_plus, falling_plus]))
     every_minus = np.sort(np.concatenate([rising_minus, falling_minus]))
     times = train.times()
+    period = period_of(*minus, times[0] - READ_SPAN)
 
     starts = np.concatenate([[times[0] - READ_SPAN - 0.3e-9], times + READ_DELAY])
-    shifts = np.array([_matched_shift(every_plus, every_minus, start, start + READ_SPAN, train.period) for start in starts])
+    shifts = np.array([_matched_shift(every_plus, every_minus, start, start + READ_SPAN, period) for start in starts])
     steps = np.diff(shifts) / 2
-    response = -2 * np.pi * steps / train.period / charge
+    response = -2 * np.pi * steps / period / charge
 
     # The phase of each pulse is read from the rising crossing before it, the mean of both runs.
     nearest = np.abs(rising_minus[None, :] - rising_plus[:, None]).argmin(axis=1)
@@ -110,10 +111,28 @@ def extract(train, charge, plus, minus):
     before = np.searchsorted(rising, centre) - 1
     if np.any(before < 0):
         raise IsfError("a pulse comes before the first rising crossing")
-    phase = 2 * np.pi * ((centre - rising[before]) / train.period % 1.0)
-    if np.any(np.abs(np.angle(np.exp(1j * (phase[1::2] - phase[0::2])))) > 0.05):
-        raise IsfError("the tankn pulses do not land at the phases of the tankp pulses")
-    return Isf(phase[0::2], response[0::2], response[1::2])
+    phase = 2 * np.pi * ((centre - rising[before]) / period % 1.0)
+
+    # Each tankn pulse follows its tankp pulse by a whole number of the settled run's periods.
+    # Where the tank's period still drifts after that run (in the tuning window the frequency
+    # follows the amplitude closely), the tankn pulses land a little off the tankp phases, so
+    # tankn's response is read at the tankp phases by interpolation around the cycle.
+    phase_p, phase_n = phase[0::2], phase[1::2]
+    for node, landed in (("tankp", phase_p), ("tankn", phase_n)):
+        gap = largest_gap(landed)
+        if gap > 2 * 2 * np.pi / train.phases:
+            raise IsfError(f"the {node} pulses leave {gap:.2f} rad of the cycle without a pulse, because the period over "
+                           f"the pulses ({period * 1e12:.2f} ps) is {100 * (period / train.period - 1):+.3f} % from the "
+                           f"{train.period * 1e12:.2f} ps that placed them")
+    order = np.argsort(phase_n)
+    sensitivity_n = np.interp(phase_p, phase_n[order], response[1::2][order], period=2 * np.pi)
+    return Isf(phase_p, response[0::2], sensitivity_n)
+
+
+def largest_gap(phase):
+    """Widest stretch of the cycle between neighbouring phases."""
+    ordered = np.sort(np.asarray(phase) % (2 * np.pi))
+    return float(np.max(np.diff(np.concatenate([ordered, [ordered[0] + 2 * np.pi]]))))
 
 
 def circular_mean(phase, value):

@@ -30,27 +30,30 @@ def deck(template, values):
     return PLACEHOLDER.sub(fill, text)
 
 
-def write_parameters(folder):
+def write_parameters(folder, settings=None, name="parameters"):
     """The header's .param lines again, for a deck to read after its stimulus.
 
     The stimulus holds defaults (iref_bias=60u) for running it by hand, and the last .param
-    wins, so a parameter that the corner or signoff sim --at sets is placed after it.
+    wins, so a parameter that the corner or signoff sim --at sets is placed after it. Settings
+    of one run (vtune a step away, say) come last of all, in a file of that run's own.
     """
     header = os.environ.get("SIGNOFF_HEADER", "")
     lines = ["* parameters of the corner and of --at, copied from the run's header"]
     if header:
         lines += [line for line in Path(header).read_text().splitlines() if line.lower().startswith(".param")]
-    path = Path(folder) / "parameters.spice"
+    if settings:
+        lines += ["* this run's own"] + [f".param {key}={value}" for key, value in settings.items()]
+    path = Path(folder) / (f"{name}_parameters.spice" if settings else "parameters.spice")
     path.write_text("\n".join(lines) + "\n")
     return path
 
 
-def run(template, values, folder, name):
+def run(template, values, folder, name, settings=None):
     """Write the deck into the folder, run it in batch mode and return its log."""
     folder = Path(folder)
     environment = {"SIGNOFF_HEADER": os.environ.get("SIGNOFF_HEADER", ""),
                    "SIGNOFF_NETLIST": os.environ.get("SIGNOFF_NETLIST", ""), "ROOT": ROOT,
-                   "PARAMETERS": write_parameters(folder)}
+                   "PARAMETERS": write_parameters(folder, settings, name)}
     path = folder / f"{name}.sp"
     path.write_text(deck(template, environment | values))
     log = folder / f"{name}.log"

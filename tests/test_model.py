@@ -250,31 +250,36 @@ def test_flicker_at_top_takes_the_moving_capacitance():
 
 # Linear LC tank, its ISF read from charge-pulse waveforms
 
-def lc_waveform(train, charge, time):
-    """v(tankp) - v(tankn) of a lossless tank kicked by charge at each pulse, tankp then tankn."""
+def lc_waveform(train, charge, time, clock=None):
+    """v(tankp) - v(tankn) of a lossless tank kicked by charge at each pulse, tankp then tankn.
+
+    clock(t) is the tank's free phase; by default it runs at the train's period.
+    """
     capacitance, amplitude = case.TANK_CAPACITANCE, 2 * case.TANK_AMPLITUDE
-    omega = 2 * math.pi / train.period
     kicks = train.times() + isf.PULSE_CENTRE
     signs = np.where(np.arange(len(kicks)) % 2 == 0, 1.0, -1.0)
-    start = kicks[0]
+    if clock is None:
+        def clock(at):
+            return 2 * math.pi / train.period * (at - kicks[0])
+
     phases, amplitudes = [0.0], [amplitude]
     for kick, sign in zip(kicks, signs):
-        psi = phases[-1] + omega * (kick - start)
+        psi = phases[-1] + clock(kick)
         x = amplitudes[-1] * math.sin(psi) + sign * charge / capacitance
         y = amplitudes[-1] * math.cos(psi)
         amplitudes.append(math.hypot(x, y))
-        phases.append(math.atan2(x, y) - omega * (kick - start))
+        phases.append(math.atan2(x, y) - clock(kick))
     segment = np.searchsorted(kicks, time)
-    return np.array(amplitudes)[segment] * np.sin(np.array(phases)[segment] + omega * (time - start))
+    return np.array(amplitudes)[segment] * np.sin(np.array(phases)[segment] + clock(time))
 
 
-def lc_isf():
+def lc_isf(train=None, clock=None):
     period = 2 * math.pi * math.sqrt(2e-9 * case.TANK_CAPACITANCE / 2)
-    train = isf.PulseTrain(20e-9, isf.spacing_for(period), period, case.PHASES)
+    train = train or isf.PulseTrain(20e-9, isf.spacing_for(period), period, case.PHASES)
     q_max = case.TANK_CAPACITANCE * case.TANK_AMPLITUDE
     charge = 0.01 * q_max
     time = np.arange(17e-9, train.stop(), 1e-12)
-    runs = [(time, lc_waveform(train, sign * charge, time)) for sign in (1, -1)]
+    runs = [(time, lc_waveform(train, sign * charge, time, clock)) for sign in (1, -1)]
     response = isf.extract(train, charge, *runs)
     return phase_noise.IsfTable(response.phase, response.sensitivity_p * q_max, response.sensitivity_n * q_max)
 
@@ -285,6 +290,44 @@ def test_lc_tank_isf_is_half_a_cosine_at_each_node():
     assert np.max(np.abs(table.gamma_n + np.cos(table.phase) / 2)) < 0.005
     assert table.rms(table.gamma_p) ** 2 == pytest.approx(1 / 8, rel=0.01)
     assert abs(table.dc(table.gamma_p)) < 1e-3
+
+
+# In the tuning window (vtune 1.4 V, tt) the core's period still lengthens after 20 ns: 431.0,
+# 431.7 and 431.9 ps over 8-12, 12-16 and 16-20 ns, and 432.05 ps under the pulses. The tank
+# below relaxes the same way, 3.3 % short at 0 with a time constant of 3.8 ns.
+SHORTFALL = 0.033
+RELAXATION = 3.8e-9
+
+
+def relaxing_clock(period):
+    def clock(at):
+        return 2 * math.pi / period * (at + SHORTFALL * RELAXATION * (1 - np.exp(-np.asarray(at) / RELAXATION)))
+    return clock
+
+
+def train_placed_from(quiet_stop):
+    """The pulse train as the model bench places it, from the period over the last 8 ns of a quiet run."""
+    period = 2 * math.pi * math.sqrt(2e-9 * case.TANK_CAPACITANCE / 2)
+    time = np.arange(0, quiet_stop, 1e-12)
+    read = isf.period_of(time, np.sin(relaxing_clock(period)(time)), quiet_stop - 8e-9)
+    return isf.PulseTrain(20e-9, isf.spacing_for(read), read, case.PHASES), relaxing_clock(period)
+
+
+def test_pulses_placed_after_a_long_quiet_run_land_on_a_relaxing_period():
+    train, clock = train_placed_from(40e-9)
+    table = lc_isf(train, clock)
+    assert isf.largest_gap(table.phase) < 1.2 * 2 * math.pi / case.PHASES
+    assert np.max(np.abs(table.gamma_p - np.cos(table.phase) / 2)) < 0.005
+    assert np.max(np.abs(table.gamma_n + np.cos(table.phase) / 2)) < 0.01
+    assert abs(table.dc(table.gamma_p)) < 1e-3
+    assert abs(table.dc(table.gamma_n)) < 1e-3
+
+
+def test_pulses_placed_from_the_period_at_20_ns_fail_with_their_reason():
+    """As the bench placed them before: the period over 12 to 20 ns is about 0.08 % short."""
+    train, clock = train_placed_from(20e-9)
+    with pytest.raises(isf.IsfError, match=r"tankp pulses leave \d\.\d+ rad of the cycle without a pulse, because the period"):
+        lc_isf(train, clock)
 
 
 def test_lc_tank_noise_alone_lands_on_its_closed_form():
@@ -460,12 +503,28 @@ def test_raw_generators_add_up_to_the_total(noise_raw):
 def test_deck_fills_every_placeholder_or_fails():
     from model import ngspice
     values = dict(SIGNOFF_HEADER="h.spice", SIGNOFF_NETLIST="c.spice", ROOT="/root", CIRCUIT=".include vco.sp", PARAMETERS="p.spice", SUPPLY=1.8,
-                  TUNE=0.9, STOP="30n", KEEP_FROM="19n", OUTPUT="wave.txt")
+                  TUNE=0.9, STOP="30n", KEEP_FROM="19n", OUTPUT="wave.txt", BANK0=1.8, BANK1=0.0, BANK2=0.0)
     text = ngspice.deck("model_wave.sp", values)
-    assert '.include "h.spice"' in text and "alter vtune dc = 0.9" in text and "${" not in text
+    assert '.include "h.spice"' in text and "alter vtune dc = 0.9" in text and "alter vbank1 dc = 0.0" in text and "${" not in text
     del values["TUNE"]
     with pytest.raises(ngspice.SimulationError, match=r"no value for \$\{TUNE\}"):
         ngspice.deck("model_wave.sp", values)
+
+
+def test_vtune_and_code_come_from_signoff_sim_at():
+    from model import bench
+    assert bench.tune_from({}, 1.8) == pytest.approx(0.9)
+    assert bench.tune_from({"SIGNOFF_VTUNE": "1.25"}, 1.6) == pytest.approx(1.25)
+    with pytest.raises(frequency.FrequencyError, match="outside 0 to vdd"):
+        bench.tune_from({"SIGNOFF_VTUNE": "1.7"}, 1.6)
+    assert bench.code_from({}) == 3
+    assert bench.code_from({"SIGNOFF_CODE": "1.0"}) == 1
+    assert bench.bank_levels(bench.code_from({"SIGNOFF_CODE": "1"}), 1.8) == {"BANK0": 1.8, "BANK1": 0.0, "BANK2": 0.0}
+    assert bench.bank_levels(6, 1.6) == {"BANK0": 0.0, "BANK1": 1.6, "BANK2": 1.6}
+    with pytest.raises(frequency.FrequencyError, match="not one of 0 to 7"):
+        bench.code_from({"SIGNOFF_CODE": "8"})
+    with pytest.raises(frequency.FrequencyError, match="not one of 0 to 7"):
+        bench.code_from({"SIGNOFF_CODE": "1.5"})
 
 
 @pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not on PATH")

@@ -6,13 +6,13 @@ A second command, `python3 -m model.tones` (benches `tones` and `tones_filter`),
 
 ## Simulations
 
-Every deck includes the corner's header and the bench's netlist, in which the core is the extracted one. In filter mode `core_code3_filter.sp` and `dalo_vco_filter` take the place of `core_code3.sp` and `dalo_vco`.
+Every deck includes the corner's header and the bench's netlist, in which the core is the extracted one. The bench runs at code 3 and mid-tune unless `signoff sim ... --at vtune=1.25` (volts, 0 to vdd) or `--at code=1` sets another point, and every deck below takes that point. In filter mode `core_code3_filter.sp` and `dalo_vco_filter` take the place of `core_code3.sp` and `dalo_vco`.
 
 | Deck | Circuit | What it gives |
 |---|---|---|
 | `benches/model_wave.sp` | `dalo_vco` with the main bench's pins (`vco_code3.sp`) | Settled waveform from 19 to 30 ns: frequency, mean and fundamental amplitude of each tank node, mean of the tail node |
 | `benches/model_cv.sp` | the same, and the core circuit for q_max | C(V) of each node from a 1 V differential drive at the tank frequency, with tankp at V, tankn at 2 V_cm − V and the pairs' common source at the tail's mean, 49 points |
-| `benches/model_isf.sp` | `benches/core_code3.sp`: core, inductor, bias, buffers and peak detector, no prescaler | A settled 20 ns run, then two runs of 281 ns at 1 ps with pulses of +1 % and −1 % of q_max, alternating between tankp and tankn, 16 phases at each |
+| `benches/model_isf.sp` | `benches/core_code3.sp`: core, inductor, bias, buffers and peak detector, no prescaler | A quiet run to 40 ns, whose last 8 ns give the period and the waveform, then two runs of 281 ns at 1 ps with pulses of +1 % and −1 % of q_max from 20 ns, alternating between tankp and tankn, 16 phases at each |
 | `benches/model_noise.sp` | the core circuit | At each ISF phase, the tank held by ideal sources and the tail's drain held for DC through 1 H. `.noise` of the current into tankp, into tankn and of their sum at 10 kHz, 100 kHz, 1 MHz, f0, 2 f0 and 3 f0 |
 | `benches/model_transfer.sp` | the core circuit, held as for `.noise` | `.ac` transfer of a current into the pairs' common source (and with the filter also the tail's drain) to both held tank nodes, and the voltage it leaves on the common source, at each ISF phase, at the noise deck's six frequencies, and for the tone bench at 20 MHz and at n f0 ± 20 MHz up to 3 f0 |
 | `benches/model_tone.sp` | the core circuit | Tone bench: 126 ns at a 2 ps step with one current tone from 20 ns |
@@ -50,7 +50,9 @@ With the filter, the tail's drain (`tail`) carries C_t to vdd and L_t joins it t
 
 The C-V decks hold top instead, at the mean of the tail's drain. Top carries no f0 in oscillation, while at a held point with tankp and tankn apart the PMOS pair would drive it at f0. Held on `tail` with top free behind L_t, the filter mode's model frequency missed its transient by 1.5 % at tt, and with top held it misses by 0.8 %.
 
-The settled run must show a steady swing before the pulses. If the swing of single periods spreads by more than 20 % between 16 and 20 ns, the bench stops with "the tank's swing moves by N % from cycle to cycle", because such a tank has no ISF.
+The settled run must show a steady swing before the pulses. If the swing of single periods spreads by more than 20 % over the last 4 ns of the quiet run, the bench stops with "the tank's swing moves by N % from cycle to cycle", because such a tank has no ISF.
+
+Each node's pulses are 38 periods apart, so the period that places them must be right to about 0.01 %, or the phases bunch into part of the cycle. In the tuning window the period still lengthens by about 0.03 % after 20 ns, so it is read at the end of the quiet run, which goes on to 40 ns while the pulses start at 20 ns. The phase of each pulse is read from the rising crossing before it, and tankn's response is taken at the tankp phases by interpolation around the cycle. Where a node's pulses leave more than two steps of the cycle empty, the bench stops and says how large the gap is and how far the period over the pulses lies from the one that placed them (design notes, "ISF pulses that left part of the cycle empty in the tuning window").
 
 ## Tables in the run folder
 
