@@ -6,7 +6,7 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all build layout layout-plots extracted main check test signoff isf-sweep crossings montecarlo datasheet-runs tuning-grid datasheet clean
+.PHONY: all build layout layout-plots extracted main check test signoff isf-sweep crossings montecarlo window window-path datasheet-runs tuning-grid datasheet clean
 
 all: main
 
@@ -80,6 +80,33 @@ montecarlo: build
 	status=$$?; \
 	tail -n 4 build/montecarlo.log; \
 	$(PYTHON) doc/montecarlo_table.py build/montecarlo/spec $(MONTECARLO_SAMPLES) doc/montecarlo.md $(MONTECARLO_RUN) && exit $$status
+
+# The tuning window outside CI (about 200 CPU-minutes): the model from 0.6 to 1.6 V of vtune at
+# every corner, whose points at 1.1 and 1.4 V are the window rows' ends (1.25 V runs in CI), and
+# the isf bench with its own checks at 1.1, 1.25 and 1.4 V (and at iref 10 % either side without
+# them, as its rows ask). The record is written whatever the verdict, as for the crossings.
+WINDOW_TUNES ?= 0.6,0.9,1.1,1.25,1.4,1.6
+WINDOW_CHECKS ?= 1.1,1.25,1.4
+WINDOW_JOBS ?= 8
+
+window: build
+	mkdir -p build/window
+	$(SIGNOFF) sim signoff/dalo.toml model --corner $(DATASHEET_CORNERS) --at vtune=$(WINDOW_TUNES) --samples 0 -j $(WINDOW_JOBS) --out build/window/model > build/window/model.log; \
+	model=$$?; \
+	$(SIGNOFF) sim signoff/dalo.toml isf --corner $(DATASHEET_CORNERS) --at vtune=$(WINDOW_CHECKS) --samples 0 -j $(WINDOW_JOBS) --out build/window/isf > build/window/isf.log; \
+	checks=$$?; \
+	tail -n 2 build/window/model.log build/window/isf.log; \
+	$(PYTHON) doc/window_table.py build/window doc/window.md && \
+	$(PYTHON) datasheet/plot_datasheet.py --window build/window doc && exit $$(( model || checks ))
+
+# The path of the ISF's DC term in the window, at tt and codes 1 and 3 (about 60 CPU-minutes)
+PATH_TUNES ?= 0.9,1.0,1.1,1.2,1.3,1.4,1.5
+
+window-path: build
+	$(SIGNOFF) sim datasheet/dalo_datasheet.toml path --corner tt --at code=1,3 --at vtune=$(PATH_TUNES) --samples 0 -j $(WINDOW_JOBS) --out build/window/path > build/window/path.log; \
+	status=$$?; \
+	tail -n 2 build/window/path.log; \
+	$(PYTHON) datasheet/plot_datasheet.py --path build/window/path/spec doc && exit $$status
 
 # The tail filter option outside CI (about 110 CPU-minutes): coverage, count and ISF at tt at
 # today's reference current and 10 % either side, the same at the current of the best phase

@@ -143,7 +143,105 @@ def plot_pushing(runs, out):
     figure.savefig(out / "supply.png", dpi=110)
 
 
+def path_points(runs, code):
+    """(vtune, figures) of each path run at one code, by vtune."""
+    points = []
+    for folder in sorted((runs / "path").glob(f"tt_code_{code}.0_vtune_*")):
+        values = figures(folder / "command.log")
+        if "gamma_dc_over_rms_p" not in values:
+            sys.exit(f"plot_datasheet: {folder / 'command.log'} has no figures; the path run failed")
+        points.append((values["vtune_v"], values))
+    if not points:
+        sys.exit(f"plot_datasheet: no path runs at code {code} in {runs}; run make window-path first")
+    return sorted(points, key=lambda point: point[0])
+
+
+def plot_path(runs, out):
+    figure, (balance, gains) = plt.subplots(1, 2, figsize=(9.5, 3.8))
+    for index, code in enumerate((1, 3)):
+        points = path_points(runs, code)
+        tune = [point[0] for point in points]
+        values = [point[1] for point in points]
+        balance.plot(tune, [value["gamma_dc_p"] / value["gamma_rms_p"] for value in values], color=f"C{index}",
+                     marker="o", markersize=3, label=f"code {code}, pulses")
+        balance.plot(tune, [value["gamma_dc_steady_p"] / value["gamma_rms_p"] for value in values], color=f"C{index}",
+                     linestyle="none", marker="x", label=f"code {code}, steady current")
+        # the share of the steady term that the varactors' pull on the common mode accounts for
+        balance.plot(tune, [value["gamma_dc_steady_p"] * -value["gain_mhz_per_v"] / value["f_per_common_mode_mhz_per_v"]
+                            / value["gamma_rms_p"] for value in values], color=f"C{index}", linestyle=":",
+                     label=f"code {code}, varactors' share")
+        gains.plot(tune, [-value["gain_mhz_per_v"] for value in values], color=f"C{index}", marker="o", markersize=3,
+                   label=f"code {code}, -df/dvtune")
+        gains.plot(tune, [value["f_per_common_mode_mhz_per_v"] for value in values], color=f"C{index}", linestyle="--",
+                   label=f"code {code}, df/dV_cm")
+        gains.plot(tune, [value["f_per_amplitude_mhz_per_v"] for value in values], color=f"C{index}", linestyle=":",
+                   label=f"code {code}, df/dA")
+    balance.axhspan(-0.1, 0.1, color="#e8f0ff", zorder=0)
+    balance.axvspan(1.1, 1.4, color="#f4f4f4", zorder=0)
+    style(balance, "vtune (V)", "Gamma_dc / Gamma_rms at tankp", legend="upper left")
+    balance.set_title("DC term of the ISF, tt, 60 uA (model, every block extracted)", fontsize=9)
+    gains.axvspan(1.1, 1.4, color="#f4f4f4", zorder=0)
+    gains.axhline(0, color="#888888", linewidth=0.6)
+    style(gains, "vtune (V)", "MHz/V", legend="upper left", columns=2)
+    gains.set_title("Tuning gain, pull of the common mode and of the swing", fontsize=9)
+    figure.tight_layout()
+    figure.savefig(out / "window_path.png", dpi=110)
+
+
+def window_points(runs, corner):
+    """(vtune, figures) of the model's runs of make window at one corner, by vtune."""
+    points = []
+    for folder in (runs / "model" / "spec" / "model").glob(f"{corner}_vtune_*"):
+        values = figures(folder / "command.log")
+        if "pn_1mhz_dbc" not in values:
+            sys.exit(f"plot_datasheet: {folder / 'command.log'} has no figures; the model run failed")
+        points.append((values["vtune_v"], values))
+    if len(points) < 2:
+        sys.exit(f"plot_datasheet: fewer than two model runs at {corner} in {runs}; run make window first")
+    return sorted(points, key=lambda point: point[0])
+
+
+def plot_window(runs, out):
+    figure, panels = plt.subplots(1, 4, figsize=(13, 3.4))
+    noise, corner_axes, balance, gains = panels
+    for index, corner in enumerate(CORNERS):
+        points = window_points(runs, corner)
+        tune = np.array([point[0] for point in points])
+        values = [point[1] for point in points]
+        frequency = np.array([value["f_transient_ghz"] for value in values])
+        noise.plot(tune, [value["pn_1mhz_dbc"] for value in values], marker="o", markersize=3, color=f"C{index}", label=corner)
+        corner_axes.plot(tune, [value["corner_1f3_khz"] for value in values], marker="o", markersize=3, color=f"C{index}", label=corner)
+        balance.plot(tune, [value["gamma_dc_over_rms_p"] for value in values], marker="o", markersize=3, color=f"C{index}",
+                     label=f"{corner}, tankp")
+        balance.plot(tune, [value["gamma_dc_over_rms_n"] for value in values], linestyle="--", color=f"C{index}",
+                     label=f"{corner}, tankn")
+        gains.plot((tune[1:] + tune[:-1]) / 2, -np.diff(frequency) / np.diff(tune) * 1e3, marker="o", markersize=3,
+                   color=f"C{index}", label=corner)
+    noise.axhline(-108, color="#aa0000", linewidth=0.8, label="limit")
+    corner_axes.axhline(200, color="#aa0000", linewidth=0.8, label="limit")
+    balance.axhline(0.1, color="#aa0000", linewidth=0.8, linestyle=":", label="stretch")
+    for axes in panels:
+        axes.axvspan(1.1, 1.4, color="#f4f4f4", zorder=0)
+    style(noise, "vtune (V)", "L at 1 MHz (dBc/Hz)", legend="lower left")
+    style(corner_axes, "vtune (V)", "1/f^3 corner (kHz)", legend="upper left")
+    style(balance, "vtune (V)", "|Gamma_dc| / Gamma_rms", legend="upper left")
+    style(gains, "vtune (V)", "-df/dvtune (MHz/V)", legend="upper left")
+    noise.set_title("Phase noise at 1 MHz", fontsize=9)
+    corner_axes.set_title("1/f^3 corner", fontsize=9)
+    balance.set_title("DC term of the ISF", fontsize=9)
+    gains.set_title("Gain between the points", fontsize=9)
+    figure.suptitle("Code 3, 60 uA, against vtune (model, every block extracted)", fontsize=10)
+    figure.tight_layout()
+    figure.savefig(out / "window.png", dpi=100)
+
+
 def main():
+    if sys.argv[1:2] == ["--path"]:
+        plot_path(Path(sys.argv[2]), Path(sys.argv[3]))
+        return
+    if sys.argv[1:2] == ["--window"]:
+        plot_window(Path(sys.argv[2]), Path(sys.argv[3]))
+        return
     model_runs = Path(sys.argv[1] if len(sys.argv) > 1 else "build/signoff/dalo/spec")
     sweeps = Path(sys.argv[2] if len(sys.argv) > 2 else "build/datasheet")
     out = Path(sys.argv[3] if len(sys.argv) > 3 else "doc")

@@ -5,7 +5,8 @@ The plan was reviewed before any circuit was designed, again later for three fur
 (B1 to B3), once more after the first whole-circuit cut (C1 and C2), and for the second round
 (D1 to D5: tuning gain, tail filter option, model check, CI budget, tail mirror). Rows F1 to F4 are
 findings of drawing the remaining leaf blocks and simulating the whole VCO with all of them
-extracted. Each row gives the
+extracted. Rows E1 and E5 come from the round-3 review (the tuning window and the CI budget);
+E2, E3, E4, E6 and E7 belong to the tail's bias and the hard macro, which come after. Each row gives the
 failing case, its severity, the fix now in the design and the test or run that shows it holds.
 No limit of the specification was eased by any review.
 
@@ -251,3 +252,35 @@ No limit of the specification was eased by any review.
        runs to 66 ns.
      - ``filter_main_division`` reads 16.001 at ss_cold, and the planted 21.8 pF C_t, now
        drawn as well, still fails it on every run.
+   * - E1
+     - Every ISF and phase-noise figure was taken at mid-tune, where the gain is about
+       50 MHz/V, while a PLL holds vtune between 1.1 and 1.4 V (170 to 365 MHz/V). There the
+       model stopped (its tankn pulses did not land at the tankp phases) and the isf bench's
+       Γ_rms moved from 0.16 to 0.47 between corners, so the window's phase noise was unknown.
+     - serious
+     - Both ISF readers place their pulses from the period at the end of a quiet run to
+       40 ns, since the window's period still drifts after 20 ns and bunched the pulses into
+       part of the cycle (0.65 rad of it at 1.4 V, ss_cold). The model reads tankn at its own
+       phases and says why where a train leaves the cycle uncovered, and it runs at any vtune
+       and bank code (``--at vtune=``, ``--at code=``). The path was read before any change:
+       the DC term is the tank's common mode pulled by the varactors (the local gain) plus the
+       swing's pull through the C-V's bend, which cancel at mid-tune and add in the window.
+       Three attempts on the core (shorter and wider NMOS pair, an NMOS capacitor on each node)
+       did not hold 0.1 in the window with mid-tune met, so the core is unchanged.
+     - Project rows ``window_phase_noise`` and ``window_flicker_corner`` at 1.25 V at every
+       corner in CI, met. ``make window`` (``doc/window.md``) runs the model from 0.6 to 1.6 V
+       (met at 1.1 and 1.4 V: at most −120.6 dBc/Hz and 72.5 kHz) and the isf bench at 1.1,
+       1.25 and 1.4 V at every corner, whose own checks hold there (zero pulse at most 0.0012
+       against 0.005, pulse agreement at most 0.0007 against 0.02, every train spanning 6.1 to
+       6.4 rad) and whose ratio agrees with the model within 0.02. The stretch rows
+       ``window_isf_ratio_p`` and ``_n`` miss (0.256 at 1.25 V at tt) and are listed in
+       ``signoff/pending``. Two pytest cases hold the pulse placement on a drifting period.
+   * - E5
+     - The window's rows and the macro's checks would push CI past its CPU budget.
+     - serious
+     - The window's ends and the isf bench's checks in the window run outside CI
+       (``make window``), its centre in CI. The filter mode's met rows keep running in CI.
+       The filter's two missed rows carry ``out_of_reach`` with the three recorded attempts
+       of each, and C_t's 20 pF stays printed as unmet.
+     - README, "CPU time", from the CI run of this change.
+

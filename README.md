@@ -34,7 +34,7 @@ The counter (`rtl/dalo_counter.sv`) has the ports ref_clk, rst_n, start, div_clk
 
 ## Results
 
-The figures below come from the CI run, `.ci/run` on a clean clone of commit b958a83 with an empty HOME, whose `make check` runs `signoff run` on every configuration. Every drawn block (core, bias filter, buffers, peak detector, prescalers and, in the filter mode, C_t) is extracted in every whole-VCO run, and only the two inductors are models. The Run column names the bench and whether the figure is extracted, a schematic, the model or the RTL. Corners are tt (1.8 V, 27 C), ss_cold (ss, 1.6 V, -20 C, res and cap high) and ff_hot (ff, 1.98 V, 85 C, res and cap low). Every ISF and phase-noise figure is taken at vtune = vdd/2 (mid-tune), and the window rows at vtune 1.1 to 1.4 V.
+The figures below come from the CI run, `.ci/run` on a clean clone of commit b958a83 with an empty HOME, whose `make check` runs `signoff run` on every configuration. Every drawn block (core, bias filter, buffers, peak detector, prescalers and, in the filter mode, C_t) is extracted in every whole-VCO run, and only the two inductors are models. The Run column names the bench and whether the figure is extracted, a schematic, the model or the RTL. Corners are tt (1.8 V, 27 C), ss_cold (ss, 1.6 V, -20 C, res and cap high) and ff_hot (ff, 1.98 V, 85 C, res and cap low). Every ISF and phase-noise figure is taken at vtune = vdd/2 (mid-tune) unless it names 1.25 V, the centre of the tuning window (1.1 to 1.4 V) where a PLL holds vtune. The coverage_window rows span the whole window.
 
 | Figure | Limit | tt | ss_cold | ff_hot | Status | Run |
 |---|---|---|---|---|---|---|
@@ -114,6 +114,8 @@ make crossings  # the shortest benches at the five crossings, outside CI, into d
 make montecarlo # start-up over 300 fixed-seed mismatch samples at 1.6 V, slow, -20 and 85 C, outside CI, into doc/montecarlo.md
 make filter-mode  # the tail filter option at 60 uA and at its best current (63 uA), outside CI, into doc/filter_mode.md
 make isf-sweep  # the isf bench at five reference currents, outside CI
+make window     # the model from 0.6 to 1.6 V of vtune and the isf bench's checks in the tuning window, outside CI, into doc/window.md
+make window-path  # the path of the ISF's DC term against vtune at tt, codes 1 and 3, outside CI, into doc/window_path.png
 make flow       # the counter through OpenROAD's stock flow, as the flow bench runs it
 make logic-bench reset-test     # the counter's own bench and reset test in Icarus
 make datasheet-runs datasheet   # the datasheet's sweeps outside CI, then its plots
@@ -171,11 +173,11 @@ Outside CI: the first of the three runs of `make filter-mode` (54, 60 and 66 µA
 | `layout/` | One klayout.db script a drawn block, their drawing helpers (`draw.py`), the finger merge of the core's extraction and the scripts behind `doc/layout.png` and `doc/blocks.png` |
 | `rtl/` | dalo_counter, its d_cosim wrapper and the make fragment that builds it |
 | `tb/` | The counter's self-checking bench, its behavioural VCO and prescaler, the reset test and their make fragment |
-| `model/` | The phase-noise and frequency model and the command of the model bench (`doc/model.md`) |
+| `model/` | The phase-noise and frequency model, the command of the model bench (`doc/model.md`) and the window's path study (`model/path.py`) |
 | `flow/` | The counter's ORFS configuration, its constraints and the script that runs it |
-| `datasheet/` | The configuration of the datasheet's sweeps and the script behind its plots |
+| `datasheet/` | The configuration of the datasheet's sweeps and the path study, and the script behind its plots |
 | `signoff/` | Locked limits, the configurations (whole VCO, each drawn block, balance point) and the pending list |
 | `crossings/` | The configuration that adds the crossings for `make crossings` |
 | `filter_mode/` | The configuration that adds the tail filter mode's coverage, count and ISF for `make filter-mode` |
 | `tests/` | pytest checks, their inputs in `tests/cases/` and the planted faults in `tests/faults/` |
-| `doc/` | Datasheet, design review table, design notes, the model's description, the crossings, filter-mode and start-up mismatch records, their scripts and the plots |
+| `doc/` | Datasheet, design review table, design notes, the model's description, the crossings, filter-mode, start-up mismatch and tuning-window records, their scripts and the plots |

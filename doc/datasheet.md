@@ -6,7 +6,7 @@ DALO is a 2.4 GHz differential LC VCO for the clock PLL of a 2.5 Gb/s optical-li
 
 The oscillator is a complementary cross-coupled pair. An nfet_01v8_lvt pair (100/0.25 µm) sits below the tank and a pfet_01v8 pair (512/0.15 µm) above it, and one long-channel PMOS tail feeds the PMOS pair's sources from vdd. The tail is 160 fingers of 10/1 µm in two halves. Its mirror diode is 6 fingers of the same 10/1 µm, drawn in the tail's own rows, so the 60 µA taken from the iref pin is mirrored by 80/3 and the core runs at 1.65 mA at tt (1.89 mA at ss_cold, 1.68 mA at ff_hot, CI run, extracted). A filter of 100 kΩ (res_high_po) and 16 pF sits between the diode and the tail gate in `dalo_bias`. With the tail's gate beside its capacitor the corner is near 60 kHz (`bias` bench, 60.1 kHz on the schematic and 57.4 kHz drawn at tt), so the resistor's noise no longer moves the tail current at 1 MHz, and its capacitor returns to vss so that a supply ramp turns the tail on hard.
 
-The two pairs are sized for equal gm at the balance point (gm_n/gm_p = 1.06 at tt). With equal gm the rising and falling halves of the tank waveform are alike, the DC term of the impulse sensitivity function (ISF) stays small, and little of the devices' flicker noise is converted into phase noise. This is the design's defining choice, and it is why the 1/f³ corner sits in the tens of kHz at tt and mid-tune.
+The two pairs are sized for equal gm at the balance point (gm_n/gm_p = 1.06 at tt). With equal gm the rising and falling halves of the tank waveform are alike, the DC term of the impulse sensitivity function (ISF) stays small, and little of the devices' flicker noise is converted into phase noise. This is the design's defining choice, and it is why the 1/f³ corner sits in the tens of kHz at tt and mid-tune. The balance holds at mid-tune and not across the tuning window where a PLL holds vtune (section "In the tuning window").
 
 The tank is a lumped 2 nH differential inductor with a Q of 10 (3.05 Ω in series), which stays outside the drawn core. Each tank node carries about 4.2 pF at mid-tune: the pairs, a fixed MIM capacitor, an I-MOS varactor (pfet_01v8, 1000/0.15 µm, gate on the tank, source and drain on vtune, n-well on vdd) and a 3-bit binary MIM bank. A bank bit joins two MIM units through an NMOS series switch. An off bit's plates are held near vdd/2 through res_high_po dividers, so no junction is forward biased and no switch sees more than the supply.
 
@@ -211,6 +211,30 @@ For the charge pump and loop filter this means:
 - Outside the window the gain falls to a few MHz/V below 0.8 V. A loop that leaves the window in a transient sees its gain collapse, so the band selection should land the target near the window's centre.
 
 ![Frequency against vtune for every code at tt, and the gain of every code at three corners with the window shaded (extracted core, make tuning-grid)](tuning.png)
+
+## In the tuning window
+
+Every headline figure in "Results" is taken at mid-tune (vtune = vdd/2, 0.9 V at tt) unless it names another vtune, and a PLL holds vtune between 1.1 and 1.4 V. There the ISF's DC term is no longer balanced. Its path is the tank's common mode: noise current that reaches a tank node at low frequency lifts the common mode by about 26 Ω per ampere (code 3, tt), the varactors see that lift as a change of vtune and pull the frequency by the local gain, and the change of swing that comes with it pulls the frequency through the bend of the tank's C-V across the swing. At mid-tune the two pulls cancel, and across the window the second turns round and adds to the first (design notes, "DC term of the ISF that follows the tank's common mode"). The DC term therefore grows from 0.017 of the rms at mid-tune to 0.40 at 1.4 V at tt, and the 1/f³ corner from 13 to 73 kHz. The phase noise at 1 MHz moves by at most 2.1 dB over the window and stays more than 12 dB inside its limit at every corner.
+
+| Figure | Limit | vtune | tt | ss_cold | ff_hot | Run |
+|---|---|---|---|---|---|---|
+| Phase noise at 1 MHz | −108 dBc/Hz at most | 1.1 V | −122.8 dBc/Hz | −124.9 dBc/Hz | −120.6 dBc/Hz | model, `make window` |
+| | | 1.25 V | −122.9 dBc/Hz | −125.0 dBc/Hz | −121.9 dBc/Hz | model, `make window` (CI runs the same point) |
+| | | 1.4 V | −120.9 dBc/Hz | −124.0 dBc/Hz | −122.3 dBc/Hz | model, `make window` |
+| 1/f³ corner | 200 kHz at most | 1.1 V | 33.8 kHz | 24.3 kHz | 55.7 kHz | model, `make window` |
+| | | 1.25 V | 39.1 kHz | 31.5 kHz | 29.6 kHz | model, `make window` |
+| | | 1.4 V | 72.5 kHz | 62.6 kHz | 20.5 kHz | model, `make window` |
+| Γ_dc/Γ_rms at tankp | 0.1 at most, stretch | 1.1 V | 0.073 | 0.004 | 0.013 | model, `make window` |
+| | | 1.25 V | 0.256 | 0.089 | 0.109 | model, `make window` |
+| | | 1.4 V | 0.401 | 0.310 | 0.043 | model, `make window` |
+
+These are model figures on every drawn block's extraction (`make window`, outside CI, run on the working tree of this change and recorded in `doc/window.md`, which also gives the isf bench's own checks at each point). The rows at 1.25 V run in CI. The DC term misses its stretch row at 1.25 V at tt and ff_hot and at 1.4 V at tt and ss_cold. At ff_hot the balance moves down into the window, so the DC term is largest at mid-tune there (0.19 at 0.9 V, with the corner at 77 kHz). Three attempts on the core did not bring the term under 0.1 in the window with the rows at mid-tune met (design notes, "Three attempts on the balance in the window").
+
+![Phase noise at 1 MHz, 1/f³ corner, DC term of the ISF and gain against vtune at three corners, code 3 (model, every block extracted, make window)](window.png)
+
+The path at tt, codes 1 and 3, from `make window-path`: the DC term from pulses and from a steady current into tankp, and the varactors' share of it, beside the local gain, the frequency's pull by the tank's common mode and by its swing.
+
+![DC term of the ISF against vtune and its path at tt (model, extracted blocks, make window-path)](window_path.png)
 
 ## Supply pushing
 

@@ -342,6 +342,12 @@ The search for the filter mode's best current runs `model_filter` with `--at ire
 
 The datasheet's phase-noise plot called the model's estimate at each of 49 offsets for six curves, and each call weighed every generator's harmonics through top's sidebands again (about 5 s at tt), so the plot ran for about 25 minutes. Only the division by 2 Δω² and the flicker term's interpolation depend on the offset. `phase_noise.spectrum` weighs the generators once and returns the estimate at every offset; a pytest case holds it to `estimate` at three offsets, and the plot takes about 20 s.
 
+### ISF pulses that left part of the cycle empty in the tuning window
+
+With vtune at 1.4 V the model stopped at tt with "the tankn pulses do not land at the phases of the tankp pulses", and at 1.25 V it ran but its sixteen tankp pulses spanned 5.0 rad of the cycle instead of 5.9. Both readers of the ISF place their pulses from the period of a quiet run that ended at 20 ns. In the window that period is still lengthening: 431.0, 431.7 and 431.9 ps over 8 to 12, 12 to 16 and 16 to 20 ns at 1.4 V and tt, and 432.05 ps under the pulses. Successive pulses at one node are 38 periods apart in the model and 19 in the isf bench, so an error of 0.03 % in the period moves each step by 1 to 2 % of the cycle and the phases bunch up. The isf bench read the window through the same fault. Its 32 pulses spanned 5.89, 4.58 and 3.27 rad at 1.1, 1.25 and 1.4 V at tt, and 0.65 rad at 1.4 V at ss_cold, where it read Γ_rms = 0.30 and Γ_dc/Γ_rms = 0.97 (runs with the old placement, `signoff sim signoff/dalo.toml isf --corner tt,ss_cold,ff_hot --at vtune=1.1,1.25,1.4`). So the spread of Γ_rms between corners at 1.4 V came from the bench reading part of a cycle, not from the amplitude's relaxation after each pulse.
+
+Both now read the period at the end of a quiet run that goes on to 40 ns (from 30 ns in the isf bench, over the last 8 ns in the model), while the pulses still start at 20 ns. The model also reads each node's response at the phases where its own pulses landed and takes tankn's at the tankp phases by interpolation around the cycle, and it stops with the size of the empty stretch and the error of the period where a node's pulses leave more than two steps of the cycle empty. Two pytest cases run a tank whose period relaxes like the window's, one with the pulses placed from 40 ns (it lands within 0.01 of the half cosine) and one from 20 ns (it stops with its reason). With these changes both read Γ_rms between 0.35 and 0.40 at every corner from 1.1 to 1.4 V, the isf bench's 32 pulses span 6.1 to 6.4 rad, its own checks hold at every corner and vtune of the window (zero pulse at most 0.0012, pulse agreement at most 0.0007), and its Γ_dc/Γ_rms agrees with the model's within 0.02 (`make window`, `doc/window.md`).
+
 ## dalo_peak layout
 
 ### vdd pin below the met3 minimum area
@@ -405,3 +411,30 @@ The bias cell's comment put the corner near 33 kHz, with about 32 pF of tail gat
 ### Division read across the buffers' settling
 
 With every block extracted, `filter_main_division` read 16.027 at ss_cold against 16.006 before. The tank and divider crossings of that run show exactly 16 tank cycles in every divider period from 24.5 ns on, but the first divider period after 20 ns was 44 ps longer than the others, so the divider's delay was still settling there. Which node settles was not isolated (the buffers' self-bias has a time constant of about 7 ns, and the filter mode's tail node settles slowly too). The main bench's measurement now leaves out the divider's first period after 20 ns and runs to 66 ns, so that the fifth period after it ends at ss_cold. It reads 16.001 at ss_cold with the filter and 16.0002 without it, and the planted C_t of 21.8 pF still loses divider edges there.
+
+## Tuning window
+
+### DC term of the ISF that follows the tank's common mode
+
+At mid-tune the ISF's DC term at tankp is 0.017 of the rms at tt, and inside the window, where a PLL holds vtune, it reads 0.073, 0.26 and 0.40 at 1.1, 1.25 and 1.4 V (model, extracted blocks). We read the path with `make window-path` (`model/path.py`, tt, codes 1 and 3, 0.9 to 1.5 V, plot `doc/window_path.png`). At each point it gives the ISF from pulses, the same DC term from a steady ±50 µA into tankp, the local gain (vtune ±50 mV), the tank's common-mode shift and the frequency's pull by it from the steady current, the C-V's slope and curvature across the swing, and the frequency against iref (±10 %) at fixed vtune.
+
+The steady current gives the same DC term as the pulses within 3 % at every point, so the term is a low-frequency path and the bench reads it correctly. That path is the tank's common mode. A steady current into tankp flows through the inductor into both nodes, lifts their common mode by about 26 Ω times the current at code 3 (44 Ω at code 1), and the frequency follows the common mode. The varactors see tankp − vtune and tankn − vtune, so their share of that pull is the local gain itself, and it alone would give 0.08, 0.18, 0.22 and 0.20 of the rms at 0.9, 1.1, 1.25 and 1.4 V at code 3. The rest of the term (−0.06, −0.11, −0.04 and +0.21) follows the frequency's pull by the swing. The extra current through one pair also changes the swing, and the swing moves the frequency through the curvature of the tank's C-V across it. At mid-tune the curvature is positive, a larger swing lowers the frequency (−18 MHz/V of amplitude at 0.9 V) and that share cancels most of the varactors' share, which is the balance that the design was set for. Across the window the curvature turns negative near 1.25 V (+2.9 to −2.3 pF/V² from 0.9 to 1.4 V), the swing's pull turns from −40 to +60 MHz/V, and the two shares add. The frequency against iref at fixed vtune shows the same turn (−0.23 to +0.35 MHz/µA from 1.1 to 1.4 V). Code 1 behaves alike, 0.46 of the rms at 1.4 V.
+
+So the DC term in the window is set by the local gain times the tank's common-mode resistance, and by where the varactors' C-V bends across the swing. Neither moves with the pair widths much. A smaller varactor lowers the gain but costs window overlap (24.1 MHz at ss_cold against 20).
+
+### Three attempts on the balance in the window
+
+Each attempt changed a copy of `cells/dalo_core.spice` and ran `signoff sim datasheet/dalo_datasheet.toml path --schematic --corner tt --at code=3 --at vtune=0.9,1.1,1.25,1.4,1.5` against the unchanged schematic core. The schematic tank has no wiring, so it runs about 160 MHz higher than the extracted core and its gain is higher. Γ_dc/Γ_rms at tankp, with sign:
+
+| Core | 0.9 V | 1.1 V | 1.25 V | 1.4 V | 1.5 V | Common-mode resistance at 1.25 V |
+|---|---|---|---|---|---|---|
+| Unchanged (schematic) | −0.064 | +0.082 | +0.317 | +0.467 | +0.452 | 45 Ω |
+| 1. NMOS pair at L = 0.15 µm | −0.036 | +0.099 | +0.326 | +0.465 | +0.452 | 39 Ω |
+| 2. NMOS capacitor on each node (80/0.5 µm, gate on the node, channel on vss), fixed MIM 24.2 µm | −0.089 | +0.078 | +0.324 | +0.475 | +0.461 | 50 Ω |
+| 3. NMOS pair twice as wide (200/0.25 µm), fixed MIM 25.2 µm | −0.183 | −0.003 | +0.233 | +0.335 | +0.272 | 41 Ω |
+
+1. The shorter NMOS channel was meant to lower the common-mode resistance through more gm at the same current. It fell from 45 to 39 Ω and the window did not move, because in a pair that switches at a fixed current the mean current against the common mode is set by the swing more than by the width.
+2. The NMOS capacitor's C rises with the node voltage, against the varactors, so it was meant to take back part of the common-mode pull and to add a capacitance that grows with the swing. Its threshold (about 0.5 V) sits in the lower half of the swing, where it does the opposite for the swing's pull, and the curve did not move.
+3. The wider NMOS pair moved the whole curve down by 0.08 to 0.18, a change of the balance point and not of the slope. It reaches 0.233 at 1.25 V but −0.183 at mid-tune, where `isf_ratio` holds 0.1.
+
+None holds the window at 0.1 with the rows at mid-tune met, so the core is unchanged. The stretch rows `window_isf_ratio_p` and `_n` stay open with their best figure, 0.256 and 0.245 at 1.25 V at tt (CI run). A core that holds the balance in the window needs a varactor whose bias does not follow the tank's common mode, for example a centre-tapped inductor with its tap held at the common mode. The window's phase-noise and 1/f³ rows are met with margin (`doc/window.md`).
