@@ -348,6 +348,10 @@ With vtune at 1.4 V the model stopped at tt with "the tankn pulses do not land a
 
 Both now read the period at the end of a quiet run that goes on to 40 ns (from 30 ns in the isf bench, over the last 8 ns in the model), while the pulses still start at 20 ns. The model also reads each node's response at the phases where its own pulses landed and takes tankn's at the tankp phases by interpolation around the cycle, and it stops with the size of the empty stretch and the error of the period where a node's pulses leave more than two steps of the cycle empty. Two pytest cases run a tank whose period relaxes like the window's, one with the pulses placed from 40 ns (it lands within 0.01 of the half cosine) and one from 20 ns (it stops with its reason). With these changes both read Γ_rms between 0.35 and 0.40 at every corner from 1.1 to 1.4 V, the isf bench's 32 pulses span 6.1 to 6.4 rad, its own checks hold at every corner and vtune of the window (zero pulse at most 0.0012, pulse agreement at most 0.0007), and its Γ_dc/Γ_rms agrees with the model's within 0.02 (`make window`, `doc/window.md`).
 
+### Tone check that leaned on tankn read off its phase
+
+Once the model read tankn's ISF at the tankp phases, by interpolation around the cycle (see the note above), `model_tone_error_db` went from 0.54 to 1.07 dB at tt and `filter_model_tone_error_db` from 1.43 to 2.38 dB (CI run). Only the 20 MHz tone into top moved. At tt and mid-tune the tankn pulses land up to 0.014 rad after the tankp pulses, because the period shortens by about 1e-4 over the pulses, and Γ_n read there is off by up to 1 % of its peak. The held transfers are taken at the tankp phases, so the interpolated Γ_n is the consistent one, and a fit of six harmonics through tankn's own points gives the same prediction within 0.02 dB. Read at its own phases, Γ_n made the prediction of the 20 MHz tone 0.46 dB higher (a copy of the tone bench with the interpolation left out read 0.62 dB), so the agreement of 0.54 dB leaned on that error. The path from top nearly cancels (7.8 mrad from frozen transfers against 20 mrad from the sidebands), so a change of 1 % in Γ_n moves it by about 0.4 dB. The remaining 1.07 dB has not been explained, and the row is open in `signoff/pending`.
+
 ## dalo_peak layout
 
 ### vdd pin below the met3 minimum area
