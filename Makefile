@@ -81,7 +81,7 @@ montecarlo: build
 	tail -n 4 build/montecarlo.log; \
 	$(PYTHON) doc/montecarlo_table.py build/montecarlo/spec $(MONTECARLO_SAMPLES) doc/montecarlo.md $(MONTECARLO_RUN) && exit $$status
 
-# The tuning window outside CI (about 200 CPU-minutes): the model from 0.6 to 1.6 V of vtune at
+# The tuning window outside CI (about 300 CPU-minutes): the model from 0.6 to 1.6 V of vtune at
 # every corner, whose points at 1.1 and 1.4 V are the window rows' ends (1.25 V runs in CI), and
 # the isf bench with its own checks at 1.1, 1.25 and 1.4 V (and at iref 10 % either side without
 # them, as its rows ask). The record is written whatever the verdict, as for the crossings.

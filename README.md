@@ -34,7 +34,7 @@ The counter (`rtl/dalo_counter.sv`) has the ports ref_clk, rst_n, start, div_clk
 
 ## Results
 
-The figures below come from the CI run, `.ci/run` on a clean clone of commit b958a83 with an empty HOME, whose `make check` runs `signoff run` on every configuration. Every drawn block (core, bias filter, buffers, peak detector, prescalers and, in the filter mode, C_t) is extracted in every whole-VCO run, and only the two inductors are models. The Run column names the bench and whether the figure is extracted, a schematic, the model or the RTL. Corners are tt (1.8 V, 27 C), ss_cold (ss, 1.6 V, -20 C, res and cap high) and ff_hot (ff, 1.98 V, 85 C, res and cap low). Every ISF and phase-noise figure is taken at vtune = vdd/2 (mid-tune) unless it names 1.25 V, the centre of the tuning window (1.1 to 1.4 V) where a PLL holds vtune. The coverage_window rows span the whole window.
+The figures below come from the CI run, `.ci/run` on a clean clone of commit f4d65be with an empty HOME, whose `make check` runs `signoff run` on every configuration. Every drawn block (core, bias filter, buffers, peak detector, prescalers and, in the filter mode, C_t) is extracted in every whole-VCO run, and only the two inductors are models. The Run column names the bench and whether the figure is extracted, a schematic, the model or the RTL. Corners are tt (1.8 V, 27 C), ss_cold (ss, 1.6 V, -20 C, res and cap high) and ff_hot (ff, 1.98 V, 85 C, res and cap low). Every ISF and phase-noise figure is taken at vtune = vdd/2 (mid-tune) unless it names 1.25 V, the centre of the tuning window (1.1 to 1.4 V) where a PLL holds vtune. The coverage_window rows span the whole window.
 
 | Figure | Limit | tt | ss_cold | ff_hot | Status | Run |
 |---|---|---|---|---|---|---|
@@ -55,10 +55,13 @@ The figures below come from the CI run, `.ci/run` on a clean clone of commit b95
 | Buffer start-up | 20 ns at most | 0.95 ns | 0.93 ns | 0.94 ns | met | buffer, extracted |
 | Buffer loop phase margin | 45 deg at least | 84.0 deg | 64.4 deg | 89.5 deg | met | buffer, extracted |
 | Core alone with its inductor, code 3 | 2.35 to 2.50 GHz at tt | 2.445 GHz | | | met | core in `signoff/dalo_core.toml`, extracted |
-| Phase noise at 1 MHz, mid-tune | -108 dBc/Hz at most (-115 stretch at tt) | -123.0 dBc/Hz | -124.5 dBc/Hz | -119.0 dBc/Hz | met | model, model on the extracted blocks |
-| 1/f³ corner, mid-tune | 200 kHz at most (stretch) | 14.1 kHz | 30.5 kHz | 70.1 kHz | met | model, model on the extracted blocks |
+| Phase noise at 1 MHz, mid-tune | -108 dBc/Hz at most (-115 stretch at tt) | -123.0 dBc/Hz | -124.5 dBc/Hz | -118.9 dBc/Hz | met | model, model on the extracted blocks |
+| 1/f³ corner, mid-tune | 200 kHz at most (stretch) | 13.2 kHz | 31.0 kHz | 71.2 kHz | met | model, model on the extracted blocks |
+| Phase noise at 1 MHz, vtune 1.25 V (review E1) | -108 dBc/Hz at most | -122.9 dBc/Hz | -125.0 dBc/Hz | -121.9 dBc/Hz | met | model, model on the extracted blocks |
+| 1/f³ corner, vtune 1.25 V (review E1) | 200 kHz at most | 39.1 kHz | 31.5 kHz | 29.6 kHz | met | model, model on the extracted blocks |
+| Γ_dc/Γ_rms at tankp and tankn, vtune 1.25 V (review E1) | 0.1 at most (stretch) | 0.256 and 0.245 | 0.089 and 0.085 | 0.109 and 0.105 | missed at tt and ff_hot, pending | model, model on the extracted blocks |
 | Model frequency against the transient | 1 % at most | 0.27 % | 0.35 % | 0.01 % | met | model, model on the extracted blocks |
-| Model against injected tones, largest difference (review D3), mid-tune | 1 dB at most, tt | 0.54 dB | | | met | tones, model against the extracted blocks |
+| Model against injected tones, largest difference (review D3), mid-tune | 1 dB at most, tt | 1.07 dB | | | missed, pending | tones, model against the extracted blocks |
 | Failed checks of the logic bench (1586 checks) | 0 at most | 0 | | | met | logic, RTL in Icarus |
 | Output bits unknown after reset | 0 at most | 0 | | | met | reset, RTL in Icarus |
 | Worst setup and hold slack of the routed counter, slow and fast | 0 ns at least | +0.351 and +0.100 ns | | | met | flow, OpenROAD on sky130_fd_sc_hd |
@@ -86,8 +89,8 @@ The same rows with the tail filter (`dalo_vco_filter`, project rows with the lim
 | Start-up to 0.6 Vpp, nominal | 50 ns | 2.91 ns | 14.68 ns | 2.50 ns | met | startup_filter, extracted |
 | Start-up, 10 mismatch samples at -20 and 85 C | 50 ns | | 15.12 ns worst | | met | startup_filter, extracted |
 | Supply power, mid-tune | 16 mW at most, tt | 7.03 mW | | | met | power_filter, extracted |
-| Phase noise at 1 MHz, mid-tune | -108 dBc/Hz at most | -122.9 dBc/Hz | -123.9 dBc/Hz | -118.0 dBc/Hz | met | model_filter, model on the extracted blocks |
-| Model against injected tones, largest difference, mid-tune | 1 dB at most, tt | 1.43 dB | | | missed, pending | tones_filter, model against the extracted blocks |
+| Phase noise at 1 MHz, mid-tune | -108 dBc/Hz at most | -122.9 dBc/Hz | -123.8 dBc/Hz | -118.0 dBc/Hz | met | model_filter, model on the extracted blocks |
+| Model against injected tones, largest difference, mid-tune | 1 dB at most, tt | 2.38 dB | | | missed, out of reach, pending | tones_filter, model against the extracted blocks |
 
 Outside CI, `make montecarlo` runs the start-up over 300 fixed-seed mismatch samples at 1.6 V, slow, at -20 and 85 C with every drawn block extracted (`doc/montecarlo.md`). Every sample starts, the slowest in 15.27 ns (seed 129 at -20 C), with a median of 14.24 ns at -20 C and 4.90 ns at 85 C. The run took about 27 minutes of wall time on 8 cores beside `make crossings`.
 
@@ -95,11 +98,13 @@ Outside CI, `make filter-mode` runs the filter mode's coverage, count and ISF at
 
 The pairs are sized for equal gm at the balance point. `signoff/dalo_balance.toml` runs the operating point on the schematic, because device names do not survive extraction, and gives gm_n/gm_p = 1.06 at tt (1.09 at ss_cold and 1.146 at ff_hot from `signoff sim` of the same bench).
 
+In the tuning window the balance is lost: the ISF's DC term reads 0.073, 0.256 and 0.401 of the rms at 1.1, 1.25 and 1.4 V at tt, and the 1/f³ corner 34 to 73 kHz, while the phase noise at 1 MHz stays at −120.6 dBc/Hz or lower at every corner (`make window`, `doc/window.md`). The DC term follows the tank's common mode, which the varactors turn into frequency at the local gain, plus the swing's pull through the C-V's bend; the two cancel at mid-tune and add in the window (`make window-path`, datasheet section "In the tuning window"). Three attempts on the core did not hold 0.1 in the window with the rows at mid-tune met.
+
 The ISF's DC term still moves with the tail current, by about 0.011 of the rms per µA without the filter. At mid-tune it reads 0.076, 0.018 and 0.048 of the rms at 54, 60 and 66 µA with every drawn block extracted (CI run). The rows at 54 and 66 µA run only the ±1 % pulses (`isf_checks = 0`), and the run at 60 µA also runs the bench's own checks. `make isf-sweep` runs the bench at five currents, and the design notes give the curves and the three attempts that moved the zero.
 
 Project rows in `signoff/dalo.toml` hold the findings of the design reviews: bank plate and switch voltages (at most 1.12 V steady and 1.51 V during start-up, lowest plate -0.04 V), the tail's headroom, the division at the top of the band (16 at every corner), the idle buffer (0 prescaler edges), the accuracy of the ISF bench, the coverage inside the tuning window, the model against injected tones and the filter mode's rows. Six planted faults are caught on every run: two patches leave the mirror diode one pair of fingers (a third of its width, 4.8 mA of tail), which must fail `tail_headroom` in one and `model_agreement` in the other, a C_t of 21.8 pF (schematic and drawing) makes the filter mode squeg and fails `filter_main_division`, a via left out between the NMOS pair and the tank trunk fails the core's LVS, the poly contacts of the prescaler's first-stage clock gates left out fail the prescaler's LVS, and a counter cleared on the gate's rising edge (review R4) fails `logic_bench`.
 
-Open items, each with its reason, go in `signoff/pending`, which `make check` prints. It holds three: C_t at 5.45 pF instead of 20 pF or more, the filter mode's tone check (1.43 dB against 1 dB) and the filter mode's ISF at −10 % of iref (a row of `make filter-mode`, outside CI, not run again with the drawn blocks).
+Open items, each with its reason, go in `signoff/pending`, which `make check` prints. It holds five: C_t at 5.45 pF instead of 20 pF or more, the tone check without the filter (1.07 dB against 1 dB, since the model reads tankn's ISF at the held phases; design notes, "Tone check that leaned on tankn read off its phase"), the filter mode's tone check (2.38 dB) and its ISF at −10 % of iref (a row of `make filter-mode`, outside CI, not run again with the drawn blocks), both marked out of reach with three recorded attempts each (`doc/attempts/`), and the window's stretch rows on the ISF's DC term.
 
 The counter's own bench (`make logic-bench`) runs the RTL in Icarus around a behavioural VCO and prescaler. It counts at the band ends of each corner, at 24.1 and 24.9 counts with the reference phase swept (k = 4 and 12), with the prescaler stopped before or inside a window, through a dropout and a window that recovers halfway, with illegal windows, a held start and a reset inside a window. Each check is written to `logic_checks.log` in the run folder, and a miss is also printed. The reset test (`make reset-test`) powers up four counters with unknown registers, resets them with the clocks running, stopped, without a prescaler and from power-up, and counts every output bit that is unknown afterwards.
 
@@ -140,29 +145,29 @@ The project needs these tools on the machine:
 
 ## CPU time
 
-Each bench carries a time limit (`minutes` in `signoff/dalo.toml`). The CI run took 26.2 minutes of wall time and 133 CPU-minutes on 8 cores (7925 s of user and 84 s of system time of `.ci/run` under `/usr/bin/time`), of which `signoff run signoff/dalo.toml` took about 24 minutes (17.0 for the rows and 6.9 for the faults) and the seven configurations of the drawn blocks and the balance point about 2 minutes together. The table gives each bench's share of that run, as the time from the first to the last file of each of its run folders, with at most 8 runs on 8 cores, so it stands for CPU time.
+Each bench carries a time limit (`minutes` in `signoff/dalo.toml`). The CI run took 28.1 minutes of wall time and 150 CPU-minutes on 8 cores (8893 s of user and 92 s of system time of `.ci/run` under `/usr/bin/time`, 149.8 CPU-minutes), of which `signoff run signoff/dalo.toml` took about 26 minutes (18.2 for the rows and 7.4 for the faults) and the seven configurations of the drawn blocks and the balance point about 2 minutes together. That is at the budget of 150 CPU-minutes, so the next bench that CI gains must take its time out of the benches' own cost. The table gives each bench's share of that run, as the time from the first to the last file of each of its run folders, with at most 8 runs on 8 cores, so it stands for CPU time.
 
 | Bench | What it runs in CI | Runs | Time, all runs | One run at tt |
 |---|---|---|---|---|
-| isf | dalo_core with its buffers and detector: at 60 µA six runs of 300 ns at 1 ps (the ±1 % and ±0.5 % pulses, a zero pulse and their references), at 54 and 66 µA the ±1 % pulses alone | 3 | 1481 s | 768 s at 60 µA, 357 and 356 s at 54 and 66 µA |
-| startup | dalo_vco from a 1 ns supply ramp, 55 ns at an 8 ps ceiling: three corners and 60 mismatch samples | 63 | 1097 s | 25 s |
-| model | C-V, whole-VCO transients, ISF of both nodes, `.noise` and transfers at 16 phases, at three corners | 3 | 895 s | 295 s |
-| model_filter | the same with the tail filter | 3 | 779 s | 255 s |
-| coverage | dalo_vco, 8 codes at both tuning ends, 28 ns each (50 ns at code 0) | 3 | 749 s | 246 s |
-| count | dalo_vco with dalo_counter through d_cosim until done, live and with iref at 0 | 6 | 651 s | 221 s live, 28 s dead |
-| coverage_window | codes 0 to 4 at vtune 1.1 and 1.4 V | 3 | 430 s | 147 s |
-| tones, tones_filter | the core's transient with six tone runs and the model's held transfers, at tt | 1 each | 374 s and 374 s | the same |
-| startup_filter | as startup with the filter: three corners and 20 mismatch samples | 23 | 313 s | 18 s |
-| prescaler | five dividers at 2.45 GHz, the top frequency, 2.0 GHz and stopped clocks, 44 ns | 3 | 211 s | 77 s |
-| flow | dalo_counter through OpenROAD on 2 cores | 1 | 145 s of wall time | the same |
-| main, main_filter | whole VCO at code 3, mid-tune, 66 ns | 3 each | 90 s and 77 s | 30 s and 28 s |
-| buffer | dalo_buffer into dalo_prescaler, tone and idle, 40 ns, and the loop's .ac | 3 | 76 s | 26 s |
-| power, power_filter | whole VCO, code 3, mid-tune, 40 ns | 1 each | 19 s and 15 s | the same |
-| logic, reset | dalo_counter in Icarus | 1 each | 9 s and 1 s | the same |
+| model | C-V, whole-VCO transients, ISF of both nodes, `.noise` and transfers at 16 phases, at three corners at mid-tune and at vtune 1.25 V | 6 | 1421 s | 244 s, and 240 s at 1.25 V |
+| startup | dalo_vco from a 1 ns supply ramp, 55 ns at an 8 ps ceiling: three corners and 60 mismatch samples | 63 | 1275 s | 21 s at ss_cold |
+| isf | dalo_core with its buffers and detector: a quiet 40 ns run, then at 60 µA six runs of 300 ns at 1 ps (the ±1 % and ±0.5 % pulses, a zero pulse and their references), at 54 and 66 µA the ±1 % pulses alone | 3 | 1260 s | 634 s at 60 µA, 313 and 312 s at 54 and 66 µA |
+| coverage | dalo_vco, 8 codes at both tuning ends, 28 ns each (50 ns at code 0) | 3 | 719 s | 255 s |
+| count | dalo_vco with dalo_counter through d_cosim until done, live and with iref at 0 | 6 | 618 s | 217 s live, 23 s dead |
+| model_filter | the model with the tail filter, at mid-tune | 3 | 615 s | 208 s |
+| coverage_window | codes 0 to 4 at vtune 1.1 and 1.4 V | 3 | 401 s | 134 s |
+| tones, tones_filter | the core's transient with six tone runs and the model's held transfers, at tt | 1 each | 332 s and 334 s | the same |
+| startup_filter | as startup with the filter: three corners and 20 mismatch samples | 23 | 332 s | 14 s at ss_cold |
+| prescaler | five dividers at 2.45 GHz, the top frequency, 2.0 GHz and stopped clocks, 44 ns | 3 | 201 s | 80 s |
+| buffer | dalo_buffer into dalo_prescaler, tone and idle, 40 ns, and the loop's .ac | 3 | 128 s | 41 s |
+| flow | dalo_counter through OpenROAD on 2 cores | 1 | 127 s of wall time | the same |
+| main, main_filter | whole VCO at code 3, mid-tune, 66 ns | 3 each | 122 s and 91 s | 44 s and 31 s |
+| power, power_filter | whole VCO, code 3, mid-tune, 40 ns | 1 each | 15 s and 15 s | the same |
+| logic, reset | dalo_counter in Icarus | 1 each | 8 s and 0 s | the same |
 
-The faults take 415 s of wall time, nearly all in `bias_diode_per_finger_width`, which rebuilds the extraction and runs the model bench at three corners at once. Each drawn block's configuration (DRC in KLayout and Magic, LVS, extraction and its bench at three corners) takes 2 to 25 s, and the core's about a minute. The run before this one, on commit df0ca90 with the core alone drawn, took 24.9 minutes and 136 CPU-minutes; the ISF, model, coverage and count benches now take 10 to 32 % longer with every block extracted, while the start-up and tone benches and the faults took about as long or less.
+The faults take 445 s of wall time, nearly all in `bias_diode_per_finger_width`, which rebuilds the extraction and runs the model bench at three corners at once. Each drawn block's configuration (DRC in KLayout and Magic, LVS, extraction and its bench at three corners) takes 2 to 25 s, and the core's about a minute. The run before this one, on commit b958a83, took 26.2 minutes and 133 CPU-minutes. The model's runs at vtune 1.25 V add about 12 CPU-minutes, and the longer quiet runs of the model and the isf bench (40 ns instead of 20 ns) about 2.
 
-Outside CI: the first of the three runs of `make filter-mode` (54, 60 and 66 µA) took 51 CPU-minutes (16 minutes of wall time on 4 jobs), and the other two ran beside other work and were not timed. `make datasheet-runs` took 61 CPU-minutes (17 minutes of wall time with 4 tuning jobs).
+Outside CI: the first of the three runs of `make filter-mode` (54, 60 and 66 µA) took 51 CPU-minutes (16 minutes of wall time on 4 jobs), and the other two ran beside other work and were not timed. `make datasheet-runs` took 61 CPU-minutes (17 minutes of wall time with 4 tuning jobs). `make window` took 41 minutes of wall time on 8 jobs and about 300 CPU-minutes (18 model runs, 64 CPU-minutes, and 27 isf runs, 237), and `make window-path` 62 CPU-minutes (14 runs beside other work).
 
 ## Files
 

@@ -1,6 +1,6 @@
 # DALO datasheet
 
-DALO is a 2.4 GHz differential LC VCO for the clock PLL of a 2.5 Gb/s optical-link transceiver, built as a hard macro in SKY130. It comes in two modes, with and without a tail second-harmonic filter. Each figure on this page is marked as schematic, extracted or model and names the run that made it. "CI run" is `.ci/run` on a clean clone of commit b958a83 with an empty HOME (`signoff run signoff/dalo.toml` inside `make check`), in which every drawn block is extracted.
+DALO is a 2.4 GHz differential LC VCO for the clock PLL of a 2.5 Gb/s optical-link transceiver, built as a hard macro in SKY130. It comes in two modes, with and without a tail second-harmonic filter. Each figure on this page is marked as schematic, extracted or model and names the run that made it. "CI run" is `.ci/run` on a clean clone of commit f4d65be with an empty HOME (`signoff run signoff/dalo.toml` inside `make check`), in which every drawn block is extracted.
 
 ## How it works
 
@@ -97,11 +97,14 @@ Every figure below comes from the CI run unless its run says otherwise, for `dal
 | vpeak, code 3, steady | | 0.133 V | 0.130 V | 0.162 V | extracted | main |
 | Tail current, from its probe finger | | 1.65 mA | 1.88 mA | 1.67 mA | extracted | main |
 | Core power (tail current × vdd, and iref) | | 3.08 mW | 3.10 mW | 3.44 mW | extracted | main |
-| Phase noise at 1 MHz, mid-tune | -108 dBc/Hz at most (-115 stretch at tt) | -123.0 dBc/Hz | -124.5 dBc/Hz | -119.0 dBc/Hz | model | model |
-| 1/f³ corner, mid-tune | 200 kHz at most (stretch) | 14.1 kHz | 30.5 kHz | 70.1 kHz | model | model |
+| Phase noise at 1 MHz, mid-tune | -108 dBc/Hz at most (-115 stretch at tt) | -123.0 dBc/Hz | -124.5 dBc/Hz | -118.9 dBc/Hz | model | model |
+| 1/f³ corner, mid-tune | 200 kHz at most (stretch) | 13.2 kHz | 31.0 kHz | 71.2 kHz | model | model |
+| Phase noise at 1 MHz, vtune 1.25 V | -108 dBc/Hz at most | -122.9 dBc/Hz | -125.0 dBc/Hz | -121.9 dBc/Hz | model | model at vtune 1.25 V |
+| 1/f³ corner, vtune 1.25 V | 200 kHz at most | 39.1 kHz | 31.5 kHz | 29.6 kHz | model | model at vtune 1.25 V |
+| Γ_dc/Γ_rms at tankp, vtune 1.25 V | 0.1 at most (stretch) | 0.256 (missed) | 0.089 | 0.109 (missed) | model | model at vtune 1.25 V |
 | FoM with core power, and with total power, mid-tune | | 185.8 and 182.2 dB | | | model and extracted | model, main, power |
 | Model frequency against the transient, code 3, mid-tune | 1 % at most | 0.27 % | 0.35 % | 0.01 % | model and extracted | model |
-| Largest difference of tone sidebands, model against transient, mid-tune | 1 dB at most, tt | 0.54 dB | | | model and extracted | tones |
+| Largest difference of tone sidebands, model against transient, mid-tune | 1 dB at most, tt | 1.07 dB (missed, pending) | | | model and extracted | tones |
 | Γ_dc/Γ_rms at tankp, iref 54, 60 and 66 µA, mid-tune | 0.1 at most, tt | 0.076, 0.018, 0.048 | | | extracted | isf |
 | Start-up to 0.6 Vpp after a 1 ns supply ramp | 50 ns at most | 3.1 ns | 14.2 ns | 2.6 ns | extracted | startup |
 | Start-up, 30 mismatch samples at each of -20 and 85 C | 50 ns at most | | 14.9 ns worst | | extracted | startup |
@@ -161,7 +164,7 @@ Three points of the filter mode are open, and `signoff/pending` lists them:
 
 - C_t is 5.45 pF, not 20 pF or more. Held straight on the tail's drain, a C_t from about 10 pF up keeps that node where it was for longer than the tank's envelope takes to settle, and the two relax against each other: with 21.8 pF the swing cycled from 0.8 to 1.9 Vpp at about 70 MHz at tt (design notes, "C_t that made the VCO squeg"). A further 21.8 pF behind 200 Ω would leave the steady figures where they are (scratch copy, `main_filter` at tt and ss_cold, extracted core), but at 2 f0 that branch is its resistor and filters nothing.
 - With the filter the ISF's DC term stays within 0.1 of the rms from about 59 to 71 µA of iref (isf_filter, tt, mid-tune, core alone extracted), narrower than ±10 % of any current. At 60 µA the −10 % point reads 0.211, and at 63 µA the −10 % point reads 0.130. Without the filter all three points are met. An L_t of 1.2 nH held the DC term within 0.04 from 54 to 66 µA, but then the prescaler lost edges at ss_cold; 1.3 and 2.0 nH missed at 54 µA (design notes, "ISF window of the filter mode").
-- The model's check against injected tones misses with the filter: the 20 MHz tone into `top` reads 11.5 mrad against the model's 9.8 mrad, 1.43 dB (`tones_filter`, CI run, every block extracted; 10.5 dB with the core alone extracted), where the low-frequency path through top nearly cancels. The f0 and 2 f0 tones agree within 0.6 dB, and without the filter all three agree within 0.54 dB. The filter mode's phase noise therefore carries a larger uncertainty in its flicker and low-frequency terms than the mode without it.
+- The model's check against injected tones misses with the filter: the 20 MHz tone into `top` reads 11.5 mrad against the model's 8.8 mrad, 2.38 dB (`tones_filter`, CI run, every block extracted; 1.43 dB before the model read tankn's ISF at the held phases, 10.5 dB with the core alone extracted), where the low-frequency path through top nearly cancels. The f0 and 2 f0 tones agree within 0.62 dB. Without the filter the 20 MHz tone misses by 1.07 dB and the other two agree within 0.2 dB. The row with the filter is marked out of reach with three recorded attempts. The phase noise therefore carries a larger uncertainty in its flicker and low-frequency terms in the filter mode than without it.
 
 The filter mode's division at ss_cold reads 16.001 at 60 µA (CI run, every block extracted) against 16.000 without the filter, inside the 15.99 to 16.01 limit: with L_t at 1.2 or 1.3 nH it read 16.54 and 16.43 (core alone extracted), the prescaler losing edges as the envelope moves.
 
@@ -228,7 +231,7 @@ Every headline figure in "Results" is taken at mid-tune (vtune = vdd/2, 0.9 V at
 | | | 1.25 V | 0.256 | 0.089 | 0.109 | model, `make window` |
 | | | 1.4 V | 0.401 | 0.310 | 0.043 | model, `make window` |
 
-These are model figures on every drawn block's extraction (`make window`, outside CI, run on the working tree of this change and recorded in `doc/window.md`, which also gives the isf bench's own checks at each point). The rows at 1.25 V run in CI. The DC term misses its stretch row at 1.25 V at tt and ff_hot and at 1.4 V at tt and ss_cold. At ff_hot the balance moves down into the window, so the DC term is largest at mid-tune there (0.19 at 0.9 V, with the corner at 77 kHz). Three attempts on the core did not bring the term under 0.1 in the window with the rows at mid-tune met (design notes, "Three attempts on the balance in the window").
+These are model figures on every drawn block's extraction (`make window`, outside CI, run on the sources of commit 1ec32c9 and recorded in `doc/window.md`, which also gives the isf bench's own checks at each point). The rows at 1.25 V run in CI. The DC term misses its stretch row at 1.25 V at tt and ff_hot and at 1.4 V at tt and ss_cold. At ff_hot the balance moves down into the window, so the DC term is largest at mid-tune there (0.19 at 0.9 V, with the corner at 77 kHz). Three attempts on the core did not bring the term under 0.1 in the window with the rows at mid-tune met (design notes, "Three attempts on the balance in the window").
 
 ![Phase noise at 1 MHz, 1/f³ corner, DC term of the ISF and gain against vtune at three corners, code 3 (model, every block extracted, make window)](window.png)
 

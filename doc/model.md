@@ -151,6 +151,8 @@ The prediction at top comes from top's sidebands, exactly as for the noise of a 
 
 `tone_error_db` is 0.42 dB without the filter, so `model_tone_error_db` is met at tt, and 10.51 dB with it, so `filter_model_tone_error_db` misses and stays in `signoff/pending`. Each sideband stands 13 to 350 times above its fit's residual (13 for the filter's 20 MHz tone, 40 to 350 for the others), and a tone moves the swing by at most 0.19 %. With the bias filter's resistor at 25 kΩ the same benches had read −0.14, −0.16 and +0.73 dB without the filter and −0.14, +0.57 and −6.63 dB with it: the 20 MHz tone into top is the one that moved, since the bias filter sits in the tail's low-frequency path.
 
+With every drawn block extracted and tankn's ISF read at the tankp phases, where the transfers are held (CI run of f4d65be), the three tones read −0.10, −0.20 and +1.07 dB without the filter and −0.12, +0.61 and +2.38 dB with it, so both rows miss on the 20 MHz tone into top. Read at its own phases, up to 0.014 rad off at tt, Γ_n had made that tone's prediction 0.46 dB higher (design notes, "Tone check that leaned on tankn read off its phase"). The row with the filter is marked out of reach with its three attempts (`doc/attempts/`).
+
 The check took three attempts. The first predictions used the frozen transfers at the tone's frequency, with the complex transfers of the branch (built from the three `.noise` powers alone, the 2 f0 prediction would have been 3.3 mrad instead of 20.0). They read −0.14, −1.08 and +7.81 dB without the filter and −0.14, −0.30 and −5.10 dB with it. Reading each tone against its reversed twin and a tone at 5 MHz (+8.0 and −8.3 dB) showed that neither the simulator's error nor the envelope's lag explained the 20 MHz tone. Half the current gave the same differences within 0.2 dB, and denser held phases (64 instead of 16) moved the predictions by less than 0.05 dB.
 
 The third attempt added the direct path of the common source's voltage to G's DC term, 2π K_top z_top, with K_top from the C-V at top ±20 mV (−142.5 MHz/V at tt, −150.1 MHz/V with the filter) and z_top from the held `.ac` at 20 MHz. It came out about 9 times the tank's path and in the same direction, and the 20 MHz tone read −11.6 dB without the filter and −32.4 dB with it (from runs with that term, aimed at 20 mrad with 24.7 and 31.3 µA). The mean of the frozen impedances (102 Ω) is dominated by the phases where both pairs nearly turn off (up to 330 Ω), while top's capacitance holds it near the mean conductance (53 Ω). And the path is already in the tank's currents once the moving capacitance passes d(C v)/dt, so the term counted it twice. The sideband transfers in the equations above replaced it, and they also removed the 2 f0 tone's −1.1 dB, which the frozen transfers at the input's frequency had caused as well.
