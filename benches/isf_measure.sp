@@ -57,6 +57,8 @@ let runs = 3
 if checks > 0.5
   let runs = 6
 end
+* each run stops a few periods after the last crossing that the last reading takes
+let stop_value = first_pulse + 32*spacing_value + 2n
 let run = 0
 while run < runs
   let current_value = fraction[run]*q_max/3p
@@ -67,7 +69,7 @@ while run < runs
   end
   alterparam shift = $&shift_value
   reset
-  tran 1p 300n 0 1p
+  tran 1p $&stop_value 0 1p
   let vd = v(tankp) - v(tankn)
 
   * phase after each pulse, and once before the first, from four rising and four falling

@@ -1,6 +1,5 @@
 """Plots of the datasheet, from the model's runs in make check and the sweeps of make datasheet-runs."""
 import csv
-import re
 import sys
 from pathlib import Path
 
@@ -11,23 +10,17 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-from model import noise, phase_noise  # noqa: E402
+from model import ngspice, noise, phase_noise  # noqa: E402
 from datasheet import tuning_window  # noqa: E402
 
 CORNERS = ["tt", "ss_cold", "ff_hot"]
-FIGURE = re.compile(r"^\s*([A-Za-z_][\w{}]*)\s*=\s*([-+0-9.eE]+)\s*$")
 
 
 def figures(run_log):
     """Every 'name = number' line of one run's log."""
     if not run_log.is_file():
         sys.exit(f"plot_datasheet: {run_log} is missing; run make datasheet-runs first")
-    values = {}
-    for line in run_log.read_text().splitlines():
-        match = FIGURE.match(line)
-        if match:
-            values[match.group(1)] = float(match.group(2))
-    return values
+    return ngspice.printed_figures(run_log.read_text())
 
 
 def style(axes, xlabel, ylabel, legend="best", columns=1):

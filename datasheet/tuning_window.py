@@ -2,18 +2,19 @@
 
 Usage: tuning_window.py RUNS   (the folder of make tuning-grid, with one run a code and corner)
 """
-import re
 import sys
 from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+from model import ngspice  # noqa: E402
+
 CORNERS = ("tt", "ss_cold", "ff_hot")
 CODES = range(8)
 RATIO = 2.0
 BAND_GHZ = (2.35, 2.50)
-FIGURE = re.compile(r"^\s*([A-Za-z_][\w]*)\s*=\s*([-+0-9.eE]+)\s*$")
 
 
 class TuningError(ValueError):
@@ -38,11 +39,7 @@ def read_sweep(run_log, code):
     """The sweep that one run of benches/tuning.sp printed."""
     if not Path(run_log).is_file():
         raise TuningError(f"{run_log} is missing")
-    values = {}
-    for line in Path(run_log).read_text().splitlines():
-        match = FIGURE.match(line)
-        if match:
-            values[match.group(1)] = float(match.group(2))
+    values = ngspice.printed_figures(Path(run_log).read_text())
     if "vtune_steps" not in values:
         raise TuningError(f"{run_log} has no vtune_steps")
     steps = int(values["vtune_steps"])

@@ -74,7 +74,7 @@ def write(spec, expected, output, command=""):
         "This file is written by `doc/montecarlo_table.py` from the run of `make montecarlo`,",
         f"`{command}`." if command else "",
         "Each sample draws every device's mismatch with its own fixed seed, at ss with res and cap high,",
-        f"1.6 V, at -20 and 85 C. The VCO is simulated with every drawn block extracted. A sample has",
+        "1.6 V, at -20 and 85 C. The VCO is simulated with every drawn block extracted. A sample has",
         f"started once the tank reaches 0.6 Vpp differential, and the specification's limit is {LIMIT_NS:g} ns.",
         "The row `startup_mismatch` of CI runs seeds 1 to 30 of the same draw.",
         "",

@@ -9,10 +9,12 @@ import re
 import sys
 from pathlib import Path
 
-from crossings_table import RunError, read_table
+from crossings_table import RunError
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+from model import ngspice  # noqa: E402
 
 CORNERS = ("tt", "ss_cold", "ff_hot")
-FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+0-9.eE]+)\s*$")
 RUN = re.compile(r"^(tt|ss_cold|ff_hot)_(?:iref_bias_(\d+)u_isf_checks_0_)?vtune_([0-9.]+)$")
 
 HEADER = """# DALO in the tuning window
@@ -56,12 +58,7 @@ def figures(log):
     """Every 'name = number' line of a run's log."""
     if not log.is_file():
         raise RunError(f"{log} is missing: run make window first")
-    values = {}
-    for line in log.read_text(errors="replace").splitlines():
-        match = FIGURE.match(line)
-        if match:
-            values[match[1]] = float(match[2])
-    return values
+    return ngspice.printed_figures(log.read_text(errors="replace"))
 
 
 def runs(folder, bench, log_name):
@@ -97,7 +94,6 @@ def rows_table(folder):
             raise RunError(f"unreadable line in {path}: {line}")
         about, limit, worst, unit, where, _, _, status = cells
         text += f"| {about} | {limit} | {unit} | {worst} | {where} | {status} |\n"
-    read_table(path)
     return text
 
 

@@ -67,6 +67,14 @@ def run(template, values, folder, name, settings=None):
     return text
 
 
+FIGURE = re.compile(r"^\s*([A-Za-z_][\w{}]*)\s*=\s*([-+0-9.eE]+)\s*$")
+
+
+def printed_figures(text):
+    """{name: value} of every 'name = number' line that a bench printed."""
+    return {match[1]: float(match[2]) for match in map(FIGURE.match, text.splitlines()) if match}
+
+
 def tagged_rows(text, tag):
     """The numbers of every log line that starts with the tag, as an array of rows."""
     rows = [line.split()[1:] for line in text.splitlines() if line.startswith(tag + " ")]

@@ -1,6 +1,6 @@
 # DALO
 
-DALO is a 2.4 GHz differential complementary LC VCO hard macro in SKY130, built for the clock PLL of a 2.5 Gb/s optical-link transceiver. A cross-coupled pair of nfet_01v8_lvt devices below and pfet_01v8 devices above is fed from one long-channel PMOS tail, and the two pairs are sized for equal gm so that the tank waveform stays symmetric and the DC term of the ISF stays small. I-MOS varactors tune within a band, a 3-bit MIM bank selects the band, and a TSPC divide-by-16 prescaler clocks a SystemVerilog counter that production testers use to measure the frequency. An option puts a tail second-harmonic filter between the tail and the pairs.
+DALO is a 2.4 GHz differential complementary LC VCO hard macro in SKY130, built for the clock PLL of a 2.5 Gb/s optical-link transceiver. A cross-coupled pair of nfet_01v8_lvt devices below and pfet_01v8 devices above is fed from one long-channel PMOS tail, and the two pairs are sized for equal gm so that the tank waveform stays symmetric and the DC term of the ISF stays small at mid-tune (not in the tuning window, see Results). I-MOS varactors tune within a band, a 3-bit MIM bank selects the band, and a TSPC divide-by-16 prescaler clocks a SystemVerilog counter that production testers use to measure the frequency. An option puts a tail second-harmonic filter between the tail and the pairs.
 
 ```
   iref ──► mirror diode (6 x 10/1 um, in the tail array) ── dalo_bias (100 kohm, 16 pF) ── vbias

@@ -131,7 +131,7 @@ FoM = −L(1 MHz) + 20 log(f0 / 1 MHz) − 10 log(P / 1 mW). Phase noise is an e
 
 `dalo_vco_filter` puts L_t between the tail's drain and the pairs' common source and C_t from the tail's drain to vdd, so that the tail's noise near 2 f0 is shunted and the pairs' common source sees a high impedance at 2 f0. The filter mode's rows with the limits of their counterparts run in CI at 60 µA. Its coverage, count and ISF run outside CI (`make filter-mode`, recorded in `doc/filter_mode.md`).
 
-Figures at tt and mid-tune, beside the mode without the filter. This table and the best-current sweep below come from the runs of commit df0ca90, with the core alone extracted and the other blocks as schematics, and were not run again with the drawn blocks. With every block extracted the CI run reads -122.9, -123.9 and -118.0 dBc/Hz with the filter at 60 µA (tt, ss_cold, ff_hot), 2.450 GHz at code 3 and tt, and 7.03 mW of supply power.
+Figures at tt and mid-tune, beside the mode without the filter. This table and the best-current sweep below come from the runs of commit df0ca90, with the core alone extracted and the other blocks as schematics, and were not run again with the drawn blocks. With every block extracted the CI run reads -122.9, -123.8 and -118.0 dBc/Hz with the filter at 60 µA and mid-tune (tt, ss_cold, ff_hot), 2.450 GHz at code 3 and tt, and 7.03 mW of supply power.
 
 | Figure | Without filter, 60 µA | Filter, 60 µA | Filter, 63 µA (best phase noise) |
 |---|---|---|---|
@@ -149,7 +149,7 @@ Figures at tt and mid-tune, beside the mode without the filter. This table and t
 | Start-up, ss_cold, nominal and worst mismatch sample at -20 and 85 C (30 samples each without the filter, 10 with it) | 15.1 and 15.7 ns | 15.5 and 15.9 ns | 15.5 ns (nominal) |
 | Runs | CI run: main, model, power, isf, startup | CI run: main_filter, model_filter, power_filter, startup_filter; `make filter-mode`: isf_filter | `make filter-mode`: all |
 
-At the other corners (model, extracted core, mid-tune), the filter reads -124.0 and -117.7 dBc/Hz at ss_cold and ff_hot at 60 µA (CI run) against -124.6 and -118.8 without it, and -124.7 and -117.5 dBc/Hz at 63 µA (`make filter-mode`). Its 1/f³ corner is 36.2 and 81.9 kHz at 60 µA.
+At the other corners (model, extracted core, mid-tune), the filter reads -124.0 and -117.7 dBc/Hz at ss_cold and ff_hot at 60 µA (CI run of df0ca90) against -124.6 and -118.8 without it, and -124.7 and -117.5 dBc/Hz at 63 µA (`make filter-mode`). Its 1/f³ corner is 36.2 and 81.9 kHz at 60 µA and mid-tune.
 
 The best current was found with `signoff sim signoff/dalo.toml model_filter --corner tt --at iref_bias=...` (model, extracted core, mid-tune):
 
@@ -193,7 +193,7 @@ Over the whole of vtune, code 1 reaches the 2.35 to 2.50 GHz band at tt and ss_c
 | 3 | 2.320 to 2.412 | 2.302 to 2.377 | 2.329 to 2.409 |
 | 4 | 2.277 to 2.365 | 2.255 to 2.325 | 2.292 to 2.369 |
 
-Inside the window the band is covered by codes 1 to 3 at tt and 0 to 3 at ss_cold and ff_hot, with at least 44.9, 24.1 and 40.7 MHz of overlap between adjacent codes that reach it (`coverage_window`, CI run; the project row asks for 20 MHz). The band selection must therefore pick among three or four codes for the target frequency, which the test mode's counter can do at power-up.
+Inside the window the band is covered by codes 1 to 3 at tt and 0 to 3 at ss_cold and ff_hot, with at least 44.8, 24.1 and 40.5 MHz of overlap between adjacent codes that reach it (`coverage_window`, CI run; the project row asks for 20 MHz). The band selection must therefore pick among three or four codes for the target frequency, which the test mode's counter can do at power-up.
 
 ## Tuning gain
 

@@ -278,6 +278,10 @@ With iref at 0 the run goes on to the counter's time-out at about 950 ns, and th
 
 The first clean-clone run of `.ci/run` with both modes, the tone benches and the window coverage passed in 27.4 minutes of wall time but took 155 CPU-minutes (9301 s of user and system time under `/usr/bin/time`), over the 150 allowed. Read from the run folders, the start-up bench's 63 runs (60 mismatch samples) took about 27 minutes and the filter mode's 23 runs 10 more, with a 4 ps ceiling on the step over 55 ns. An 8 ps ceiling is still 50 points a period at 2.45 GHz. On the same extracted core it read 15.053 against 15.040 ns of start-up at ss_cold and 3.099 against 3.097 ns at tt, 0.784 V of start-up plate peak at ss_cold against 0.785 V, and took 36 instead of 60 CPU-seconds for the two runs (`signoff sim signoff/dalo.toml startup --corner ss_cold,tt --samples 0`). The window coverage ran all eight codes, while only codes 0 to 4 reach the band inside the window (codes 5 to 7 top out at 2.33 GHz there at every corner), so it now runs those five. `coverage_measure.sp` takes the number of codes from a source in the deck that includes it. The first cut read that source's node voltage after the operating point, but the deck's `save` list left it out, so the loop ran no code and every run printed "no pair of adjacent codes meets inside the band". It now reads the source's own value (`@vcodes[dc]`), as the isf bench reads its checks switch, and the window rows read 44.9, 24.1 and 40.7 MHz as before.
 
+### Out-of-reach records written as text
+
+The first `out_of_reach` lists of the filter mode's two missed rows held each attempt as a sentence, and signoff failed the row with "there is no file 1: frozen transfers ...", because it takes each record as a file. Each attempt now has a short record of its own in `doc/attempts/` (the change, the run and its figure), and the rows name those files.
+
 ## dalo_counter flow
 
 ### Ripple incrementer on div_clk
