@@ -34,7 +34,7 @@ The counter (`rtl/dalo_counter.sv`) has the ports ref_clk, rst_n, start, div_clk
 
 ## Results
 
-The figures below come from the CI run, `.ci/run` on a clean clone of commit f4d65be with an empty HOME, whose `make check` runs `signoff run` on every configuration. Every drawn block (core, bias filter, buffers, peak detector, prescalers and, in the filter mode, C_t) is extracted in every whole-VCO run, and only the two inductors are models. The Run column names the bench and whether the figure is extracted, a schematic, the model or the RTL. Corners are tt (1.8 V, 27 C), ss_cold (ss, 1.6 V, -20 C, res and cap high) and ff_hot (ff, 1.98 V, 85 C, res and cap low). Every ISF and phase-noise figure is taken at vtune = vdd/2 (mid-tune) unless it names 1.25 V, the centre of the tuning window (1.1 to 1.4 V) where a PLL holds vtune. The coverage_window rows span the whole window.
+The figures below come from the CI run, `.ci/run` on a clean clone of commit a3fca90 with an empty HOME, whose `make check` runs `signoff run` on every configuration. Every drawn block (core, bias filter, buffers, peak detector, prescalers and, in the filter mode, C_t) is extracted in every whole-VCO run, and only the two inductors are models. The Run column names the bench and whether the figure is extracted, a schematic, the model or the RTL. Corners are tt (1.8 V, 27 C), ss_cold (ss, 1.6 V, -20 C, res and cap high) and ff_hot (ff, 1.98 V, 85 C, res and cap low). Every ISF and phase-noise figure is taken at vtune = vdd/2 (mid-tune) unless it names 1.25 V, the centre of the tuning window (1.1 to 1.4 V) where a PLL holds vtune. The coverage_window rows span the whole window.
 
 | Figure | Limit | tt | ss_cold | ff_hot | Status | Run |
 |---|---|---|---|---|---|---|
@@ -145,27 +145,27 @@ The project needs these tools on the machine:
 
 ## CPU time
 
-Each bench carries a time limit (`minutes` in `signoff/dalo.toml`). The CI run took 28.1 minutes of wall time and 150 CPU-minutes on 8 cores (8893 s of user and 92 s of system time of `.ci/run` under `/usr/bin/time`, 149.8 CPU-minutes), of which `signoff run signoff/dalo.toml` took about 26 minutes (18.2 for the rows and 7.4 for the faults) and the seven configurations of the drawn blocks and the balance point about 2 minutes together. That is at the budget of 150 CPU-minutes, so the next bench that CI gains must take its time out of the benches' own cost. The table gives each bench's share of that run, as the time from the first to the last file of each of its run folders, with at most 8 runs on 8 cores, so it stands for CPU time.
+Each bench carries a time limit (`minutes` in `signoff/dalo.toml`). The CI run (a clone in /tmp, so signoff's lock check had no ../shared to compare and read N/A; the clone of f4d65be beside shared/ passed it with the same lock file) took 23.9 minutes of wall time and 117 CPU-minutes on 8 cores (6908 s of user and 85 s of system time of `.ci/run` under `/usr/bin/time`), of which `signoff run signoff/dalo.toml` took about 21 minutes (13.4 for the rows and 7.4 for the faults) and the seven configurations of the drawn blocks and the balance point about 2.5 minutes together. The same sources in a clone beside shared/ (commit f4d65be, whose benches differ only in the isf runs' stop) took 28.1 minutes and 150 CPU-minutes. Every bench took about a quarter longer there, with the same figures; that run was started under `env -i` from /work, and the cause of the difference has not been isolated. Against the 150 CPU-minutes of that run, the next bench that CI gains should take its time out of the benches' own cost. The table gives each bench's share of the run of a3fca90, as the time from the first to the last file of each of its run folders, with at most 8 runs on 8 cores, so it stands for CPU time.
 
 | Bench | What it runs in CI | Runs | Time, all runs | One run at tt |
 |---|---|---|---|---|
-| model | C-V, whole-VCO transients, ISF of both nodes, `.noise` and transfers at 16 phases, at three corners at mid-tune and at vtune 1.25 V | 6 | 1421 s | 244 s, and 240 s at 1.25 V |
-| startup | dalo_vco from a 1 ns supply ramp, 55 ns at an 8 ps ceiling: three corners and 60 mismatch samples | 63 | 1275 s | 21 s at ss_cold |
-| isf | dalo_core with its buffers and detector: a quiet 40 ns run, then at 60 µA six runs of 300 ns at 1 ps (the ±1 % and ±0.5 % pulses, a zero pulse and their references), at 54 and 66 µA the ±1 % pulses alone | 3 | 1260 s | 634 s at 60 µA, 313 and 312 s at 54 and 66 µA |
-| coverage | dalo_vco, 8 codes at both tuning ends, 28 ns each (50 ns at code 0) | 3 | 719 s | 255 s |
-| count | dalo_vco with dalo_counter through d_cosim until done, live and with iref at 0 | 6 | 618 s | 217 s live, 23 s dead |
-| model_filter | the model with the tail filter, at mid-tune | 3 | 615 s | 208 s |
-| coverage_window | codes 0 to 4 at vtune 1.1 and 1.4 V | 3 | 401 s | 134 s |
-| tones, tones_filter | the core's transient with six tone runs and the model's held transfers, at tt | 1 each | 332 s and 334 s | the same |
-| startup_filter | as startup with the filter: three corners and 20 mismatch samples | 23 | 332 s | 14 s at ss_cold |
-| prescaler | five dividers at 2.45 GHz, the top frequency, 2.0 GHz and stopped clocks, 44 ns | 3 | 201 s | 80 s |
-| buffer | dalo_buffer into dalo_prescaler, tone and idle, 40 ns, and the loop's .ac | 3 | 128 s | 41 s |
-| flow | dalo_counter through OpenROAD on 2 cores | 1 | 127 s of wall time | the same |
-| main, main_filter | whole VCO at code 3, mid-tune, 66 ns | 3 each | 122 s and 91 s | 44 s and 31 s |
-| power, power_filter | whole VCO, code 3, mid-tune, 40 ns | 1 each | 15 s and 15 s | the same |
-| logic, reset | dalo_counter in Icarus | 1 each | 8 s and 0 s | the same |
+| model | C-V, whole-VCO transients, ISF of both nodes, `.noise` and transfers at 16 phases, at three corners at mid-tune and at vtune 1.25 V | 6 | 1046 s | 184 s, and 169 s at 1.25 V |
+| isf | dalo_core with its buffers and detector: a quiet 40 ns run, then at 60 µA six runs to 2 ns past the last pulse's reading, about 285 ns at 1 ps (the ±1 % and ±0.5 % pulses, a zero pulse and their references), at 54 and 66 µA the ±1 % pulses alone | 3 | 990 s | 502 s at 60 µA, 241 and 247 s at 54 and 66 µA |
+| startup | dalo_vco from a 1 ns supply ramp, 55 ns at an 8 ps ceiling: three corners and 60 mismatch samples | 63 | 761 s | 10 s at ss_cold |
+| model_filter | the model with the tail filter, at mid-tune | 3 | 556 s | 186 s |
+| count | dalo_vco with dalo_counter through d_cosim until done, live and with iref at 0 | 6 | 443 s | 128 s live, 23 s dead |
+| coverage | dalo_vco, 8 codes at both tuning ends, 28 ns each (50 ns at code 0) | 3 | 424 s | 146 s |
+| coverage_window | codes 0 to 4 at vtune 1.1 and 1.4 V | 3 | 315 s | 103 s |
+| tones, tones_filter | the core's transient with six tone runs and the model's held transfers, at tt | 1 each | 270 s and 276 s | the same |
+| startup_filter | as startup with the filter: three corners and 20 mismatch samples | 23 | 243 s | 9 s at ss_cold |
+| prescaler | five dividers at 2.45 GHz, the top frequency, 2.0 GHz and stopped clocks, 44 ns | 3 | 161 s | 51 s |
+| flow | dalo_counter through OpenROAD on 2 cores | 1 | 109 s of wall time | the same |
+| main, main_filter | whole VCO at code 3, mid-tune, 66 ns | 3 each | 71 s and 62 s | 25 s and 20 s |
+| buffer | dalo_buffer into dalo_prescaler, tone and idle, 40 ns, and the loop's .ac | 3 | 48 s | 15 s |
+| power, power_filter | whole VCO, code 3, mid-tune, 40 ns | 1 each | 12 s and 11 s | the same |
+| logic, reset | dalo_counter in Icarus | 1 each | 7 s and 0 s | the same |
 
-The faults take 445 s of wall time, nearly all in `bias_diode_per_finger_width`, which rebuilds the extraction and runs the model bench at three corners at once. Each drawn block's configuration (DRC in KLayout and Magic, LVS, extraction and its bench at three corners) takes 2 to 25 s, and the core's about a minute. The run before this one, on commit b958a83, took 26.2 minutes and 133 CPU-minutes. The model's runs at vtune 1.25 V add about 12 CPU-minutes, and the longer quiet runs of the model and the isf bench (40 ns instead of 20 ns) about 2.
+The faults take 441 s of wall time, nearly all in `bias_diode_per_finger_width`, which rebuilds the extraction and runs the model bench at three corners at once. Each drawn block's configuration (DRC in KLayout and Magic, LVS, extraction and its bench at three corners) takes 2 to 30 s, and the core's about 1.5 minutes. The run of b958a83, before the window's rows, took 26.2 minutes and 133 CPU-minutes beside shared/. The model's runs at vtune 1.25 V add about 9 CPU-minutes in this run, and the longer quiet runs of the model and the isf bench (40 ns instead of 20 ns) about 1, while the isf runs' shorter stop saves about 1.
 
 Outside CI: the first of the three runs of `make filter-mode` (54, 60 and 66 µA) took 51 CPU-minutes (16 minutes of wall time on 4 jobs), and the other two ran beside other work and were not timed. `make datasheet-runs` took 61 CPU-minutes (17 minutes of wall time with 4 tuning jobs). `make window` took 41 minutes of wall time on 8 jobs and about 300 CPU-minutes (18 model runs, 64 CPU-minutes, and 27 isf runs, 237), and `make window-path` 62 CPU-minutes (14 runs beside other work).
 

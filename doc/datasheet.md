@@ -1,6 +1,6 @@
 # DALO datasheet
 
-DALO is a 2.4 GHz differential LC VCO for the clock PLL of a 2.5 Gb/s optical-link transceiver, built as a hard macro in SKY130. It comes in two modes, with and without a tail second-harmonic filter. Each figure on this page is marked as schematic, extracted or model and names the run that made it. "CI run" is `.ci/run` on a clean clone of commit f4d65be with an empty HOME (`signoff run signoff/dalo.toml` inside `make check`), in which every drawn block is extracted.
+DALO is a 2.4 GHz differential LC VCO for the clock PLL of a 2.5 Gb/s optical-link transceiver, built as a hard macro in SKY130. It comes in two modes, with and without a tail second-harmonic filter. Each figure on this page is marked as schematic, extracted or model and names the run that made it. "CI run" is `.ci/run` on a clean clone of commit a3fca90 with an empty HOME (`signoff run signoff/dalo.toml` inside `make check`), in which every drawn block is extracted.
 
 ## How it works
 
