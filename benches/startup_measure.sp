@@ -1,8 +1,15 @@
-* start-up time and bank plate voltages of the startup bench, for either top cell
+* start-up time, tail and bank plate voltages of the startup bench, for either top cell
+
+* a copy of one tail finger at the tail's gate and drain voltages, as in the main bench
+* In a mismatch run the copy draws its own sample, a few percent of the tail's current.
+eprobe_gate probe_gate 0 xvco.vbias 0 1
+eprobe_drain probe_drain 0 xvco.tail 0 1
+xprobe probe_drain probe_gate vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 nf=1 ad=1.45 as=1.45 pd=0.58 ps=0.58
 
 .control
 set num_threads=1
 save xvco.tankp xvco.tankn bank2 xvco.xcore.b2u0_platep xvco.xcore.b2u0_platen
+save vdd xvco.tail xvco.vbias @m.xprobe.msky130_fd_pr__pfet_01v8[id]
 * A ceiling of 8 ps is 50 points a period at 2.45 GHz. Against 4 ps it moved t_start by
 * 0.013 ns at ss_cold and 0.002 ns at tt and took 41 % less CPU (doc/design_notes.md).
 tran 2p 55n 0 8p uic
@@ -16,6 +23,18 @@ meas tran plate_max max v(xvco.xcore.b2u0_platep)
 meas tran plate_min min v(xvco.xcore.b2u0_platep)
 meas tran gate_drain_max max plate_gd
 
+* tail current (160 fingers), its V_SD and its V_SG over 1 ns around 5, 10, 20 and 40 ns
+let tail_ma_wave = 160e3*abs(@m.xprobe.msky130_fd_pr__pfet_01v8[id])
+let tail_vsd_wave = v(vdd) - v(xvco.tail)
+let tail_vsg_wave = v(vdd) - v(xvco.vbias)
+foreach at 5 10 20 40
+  let from = ($at - 0.5)*1e-9
+  let to = ($at + 0.5)*1e-9
+  meas tran tail_ma_{$at}ns avg tail_ma_wave from=$&from to=$&to
+  meas tran tail_vsd_{$at}ns avg tail_vsd_wave from=$&from to=$&to
+  meas tran tail_vsg_{$at}ns avg tail_vsg_wave from=$&from to=$&to
+end
+
 if (t_pos > 0) and (t_neg > 0)
   let t_start_ns = 1e9*t_pos
   if t_neg > t_pos
@@ -28,4 +47,12 @@ end
 echo "plate_max_v = $&plate_max"
 echo "plate_min_v = $&plate_min"
 echo "gate_drain_max_v = $&gate_drain_max"
+foreach at 5 10 20 40
+  let value = tail_ma_{$at}ns
+  echo "tail_ma_{$at}ns = $&value"
+  let value = tail_vsd_{$at}ns
+  echo "tail_vsd_{$at}ns_v = $&value"
+  let value = tail_vsg_{$at}ns
+  echo "tail_vsg_{$at}ns_v = $&value"
+end
 .endc
