@@ -6,7 +6,7 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all build layout layout-plots extracted main check test signoff isf-sweep crossings montecarlo window window-path datasheet-runs tuning-grid datasheet clean
+.PHONY: all build layout layout-plots extracted main check test signoff isf-sweep crossings montecarlo window window-path supply-steps datasheet-runs tuning-grid datasheet clean
 
 all: main
 
@@ -132,6 +132,17 @@ filter-mode: build
 .PHONY: flow
 flow:
 	flow/run.sh
+
+# Supply steps outside CI (about 2.5 CPU-minutes a point): fast and static pushing at every
+# corner and at the tuning window's ends and centre, with their paths, into doc/supply_step.md.
+# CI runs the centre at tt. The record is written whatever the verdict, as for the crossings.
+SUPPLY_STEP_JOBS ?= 8
+
+supply-steps: build
+	$(SIGNOFF) sim signoff/dalo.toml supply_step --corner $(DATASHEET_CORNERS) --at vtune=$(WINDOW_CHECKS) --samples 0 -j $(SUPPLY_STEP_JOBS) --out build/supply-steps > build/supply-steps.log; \
+	status=$$?; \
+	tail -n 2 build/supply-steps.log; \
+	$(PYTHON) doc/supply_step_table.py build/supply-steps doc/supply_step.md && exit $$status
 
 # Datasheet curves outside CI: the tuning grid (about 70 CPU-minutes), supply pushing at
 # fixed vtune (about 2 CPU-minutes a corner) and the peak detector (about 12). The

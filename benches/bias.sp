@@ -12,7 +12,7 @@ xtail0 tail vbias vdd vdd sky130_fd_pr__pfet_01v8 w=800 l=1 nf=80 ad=124 as=124 
 xtail1 tail vbias vdd vdd sky130_fd_pr__pfet_01v8 w=800 l=1 nf=80 ad=124 as=124 pd=46 ps=46
 vtail tail 0 {vdd-0.9}
 
-xbias 0 iref vbias dalo_bias
+xbias vdd 0 iref vbias dalo_bias
 
 .control
 set num_threads=1

@@ -19,7 +19,7 @@ rref iref 0 1meg
 
 xcore vdd 0 tankp tankn vtune bank0 bank1 bank2 iref vbias tail tail dalo_core
 xinductor tankp tankn dalo_inductor
-xbias 0 iref vbias dalo_bias
+xbias vdd 0 iref vbias dalo_bias
 
 .ic v(tankp)={0.7+0.0005} v(tankn)={0.7-0.0005}
 

@@ -20,7 +20,7 @@ rref iref 0 1meg
 
 * blocks around the core
 xinductor tankp tankn dalo_inductor
-xbias 0 iref vbias dalo_bias
+xbias vdd 0 iref vbias dalo_bias
 xpeak vdd 0 tankp tankn vpeak dalo_peak
 xbufferp vdd 0 tankp clkp dalo_buffer
 xbuffern vdd 0 tankn clkn dalo_buffer

@@ -4,7 +4,7 @@
 * no tail filter: the tail's drain and the pair's sources are one node
 xcore vdd vss tankp tankn vtune bank0 bank1 bank2 iref vbias tail tail dalo_core
 xinductor tankp tankn dalo_inductor
-xbias vss iref vbias dalo_bias
+xbias vdd vss iref vbias dalo_bias
 xpeak vdd vss tankp tankn vpeak dalo_peak
 
 * one buffer on each node keeps the tank symmetric

@@ -6,7 +6,7 @@ xcore vdd vss tankp tankn vtune bank0 bank1 bank2 iref vbias tail top dalo_core
 xtailfilter vdd tail dalo_tail_filter
 xtailinductor tail top dalo_tail_inductor
 xinductor tankp tankn dalo_inductor
-xbias vss iref vbias dalo_bias
+xbias vdd vss iref vbias dalo_bias
 xpeak vdd vss tankp tankn vpeak dalo_peak
 
 * one buffer on each node keeps the tank symmetric

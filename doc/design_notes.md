@@ -446,3 +446,58 @@ Each attempt changed a copy of `cells/dalo_core.spice` and ran `signoff sim data
 3. The wider NMOS pair moved the whole curve down by 0.08 to 0.18, a change of the balance point and not of the slope. It reaches 0.233 at 1.25 V but −0.183 at mid-tune, where `isf_ratio` holds 0.1.
 
 None holds the window at 0.1 with the rows at mid-tune met, so the core is unchanged. The stretch rows `window_isf_ratio_p` and `_n` stay open with their best figure, 0.256 and 0.245 at 1.25 V at tt (CI run). A core that holds the balance in the window needs a varactor whose bias does not follow the tank's common mode, for example a centre-tapped inductor with its tap held at the common mode. The window's phase-noise and 1/f³ rows are met with margin (`doc/window.md`).
+
+## Tail bias at start-up and against supply steps
+
+### Start-up on half the tail current
+
+At ss_cold the start-up bench read 14.2 ns, and its new prints (tail current from the probe finger, V_SD and V_SG over 1 ns around 5, 10, 20 and 40 ns) show why. With both tank nodes near each other the two pairs are diode-connected, and at 1.6 V the stack of their V_GS takes all but 50 mV of the supply, so the tail sits deep in triode and gives 0.82 mA at 5 ns and 0.80 mA at 10 ns against 1.84 mA once the swing has grown (extracted, before the kick). The gate itself was not the problem there. It landed within 15 mV of its steady value, but only because the 16 pF to vss and the tail's gate capacitance, which only appears once the tail inverts, happen to divide the ramp that way at ss_cold. At tt the same division left the gate 0.2 V low and the tail at 6 mA for microseconds, and at ss with res and cap low (smaller MIM) 50 mV high and the tail at 0.64 to 0.68 mA.
+
+### Slowdown at ss with res and cap low
+
+Start-up at that crossing went from 17.4 to 25.6 ns across two changes. Undoing them one at a time on worktrees of the old commits (`signoff sim crossings/dalo_crossings.toml startup --corner ss_cap_low`):
+
+| Commit and core | Start-up | Tail at 5 ns |
+|---|---|---|
+| 9b6bb7a, diode in `dalo_bias`, tail 2 × 700/1 µm, 25 kΩ, core extracted | 17.4 ns | |
+| ac9b8e6, diode drawn in the tail array, tail 2 × 800/1 µm, 25 kΩ, core extracted | 26.2 ns | 0.64 mA |
+| 57dd543, the same with 100 kΩ | 25.6 ns | |
+| ac9b8e6 on the schematic core | 16.3 ns | 0.66 mA |
+| ac9b8e6 on the schematic core with the old tail and diode sizes | 13.2 ns | 0.72 mA |
+
+So the resistor was not the cause (25 kΩ was 0.6 ns slower). The diode's move was, through two parts of it. The wider tail gave its gate more capacitance to vdd, so the ramp left the gate higher and the triode-bound tail weaker (3.1 ns on the schematic). The redrawn core then added another 10 ns on its own, for only 3 % less tail current at 5 ns. At that crossing the pairs' gm at 0.6 mA only just beats the tank's loss, so the growth rate is a small difference and a few percent of current or of tank capacitance moves the time by tens of percent.
+
+### Three attempts on the stack's headroom
+
+At ss_cold the VCO's operating point with both tank nodes equal puts 0.87 V across the PMOS pair and 0.68 V across the NMOS pair, 1.55 V in all, and most of that is threshold (0.87 V for the pfet at L = 0.15 µm, 0.64 V for the lvt NMOS). Widening a device in moderate inversion takes only about 20 mV per doubling of W there. Each attempt was a copy of `cells/dalo_core.spice` on the schematic core, with the fixed MIMs re-centred to the unchanged schematic core's 2.613 GHz at tt and the old bias filter (capacitor on vss), and was run with the startup, main, balance, isf and model benches.
+
+| Core (schematic) | Start-up ss_cold / ss_cap_low | Tail at 5 and 10 ns, ss_cold | gm_n/gm_p, tt | Γ_dc/Γ_rms at 60, 54 and 66 µA, tt | Model at vtune 1.25 V, tt: PN at 1 MHz, 1/f³ corner, Γ_dc/Γ_rms |
+|---|---|---|---|---|---|
+| Unchanged | 11.7 / 14.2 ns | 0.83, 0.88 mA | 1.06 | 0.061, 0.020, 0.180 | −122.1 dBc/Hz, 56 kHz, 0.318 |
+| 1. PMOS pair lvt 512/0.35 µm, NMOS pair 55/0.25 µm | 6.8 / 10.2 ns | 1.99, 2.13 mA | 1.08 | 0.560, 0.506, 0.585 | −108.8 dBc/Hz, 109 kHz, 0.421 |
+| 2. Pairs 1000/0.15 and 170/0.25 µm, tail and diode doubled | no start in 55 ns | 0.31, 0.29 mA | 1.13 | 0.000, 0.125, 0.191 | −121.9 dBc/Hz, 24 kHz, 0.334 |
+| 3. Pairs 1000/0.15 and 170/0.25 µm | 7.7 / 10.2 ns | 1.18, 2.13 mA | 1.13 | 0.025, 0.145, 0.155 | −121.7 dBc/Hz, 33 kHz, 0.345 |
+
+The unchanged schematic core misses `isf_ratio_current` at 66 µA as well (0.180), where the extracted core reads 0.048 (CI run), so each attempt is judged against the schematic's own figures.
+
+1. The lvt PMOS frees about 0.6 V of V_SG, so the tail is saturated at once, but both PMOS devices then conduct over most of the cycle. The swing fell from 1.54 to 1.22 Vpp at tt and to 1.33 Vpp at ss_cold, where the buffers no longer drove the divider, the waveform lost its symmetry and phase noise was 13 dB worse.
+2. Twice the tail's gate capacitance against the filter's 16 pF to vss left V_SG at 1.10 V after the ramp instead of 1.26 V, and the core did not start.
+3. The wider PMOS pair made the ISF's DC term move 1.5 times faster with iref, from +0.145 to −0.155 of the rms between 54 and 66 µA, so `isf_ratio_current` cannot hold wherever its zero falls, and gm_n/gm_p of 1.13 leaves little room under 1.15.
+
+The core's sizes are unchanged. The power-on kick below raises the start-up current without touching the balance, and the tail still leaves triode only once the swing has grown.
+
+### Supply pushing through the tail and through the varactors' n-well
+
+The supply_step bench holds vtune and the bank code, steps the VCO's supply by 20 mV and reads the frequency 20 to 56 ns after the step against a quiet run, beside a run 20 mV higher from the start (static) and one with iref 10 % high, which gives the frequency per mA of tail current. At tt and 1.25 V it read +79.5 MHz/V fast against +47.4 static (every block extracted). The tail's path is that sensitivity (2.65 MHz/mA) times the tail's current per volt of supply. Fast, the tail's current rose by 12 mA/V, because the filter's capacitor returned to vss and the tail's gate followed only 35 % of the step, so the tail path gave 31.7 MHz/V. Static, the mirror tracks the supply and the tail path gave 0.15 MHz/V. Across the window the tail's path ranged from −163 to +177 MHz/V, because the frequency's sensitivity to the tail current swings from −16 to +15 MHz/mA there, the same bend that sets the ISF's DC term. The tank's common mode moved by 0.18 V/V fast and by −0.004 V/V static.
+
+The rest, 45 to 48 MHz/V, was split on the schematic core by moving one block's supply to a source that the step does not reach: with the varactors' n-well held, static pushing fell from 57.1 to 1.2 MHz/V; with the bank's mid-rail dividers held, to 55.0; with the buffers, detector and prescalers held, it rose to 59.8. The varactors' n-well is on vdd so that they never accumulate, and the well's body effect on their threshold is nearly all of the static pushing.
+
+### Tail gate that follows the supply, with a power-on kick
+
+Returning the filter's capacitor to vdd makes the tail's gate follow the supply above the filter's corner, but a fast supply ramp then carries the gate up with vdd and holds the tail off for the filter's 2.5 µs. Three attempts, each a copy of `cells/dalo_bias.spice` on the schematic bias with the rest extracted:
+
+1. Capacitor on vdd, and a kick device (nfet 40/0.5 µm) that a 1 pF and 100 kΩ power-on pulse turns on to hold the gate at vss. Fast pushing fell to 46.1 against 47.4 MHz/V static at tt and 1.25 V, but the kick was too weak to hold the gate down through a 1 ns ramp: the tail was off at 5 ns, and start-up took 19.2 ns at ss_cold (15.3 before) and 8.5 ns at tt (3.1 before).
+2. The same with a 200/0.15 µm kick device, which sinks the 40 mA that 25 pF needs at 1.6 V/ns. Fast pushing 46.1 MHz/V, start-up 8.3 ns at ss_cold, 7.5 ns at ss with res and cap low and 3.1 ns at tt, and the steady tail current unchanged at ff_hot (1.6764 against 1.6763 mA), so the kick device's leakage does not move the bias. The bias_ramp bench then showed that a ramp of 1 to 3 µs did not fire its 100 ns pulse and left the tail below half its current for up to 6.7 µs after the ramp. The pulse now takes 4 pF and 500 kΩ, which fires for ramps up to a few µs, and the tail reaches half its current at most 1.2 µs after the end of any ramp from 1 ns to 10 µs at the three corners.
+3. The varactors' n-well on vdd through 100 kΩ and 5 pF (schematic core, on top of 2): fast pushing 2.7 MHz/V against 57.6 static at tt and 1.25 V, start-up 9.6 ns at ss_cold. Not kept. The well is drawn on the core's vdd strap, so it needs a well net and a pin of its own, a new block for the filter, and a diode to vdd so that a ramp does not leave it below vtune. The filter's resistor also becomes a frequency-noise source at the well's 57 MHz/V. With 100 kΩ and 5 pF it gives about 12 nV/√Hz at 1 MHz, −126 dBc/Hz, which would cost 1.7 dB of phase noise at tt and 1.25 V (hand estimate), and 1 MΩ would bring that under −136 dBc/Hz at the cost of 1,100 µm of resistor.
+
+Attempt 2 with the 4 pF pulse is the design. Fast pushing now sits within 12 MHz/V of the static figure at every corner and vtune in the window, 19 to 65 MHz/V against −131 to +220 before (`doc/supply_step.md`), and start-up takes 7.8 ns at ss_cold with the tail at 1.1 mA at 5 ns and 5.4 mA at 10 ns. The stretch row `supply_step_fast_pushing` (10 MHz/V) stays open, since the well's path is left.
