@@ -145,8 +145,9 @@ supply-steps: build
 	$(PYTHON) doc/supply_step_table.py build/supply-steps doc/supply_step.md && exit $$status
 
 # Datasheet curves outside CI: the tuning grid (about 70 CPU-minutes), supply pushing at
-# fixed vtune (about 2 CPU-minutes a corner) and the peak detector (about 12). The
-# phase-noise curve is read from the model's runs of make check.
+# fixed vtune (about 2 CPU-minutes a corner), the peak detector (about 12) and the tail's
+# current after supply ramps (under a minute a corner). The phase-noise curve is read from
+# the model's runs of make check.
 DATASHEET_CORNERS := tt,ss_cold,ff_hot
 
 datasheet-runs: build
@@ -154,6 +155,7 @@ datasheet-runs: build
 	$(MAKE) tuning-grid
 	$(SIGNOFF) sim datasheet/dalo_datasheet.toml peak_curve --corner $(DATASHEET_CORNERS) -j 3 --out build/datasheet/peak
 	$(SIGNOFF) sim datasheet/dalo_datasheet.toml pushing --corner $(DATASHEET_CORNERS) -j 3 --out build/datasheet/pushing
+	$(SIGNOFF) sim datasheet/dalo_datasheet.toml bias_ramp --corner $(DATASHEET_CORNERS) -j 3 --out build/datasheet/bias_ramp
 
 # every code on a 0.1 V grid of vtune at the three corners, one run a code and corner
 # (about 3 CPU-minutes each), then the window where the gain stays within 2:1

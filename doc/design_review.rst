@@ -5,8 +5,9 @@ The plan was reviewed before any circuit was designed, again later for three fur
 (B1 to B3), once more after the first whole-circuit cut (C1 and C2), and for the second round
 (D1 to D5: tuning gain, tail filter option, model check, CI budget, tail mirror). Rows F1 to F4 are
 findings of drawing the remaining leaf blocks and simulating the whole VCO with all of them
-extracted. Rows E1 and E5 come from the round-3 review (the tuning window and the CI budget);
-E2, E3, E4, E6 and E7 belong to the tail's bias and the hard macro, which come after. Each row gives the
+extracted. Rows E1, E5, E6 and E7 come from the round-3 review (the tuning window, the CI
+budget, and the tail's bias at start-up and against supply steps); E2, E3 and E4 belong to the
+hard macro, which comes after. Each row gives the
 failing case, its severity, the fix now in the design and the test or run that shows it holds.
 No limit of the specification was eased by any review.
 
@@ -283,4 +284,39 @@ No limit of the specification was eased by any review.
        The filter's two missed rows carry ``out_of_reach`` with the three recorded attempts
        of each, and C_t's 20 pF stays printed as unmet.
      - README, "CPU time", from the CI run of this change.
-
+   * - E6
+     - At 1.6 V, slow and cold, the pairs' stack leaves the tail 50 mV of V_SD while the swing
+       is small, so start-up ran on 0.8 of the tail's 1.8 mA. Start-up at ss with res and cap
+       low had slowed from 17.4 to 25.6 ns without a cause, and the bias cell's comment gave
+       the wrong gate capacitance.
+     - serious
+     - The start-up bench prints the tail's current, V_SD and V_SG around 5, 10, 20 and 40 ns.
+       The slowdown was the mirror diode's move into the core (the wider tail and the redrawn
+       core), not the 100 kΩ, and the tail's gate after a ramp was wherever the capacitive
+       divider put it (6 mA at tt, 0.64 mA at ss with res and cap low). Three attempts on the
+       pairs' headroom (lvt PMOS pair, wider pairs, wider tail) each broke a row (swing and
+       phase noise, ``isf_ratio_current``, no start) and the core is unchanged. The bias
+       cell's power-on kick now holds the tail's gate at vss after a ramp. The cell's comment
+       gives the bias bench's 60 kHz and the tail's 9 pF.
+     - ``startup_corners`` and ``startup_mismatch`` in CI, met: 2.97, 7.82 and 2.36 ns
+       at tt, ss_cold and ff_hot (14.24 ns at ss_cold before), tail 1.11 mA at 5 ns and
+       5.39 mA at 10 ns at ss_cold (0.82 and 0.80 before). ``make montecarlo``, 300 samples at
+       -20 and 85 C: every sample starts, worst 8.67 ns (seed 124, -20 C) against 15.27 ns (seed 129) before, median 7.81 and 4.41 ns at -20 and 85 C. Design notes, "Tail bias at start-up and against supply steps".
+   * - E7
+     - A supply step moved the frequency up to three times as much as the static pushing,
+       because the filter's capacitor returned to vss and the tail's gate followed only a
+       third of the step.
+     - serious
+     - The supply_step bench reads fast and static pushing at fixed vtune with their paths.
+       The filter's capacitor returns to vdd and a power-on kick (4 pF and 500 kΩ into a
+       200/0.15 µm NMOS) holds the tail's gate low after a ramp, so the tail's path fell from
+       31.7 to 0.8 MHz/V at tt and 1.25 V. The rest is the varactors' n-well on vdd (static
+       pushing 1.2 instead of 57.1 MHz/V with the well held apart, schematic). A low-pass on
+       the well read 2.7 MHz/V but needs a well net of its own and costs phase noise, and was
+       not kept.
+     - Stretch row ``supply_step_fast_pushing`` at tt and 1.25 V in CI: +46.1 MHz/V against
+       10, listed in ``signoff/pending``. ``make supply-steps`` (``doc/supply_step.md``): fast
+       19 to 65 MHz/V and static 21 to 64 MHz/V over every corner at 1.1, 1.25 and 1.4 V,
+       against −131 to +220 MHz/V fast before. The ``bias_ramp`` bench holds the tail's
+       power-up after ramps of 1 ns to 10 µs, and the planted fault ``bias_kick_drain_open``
+       must fail ``startup_corners``.

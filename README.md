@@ -3,7 +3,7 @@
 DALO is a 2.4 GHz differential complementary LC VCO hard macro in SKY130, built for the clock PLL of a 2.5 Gb/s optical-link transceiver. A cross-coupled pair of nfet_01v8_lvt devices below and pfet_01v8 devices above is fed from one long-channel PMOS tail, and the two pairs are sized for equal gm so that the tank waveform stays symmetric and the DC term of the ISF stays small at mid-tune (not in the tuning window, see Results). I-MOS varactors tune within a band, a 3-bit MIM bank selects the band, and a TSPC divide-by-16 prescaler clocks a SystemVerilog counter that production testers use to measure the frequency. An option puts a tail second-harmonic filter between the tail and the pairs.
 
 ```
-  iref ──► mirror diode (6 x 10/1 um, in the tail array) ── dalo_bias (100 kohm, 16 pF) ── vbias
+  iref ──► mirror diode (6 x 10/1 um, in the tail array) ── dalo_bias (100 kohm, 16 pF to vdd, power-on kick) ── vbias
                                    tail PMOS (160 x 10/1 um, 1.65 mA) ── tail
                     dalo_vco: tail = top      dalo_vco_filter: L_t (1.5 nH) from tail to top, C_t (5.45 pF) from tail to vdd
                           PMOS pair (pfet_01v8, 512/0.15 um) ── top
@@ -15,7 +15,7 @@ DALO is a 2.4 GHz differential complementary LC VCO hard macro in SKY130, built 
   tankp, tankn ──► dalo_peak ──► vpeak
 ```
 
-Every block is at transistor level, and every block but the two lumped inductors is drawn with klayout.db, one short script a block in `layout/` sharing the drawing helpers of `layout/draw.py`. Each drawn block passes the kit's KLayout deck and Magic's DRC, matches its schematic in netgen, and has its own configuration of kind analog in `signoff/` with a row on that block alone. The core (`dalo_core`: both pairs, the tail and its mirror diode, the varactors and the bank) is drawn by `layout/dalo_core.py`. The diode's six fingers are the tail's own 10/1 µm fingers, in common centroid with the tail's 160, with dummies at the row ends and one vdd strap shared with the tail, so the mirror ratio is 80/3 by construction. The core covers 36,371 µm² (150.8 × 241.2 µm), and with the bias filter, two buffers, the peak detector and two prescalers the drawn leaves cover 49,505 µm² (section "Drawn blocks" of the datasheet). Every bench of `signoff/dalo.toml` simulates all drawn blocks extracted, the core with its parallel fingers merged by `layout/merge_fingers.py`, and only the inductors as models. The layouts are shown in `doc/layout.png` (core) and `doc/blocks.png` (the other leaves). The datasheet, which explains the design and gives its curves, is [doc/datasheet.md](doc/datasheet.md).
+Every block is at transistor level, and every block but the two lumped inductors is drawn with klayout.db, one short script a block in `layout/` sharing the drawing helpers of `layout/draw.py`. Each drawn block passes the kit's KLayout deck and Magic's DRC, matches its schematic in netgen, and has its own configuration of kind analog in `signoff/` with a row on that block alone. The core (`dalo_core`: both pairs, the tail and its mirror diode, the varactors and the bank) is drawn by `layout/dalo_core.py`. The diode's six fingers are the tail's own 10/1 µm fingers, in common centroid with the tail's 160, with dummies at the row ends and one vdd strap shared with the tail, so the mirror ratio is 80/3 by construction. The core covers 36,371 µm² (150.8 × 241.2 µm), and with the bias filter, two buffers, the peak detector and two prescalers the drawn leaves cover 54,545 µm² (section "Drawn blocks" of the datasheet). Every bench of `signoff/dalo.toml` simulates all drawn blocks extracted, the core with its parallel fingers merged by `layout/merge_fingers.py`, and only the inductors as models. The layouts are shown in `doc/layout.png` (core) and `doc/blocks.png` (the other leaves). The datasheet, which explains the design and gives its curves, is [doc/datasheet.md](doc/datasheet.md).
 
 ## Ports and modes
 
@@ -71,7 +71,7 @@ Each drawn block's own configuration holds it alone, drawn and extracted, at the
 
 | Block | Row | tt | ss_cold | ff_hot | Status | Run |
 |---|---|---|---|---|---|---|
-| dalo_bias | Filter corner, within 10 % of the schematic's 60.1, 51.3 and 72.0 kHz | 57.4 kHz | 49.1 kHz | 68.6 kHz | met | bias in `signoff/dalo_bias.toml` |
+| dalo_bias | Filter corner, within 10 % of the schematic's 60.1, 51.3 and 72.0 kHz (59.8, 51.0 and 71.6 kHz since the power-on kick) | 57.0 kHz | 48.8 kHz | 68.2 kHz | met | bias in `signoff/dalo_bias.toml` |
 | dalo_buffer | Start-up, phase margin, idle divider edges | 0.95 ns, 84.0 deg, 0 | 0.93 ns, 64.4 deg, 0 | 0.94 ns, 89.5 deg, 0 | met | buffer in `signoff/dalo_buffer.toml` |
 | dalo_peak | vpeak at a 1.45 Vpp tone, within 2 % of the schematic's 0.417, 0.291 and 0.540 V | 0.419 V | 0.292 V | 0.542 V | met | peak in `signoff/dalo_peak.toml` |
 | dalo_prescaler | Division at 3.1 GHz | 16.000 | 16.000 | 16.000 | met | prescaler_block in `signoff/dalo_prescaler.toml` |
@@ -121,6 +121,7 @@ make filter-mode  # the tail filter option at 60 uA and at its best current (63 
 make isf-sweep  # the isf bench at five reference currents, outside CI
 make window     # the model from 0.6 to 1.6 V of vtune and the isf bench's checks in the tuning window, outside CI, into doc/window.md
 make window-path  # the path of the ISF's DC term against vtune at tt, codes 1 and 3, outside CI, into doc/window_path.png
+make supply-steps # fast and static supply pushing at every corner and at 1.1, 1.25 and 1.4 V, outside CI, into doc/supply_step.md
 make flow       # the counter through OpenROAD's stock flow, as the flow bench runs it
 make logic-bench reset-test     # the counter's own bench and reset test in Icarus
 make datasheet-runs datasheet   # the datasheet's sweeps outside CI, then its plots

@@ -4,7 +4,7 @@ DALO is a 2.4 GHz differential LC VCO for the clock PLL of a 2.5 Gb/s optical-li
 
 ## How it works
 
-The oscillator is a complementary cross-coupled pair. An nfet_01v8_lvt pair (100/0.25 µm) sits below the tank and a pfet_01v8 pair (512/0.15 µm) above it, and one long-channel PMOS tail feeds the PMOS pair's sources from vdd. The tail is 160 fingers of 10/1 µm in two halves. Its mirror diode is 6 fingers of the same 10/1 µm, drawn in the tail's own rows, so the 60 µA taken from the iref pin is mirrored by 80/3 and the core runs at 1.65 mA at tt (1.89 mA at ss_cold, 1.68 mA at ff_hot, CI run, extracted). A filter of 100 kΩ (res_high_po) and 16 pF sits between the diode and the tail gate in `dalo_bias`. With the tail's gate beside its capacitor the corner is near 60 kHz (`bias` bench, 60.1 kHz on the schematic and 57.4 kHz drawn at tt), so the resistor's noise no longer moves the tail current at 1 MHz, and its capacitor returns to vss so that a supply ramp turns the tail on hard.
+The oscillator is a complementary cross-coupled pair. An nfet_01v8_lvt pair (100/0.25 µm) sits below the tank and a pfet_01v8 pair (512/0.15 µm) above it, and one long-channel PMOS tail feeds the PMOS pair's sources from vdd. The tail is 160 fingers of 10/1 µm in two halves. Its mirror diode is 6 fingers of the same 10/1 µm, drawn in the tail's own rows, so the 60 µA taken from the iref pin is mirrored by 80/3 and the core runs at 1.65 mA at tt (1.89 mA at ss_cold, 1.68 mA at ff_hot, CI run, extracted). A filter of 100 kΩ (res_high_po) and 16 pF sits between the diode and the tail gate in `dalo_bias`. With the tail's gate beside its capacitor the corner is near 60 kHz (`bias` bench, 59.8 kHz on the schematic and 57.0 kHz drawn at tt), so the resistor's noise no longer moves the tail current at 1 MHz. The capacitor returns to vdd, so that above the corner the tail's gate follows the supply and a supply step leaves the tail's current alone (section "Supply pushing"). A power-on kick, a 200/0.15 µm NMOS whose gate a 4 pF and 500 kΩ pulse lifts on a supply ramp, holds the tail's gate at vss after the ramp so that the tail starts hard (section "Power-up").
 
 The two pairs are sized for equal gm at the balance point (gm_n/gm_p = 1.06 at tt). With equal gm the rising and falling halves of the tank waveform are alike, the DC term of the impulse sensitivity function (ISF) stays small, and little of the devices' flicker noise is converted into phase noise. This is the design's defining choice, and it is why the 1/f³ corner sits in the tens of kHz at tt and mid-tune. The balance holds at mid-tune and not across the tuning window where a PLL holds vtune (section "In the tuning window").
 
@@ -25,13 +25,13 @@ Every block of the macro but the two lumped inductors is drawn, each by its own 
 | Block | Size (µm) | Area (µm²) | Wiring (fF) | Row on the block alone | Drawn, tt |
 |---|---|---|---|---|---|
 | `dalo_core` | 150.8 × 241.2 | 36,371 | 2,713 | Tank frequency with its inductor, code 3 | 2.445 GHz |
-| `dalo_bias` | 89.8 × 97.9 | 8,794 | 692 | Filter corner within 10 % of the schematic's | 57.4 kHz (60.1) |
+| `dalo_bias` | 138.9 × 99.6 | 13,834 | 1,078 | Filter corner within 10 % of the schematic's | 57.0 kHz (59.8) |
 | `dalo_buffer` (two) | 18.0 × 26.4 | 475 | 41 | Start-up, loop phase margin, idle divider edges | 0.95 ns, 84 deg, 0 |
 | `dalo_peak` | 22.8 × 30.9 | 704 | 55 | vpeak at 1.45 Vpp within 2 % of the schematic's | 0.419 V (0.417) |
 | `dalo_prescaler` (two) | 55.1 × 24.4 | 1,343 | 159 | Division by 16 at 3.1 GHz | 16 at every corner |
 | `dalo_tail_filter` (option) | 92.8 × 30.4 | 2,821 | 288 | C_t at 2 f0 within 10 % of the schematic's | 5.70 pF (5.45) |
 
-The macro's leaves without the filter option add up to 49,505 µm². The buffers' first inverter sits next to the coupling MIM, whose bottom plate is the tank input, and each buffer adds about 34 fF to its tank node at tt (bias point, through the MIM). The detector's followers are a matched pair with tankp and tankn mirror images about the block's axis, 1 fF of wiring on each. The divider is one row of strips in signal order with its first stage beside the clock input and each keeper's starver drawn on from the keeper's own diffusion. Magic counts each MIM's met4 top plate over its met3 bottom plate as wiring as well, 4 to 5 % of the MIM, which is most of the bias filter's and C_t's wiring.
+The macro's leaves without the filter option add up to 54,545 µm², of which the bias cell's power-on kick (its 4 pF, resistor and NMOS) takes about 5,000. The buffers' first inverter sits next to the coupling MIM, whose bottom plate is the tank input, and each buffer adds about 34 fF to its tank node at tt (bias point, through the MIM). The detector's followers are a matched pair with tankp and tankn mirror images about the block's axis, 1 fF of wiring on each. The divider is one row of strips in signal order with its first stage beside the clock input and each keeper's starver drawn on from the keeper's own diffusion. Magic counts each MIM's met4 top plate over its met3 bottom plate as wiring as well, 4 to 5 % of the MIM, which is most of the bias filter's and C_t's wiring.
 
 ![Drawn leaf blocks at one scale: bias filter, tail filter capacitor, buffer, peak detector and prescaler](blocks.png)
 
@@ -117,7 +117,7 @@ Every figure below comes from the CI run unless its run says otherwise, for `dal
 | Highest off-plate voltage, steady and start-up | 1.98 V at most | | | 1.12 and 1.51 V | extracted | main, startup |
 | gm_n/gm_p at the balance point | 0.85 to 1.15 | 1.06 | 1.09 | 1.146 | schematic | balance (`signoff run signoff/dalo_balance.toml` at tt in the CI run, `signoff sim` of the same bench at ss_cold and ff_hot) |
 | Core alone with its inductor, code 3 | 2.35 to 2.50 GHz at tt | 2.445 GHz | | | extracted | `signoff run signoff/dalo_core.toml` |
-| Area of the drawn leaves without the filter option | | 49,505 µm² | | | layout | section "Drawn blocks" |
+| Area of the drawn leaves without the filter option | | 54,545 µm² | | | layout | section "Drawn blocks" |
 | Logic bench failures (1586 checks) | 0 at most | 0 | | | RTL in Icarus | logic |
 | Output bits unknown after reset | 0 at most | 0 | | | RTL in Icarus | reset |
 | Worst setup and hold slack, slow and fast Liberty, 5 % derate | 0 ns at least | +0.351 and +0.100 ns | | | OpenROAD, routed | flow |
@@ -241,7 +241,17 @@ The path at tt, codes 1 and 3, from `make window-path`: the DC term from pulses 
 
 ## Supply pushing
 
-A PLL holds vtune where the loop puts it, so pushing is taken with vtune fixed in volts at the window's ends and centre, code 3, from 1.6 to 1.98 V (`model/pushing.py`, `make datasheet-runs`, outside CI, run on commit df0ca90 and not again with the drawn blocks). The transistors run the whole VCO with the extracted core, and the model gives the frequency from its C-V at each supply.
+A PLL holds vtune where the loop puts it, so pushing is taken with vtune fixed in volts at the window's ends and centre, code 3. The `supply_step` bench runs the whole VCO (every block extracted), steps its supply by 20 mV and reads the frequency over 80 periods from 20 ns after the step against a quiet run. That is the fast pushing, which a PLL sees for supply noise above its loop bandwidth. Static pushing comes from a run 20 mV higher from the start, with the bias filter settled. `make supply-steps` runs every corner (`doc/supply_step.md`, commit 06ab731), and CI runs 1.25 V at tt against a stretch aim of 10 MHz/V.
+
+| vtune | tt, fast / static (MHz/V) | ss_cold | ff_hot |
+|---|---|---|---|
+| 1.1 V | 36.2 / 39.7 | 37.0 / 48.1 | 30.3 / 34.5 |
+| 1.25 V | 46.1 / 47.4 | 51.6 / 63.6 | 28.8 / 31.2 |
+| 1.4 V | 47.1 / 45.0 | 64.6 / 56.5 | 19.1 / 21.4 |
+
+Before the bias filter's capacitor moved from vss to vdd, the tail's gate followed only a third of a step, the tail's current rose by 10 to 15 mA/V, and the fast pushing read −131 to +220 MHz/V against the same static figures (the same bench on commit 1c3ff01). The tail's path is now 0.8 MHz/V at tt and 1.25 V. Nearly all that is left comes from the varactors' n-well, which sits on vdd so that they never accumulate: with the well held apart, static pushing fell from 57.1 to 1.2 MHz/V on the schematic core. Pushing is 19 to 65 MHz/V, well under the window's tuning gain (170 to 365 MHz/V at tt), so 10 mV of supply noise above the loop bandwidth moves the frequency by at most 0.65 MHz.
+
+Over the whole supply range, from 1.6 to 1.98 V, `model/pushing.py` (`make datasheet-runs`) gives the static figure from transients at each supply and from the model's C-V. It was run on commit df0ca90, before the blocks were drawn and before the power-on kick, whose static path through the tail is 0.15 MHz/V.
 
 | vtune | tt, transistors / model (MHz/V) | ss_cold | ff_hot |
 |---|---|---|---|
@@ -249,9 +259,21 @@ A PLL holds vtune where the loop puts it, so pushing is taken with vtune fixed i
 | 1.25 V | 48.8 / 52.5 | 51.1 / 43.2 | 35.4 / 39.7 |
 | 1.4 V | 44.8 / 50.9 | 53.6 / 56.6 | 23.3 / 25.4 |
 
-Pushing is 23 to 54 MHz/V, a tenth to a fifth of the tuning gain, so 10 mV of supply ripple moves the frequency by at most 0.54 MHz, which the loop corrects like any other error within its bandwidth. The model's frequency is within 0.03 to 0.38 % of the transistors' at every point.
-
 ![Frequency against supply with vtune fixed, at three corners (model, and transistors, extracted core)](supply.png)
+
+## Power-up
+
+After a supply ramp the kick's 4 pF lifts its gate and holds the tail's gate at vss, so the tail starts hard. The kick lets go after about 2 µs and the gate settles to the mirror at the filter's 2.5 µs time constant. The `bias_ramp` bench (mirror diode, `dalo_bias` drawn and extracted, and the tail with its drain 0.9 V under vdd; `make datasheet-runs`, run on commit 06ab731) gives the time from the start of the ramp to half the tail's steady current:
+
+| Supply ramp | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| 1 ns | 0.006 ns | 0.008 ns | 0.004 ns |
+| 100 ns | 61 ns | 75 ns | 51 ns |
+| 1 µs | 0.62 µs | 0.75 µs | 0.51 µs |
+| 3 µs | 1.85 µs | 2.24 µs | 1.53 µs |
+| 10 µs | 8.5 µs | 11.2 µs | 6.3 µs |
+
+Ramps up to a few µs fire the kick. A 10 µs ramp does not, and the gate then follows the mirror about 1 µs behind it. With the capacitor on vss, as before, the gate was left wherever the ramp's capacitive divider put it: at ss_cold a 100 ns ramp left the tail under half its current until 1.48 µs. In the VCO the pairs' stack bounds the tail's current while the gate is held, to 8 mA at tt and 5.4 mA at ss_cold at 10 ns (startup bench, commit 06ab731), for the kick's 2 µs and then the filter's settling. Start-up is taken after a 1 ns ramp, as the specification states it.
 
 ## Curves
 

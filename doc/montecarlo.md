@@ -9,21 +9,21 @@ The row `startup_mismatch` of CI runs seeds 1 to 30 of the same draw.
 
 | Temperature | Samples | Seeds | Shortest | Median | Mean | Sigma | Longest | Worst sample (seed) | Over the limit |
 |---|---|---|---|---|---|---|---|---|---|
-| -20 C | 300 | 1 to 300 | 13.60 ns | 14.24 ns | 14.30 ns | 0.30 ns | 15.27 ns | 129 (129) | 0 |
-| 85 C | 300 | 1 to 300 | 4.69 ns | 4.90 ns | 4.96 ns | 0.12 ns | 5.31 ns | 168 (168) | 0 |
+| -20 C | 300 | 1 to 300 | 7.14 ns | 7.81 ns | 7.79 ns | 0.22 ns | 8.67 ns | 124 (124) | 0 |
+| 85 C | 300 | 1 to 300 | 4.06 ns | 4.41 ns | 4.38 ns | 0.09 ns | 4.64 ns | 137 (137) | 0 |
 
 ## Distribution
 
 | Start-up time | -20 C | 85 C |
 |---|---|---|
-| 0 to 5 ns | 0 | 200 |
-| 5 to 10 ns | 0 | 100 |
-| 10 to 15 ns | 296 | 0 |
-| 15 to 20 ns | 4 | 0 |
+| 0 to 5 ns | 0 | 300 |
+| 5 to 10 ns | 300 | 0 |
+| 10 to 15 ns | 0 | 0 |
+| 15 to 20 ns | 0 | 0 |
 | 20 to 25 ns | 0 | 0 |
 | 25 to 30 ns | 0 | 0 |
 | 30 to 40 ns | 0 | 0 |
 | 40 to 50 ns | 0 | 0 |
 | over 50 ns | 0 | 0 |
 
-The worst sample is sample 129 at -20 C (seed 129), which starts in 15.27 ns.
+The worst sample is sample 124 at -20 C (seed 124), which starts in 8.67 ns.
