@@ -29,7 +29,8 @@ let pulse_phase = 0*vector(32)
 * The pulses start at 20 ns, but the period is read from 30 ns on, because in the tuning
 * window it still lengthens by about 0.03 % after 20 ns, and 19 periods a step turn that
 * into a fifth of the cycle without a pulse.
-tran 1p 40n 0 1p
+* A 2 ps ceiling moved the ratio by 0.0003 at tt against 1 ps and halved the bench's time.
+tran 1p 40n 0 2p
 let vd = v(tankp) - v(tankn)
 meas tran first when vd=0 rise=1 td=30n
 meas tran last when vd=0 rise=21 td=30n
@@ -69,7 +70,7 @@ while run < runs
   end
   alterparam shift = $&shift_value
   reset
-  tran 1p $&stop_value 0 1p
+  tran 1p $&stop_value 0 2p
   let vd = v(tankp) - v(tankn)
 
   * phase after each pulse, and once before the first, from four rising and four falling

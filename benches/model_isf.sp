@@ -20,7 +20,8 @@ iinjn 0 tankn pulse(0 ${CURRENT} ${FIRST_N} 1p 1p 2p ${REPEAT} ${PULSES})
 .control
 set num_threads=1
 save tankp tankn tail
-tran 1p ${STOP} ${KEEP_FROM} 1p
+* Against a 1 ps ceiling, 2 ps moved the ratio by at most 0.0003 and the 1/f^3 corner by 0.2 % at tt.
+tran 1p ${STOP} ${KEEP_FROM} 2p
 let vd = v(tankp) - v(tankn)
 wrdata ${OUTPUT} ${VECTORS}
 .endc

@@ -18,7 +18,7 @@ DRIVE = 0.5
 WAVE_STOP = 30e-9
 WAVE_KEEP = 19e-9
 
-# Sixteen phases at both nodes take one pair of runs of 280 ns at 1 ps, a third of the
+# Sixteen phases at both nodes take one pair of runs of 280 ns at a 2 ps ceiling, a third of the
 # isf bench's time, which injects at tankp alone at 32 phases.
 PHASES = 16
 SWING_SPREAD = 0.2

@@ -278,6 +278,10 @@ With iref at 0 the run goes on to the counter's time-out at about 950 ns, and th
 
 The first clean-clone run of `.ci/run` with both modes, the tone benches and the window coverage passed in 27.4 minutes of wall time but took 155 CPU-minutes (9301 s of user and system time under `/usr/bin/time`), over the 150 allowed. Read from the run folders, the start-up bench's 63 runs (60 mismatch samples) took about 27 minutes and the filter mode's 23 runs 10 more, with a 4 ps ceiling on the step over 55 ns. An 8 ps ceiling is still 50 points a period at 2.45 GHz. On the same extracted core it read 15.053 against 15.040 ns of start-up at ss_cold and 3.099 against 3.097 ns at tt, 0.784 V of start-up plate peak at ss_cold against 0.785 V, and took 36 instead of 60 CPU-seconds for the two runs (`signoff sim signoff/dalo.toml startup --corner ss_cold,tt --samples 0`). The window coverage ran all eight codes, while only codes 0 to 4 reach the band inside the window (codes 5 to 7 top out at 2.33 GHz there at every corner), so it now runs those five. `coverage_measure.sp` takes the number of codes from a source in the deck that includes it. The first cut read that source's node voltage after the operating point, but the deck's `save` list left it out, so the loop ran no code and every run printed "no pair of adjacent codes meets inside the band". It now reads the source's own value (`@vcodes[dc]`), as the isf bench reads its checks switch, and the window rows read 44.9, 24.1 and 40.7 MHz as before.
 
+### CI at 36.6 minutes on a slower machine
+
+The clean-clone run of 1fd69e4 took 36.6 minutes and 168 CPU-minutes. Its new bench and fault add about 5 CPU-minutes, but every long bench ran 50 to 70 % longer than in the run of a3fca90 (model 279 against 184 s at tt, isf 765 against 502 s), and the tones bench alone on an idle machine took 403 s against 270 s then, so the machine itself was slower. The faults took 14.7 minutes, nearly all in `bias_diode_per_finger_width`, whose model runs at three corners with two at a time. Most of the model's time and all of the isf bench's go into pulse trains at a 1 ps step ceiling. At 2 ps the isf bench read 0.0176, 0.0759 and 0.0483 at 60, 54 and 66 µA against 0.0179, 0.0763 and 0.0483, with its zero pulse at 0.0006 and its pulse agreement at 0.00004, and the model read the same phase noise within 0.01 dB, the 1/f³ corner within 0.2 % and the ratio within 0.0003 at tt, at mid-tune and at 1.25 V. Both now run at 2 ps, which halves their time.
+
 ### Out-of-reach records written as text
 
 The first `out_of_reach` lists of the filter mode's two missed rows held each attempt as a sentence, and signoff failed the row with "there is no file 1: frozen transfers ...", because it takes each record as a file. Each attempt now has a short record of its own in `doc/attempts/` (the change, the run and its figure), and the rows name those files.
@@ -501,3 +505,11 @@ Returning the filter's capacitor to vdd makes the tail's gate follow the supply 
 3. The varactors' n-well on vdd through 100 kΩ and 5 pF (schematic core, on top of 2): fast pushing 2.7 MHz/V against 57.6 static at tt and 1.25 V, start-up 9.6 ns at ss_cold. Not kept. The well is drawn on the core's vdd strap, so it needs a well net and a pin of its own, a new block for the filter, and a diode to vdd so that a ramp does not leave it below vtune. The filter's resistor also becomes a frequency-noise source at the well's 57 MHz/V. With 100 kΩ and 5 pF it gives about 12 nV/√Hz at 1 MHz, −126 dBc/Hz, which would cost 1.7 dB of phase noise at tt and 1.25 V (hand estimate), and 1 MΩ would bring that under −136 dBc/Hz at the cost of 1,100 µm of resistor.
 
 Attempt 2 with the 4 pF pulse is the design. Fast pushing now sits within 12 MHz/V of the static figure at every corner and vtune in the window, 19 to 65 MHz/V against −131 to +220 before (`doc/supply_step.md`), and start-up takes 7.8 ns at ss_cold with the tail at 1.1 mA at 5 ns and 5.4 mA at 10 ns. The stretch row `supply_step_fast_pushing` (10 MHz/V) stays open, since the well's path is left.
+
+### Step runs that were all the quiet run
+
+The first cut of the supply_step bench chose each run's sources with `if $run eq 'step'`, and every run came out identical, so every pushing figure read 0. ngspice's `if` compares expressions, not words, and the test was never true. The runs are now numbered (`foreach run 1 2 3 4`, `if $run = 2`). The figures are also kept as vectors in a plot of their own (`setplot new`) and not as variables, because `$&` prints six digits, which is 10 kHz of a 2.4 GHz frequency and 0.5 MHz/V of a 20 mV step.
+
+### Ramp resistor across the vss spine
+
+With its resistor at 540 µm in 27 segments of 20 µm the bias cell failed LVS, because the kick's net had merged with vss. The segments reached past the vss spine on met3, and the far head's met3 route to the gate bus crossed it. The resistor is now 15 segments of 36 µm under the kick device, with the spine moved to the right of the ramp capacitor.

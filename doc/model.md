@@ -12,7 +12,7 @@ Every deck includes the corner's header and the bench's netlist, in which the co
 |---|---|---|
 | `benches/model_wave.sp` | `dalo_vco` with the main bench's pins (`vco_code3.sp`) | Settled waveform from 19 to 30 ns: frequency, mean and fundamental amplitude of each tank node, mean of the tail node |
 | `benches/model_cv.sp` | the same, and the core circuit for q_max | C(V) of each node from a 1 V differential drive at the tank frequency, with tankp at V, tankn at 2 V_cm − V and the pairs' common source at the tail's mean, 49 points |
-| `benches/model_isf.sp` | `benches/core_code3.sp`: core, inductor, bias, buffers and peak detector, no prescaler | A quiet run to 40 ns, whose last 8 ns give the period and the waveform, then two runs of 281 ns at 1 ps with pulses of +1 % and −1 % of q_max from 20 ns, alternating between tankp and tankn, 16 phases at each |
+| `benches/model_isf.sp` | `benches/core_code3.sp`: core, inductor, bias, buffers and peak detector, no prescaler | A quiet run to 40 ns, whose last 8 ns give the period and the waveform, then two runs of 281 ns at a 2 ps ceiling with pulses of +1 % and −1 % of q_max from 20 ns, alternating between tankp and tankn, 16 phases at each |
 | `benches/model_noise.sp` | the core circuit | At each ISF phase, the tank held by ideal sources and the tail's drain held for DC through 1 H. `.noise` of the current into tankp, into tankn and of their sum at 10 kHz, 100 kHz, 1 MHz, f0, 2 f0 and 3 f0 |
 | `benches/model_transfer.sp` | the core circuit, held as for `.noise` | `.ac` transfer of a current into the pairs' common source (and with the filter also the tail's drain) to both held tank nodes, and the voltage it leaves on the common source, at each ISF phase, at the noise deck's six frequencies, and for the tone bench at 20 MHz and at n f0 ± 20 MHz up to 3 f0 |
 | `benches/model_tone.sp` | the core circuit | Tone bench: 126 ns at a 2 ps step with one current tone from 20 ns |
