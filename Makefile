@@ -156,6 +156,7 @@ datasheet-runs: build
 	$(SIGNOFF) sim datasheet/dalo_datasheet.toml peak_curve --corner $(DATASHEET_CORNERS) -j 3 --out build/datasheet/peak
 	$(SIGNOFF) sim datasheet/dalo_datasheet.toml pushing --corner $(DATASHEET_CORNERS) -j 3 --out build/datasheet/pushing
 	$(SIGNOFF) sim datasheet/dalo_datasheet.toml bias_ramp --corner $(DATASHEET_CORNERS) -j 3 --out build/datasheet/bias_ramp
+	$(MAKE) supply-steps
 
 # every code on a 0.1 V grid of vtune at the three corners, one run a code and corner
 # (about 3 CPU-minutes each), then the window where the gain stays within 2:1

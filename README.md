@@ -34,15 +34,16 @@ The counter (`rtl/dalo_counter.sv`) has the ports ref_clk, rst_n, start, div_clk
 
 ## Results
 
-The figures below come from the CI run, `.ci/run` on a clean clone of commit a3fca90 with an empty HOME, whose `make check` runs `signoff run` on every configuration. Every drawn block (core, bias filter, buffers, peak detector, prescalers and, in the filter mode, C_t) is extracted in every whole-VCO run, and only the two inductors are models. The Run column names the bench and whether the figure is extracted, a schematic, the model or the RTL. Corners are tt (1.8 V, 27 C), ss_cold (ss, 1.6 V, -20 C, res and cap high) and ff_hot (ff, 1.98 V, 85 C, res and cap low). Every ISF and phase-noise figure is taken at vtune = vdd/2 (mid-tune) unless it names 1.25 V, the centre of the tuning window (1.1 to 1.4 V) where a PLL holds vtune. The coverage_window rows span the whole window.
+The figures below come from the CI run, `.ci/run` on a clean clone of commit 1a1e8a2 beside shared/ with an empty HOME, whose `make check` runs `signoff run` on every configuration. Every drawn block (core, bias filter, buffers, peak detector, prescalers and, in the filter mode, C_t) is extracted in every whole-VCO run, and only the two inductors are models. The Run column names the bench and whether the figure is extracted, a schematic, the model or the RTL. Corners are tt (1.8 V, 27 C), ss_cold (ss, 1.6 V, -20 C, res and cap high) and ff_hot (ff, 1.98 V, 85 C, res and cap low). Every ISF and phase-noise figure is taken at vtune = vdd/2 (mid-tune) unless it names 1.25 V, the centre of the tuning window (1.1 to 1.4 V) where a PLL holds vtune. The coverage_window rows span the whole window.
 
 | Figure | Limit | tt | ss_cold | ff_hot | Status | Run |
 |---|---|---|---|---|---|---|
 | Frequency at code 3, mid-tune | 2.35 to 2.50 GHz at tt | 2.441 GHz | 2.391 GHz | 2.437 GHz | met | main, extracted |
 | Division ratio | 15.99 to 16.01 | 16.000 | 16.000 | 16.000 | met | main, extracted |
 | Tail V_SD over the steady cycles less V_dsat | 0.1 V at least | 0.51 V | 0.17 V | 0.85 V | met | main, extracted |
-| Start-up to 0.6 Vpp, nominal | 50 ns | 3.10 ns | 14.24 ns | 2.59 ns | met | startup, extracted |
-| Start-up, 30 mismatch samples at -20 and 85 C | 50 ns | | 14.86 ns worst | | met | startup, extracted |
+| Start-up to 0.6 Vpp, nominal | 50 ns | 2.97 ns | 7.82 ns | 2.36 ns | met | startup, extracted |
+| Tail current at 5 and 10 ns of start-up, nominal (review E6) | | 8.07 and 8.27 mA | 1.11 and 5.39 mA | 11.8 and 10.8 mA | printed | startup, extracted |
+| Start-up, 30 mismatch samples at -20 and 85 C | 50 ns | | 8.07 ns worst | | met | startup, extracted |
 | Lowest frequency over all codes | 2.35 GHz at most | 2.099 GHz | 2.076 GHz | 2.153 GHz | met | coverage, extracted |
 | Highest frequency over all codes | 2.50 GHz at least | 2.634 GHz | 2.583 GHz | 2.668 GHz | met | coverage, extracted |
 | Least overlap of adjacent codes | 0 MHz at least | 149.6 MHz | 107.4 MHz | 165.8 MHz | met | coverage, extracted |
@@ -50,18 +51,19 @@ The figures below come from the CI run, `.ci/run` on a clean clone of commit a3f
 | Γ_dc/Γ_rms, injection at tankp, 60 µA, mid-tune | 0.1 at most, tt | 0.018 | | | met | isf, extracted |
 | Γ_dc/Γ_rms at 54 and 66 µA of iref, mid-tune | 0.1 at most, tt | 0.076 and 0.048 | | | met | isf, extracted |
 | Supply power, mid-tune | 16 mW at most, tt | 7.01 mW | | | met | power, extracted |
+| Frequency per volt of a 20 mV supply step, vtune 1.25 V (review E7) | within 10 MHz/V (stretch), tt | +46.1 MHz/V (static +47.4) | | | missed, pending | supply_step, extracted |
 | Count error, k = 4 | 1 count at most | 0.58 | 0.09 | 0.63 | met | count, extracted and RTL |
 | Dead tank (iref at 0): done, unflagged count, pass | 1, 0, 0 | 1, 0, 0 | 1, 0, 0 | 1, 0, 0 | met | count at iref 0, extracted and RTL |
 | Buffer start-up | 20 ns at most | 0.95 ns | 0.93 ns | 0.94 ns | met | buffer, extracted |
 | Buffer loop phase margin | 45 deg at least | 84.0 deg | 64.4 deg | 89.5 deg | met | buffer, extracted |
 | Core alone with its inductor, code 3 | 2.35 to 2.50 GHz at tt | 2.445 GHz | | | met | core in `signoff/dalo_core.toml`, extracted |
 | Phase noise at 1 MHz, mid-tune | -108 dBc/Hz at most (-115 stretch at tt) | -123.0 dBc/Hz | -124.5 dBc/Hz | -118.9 dBc/Hz | met | model, model on the extracted blocks |
-| 1/f³ corner, mid-tune | 200 kHz at most (stretch) | 13.2 kHz | 31.0 kHz | 71.2 kHz | met | model, model on the extracted blocks |
+| 1/f³ corner, mid-tune | 200 kHz at most (stretch) | 13.2 kHz | 31.3 kHz | 71.2 kHz | met | model, model on the extracted blocks |
 | Phase noise at 1 MHz, vtune 1.25 V (review E1) | -108 dBc/Hz at most | -122.9 dBc/Hz | -125.0 dBc/Hz | -121.9 dBc/Hz | met | model, model on the extracted blocks |
-| 1/f³ corner, vtune 1.25 V (review E1) | 200 kHz at most | 39.1 kHz | 31.5 kHz | 29.6 kHz | met | model, model on the extracted blocks |
-| Γ_dc/Γ_rms at tankp and tankn, vtune 1.25 V (review E1) | 0.1 at most (stretch) | 0.256 and 0.245 | 0.089 and 0.085 | 0.109 and 0.105 | missed at tt and ff_hot, pending | model, model on the extracted blocks |
+| 1/f³ corner, vtune 1.25 V (review E1) | 200 kHz at most | 38.9 kHz | 31.7 kHz | 29.6 kHz | met | model, model on the extracted blocks |
+| Γ_dc/Γ_rms at tankp and tankn, vtune 1.25 V (review E1) | 0.1 at most (stretch) | 0.256 and 0.244 | 0.088 and 0.084 | 0.109 and 0.104 | missed at tt and ff_hot, pending | model, model on the extracted blocks |
 | Model frequency against the transient | 1 % at most | 0.27 % | 0.35 % | 0.01 % | met | model, model on the extracted blocks |
-| Model against injected tones, largest difference (review D3), mid-tune | 1 dB at most, tt | 1.07 dB | | | missed, pending | tones, model against the extracted blocks |
+| Model against injected tones, largest difference (review D3), mid-tune | 1 dB at most, tt | 1.08 dB | | | missed, pending | tones, model against the extracted blocks |
 | Failed checks of the logic bench (1586 checks) | 0 at most | 0 | | | met | logic, RTL in Icarus |
 | Output bits unknown after reset | 0 at most | 0 | | | met | reset, RTL in Icarus |
 | Worst setup and hold slack of the routed counter, slow and fast | 0 ns at least | +0.351 and +0.100 ns | | | met | flow, OpenROAD on sky130_fd_sc_hd |
@@ -86,13 +88,15 @@ The same rows with the tail filter (`dalo_vco_filter`, project rows with the lim
 | Frequency at code 3, mid-tune | 2.35 to 2.50 GHz at tt | 2.450 GHz | 2.397 GHz | 2.448 GHz | met | main_filter, extracted |
 | Division ratio | 15.99 to 16.01 | 16.000 | 16.001 | 16.000 | met | main_filter, extracted |
 | Tail V_SD over the steady cycles less V_dsat | 0.1 V at least | 0.47 V | 0.12 V | 0.83 V | met | main_filter, extracted |
-| Start-up to 0.6 Vpp, nominal | 50 ns | 2.91 ns | 14.68 ns | 2.50 ns | met | startup_filter, extracted |
-| Start-up, 10 mismatch samples at -20 and 85 C | 50 ns | | 15.12 ns worst | | met | startup_filter, extracted |
+| Start-up to 0.6 Vpp, nominal | 50 ns | 2.70 ns | 8.51 ns | 2.32 ns | met | startup_filter, extracted |
+| Start-up, 10 mismatch samples at -20 and 85 C | 50 ns | | 8.95 ns worst | | met | startup_filter, extracted |
 | Supply power, mid-tune | 16 mW at most, tt | 7.03 mW | | | met | power_filter, extracted |
 | Phase noise at 1 MHz, mid-tune | -108 dBc/Hz at most | -122.9 dBc/Hz | -123.8 dBc/Hz | -118.0 dBc/Hz | met | model_filter, model on the extracted blocks |
-| Model against injected tones, largest difference, mid-tune | 1 dB at most, tt | 2.38 dB | | | missed, out of reach, pending | tones_filter, model against the extracted blocks |
+| Model against injected tones, largest difference, mid-tune | 1 dB at most, tt | 2.32 dB | | | missed, out of reach, pending | tones_filter, model against the extracted blocks |
 
-Outside CI, `make montecarlo` runs the start-up over 300 fixed-seed mismatch samples at 1.6 V, slow, at -20 and 85 C with every drawn block extracted (`doc/montecarlo.md`). Every sample starts, the slowest in 15.27 ns (seed 129 at -20 C), with a median of 14.24 ns at -20 C and 4.90 ns at 85 C. The run took about 27 minutes of wall time on 8 cores beside `make crossings`.
+Outside CI, `make montecarlo` runs the start-up over 300 fixed-seed mismatch samples at 1.6 V, slow, at -20 and 85 C with every drawn block extracted (`doc/montecarlo.md`, run on commit 06ab731). Every sample starts, the slowest in 8.67 ns (seed 124 at -20 C), with a median of 7.81 ns at -20 C and 4.41 ns at 85 C. Before the bias cell's power-on kick the slowest took 15.27 ns (seed 129) and the median at -20 C was 14.24 ns. The run took about 31 minutes of wall time on 8 jobs, beside a fault run.
+
+The tail's bias was reviewed for start-up and supply steps (review E6 and E7). At ss_cold the pairs' stack leaves the tail 50 mV of V_SD while the swing is small, and three attempts on the pairs' headroom each broke a row, so the core is unchanged. The filter's capacitor in `dalo_bias` now returns to vdd, so that the tail's gate follows a supply step, and a power-on kick holds the gate at vss after a supply ramp, so that the tail starts hard: start-up at ss_cold went from 14.24 to 7.82 ns, with the tail at 1.11 mA at 5 ns and 5.39 mA at 10 ns (0.82 and 0.80 before). `make supply-steps` gives fast and static pushing at every corner at 1.1, 1.25 and 1.4 V (`doc/supply_step.md`): fast 19 to 65 MHz/V against −131 to +220 before, within 12 MHz/V of the static figure everywhere. What is left is the varactors' n-well on vdd, and the stretch row at 10 MHz/V stays open (design notes, "Tail bias at start-up and against supply steps").
 
 Outside CI, `make filter-mode` runs the filter mode's coverage, count and ISF at 54, 60 and 66 µA and at 57, 63 and 69 µA, and its CI rows at 63 µA at every corner (`doc/filter_mode.md`). Coverage and count are met at all six currents. The ISF ratio at mid-tune reads 0.211, 0.084 and 0.002 at 54, 60 and 66 µA (core alone extracted), so the −10 % point misses, and with the filter no reference current meets both ±10 % points (it stays within 0.1 from about 59 to 71 µA). Three values of L_t were tried against it (design notes, "ISF window of the filter mode").
 
@@ -102,13 +106,13 @@ In the tuning window the balance is lost: the ISF's DC term reads 0.073, 0.256 a
 
 The ISF's DC term still moves with the tail current, by about 0.011 of the rms per µA without the filter. At mid-tune it reads 0.076, 0.018 and 0.048 of the rms at 54, 60 and 66 µA with every drawn block extracted (CI run). The rows at 54 and 66 µA run only the ±1 % pulses (`isf_checks = 0`), and the run at 60 µA also runs the bench's own checks. `make isf-sweep` runs the bench at five currents, and the design notes give the curves and the three attempts that moved the zero.
 
-Project rows in `signoff/dalo.toml` hold the findings of the design reviews: bank plate and switch voltages (at most 1.12 V steady and 1.51 V during start-up, lowest plate -0.04 V), the tail's headroom, the division at the top of the band (16 at every corner), the idle buffer (0 prescaler edges), the accuracy of the ISF bench, the coverage inside the tuning window, the model against injected tones and the filter mode's rows. Six planted faults are caught on every run: two patches leave the mirror diode one pair of fingers (a third of its width, 4.8 mA of tail), which must fail `tail_headroom` in one and `model_agreement` in the other, a C_t of 21.8 pF (schematic and drawing) makes the filter mode squeg and fails `filter_main_division`, a via left out between the NMOS pair and the tank trunk fails the core's LVS, the poly contacts of the prescaler's first-stage clock gates left out fail the prescaler's LVS, and a counter cleared on the gate's rising edge (review R4) fails `logic_bench`.
+Project rows in `signoff/dalo.toml` hold the findings of the design reviews: bank plate and switch voltages (at most 1.12 V steady and 1.64 V during start-up, lowest plate -0.04 V), the tail's headroom, the division at the top of the band (16 at every corner), the idle buffer (0 prescaler edges), the accuracy of the ISF bench, the coverage inside the tuning window, the model against injected tones and the filter mode's rows. Seven planted faults are caught on every run: two patches leave the mirror diode one pair of fingers (a third of its width, 4.8 mA of tail), which must fail `tail_headroom` in one and `model_agreement` in the other, the power-on kick's drains left off the tail's gate hold the tail off after the supply ramp and fail `startup_corners`, a C_t of 21.8 pF (schematic and drawing) makes the filter mode squeg and fails `filter_main_division`, a via left out between the NMOS pair and the tank trunk fails the core's LVS, the poly contacts of the prescaler's first-stage clock gates left out fail the prescaler's LVS, and a counter cleared on the gate's rising edge (review R4) fails `logic_bench`.
 
-Open items, each with its reason, go in `signoff/pending`, which `make check` prints. It holds five: C_t at 5.45 pF instead of 20 pF or more, the tone check without the filter (1.07 dB against 1 dB, since the model reads tankn's ISF at the held phases; design notes, "Tone check that leaned on tankn read off its phase"), the filter mode's tone check (2.38 dB) and its ISF at −10 % of iref (a row of `make filter-mode`, outside CI, not run again with the drawn blocks), both marked out of reach with three recorded attempts each (`doc/attempts/`), and the window's stretch rows on the ISF's DC term.
+Open items, each with its reason, go in `signoff/pending`, which `make check` prints. It holds six: C_t at 5.45 pF instead of 20 pF or more, the tone check without the filter (1.08 dB against 1 dB, since the model reads tankn's ISF at the held phases; design notes, "Tone check that leaned on tankn read off its phase"), the filter mode's tone check (2.32 dB) and its ISF at −10 % of iref (a row of `make filter-mode`, outside CI, not run again with the drawn blocks), both marked out of reach with three recorded attempts each (`doc/attempts/`), the window's stretch rows on the ISF's DC term, and the stretch row on fast supply pushing (+46.1 MHz/V against 10, through the varactors' n-well).
 
 The counter's own bench (`make logic-bench`) runs the RTL in Icarus around a behavioural VCO and prescaler. It counts at the band ends of each corner, at 24.1 and 24.9 counts with the reference phase swept (k = 4 and 12), with the prescaler stopped before or inside a window, through a dropout and a window that recovers halfway, with illegal windows, a held start and a reset inside a window. Each check is written to `logic_checks.log` in the run folder, and a miss is also printed. The reset test (`make reset-test`) powers up four counters with unknown registers, resets them with the clocks running, stopped, without a prescaler and from power-up, and counts every output bit that is unknown afterwards.
 
-Each block's shortest bench has also been run outside CI at five crossings of process, supply and temperature (`make crossings`: ss at 1.6 V and 85 C, ff at 1.6 V and 85 C, ff at 1.98 V and -20 C, ff with res and cap high, ss with res and cap low; recorded in `doc/crossings.md`, run with every drawn block extracted on the commit that drew them, beside `make montecarlo` and not timed). Every row is met there but `main_frequency`, which the specification holds at typical alone, so that its status there only says where the centre code lands (2.308 to 2.543 GHz). The least margins are 0.21 V of tail headroom and 115.5 MHz of code overlap, both at ss with res and cap low, where start-up takes 20.2 ns (25.6 ns with the core alone extracted, 17.4 ns before the mirror diode moved into the core and the bias filter's resistor went to 100 kΩ; which change slowed it has not been isolated). The count error reads up to 0.92 counts (ff with res and cap high), which is where the exact count's fraction falls at that crossing, not a lost edge.
+Each block's shortest bench has also been run outside CI at five crossings of process, supply and temperature (`make crossings`: ss at 1.6 V and 85 C, ff at 1.6 V and 85 C, ff at 1.98 V and -20 C, ff with res and cap high, ss with res and cap low; recorded in `doc/crossings.md`, run with every drawn block extracted on the commit that drew them, beside `make montecarlo` and not timed). Every row is met there but `main_frequency`, which the specification holds at typical alone, so that its status there only says where the centre code lands (2.308 to 2.543 GHz). The least margins are 0.21 V of tail headroom and 115.5 MHz of code overlap, both at ss with res and cap low, where start-up took 20.2 ns (25.6 ns with the core alone extracted, 17.4 ns before the mirror diode moved into the core and the bias filter's resistor went to 100 kΩ). Undoing the two changes one at a time showed that the diode's move slowed it, not the resistor (design notes, "Slowdown at ss with res and cap low"). With the power-on kick it starts in 6.8 ns (`signoff sim crossings/dalo_crossings.toml startup --corner ss_cap_low` on commit 06ab731). `make crossings` has not been run again since the kick, so `doc/crossings.md` holds the figures from before it. The count error reads up to 0.92 counts (ff with res and cap high), which is where the exact count's fraction falls at that crossing, not a lost edge.
 
 ## Running it
 
@@ -146,29 +150,30 @@ The project needs these tools on the machine:
 
 ## CPU time
 
-Each bench carries a time limit (`minutes` in `signoff/dalo.toml`). The CI run (a clone in /tmp, so signoff's lock check had no ../shared to compare and read N/A; the clone of f4d65be beside shared/ passed it with the same lock file) took 23.9 minutes of wall time and 117 CPU-minutes on 8 cores (6908 s of user and 85 s of system time of `.ci/run` under `/usr/bin/time`), of which `signoff run signoff/dalo.toml` took about 21 minutes (13.4 for the rows and 7.4 for the faults) and the seven configurations of the drawn blocks and the balance point about 2.5 minutes together. The same sources in a clone beside shared/ (commit f4d65be, whose benches differ only in the isf runs' stop) took 28.1 minutes and 150 CPU-minutes. Every bench took about a quarter longer there, with the same figures; that run was started under `env -i` from /work, and the cause of the difference has not been isolated. Against the 150 CPU-minutes of that run, the next bench that CI gains should take its time out of the benches' own cost. The table gives each bench's share of the run of a3fca90, as the time from the first to the last file of each of its run folders, with at most 8 runs on 8 cores, so it stands for CPU time.
+Each bench carries a time limit (`minutes` in `signoff/dalo.toml`). The CI run (a clone of 1a1e8a2 beside shared/, so that signoff's lock check compared the copied limits) took 28.0 minutes of wall time and 137 CPU-minutes on 8 cores (8151 s of user and 98 s of system time of `.ci/run` under `/usr/bin/time`), of which `signoff run signoff/dalo.toml` took about 25 minutes (15.6 for the rows and 9.5 for the faults) and the seven configurations of the drawn blocks and the balance point about 3 minutes together. The clean clone of 1fd69e4 before it took 36.6 minutes and 168 CPU-minutes. Its supply_step bench and kick fault add about 5 CPU-minutes, but the machine itself ran the long benches 50 to 70 % slower than in the run of a3fca90 (23.9 minutes and 117 CPU-minutes), so the isf bench's and the model's pulse trains now run at a 2 ps step ceiling, which halves their time and moves their figures by at most 0.0003 of the ratio (design notes, "CI at 36.6 minutes on a slower machine"). The table gives each bench's share of the run of 1a1e8a2, as the time from the first to the last file of each of its run folders, with at most 8 runs on 8 cores, so it stands for CPU time.
 
 | Bench | What it runs in CI | Runs | Time, all runs | One run at tt |
 |---|---|---|---|---|
-| model | C-V, whole-VCO transients, ISF of both nodes, `.noise` and transfers at 16 phases, at three corners at mid-tune and at vtune 1.25 V | 6 | 1046 s | 184 s, and 169 s at 1.25 V |
-| isf | dalo_core with its buffers and detector: a quiet 40 ns run, then at 60 µA six runs to 2 ns past the last pulse's reading, about 285 ns at 1 ps (the ±1 % and ±0.5 % pulses, a zero pulse and their references), at 54 and 66 µA the ±1 % pulses alone | 3 | 990 s | 502 s at 60 µA, 241 and 247 s at 54 and 66 µA |
-| startup | dalo_vco from a 1 ns supply ramp, 55 ns at an 8 ps ceiling: three corners and 60 mismatch samples | 63 | 761 s | 10 s at ss_cold |
-| model_filter | the model with the tail filter, at mid-tune | 3 | 556 s | 186 s |
-| count | dalo_vco with dalo_counter through d_cosim until done, live and with iref at 0 | 6 | 443 s | 128 s live, 23 s dead |
-| coverage | dalo_vco, 8 codes at both tuning ends, 28 ns each (50 ns at code 0) | 3 | 424 s | 146 s |
-| coverage_window | codes 0 to 4 at vtune 1.1 and 1.4 V | 3 | 315 s | 103 s |
-| tones, tones_filter | the core's transient with six tone runs and the model's held transfers, at tt | 1 each | 270 s and 276 s | the same |
-| startup_filter | as startup with the filter: three corners and 20 mismatch samples | 23 | 243 s | 9 s at ss_cold |
-| prescaler | five dividers at 2.45 GHz, the top frequency, 2.0 GHz and stopped clocks, 44 ns | 3 | 161 s | 51 s |
-| flow | dalo_counter through OpenROAD on 2 cores | 1 | 109 s of wall time | the same |
-| main, main_filter | whole VCO at code 3, mid-tune, 66 ns | 3 each | 71 s and 62 s | 25 s and 20 s |
-| buffer | dalo_buffer into dalo_prescaler, tone and idle, 40 ns, and the loop's .ac | 3 | 48 s | 15 s |
-| power, power_filter | whole VCO, code 3, mid-tune, 40 ns | 1 each | 12 s and 11 s | the same |
+| model | C-V, whole-VCO transients, ISF of both nodes, `.noise` and transfers at 16 phases, at three corners at mid-tune and at vtune 1.25 V | 6 | 1061 s | 169 s, and 170 s at 1.25 V |
+| startup | dalo_vco from a 1 ns supply ramp, 55 ns at an 8 ps ceiling: three corners and 60 mismatch samples | 63 | 1019 s | 14 s at ss_cold |
+| isf | dalo_core with its buffers and detector: a quiet 40 ns run, then at 60 µA six runs to 2 ns past the last pulse's reading, about 285 ns at a 2 ps ceiling (the ±1 % and ±0.5 % pulses, a zero pulse and their references), at 54 and 66 µA the ±1 % pulses alone | 3 | 808 s | 404 s at 60 µA, 201 and 203 s at 54 and 66 µA |
+| count | dalo_vco with dalo_counter through d_cosim until done, live and with iref at 0 | 6 | 643 s | 178 s live, 31 s dead |
+| coverage | dalo_vco, 8 codes at both tuning ends, 28 ns each (50 ns at code 0) | 3 | 634 s | 219 s |
+| startup_filter | as startup with the filter: three corners and 20 mismatch samples | 23 | 537 s | 25 s at ss_cold |
+| model_filter | the model with the tail filter, at mid-tune | 3 | 491 s | 164 s |
+| coverage_window | codes 0 to 4 at vtune 1.1 and 1.4 V | 3 | 462 s | 144 s |
+| tones, tones_filter | the core's transient with six tone runs and the model's held transfers, at tt | 1 each | 330 s and 331 s | the same |
+| prescaler | five dividers at 2.45 GHz, the top frequency, 2.0 GHz and stopped clocks, 44 ns | 3 | 245 s | 80 s |
+| supply_step | dalo_vco at vtune 1.25 V, four runs of 90 ns: quiet, a 20 mV step, 20 mV higher throughout and iref 10 % high | 1 | 186 s | the same |
+| flow | dalo_counter through OpenROAD on 2 cores | 1 | 133 s of wall time | the same |
+| main, main_filter | whole VCO at code 3, mid-tune, 66 ns | 3 each | 79 s and 119 s | 27 s and 41 s |
+| buffer | dalo_buffer into dalo_prescaler, tone and idle, 40 ns, and the loop's .ac | 3 | 58 s | 17 s |
+| power, power_filter | whole VCO, code 3, mid-tune, 40 ns | 1 each | 17 s and 22 s | the same |
 | logic, reset | dalo_counter in Icarus | 1 each | 7 s and 0 s | the same |
 
-The faults take 441 s of wall time, nearly all in `bias_diode_per_finger_width`, which rebuilds the extraction and runs the model bench at three corners at once. Each drawn block's configuration (DRC in KLayout and Magic, LVS, extraction and its bench at three corners) takes 2 to 30 s, and the core's about 1.5 minutes. The run of b958a83, before the window's rows, took 26.2 minutes and 133 CPU-minutes beside shared/. The model's runs at vtune 1.25 V add about 9 CPU-minutes in this run, and the longer quiet runs of the model and the isf bench (40 ns instead of 20 ns) about 1, while the isf runs' shorter stop saves about 1.
+The faults take 570 s of wall time, nearly all in `bias_diode_per_finger_width`, which rebuilds the extraction and runs the model bench at three corners, two at a time (569 s, against 181 s for the half-width diode, 160 s for the oversized C_t and 108 s for the kick left off the tail's gate). Each drawn block's configuration (DRC in KLayout and Magic, LVS, extraction and its bench at three corners) takes 2 to 30 s, and the core's about 1.5 minutes.
 
-Outside CI: the first of the three runs of `make filter-mode` (54, 60 and 66 µA) took 51 CPU-minutes (16 minutes of wall time on 4 jobs), and the other two ran beside other work and were not timed. `make datasheet-runs` took 61 CPU-minutes (17 minutes of wall time with 4 tuning jobs). `make window` took 41 minutes of wall time on 8 jobs and about 300 CPU-minutes (18 model runs, 64 CPU-minutes, and 27 isf runs, 237), and `make window-path` 62 CPU-minutes (14 runs beside other work).
+Outside CI: the first of the three runs of `make filter-mode` (54, 60 and 66 µA) took 51 CPU-minutes (16 minutes of wall time on 4 jobs), and the other two ran beside other work and were not timed. `make datasheet-runs` took 61 CPU-minutes (17 minutes of wall time with 4 tuning jobs). `make window` took 41 minutes of wall time on 8 jobs and about 300 CPU-minutes (18 model runs, 64 CPU-minutes, and 27 isf runs, 237), and `make window-path` 62 CPU-minutes (14 runs beside other work). These three ran with the isf bench and the model at a 1 ps ceiling. `make supply-steps` took about 24 CPU-minutes (9 runs of about 2.5 minutes beside other work), and `make montecarlo` about 31 minutes of wall time on 8 jobs.
 
 ## Files
 
@@ -181,9 +186,9 @@ Outside CI: the first of the three runs of `make filter-mode` (54, 60 and 66 µA
 | `tb/` | The counter's self-checking bench, its behavioural VCO and prescaler, the reset test and their make fragment |
 | `model/` | The phase-noise and frequency model, the command of the model bench (`doc/model.md`) and the window's path study (`model/path.py`) |
 | `flow/` | The counter's ORFS configuration, its constraints and the script that runs it |
-| `datasheet/` | The configuration of the datasheet's sweeps and the path study, and the script behind its plots |
+| `datasheet/` | The configuration of the datasheet's sweeps, the path study and the bias ramp bench, and the script behind its plots |
 | `signoff/` | Locked limits, the configurations (whole VCO, each drawn block, balance point) and the pending list |
 | `crossings/` | The configuration that adds the crossings for `make crossings` |
 | `filter_mode/` | The configuration that adds the tail filter mode's coverage, count and ISF for `make filter-mode` |
 | `tests/` | pytest checks, their inputs in `tests/cases/` and the planted faults in `tests/faults/` |
-| `doc/` | Datasheet, design review table, design notes, the model's description, the crossings, filter-mode, start-up mismatch and tuning-window records, their scripts and the plots |
+| `doc/` | Datasheet, design review table, design notes, the model's description, the crossings, filter-mode, start-up mismatch, tuning-window and supply-step records, their scripts and the plots |

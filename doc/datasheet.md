@@ -1,6 +1,6 @@
 # DALO datasheet
 
-DALO is a 2.4 GHz differential LC VCO for the clock PLL of a 2.5 Gb/s optical-link transceiver, built as a hard macro in SKY130. It comes in two modes, with and without a tail second-harmonic filter. Each figure on this page is marked as schematic, extracted or model and names the run that made it. "CI run" is `.ci/run` on a clean clone of commit a3fca90 with an empty HOME (`signoff run signoff/dalo.toml` inside `make check`), in which every drawn block is extracted.
+DALO is a 2.4 GHz differential LC VCO for the clock PLL of a 2.5 Gb/s optical-link transceiver, built as a hard macro in SKY130. It comes in two modes, with and without a tail second-harmonic filter. Each figure on this page is marked as schematic, extracted or model and names the run that made it. "CI run" is `.ci/run` on a clean clone of commit 1a1e8a2 with an empty HOME (`signoff run signoff/dalo.toml` inside `make check`), in which every drawn block is extracted.
 
 ## How it works
 
@@ -98,23 +98,25 @@ Every figure below comes from the CI run unless its run says otherwise, for `dal
 | Tail current, from its probe finger | | 1.65 mA | 1.88 mA | 1.67 mA | extracted | main |
 | Core power (tail current × vdd, and iref) | | 3.08 mW | 3.10 mW | 3.44 mW | extracted | main |
 | Phase noise at 1 MHz, mid-tune | -108 dBc/Hz at most (-115 stretch at tt) | -123.0 dBc/Hz | -124.5 dBc/Hz | -118.9 dBc/Hz | model | model |
-| 1/f³ corner, mid-tune | 200 kHz at most (stretch) | 13.2 kHz | 31.0 kHz | 71.2 kHz | model | model |
+| 1/f³ corner, mid-tune | 200 kHz at most (stretch) | 13.2 kHz | 31.3 kHz | 71.2 kHz | model | model |
 | Phase noise at 1 MHz, vtune 1.25 V | -108 dBc/Hz at most | -122.9 dBc/Hz | -125.0 dBc/Hz | -121.9 dBc/Hz | model | model at vtune 1.25 V |
-| 1/f³ corner, vtune 1.25 V | 200 kHz at most | 39.1 kHz | 31.5 kHz | 29.6 kHz | model | model at vtune 1.25 V |
-| Γ_dc/Γ_rms at tankp, vtune 1.25 V | 0.1 at most (stretch) | 0.256 (missed) | 0.089 | 0.109 (missed) | model | model at vtune 1.25 V |
+| 1/f³ corner, vtune 1.25 V | 200 kHz at most | 38.9 kHz | 31.7 kHz | 29.6 kHz | model | model at vtune 1.25 V |
+| Γ_dc/Γ_rms at tankp, vtune 1.25 V | 0.1 at most (stretch) | 0.256 (missed) | 0.088 | 0.109 (missed) | model | model at vtune 1.25 V |
 | FoM with core power, and with total power, mid-tune | | 185.8 and 182.2 dB | | | model and extracted | model, main, power |
 | Model frequency against the transient, code 3, mid-tune | 1 % at most | 0.27 % | 0.35 % | 0.01 % | model and extracted | model |
-| Largest difference of tone sidebands, model against transient, mid-tune | 1 dB at most, tt | 1.07 dB (missed, pending) | | | model and extracted | tones |
+| Largest difference of tone sidebands, model against transient, mid-tune | 1 dB at most, tt | 1.08 dB (missed, pending) | | | model and extracted | tones |
 | Γ_dc/Γ_rms at tankp, iref 54, 60 and 66 µA, mid-tune | 0.1 at most, tt | 0.076, 0.018, 0.048 | | | extracted | isf |
-| Start-up to 0.6 Vpp after a 1 ns supply ramp | 50 ns at most | 3.1 ns | 14.2 ns | 2.6 ns | extracted | startup |
-| Start-up, 30 mismatch samples at each of -20 and 85 C | 50 ns at most | | 14.9 ns worst | | extracted | startup |
-| Start-up, 300 mismatch samples at each of -20 and 85 C | 50 ns at most | | 15.3 ns worst (seed 129, -20 C) | | extracted | `make montecarlo`, outside CI (`doc/montecarlo.md`) |
+| Start-up to 0.6 Vpp after a 1 ns supply ramp | 50 ns at most | 2.97 ns | 7.82 ns | 2.36 ns | extracted | startup |
+| Tail current at 5 and 10 ns of start-up | | 8.07 and 8.27 mA | 1.11 and 5.39 mA | 11.8 and 10.8 mA | extracted | startup |
+| Start-up, 30 mismatch samples at each of -20 and 85 C | 50 ns at most | | 8.07 ns worst | | extracted | startup |
+| Start-up, 300 mismatch samples at each of -20 and 85 C | 50 ns at most | | 8.67 ns worst (seed 124, -20 C) | | extracted | `make montecarlo` on commit 06ab731, outside CI (`doc/montecarlo.md`) |
 | Tail V_SD less V_dsat over the steady cycles | 0.1 V at least | 0.51 V | 0.17 V | 0.85 V | extracted | main |
 | Supply power, mid-tune | 16 mW at most, tt | 7.01 mW | | | extracted | power |
+| Fast and static supply pushing, vtune 1.25 V | fast within 10 MHz/V (stretch), tt | +46.1 and +47.4 MHz/V | +51.6 and +63.6 MHz/V | +28.8 and +31.2 MHz/V | extracted | supply_step (tt), `make supply-steps` on commit 06ab731 (every corner) |
 | Test-mode count error, k = 4 | 1 count at most | 0.58 | 0.09 | 0.63 | extracted and RTL | count |
 | Dead tank (iref at 0): done, count without error, pass | 1, 0, 0 | 1, 0, 0 | 1, 0, 0 | 1, 0, 0 | extracted and RTL | count at iref 0 |
 | Buffer start-up, loop phase margin | 20 ns, 45 deg | 0.95 ns, 84.0 deg | 0.93 ns, 64.4 deg | 0.94 ns, 89.5 deg | extracted | buffer |
-| Highest off-plate voltage, steady and start-up | 1.98 V at most | | | 1.12 and 1.51 V | extracted | main, startup |
+| Highest off-plate voltage, steady and start-up | 1.98 V at most | | | 1.12 and 1.64 V | extracted | main, startup |
 | gm_n/gm_p at the balance point | 0.85 to 1.15 | 1.06 | 1.09 | 1.146 | schematic | balance (`signoff run signoff/dalo_balance.toml` at tt in the CI run, `signoff sim` of the same bench at ss_cold and ff_hot) |
 | Core alone with its inductor, code 3 | 2.35 to 2.50 GHz at tt | 2.445 GHz | | | extracted | `signoff run signoff/dalo_core.toml` |
 | Area of the drawn leaves without the filter option | | 54,545 µm² | | | layout | section "Drawn blocks" |
@@ -164,7 +166,7 @@ Three points of the filter mode are open, and `signoff/pending` lists them:
 
 - C_t is 5.45 pF, not 20 pF or more. Held straight on the tail's drain, a C_t from about 10 pF up keeps that node where it was for longer than the tank's envelope takes to settle, and the two relax against each other: with 21.8 pF the swing cycled from 0.8 to 1.9 Vpp at about 70 MHz at tt (design notes, "C_t that made the VCO squeg"). A further 21.8 pF behind 200 Ω would leave the steady figures where they are (scratch copy, `main_filter` at tt and ss_cold, extracted core), but at 2 f0 that branch is its resistor and filters nothing.
 - With the filter the ISF's DC term stays within 0.1 of the rms from about 59 to 71 µA of iref (isf_filter, tt, mid-tune, core alone extracted), narrower than ±10 % of any current. At 60 µA the −10 % point reads 0.211, and at 63 µA the −10 % point reads 0.130. Without the filter all three points are met. An L_t of 1.2 nH held the DC term within 0.04 from 54 to 66 µA, but then the prescaler lost edges at ss_cold; 1.3 and 2.0 nH missed at 54 µA (design notes, "ISF window of the filter mode").
-- The model's check against injected tones misses with the filter: the 20 MHz tone into `top` reads 11.5 mrad against the model's 8.8 mrad, 2.38 dB (`tones_filter`, CI run, every block extracted; 1.43 dB before the model read tankn's ISF at the held phases, 10.5 dB with the core alone extracted), where the low-frequency path through top nearly cancels. The f0 and 2 f0 tones agree within 0.62 dB. Without the filter the 20 MHz tone misses by 1.07 dB and the other two agree within 0.2 dB. The row with the filter is marked out of reach with three recorded attempts. The phase noise therefore carries a larger uncertainty in its flicker and low-frequency terms in the filter mode than without it.
+- The model's check against injected tones misses with the filter: the 20 MHz tone into `top` reads 11.7 mrad against the model's 8.9 mrad, 2.32 dB (`tones_filter`, CI run, every block extracted; 2.38 dB before the bias filter's capacitor moved to vdd, 1.43 dB before the model read tankn's ISF at the held phases, 10.5 dB with the core alone extracted), where the low-frequency path through top nearly cancels. The f0 and 2 f0 tones agree within 0.73 dB. Without the filter the 20 MHz tone misses by 1.07 dB and the other two agree within 0.2 dB. The row with the filter is marked out of reach with three recorded attempts. The phase noise therefore carries a larger uncertainty in its flicker and low-frequency terms in the filter mode than without it.
 
 The filter mode's division at ss_cold reads 16.001 at 60 µA (CI run, every block extracted) against 16.000 without the filter, inside the 15.99 to 16.01 limit: with L_t at 1.2 or 1.3 nH it read 16.54 and 16.43 (core alone extracted), the prescaler losing edges as the envelope moves.
 
