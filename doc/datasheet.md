@@ -166,7 +166,7 @@ Three points of the filter mode are open, and `signoff/pending` lists them:
 
 - C_t is 5.45 pF, not 20 pF or more. Held straight on the tail's drain, a C_t from about 10 pF up keeps that node where it was for longer than the tank's envelope takes to settle, and the two relax against each other: with 21.8 pF the swing cycled from 0.8 to 1.9 Vpp at about 70 MHz at tt (design notes, "C_t that made the VCO squeg"). A further 21.8 pF behind 200 Ω would leave the steady figures where they are (scratch copy, `main_filter` at tt and ss_cold, extracted core), but at 2 f0 that branch is its resistor and filters nothing.
 - With the filter the ISF's DC term stays within 0.1 of the rms from about 59 to 71 µA of iref (isf_filter, tt, mid-tune, core alone extracted), narrower than ±10 % of any current. At 60 µA the −10 % point reads 0.211, and at 63 µA the −10 % point reads 0.130. Without the filter all three points are met. An L_t of 1.2 nH held the DC term within 0.04 from 54 to 66 µA, but then the prescaler lost edges at ss_cold; 1.3 and 2.0 nH missed at 54 µA (design notes, "ISF window of the filter mode").
-- The model's check against injected tones misses with the filter: the 20 MHz tone into `top` reads 11.7 mrad against the model's 8.9 mrad, 2.32 dB (`tones_filter`, CI run, every block extracted; 2.38 dB before the bias filter's capacitor moved to vdd, 1.43 dB before the model read tankn's ISF at the held phases, 10.5 dB with the core alone extracted), where the low-frequency path through top nearly cancels. The f0 and 2 f0 tones agree within 0.73 dB. Without the filter the 20 MHz tone misses by 1.07 dB and the other two agree within 0.2 dB. The row with the filter is marked out of reach with three recorded attempts. The phase noise therefore carries a larger uncertainty in its flicker and low-frequency terms in the filter mode than without it.
+- The model's check against injected tones misses with the filter: the 20 MHz tone into `top` reads 11.7 mrad against the model's 8.9 mrad, 2.32 dB (`tones_filter`, CI run, every block extracted; 2.38 dB before the bias filter's capacitor moved to vdd, 1.43 dB before the model read tankn's ISF at the held phases, 10.5 dB with the core alone extracted), where the low-frequency path through top nearly cancels. The f0 and 2 f0 tones agree within 0.73 dB. Without the filter the 20 MHz tone misses by 1.08 dB and the other two agree within 0.2 dB. The row with the filter is marked out of reach with three recorded attempts. The phase noise therefore carries a larger uncertainty in its flicker and low-frequency terms in the filter mode than without it.
 
 The filter mode's division at ss_cold reads 16.001 at 60 µA (CI run, every block extracted) against 16.000 without the filter, inside the 15.99 to 16.01 limit: with L_t at 1.2 or 1.3 nH it read 16.54 and 16.43 (core alone extracted), the prescaler losing edges as the envelope moves.
 
