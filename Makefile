@@ -6,25 +6,41 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all build layout layout-plots extracted main check test signoff isf-sweep crossings montecarlo window window-path supply-steps datasheet-runs tuning-grid datasheet clean
+.PHONY: all build leaves layout layout-plots extracted macro main check test signoff isf-sweep crossings montecarlo window window-path supply-steps datasheet-runs tuning-grid datasheet clean
 
 all: main
 
 include rtl/cosim.mk
 include tb/logic.mk
 
-build: cosim layout extracted
+build: cosim layout extracted macro
 
-# every drawn block, one klayout.db script each, with KLayout's Python
+# every drawn block, one klayout.db script each, with KLayout's Python; the leaves alone are
+# what the whole-VCO benches and their faults need
 LAYOUTS := $(patsubst layout/%.py,build/layout/%.gds,$(wildcard layout/dalo_*.py))
+LEAVES := $(filter-out build/layout/dalo_macro.gds,$(LAYOUTS))
 
-layout: $(LAYOUTS)
+leaves: $(LEAVES)
+
+layout: $(LAYOUTS) build/layout/dalo_macro.lef
 
 build/layout/%.gds: layout/%.py layout/draw.py
 	$(PYTHON_EXE) layout/$*.py $@
 
-# the core's plot and one of the other drawn blocks side by side
+# The macro places the drawn leaves and prints the tank path's resistance, which it checks
+# against the figure in cells/dalo_feed.spice.
+MACRO_LEAVES := $(addprefix build/layout/,dalo_core.gds dalo_bias.gds dalo_buffer.gds dalo_peak.gds dalo_prescaler.gds)
+
+build/layout/dalo_macro.gds: $(MACRO_LEAVES) cells/dalo_feed.spice
+
+# the macro's LEF abstract, written by Magic from the drawn macro
+build/layout/dalo_macro.lef: build/layout/dalo_macro.gds layout/dalo_macro_lef.tcl
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/dalo_macro_lef.tcl > build/layout/dalo_macro_lef.log
+	test -s $@
+
+# the macro's plot, the core's, and one of the other drawn blocks side by side
 layout-plots: layout
+	$(PYTHON_EXE) layout/plot_layout.py build/layout/dalo_macro.gds doc/macro.png 560 1400
 	$(PYTHON_EXE) layout/plot_layout.py build/layout/dalo_core.gds doc/layout.png
 	$(PYTHON_EXE) layout/plot_blocks.py doc/blocks.png
 
@@ -32,9 +48,16 @@ layout-plots: layout
 # Finger by finger, the whole VCO simulates about 20 times slower.
 extracted: build/layout/dalo_core.spice
 
+# the macro's LEF and its own extraction, fingers merged, for its configuration
+macro: build/layout/dalo_macro.lef build/layout/dalo_macro.spice
+
 build/layout/dalo_core.spice: build/layout/dalo_core.gds cells/dalo_core.spice signoff/dalo_core.toml layout/merge_fingers.py
 	$(SIGNOFF) extract signoff/dalo_core.toml dalo_core
 	$(PYTHON) layout/merge_fingers.py build/extracted/dalo_core.spice $@
+
+build/layout/dalo_macro.spice: build/layout/dalo_macro.gds $(wildcard cells/*.spice) signoff/dalo_macro.toml layout/merge_fingers.py
+	$(SIGNOFF) extract signoff/dalo_macro.toml dalo_macro -D extracted=
+	$(PYTHON) layout/merge_fingers.py build/extracted/dalo_macro.spice $@
 
 main: build
 	$(SIGNOFF) sim signoff/dalo.toml main --corner tt

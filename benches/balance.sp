@@ -7,17 +7,17 @@ set num_threads=1
 op
 
 * stack at the balance point, which is the state at start-up
-let vsd_tail = v(vdd) - v(xvco.tail)
-let vsg_pmos = v(xvco.tail) - v(xvco.tankp)
+let vsd_tail = v(vdd) - v(xvco.xmacro.tail)
+let vsg_pmos = v(xvco.xmacro.tail) - v(xvco.tankp)
 let vgs_nmos = v(xvco.tankp)
 echo "vsd_tail_start_v = $&vsd_tail"
 echo "vsg_pmos_start_v = $&vsg_pmos"
 echo "vgs_nmos_start_v = $&vgs_nmos"
 
 * small-signal gm of one device of each pair
-let gm_n = @m.xvco.xcore.xmn1.msky130_fd_pr__nfet_01v8_lvt[gm]
-let gm_p = @m.xvco.xcore.xmp1.msky130_fd_pr__pfet_01v8[gm]
-let vdsat_tail = @m.xvco.xcore.xtail0.msky130_fd_pr__pfet_01v8[vdsat]
+let gm_n = @m.xvco.xmacro.xcore.xmn1.msky130_fd_pr__nfet_01v8_lvt[gm]
+let gm_p = @m.xvco.xmacro.xcore.xmp1.msky130_fd_pr__pfet_01v8[gm]
+let vdsat_tail = @m.xvco.xmacro.xcore.xtail0.msky130_fd_pr__pfet_01v8[vdsat]
 let gm_nmos_ms = gm_n*1e3
 let gm_pmos_ms = gm_p*1e3
 let gm_ratio = gm_n/gm_p

@@ -8,8 +8,8 @@ vdd vdd 0 {vdd}
 * in saturation as over the steady cycles (0.7 V under vdd on average at tt).
 xdiode iref iref vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=1 nf=6 ad=9.3 as=9.3 pd=3.5 ps=3.5
 iref iref 0 dc {iref_bias} ac 1
-xtail0 tail vbias vdd vdd sky130_fd_pr__pfet_01v8 w=800 l=1 nf=80 ad=124 as=124 pd=46 ps=46
-xtail1 tail vbias vdd vdd sky130_fd_pr__pfet_01v8 w=800 l=1 nf=80 ad=124 as=124 pd=46 ps=46
+xtail0 tail vbias vdd vdd sky130_fd_pr__pfet_01v8 w=880 l=1 nf=88 ad=136.4 as=136.4 pd=50.6 ps=50.6
+xtail1 tail vbias vdd vdd sky130_fd_pr__pfet_01v8 w=880 l=1 nf=88 ad=136.4 as=136.4 pd=50.6 ps=50.6
 vtail tail 0 {vdd-0.9}
 
 xbias vdd 0 iref vbias dalo_bias

@@ -1,6 +1,7 @@
 * dalo core: drawn core with its inductor and bias at code 3 and mid-tune, tank frequency
 .include ../cells/dalo_core.spice
 .include ../cells/dalo_inductor.spice
+.include ../cells/dalo_feed.spice
 .include ../cells/dalo_bias.spice
 
 vdd vdd 0 {vdd}
@@ -18,7 +19,9 @@ iref iref 0 60u
 rref iref 0 1meg
 
 xcore vdd 0 tankp tankn vtune bank0 bank1 bank2 iref vbias tail tail dalo_core
-xinductor tankp tankn dalo_inductor
+xfeedp tankp landp dalo_feed
+xfeedn tankn landn dalo_feed
+xinductor landp landn dalo_inductor
 xbias vdd 0 iref vbias dalo_bias
 
 .ic v(tankp)={0.7+0.0005} v(tankn)={0.7-0.0005}

@@ -19,7 +19,9 @@ iref iref 0 {iref_bias}
 rref iref 0 1meg
 
 * blocks around the core
-xinductor tankp tankn dalo_inductor
+xfeedp tankp landp dalo_feed
+xfeedn tankn landn dalo_feed
+xinductor landp landn dalo_inductor
 xbias vdd 0 iref vbias dalo_bias
 xpeak vdd 0 tankp tankn vpeak dalo_peak
 xbufferp vdd 0 tankp clkp dalo_buffer

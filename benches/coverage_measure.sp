@@ -5,7 +5,7 @@
 
 .control
 set num_threads=1
-save vdd tune_low tune_high xvco.tankp xvco.tankn div xvco.xcore.b0u0_platep xvco.xcore.b1u0_platep xvco.xcore.b2u0_platep xvco.xcore.b0u0_platen xvco.xcore.b1u0_platen xvco.xcore.b2u0_platen
+save vdd tune_low tune_high xvco.tankp xvco.tankn div xvco.xmacro.xcore.b0u0_platep xvco.xmacro.xcore.b1u0_platep xvco.xmacro.xcore.b2u0_platep xvco.xmacro.xcore.b0u0_platen xvco.xmacro.xcore.b1u0_platen xvco.xmacro.xcore.b2u0_platen
 
 * f_low[code] at the upper tuning end and f_high[code] at the lower
 let f_low = 0*vector(8)
@@ -63,8 +63,8 @@ while code < codes
     end
 
     * lowest voltage on any bank plate, on or off
-    let lowest = vecmin(v(xvco.xcore.b0u0_platep))
-    foreach plate xvco.xcore.b0u0_platen xvco.xcore.b1u0_platep xvco.xcore.b1u0_platen xvco.xcore.b2u0_platep xvco.xcore.b2u0_platen
+    let lowest = vecmin(v(xvco.xmacro.xcore.b0u0_platep))
+    foreach plate xvco.xmacro.xcore.b0u0_platen xvco.xmacro.xcore.b1u0_platep xvco.xmacro.xcore.b1u0_platen xvco.xmacro.xcore.b2u0_platep xvco.xmacro.xcore.b2u0_platen
       let candidate = vecmin(v($plate))
       if candidate < lowest
         let lowest = candidate

@@ -4,5 +4,6 @@
 
 xvco vdd 0 vtune bank0 bank1 bank2 iref div vpeak dalo_vco
 
+.include main_plates.sp
 .include main_measure.sp
 .end

@@ -1,10 +1,11 @@
 * probes and measurements of the main bench, for either top cell
+* The deck copies bit 2's off plates onto platep and platen, whose names differ by extraction.
 
 * a copy of one tail finger, held at the tail's gate and drain voltages
 * Device names do not survive extraction, so the tail's own V_dsat cannot be read. The
 * copy loads nothing, because its terminals follow the core's nodes through buffers.
-eprobe_gate probe_gate 0 xvco.vbias 0 1
-eprobe_drain probe_drain 0 xvco.tail 0 1
+eprobe_gate probe_gate 0 xvco.xmacro.vbias 0 1
+eprobe_drain probe_drain 0 xvco.xmacro.tail 0 1
 xprobe probe_drain probe_gate vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 nf=1 ad=1.45 as=1.45 pd=0.58 ps=0.58
 
 .control
@@ -16,7 +17,7 @@ op
 let vdsat_tail = @m.xprobe.msky130_fd_pr__pfet_01v8[vdsat]
 echo "vdsat_tail_v = $&vdsat_tail"
 
-save vdd xvco.tankp xvco.tankn xvco.tail div vpeak bank2 xvco.xcore.b2u0_platep xvco.xcore.b2u0_platen
+save vdd xvco.tankp xvco.tankn xvco.xmacro.tail div vpeak bank2 platep platen
 save @m.xprobe.msky130_fd_pr__pfet_01v8[id]
 tran 2p 66n 0 4p
 
@@ -35,20 +36,20 @@ meas tran vd_min min vd from=50n to=60n
 meas tran vpeak_avg avg v(vpeak) from=50n to=60n
 
 * tail headroom over the last steady cycles
-let vsd_tail_wave = v(vdd) - v(xvco.tail)
+let vsd_tail_wave = v(vdd) - v(xvco.xmacro.tail)
 meas tran vsd_tail_min min vsd_tail_wave from=50n to=60n
-meas tran top_avg avg v(xvco.tail) from=50n to=60n
+meas tran top_avg avg v(xvco.xmacro.tail) from=50n to=60n
 
-* core power, from the probe finger times the tail's 160 fingers, and the diode's iref
+* core power, from the probe finger times the tail's 176 fingers, and the diode's iref
 let probe_id = abs(@m.xprobe.msky130_fd_pr__pfet_01v8[id])
 meas tran probe_id_avg avg probe_id from=50n to=60n
-let tail_ma = 160e3*probe_id_avg
+let tail_ma = 176e3*probe_id_avg
 let core_mw = (tail_ma + 1e3*@iref[dc])*vecmax(v(vdd))
 
 * off plates of bit 2 and their switch gate-drain voltage
-let plate_gd = v(xvco.xcore.b2u0_platep) - v(bank2)
-meas tran plate_max max v(xvco.xcore.b2u0_platep) from=10n to=60n
-meas tran plate_min min v(xvco.xcore.b2u0_platep) from=10n to=60n
+let plate_gd = v(platep) - v(bank2)
+meas tran plate_max max v(platep) from=10n to=60n
+meas tran plate_min min v(platep) from=10n to=60n
 meas tran gate_drain_max max plate_gd from=10n to=60n
 
 if (tank_last > tank_first) and (div_last > div_first)

@@ -7,7 +7,7 @@ ${CIRCUIT}
 
 .control
 set num_threads=1
-save xvco.tankp xvco.tankn xvco.tail
+save xvco.tankp xvco.tankn xvco.xmacro.tail
 alter vdd dc = ${SUPPLY}
 alter vbank0 dc = ${BANK0}
 alter vbank1 dc = ${BANK1}
@@ -16,6 +16,6 @@ alter vtune dc = ${TUNE}
 
 * the main bench's step; only the settled end is kept
 tran 2p ${STOP} ${KEEP_FROM} 4p
-wrdata ${OUTPUT} v(xvco.tankp) v(xvco.tankn) v(xvco.tail)
+wrdata ${OUTPUT} v(xvco.tankp) v(xvco.tankn) v(xvco.xmacro.tail)
 .endc
 .end

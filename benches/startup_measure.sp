@@ -2,14 +2,14 @@
 
 * a copy of one tail finger at the tail's gate and drain voltages, as in the main bench
 * In a mismatch run the copy draws its own sample, a few percent of the tail's current.
-eprobe_gate probe_gate 0 xvco.vbias 0 1
-eprobe_drain probe_drain 0 xvco.tail 0 1
+eprobe_gate probe_gate 0 xvco.xmacro.vbias 0 1
+eprobe_drain probe_drain 0 xvco.xmacro.tail 0 1
 xprobe probe_drain probe_gate vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 nf=1 ad=1.45 as=1.45 pd=0.58 ps=0.58
 
 .control
 set num_threads=1
-save xvco.tankp xvco.tankn bank2 xvco.xcore.b2u0_platep xvco.xcore.b2u0_platen
-save vdd xvco.tail xvco.vbias @m.xprobe.msky130_fd_pr__pfet_01v8[id]
+save xvco.tankp xvco.tankn bank2 xvco.xmacro.xcore.b2u0_platep xvco.xmacro.xcore.b2u0_platen
+save vdd xvco.xmacro.tail xvco.xmacro.vbias @m.xprobe.msky130_fd_pr__pfet_01v8[id]
 * A ceiling of 8 ps is 50 points a period at 2.45 GHz. Against 4 ps it moved t_start by
 * 0.013 ns at ss_cold and 0.002 ns at tt and took 41 % less CPU (doc/design_notes.md).
 tran 2p 55n 0 8p uic
@@ -18,15 +18,15 @@ tran 2p 55n 0 8p uic
 let vd = v(xvco.tankp) - v(xvco.tankn)
 meas tran t_pos when vd=0.3 rise=1
 meas tran t_neg when vd=-0.3 fall=1
-let plate_gd = v(xvco.xcore.b2u0_platep) - v(bank2)
-meas tran plate_max max v(xvco.xcore.b2u0_platep)
-meas tran plate_min min v(xvco.xcore.b2u0_platep)
+let plate_gd = v(xvco.xmacro.xcore.b2u0_platep) - v(bank2)
+meas tran plate_max max v(xvco.xmacro.xcore.b2u0_platep)
+meas tran plate_min min v(xvco.xmacro.xcore.b2u0_platep)
 meas tran gate_drain_max max plate_gd
 
-* tail current (160 fingers), its V_SD and its V_SG over 1 ns around 5, 10, 20 and 40 ns
-let tail_ma_wave = 160e3*abs(@m.xprobe.msky130_fd_pr__pfet_01v8[id])
-let tail_vsd_wave = v(vdd) - v(xvco.tail)
-let tail_vsg_wave = v(vdd) - v(xvco.vbias)
+* tail current (176 fingers), its V_SD and its V_SG over 1 ns around 5, 10, 20 and 40 ns
+let tail_ma_wave = 176e3*abs(@m.xprobe.msky130_fd_pr__pfet_01v8[id])
+let tail_vsd_wave = v(vdd) - v(xvco.xmacro.tail)
+let tail_vsg_wave = v(vdd) - v(xvco.xmacro.vbias)
 foreach at 5 10 20 40
   let from = ($at - 0.5)*1e-9
   let to = ($at + 0.5)*1e-9

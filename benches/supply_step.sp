@@ -10,17 +10,17 @@ vstep supply supply_static pwl(0 0 30n 0 30.1n 20m)
 xvco supply 0 vtune bank0 bank1 bank2 iref div vpeak dalo_vco
 
 * a copy of one tail finger at the tail's gate and drain voltages, as in the main bench
-eprobe_gate probe_gate 0 xvco.vbias 0 1
-eprobe_drain probe_drain 0 xvco.tail 0 1
+eprobe_gate probe_gate 0 xvco.xmacro.vbias 0 1
+eprobe_drain probe_drain 0 xvco.xmacro.tail 0 1
 xprobe probe_drain probe_gate supply supply sky130_fd_pr__pfet_01v8 w=10 l=1 nf=1 ad=1.45 as=1.45 pd=0.58 ps=0.58
 
 .control
 set num_threads=1
 
-* tail gm and gds at the operating point, 160 fingers
+* tail gm and gds at the operating point, 176 fingers
 op
-let gm = 160*@m.xprobe.msky130_fd_pr__pfet_01v8[gm]
-let gds = 160*@m.xprobe.msky130_fd_pr__pfet_01v8[gds]
+let gm = 176*@m.xprobe.msky130_fd_pr__pfet_01v8[gm]
+let gds = 176*@m.xprobe.msky130_fd_pr__pfet_01v8[gds]
 set opplot = $curplot
 
 * figures of every run are kept in a plot of their own at full precision
@@ -30,7 +30,7 @@ let step_v = 0.02
 let tail_gm = {$opplot}.gm
 let tail_gds = {$opplot}.gds
 
-save xvco.tankp xvco.tankn supply xvco.vbias xvco.tail @m.xprobe.msky130_fd_pr__pfet_01v8[id]
+save xvco.tankp xvco.tankn supply xvco.xmacro.vbias xvco.xmacro.tail @m.xprobe.msky130_fd_pr__pfet_01v8[id]
 
 * Four runs from the same operating point share one reading window, 20 to 56 ns after the
 * step, so that the amplitude's slow settling cancels between them.
@@ -55,9 +55,9 @@ foreach run 1 2 3 4
 
   let vd = v(xvco.tankp) - v(xvco.tankn)
   let common_wave = (v(xvco.tankp) + v(xvco.tankn))/2
-  let tail_wave = 160e3*abs(@m.xprobe.msky130_fd_pr__pfet_01v8[id])
-  let vsg_wave = v(supply) - v(xvco.vbias)
-  let vsd_wave = v(supply) - v(xvco.tail)
+  let tail_wave = 176e3*abs(@m.xprobe.msky130_fd_pr__pfet_01v8[id])
+  let vsg_wave = v(supply) - v(xvco.xmacro.vbias)
+  let vsd_wave = v(supply) - v(xvco.xmacro.tail)
   meas tran first when vd=0 rise=1 td=50n
   meas tran last when vd=0 rise=81 td=50n
   meas tran tail_avg avg tail_wave from=50n to=86n

@@ -1,8 +1,8 @@
 * dalo_bias: RC filter between the mirror diode and the tail gate, with a power-on kick
 .subckt dalo_bias vdd vss iref vbias
 
-* 100 kohm into 16 pF and the tail's gate (about 9 pF in saturation) puts the corner near
-* 60 kHz at tt (bias bench). With 25 kohm the resistor's noise near 1 MHz moved the tail
+* 100 kohm into 16 pF and the tail's gate (about 10 pF in saturation) puts the corner near
+* 58 kHz at tt (bias bench). With 25 kohm the resistor's noise near 1 MHz moved the tail
 * current and gave 60 % of the 1/f^2 noise at ff_hot.
 * The capacitor returns to vdd, so that above the corner the tail's gate follows the supply
 * and a supply step leaves the tail's current alone (to vss it read 80 against 47 MHz/V).

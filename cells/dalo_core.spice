@@ -2,17 +2,20 @@
 .subckt dalo_core vdd vss tankp tankn vtune bank0 bank1 bank2 iref vbias tail top
 
 * mirror diode, drawn in the tail array with the tail's own 10/1 um fingers
-* 6 fingers against the tail's 160 keep the ratio at 80/3, 60 uA in for 1.6 mA out.
+* 6 fingers against the tail's 176 keep the ratio at 88/3, 60 uA in for 1.8 mA out.
 xdiode iref iref vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=1 nf=6 ad=9.3 as=9.3 pd=3.5 ps=3.5
 
 * tail, long channel for low 1/f noise and high output resistance
-* two halves of 80 fingers of 10/1 um, V_dsat near 0.16 V at 1.6 mA
-* 1.6 mA keeps the swing just clear of the rails at tt. At 3 mA the nodes hit vss and the
+* two halves of 88 fingers of 10/1 um, V_dsat near 0.16 V at 1.8 mA
+* 1.8 mA keeps the swing just clear of the rails at tt. At 3 mA the nodes hit vss and the
 * single-node ISF's DC term was 0.6 of the rms.
+* The tank path's resistance in series with the inductor (dalo_feed) cost 5 % of the swing
+* and moved the zero of the ISF's DC term from 61 to about 69 uA of iref, so the tail went
+* from 160 to 176 fingers to bring it back.
 * The kit's bins stop at W = 1010 um, so the tail is split into instances. Its drain (tail)
 * and the PMOS pair's sources (top) are separate pins, so that a tail filter can go between.
-xtail0 tail vbias vdd vdd sky130_fd_pr__pfet_01v8 w=800 l=1 nf=80 ad=124 as=124 pd=46 ps=46
-xtail1 tail vbias vdd vdd sky130_fd_pr__pfet_01v8 w=800 l=1 nf=80 ad=124 as=124 pd=46 ps=46
+xtail0 tail vbias vdd vdd sky130_fd_pr__pfet_01v8 w=880 l=1 nf=88 ad=136.4 as=136.4 pd=50.6 ps=50.6
+xtail1 tail vbias vdd vdd sky130_fd_pr__pfet_01v8 w=880 l=1 nf=88 ad=136.4 as=136.4 pd=50.6 ps=50.6
 
 * PMOS pair, n-well on its own source so the stack sees no body effect
 * W=512 against the 100/0.25 NMOS gives gm_n/gm_p = 1.06 at the balance point, and 104

@@ -1,17 +1,11 @@
-* dalo_vco: top level of the VCO macro
+* dalo_vco: the VCO macro with its tank inductor
+.include dalo_macro.spice
 .subckt dalo_vco vdd vss vtune bank0 bank1 bank2 iref div vpeak
 
-* no tail filter: the tail's drain and the pair's sources are one node
-xcore vdd vss tankp tankn vtune bank0 bank1 bank2 iref vbias tail tail dalo_core
-xinductor tankp tankn dalo_inductor
-xbias vdd vss iref vbias dalo_bias
-xpeak vdd vss tankp tankn vpeak dalo_peak
+xmacro vdd vss vtune bank0 bank1 bank2 iref div vpeak tankp tankn dalo_macro
 
-* one buffer on each node keeps the tank symmetric
-xbufferp vdd vss tankp clkp dalo_buffer
-xbuffern vdd vss tankn clkn dalo_buffer
-xprescaler vdd vss clkp div dalo_prescaler
-
-* dummy divider so clkn sees the same load as clkp
-xdummy vdd vss clkn dummy_div dalo_prescaler
+* the tank path from the inductor's landing on lp and ln into the core
+xfeedp tankp landp dalo_feed
+xfeedn tankn landn dalo_feed
+xinductor landp landn dalo_inductor
 .ends dalo_vco

@@ -5,9 +5,9 @@ The plan was reviewed before any circuit was designed, again later for three fur
 (B1 to B3), once more after the first whole-circuit cut (C1 and C2), and for the second round
 (D1 to D5: tuning gain, tail filter option, model check, CI budget, tail mirror). Rows F1 to F4 are
 findings of drawing the remaining leaf blocks and simulating the whole VCO with all of them
-extracted. Rows E1, E5, E6 and E7 come from the round-3 review (the tuning window, the CI
-budget, and the tail's bias at start-up and against supply steps); E2, E3 and E4 belong to the
-hard macro, which comes after. Each row gives the
+extracted. Rows E1 to E7 come from the round-3 review (the tuning window, the hard macro's tank
+feed, leaves and extraction, the CI budget, and the tail's bias at start-up and against supply
+steps). Each row gives the
 failing case, its severity, the fix now in the design and the test or run that shows it holds.
 No limit of the specification was eased by any review.
 
@@ -276,6 +276,42 @@ No limit of the specification was eased by any review.
        6.4 rad) and whose ratio agrees with the model within 0.02. The stretch rows
        ``window_isf_ratio_p`` and ``_n`` miss (0.256 at 1.25 V at tt) and are listed in
        ``signoff/pending``. Two pytest cases hold the pulse placement on a drifting period.
+   * - E2
+     - About 23 mA peak of tank current flows through the feed from the inductor's pins and
+       along the core's met4 trunks, and Magic extracts capacitance only, so no figure saw the
+       tank path's resistance.
+     - serious
+     - The feed enters the trunks at the pairs' end on met5, 24.5 µm wide over the tail array,
+       with a met5 strap over the trunks as far as the fixed MIM. ``layout/dalo_macro.py``
+       prints the resistance a side from the drawn squares, each weighted by the square of the
+       share of the tank's capacitance beyond it, and fails if ``cells/dalo_feed.spice`` holds
+       less than its high figure. That cell sits in series with ``dalo_inductor`` on both
+       sides in every deck with the inductor (``dalo_vco``, ``dalo_vco_filter``, ``core.sp``
+       and ``core_code3_stimulus.sp``) and in the model's tank, at 0.182 Ω at every corner.
+     - The script's print: 0.110, 0.147 and 0.181 Ω at the low, nominal and high sheet values,
+       within 0.15 Ω at nominal and over it at high (listed in ``signoff/pending``). Every row
+       re-read in the CI run with the resistance in place. Design notes, "Tank path's
+       resistance against the wiring on the tank nodes".
+   * - E3
+     - The macro would be placed from leaves that were not drawn yet.
+     - serious
+     - The macro was drawn after the drawn-blocks issue landed, and its budgets were re-read
+       from the drawn leaves (54,545 µm²).
+     - Each leaf's configuration passes in the CI run. The macro covers 163.0 × 408.3 µm
+       (66,550 µm², ``dalo_macro.area_um2``), over the plan's 55,000 µm², because the
+       prescalers stand upright beside the buffers to keep their clock wires short.
+   * - E4
+     - A flat extraction of the whole macro broke the finger merge and the benches' probes.
+     - serious
+     - ``signoff/dalo.toml`` keeps the leaves' extractions. ``layout/merge_fingers.py`` merges
+       inside every subcircuit, keyed also on the finger's width, and the macro's top cell
+       labels tail, vbias and bit 2's plates (``xcore_b2u0_platep`` and ``_platen``). The main
+       bench's measurements read the plates through copies that each deck names
+       (``benches/main_plates.sp`` for the leaves, ``benches/macro.sp`` for the macro).
+     - ``signoff/dalo_macro.toml``: DRC, LVS, LEF and the row ``macro_frequency`` at tt on the
+       macro's own merged extraction, and the planted fault ``macro_buffers_crossed`` must fail
+       LVS. The main figures of both extractions are compared in the datasheet, section
+       "Hard macro", from the CI run.
    * - E5
      - The window's rows and the macro's checks would push CI past its CPU budget.
      - serious

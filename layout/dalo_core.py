@@ -20,11 +20,11 @@ UNIT_RES_L, UNIT_RES_SEGMENTS = 105.0, 3
 DIVIDER_RES_L, DIVIDER_RES_SEGMENTS = 300.0, 3
 BANK_BITS = (1, 2, 4)                     # units for bank0, bank1, bank2
 
-# Tail and mirror diode share one array of 10/1 um fingers: xtail0 and xtail1 (80 each) and
+# Tail and mirror diode share one array of 10/1 um fingers: xtail0 and xtail1 (88 each) and
 # xdiode (6). Every row holds its diode fingers as one pair on the axis, so both devices have
 # their centroid at the array's centre.
 TAIL_FINGER_W, TAIL_L = 10.0, 1.0
-TAIL_FINGERS = (52, 56, 52)               # per row, split evenly about the axis
+TAIL_FINGERS = (60, 56, 60)               # per row, split evenly about the axis
 DIODE_FINGERS = (2, 2, 2)                 # per row, on the axis
 
 

@@ -5,15 +5,18 @@ LAYERS = {
     "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "polyres": (66, 13),
     "licon": (66, 44), "li": (67, 20), "mcon": (67, 44), "m1": (68, 20), "via1": (68, 44),
     "m2": (69, 20), "via2": (69, 44), "m3": (70, 20), "via3": (70, 44), "m4": (71, 20),
+    "via4": (71, 44), "m5": (72, 20),
     "nsdm": (93, 44), "psdm": (94, 20), "npc": (95, 20), "lvtn": (125, 44), "capm": (89, 44),
     "rpm": (86, 20),
 }
-LABELS = {"m2": (69, 5), "m3": (70, 5), "m4": (71, 5)}
+LABELS = {"m1": (68, 5), "m2": (69, 5), "m3": (70, 5), "m4": (71, 5), "m5": (72, 5)}
 
 # Cuts: size, spacing, and the enclosure we give on both metals
-CUTS = {"li": ("mcon", 0.17, 0.19), "m1": ("via1", 0.15, 0.17), "m2": ("via2", 0.2, 0.2), "m3": ("via3", 0.2, 0.2)}
-METALS = ["li", "m1", "m2", "m3", "m4"]
+CUTS = {"li": ("mcon", 0.17, 0.19), "m1": ("via1", 0.15, 0.17), "m2": ("via2", 0.2, 0.2), "m3": ("via3", 0.2, 0.2),
+        "m4": ("via4", 0.8, 0.8)}
+METALS = ["li", "m1", "m2", "m3", "m4", "m5"]
 CUT_MARGIN = 0.1
+CUT_MARGINS = {"via4": 0.32}    # met5 must enclose via4 by 0.31
 
 # Transistor row rules
 SD = 0.31              # source/drain stripe between gates
@@ -73,7 +76,7 @@ class Pen:
             self.rect(metal, x1, y1, x2, y2)
         for metal in levels[:-1]:
             cut, size, space = CUTS[metal]
-            self.cuts(cut, x1, y1, x2, y2, size, space)
+            self.cuts(cut, x1, y1, x2, y2, size, space, CUT_MARGINS.get(cut, CUT_MARGIN))
 
 
 # MOS finger row
@@ -223,6 +226,21 @@ def tap_strip(pen, x1, x2, yc, ptype):
         pen.rect("mcon", x, yc - 0.085, x + 0.17, yc + 0.085)
     pen.rect("m1", x1, yc - 0.3, x2, yc + 0.3)
     return (x1, yc - 0.3, x2, yc + 0.3)
+
+
+def tap_ring(pen, x1, y1, x2, y2):
+    """A substrate tap ring on the box's outline, four tap strips whose met1 meet at the corners."""
+    sides = [tap_strip(pen, x1, x2, y, False) for y in (y1, y2)]
+    for x in (x1, x2):
+        pen.rect("tap", x - 0.205, y1, x + 0.205, y2)
+        pen.rect("psdm", x - 0.33, y1 - 0.125, x + 0.33, y2 + 0.125)
+        for y in column(y1 + 0.4, y2 - 0.4, 0.17, 0.17, 0.12):
+            pen.rect("licon", x - 0.085, y, x + 0.085, y + 0.17)
+        pen.rect("li", x - 0.165, y1, x + 0.165, y2)
+        for y in column(y1 + 0.4, y2 - 0.4, 0.17, 0.19, 0.06):
+            pen.rect("mcon", x - 0.085, y, x + 0.085, y + 0.17)
+        pen.rect("m1", x - 0.3, y1 - 0.3, x + 0.3, y2 + 0.3)
+    return sides
 
 
 def row_height(w, strip=False):

@@ -1,4 +1,4 @@
-"""Merges the parallel MOS fingers of Magic's dalo_core extraction into one device each.
+"""Merges the parallel MOS fingers of a Magic extraction into one device each, in every subcircuit.
 
 Usage: merge_fingers.py EXTRACTED OUTPUT
 """
@@ -41,7 +41,10 @@ def finger(line):
         raise NetlistError(f"device line without {', '.join(missing)}: {line}")
     sizes = {key: number(values[key]) for key in SUMMED}
     sizes["nf"] = number(values.get("nf", "1"))
-    key = (model, number(values["l"]), gate, body, frozenset((drain, source)))
+    # Fingers of another width would take another bin, so they stay apart. Magic gives the
+    # fingers of one device widths a few nm apart, hence the 0.1 um grid.
+    per_finger = round(sizes["w"] / sizes["nf"], 1)
+    key = (model, number(values["l"]), per_finger, gate, body, frozenset((drain, source)))
     return key, drain, source, sizes
 
 
@@ -55,7 +58,7 @@ def oriented(one, drain):
 
 def merged_lines(groups):
     lines = []
-    for (model, length, gate, body, _), fingers in groups.items():
+    for (model, length, _, gate, body, _), fingers in groups.items():
         width = sum(sizes["w"] for *_, sizes in fingers)
         parts = max(1, math.ceil(width / WIDEST_UM - 1e-9))
         while len(fingers) % parts:
@@ -72,15 +75,18 @@ def merged_lines(groups):
 
 def merge(text):
     """The netlist with each group of parallel fingers as one device; every other line is kept."""
-    lines, groups, inside = [], {}, False
+    lines, groups, inside, merged = [], {}, False, 0
     for line in text.splitlines():
         lowered = line.strip().lower()
-        if lowered.startswith(".subckt dalo_core"):
-            inside = True
+        if lowered.startswith(".subckt"):
+            if inside:
+                raise NetlistError(f"nested subcircuit: {line}")
+            inside, groups = True, {}
         elif lowered.startswith(".ends"):
             if not inside:
-                raise NetlistError(".ends without .subckt dalo_core")
+                raise NetlistError(".ends without .subckt")
             lines += merged_lines(groups)
+            merged += len(groups)
             inside = False
         elif inside:
             found = finger(line)
@@ -89,8 +95,8 @@ def merge(text):
                 groups.setdefault(key, []).append((drain, source, sizes))
                 continue
         lines.append(line)
-    if not groups or inside:
-        raise NetlistError("no complete .subckt dalo_core with transistors")
+    if not merged or inside:
+        raise NetlistError("no complete .subckt with transistors")
     lines.insert(0, "* written by layout/merge_fingers.py from Magic's extraction, parallel fingers merged")
     return "\n".join(lines) + "\n"
 

@@ -1,4 +1,4 @@
-"""Renders build/layout/dalo_core.gds to doc/layout.png with the kit's layer colours."""
+"""Renders a drawn GDS (the core by default) to a PNG with the kit's layer colours."""
 import os
 import sys
 from pathlib import Path
@@ -33,5 +33,6 @@ def render(gds, png, width, height):
 
 
 if __name__ == "__main__":
+    size = [int(value) for value in sys.argv[3:5]] or [900, 1300]
     render(sys.argv[1] if len(sys.argv) > 1 else "build/layout/dalo_core.gds",
-           sys.argv[2] if len(sys.argv) > 2 else "doc/layout.png", 900, 1300)
+           sys.argv[2] if len(sys.argv) > 2 else "doc/layout.png", *size)

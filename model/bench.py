@@ -109,7 +109,7 @@ class Bench:
         self.tune = supply / 2 if tune is None else tune
         self.code = code
         self.mode = mode
-        self.inductor = frequency.read_inductor(os.environ["SIGNOFF_NETLIST"])
+        self.inductor = frequency.read_tank_path(os.environ["SIGNOFF_NETLIST"])
 
     def banks(self, supply):
         return bank_levels(self.code, supply)
@@ -152,7 +152,7 @@ class Bench:
                 frequency.effective_capacitance(curve_n, wave.centre_n, wave.amplitude_n))
 
     def model_frequency(self, wave, supply, tune, name):
-        nodes = ("xvco.tankp", "xvco.tankn", f"xvco.{self.mode.top}")
+        nodes = ("xvco.tankp", "xvco.tankn", f"xvco.xmacro.{self.mode.top}")
         capacitance_p, capacitance_n = self.capacitance(self.mode.vco_circuit(), nodes, wave, supply, tune, name)
         return frequency.tank_frequency(capacitance_p, capacitance_n, self.inductor), capacitance_p, capacitance_n
 

@@ -27,8 +27,8 @@ class Inductor:
     resistance: float
 
 
-def read_inductor(netlist, cell="dalo_inductor"):
-    """Series inductance and resistance of the inductor subcircuit in a netlist file."""
+def _series(netlist, cell):
+    """Summed inductance and resistance of a subcircuit of series elements in a netlist file."""
     path = Path(netlist)
     if not path.is_file():
         raise FrequencyError(f"netlist {path} is missing")
@@ -46,9 +46,22 @@ def read_inductor(netlist, cell="dalo_inductor"):
             inductance += spice_number(words[3])
         else:
             resistance += spice_number(words[3])
+    return inductance, resistance
+
+
+def read_inductor(netlist, cell="dalo_inductor"):
+    """Series inductance and resistance of the inductor subcircuit in a netlist file."""
+    inductance, resistance = _series(netlist, cell)
     if inductance <= 0:
-        raise FrequencyError(f"{cell} in {path} has no inductance")
+        raise FrequencyError(f"{cell} in {netlist} has no inductance")
     return Inductor(inductance, resistance)
+
+
+def read_tank_path(netlist):
+    """The inductor with the tank path's resistance (dalo_feed) on each side, as one series branch."""
+    inductor = read_inductor(netlist)
+    _, feed = _series(netlist, "dalo_feed")
+    return Inductor(inductor.inductance, inductor.resistance + 2 * feed)
 
 
 @dataclasses.dataclass

@@ -68,3 +68,14 @@ def test_garbled_value_fails():
 def test_missing_subcircuit_fails():
     with pytest.raises(merge_fingers.NetlistError):
         merge_fingers.merge("* nothing here\n")
+
+
+def test_any_subcircuit_merges():
+    text = merge_fingers.merge(CASE.replace("dalo_core", "dalo_macro"))
+    assert len(devices(text)) == 5
+
+
+def test_fingers_of_another_width_stay_apart():
+    merged = devices(merge_fingers.merge(CASE.replace("ps=40 w=5", "ps=40 w=6", 1)))
+    pair = [values for nodes, values in merged if nodes[1] == "tankn" and "pfet" in nodes[4]]
+    assert sorted(values["w"] for values in pair) == [5, 6]

@@ -392,6 +392,17 @@ def test_inductor_is_read_from_its_netlist(tmp_path):
         frequency.read_inductor(other)
 
 
+def test_tank_path_adds_the_feed_on_both_sides(tmp_path):
+    cells = tmp_path / "cells.spice"
+    cells.write_text((ROOT / "cells" / "dalo_inductor.spice").read_text() + (ROOT / "cells" / "dalo_feed.spice").read_text())
+    feed = frequency._series(ROOT / "cells" / "dalo_feed.spice", "dalo_feed")[1]
+    assert feed > 0
+    found = frequency.read_tank_path(cells)
+    assert found == frequency.Inductor(pytest.approx(2e-9), pytest.approx(3.047 + 2 * feed))
+    with pytest.raises(frequency.FrequencyError, match="no subcircuit dalo_feed"):
+        frequency.read_tank_path(ROOT / "cells" / "dalo_inductor.spice")
+
+
 def test_settled_waveform_reads_a_known_tone():
     time = np.arange(0, 10e-9, 1e-12)
     tone = 2.45e9

@@ -513,3 +513,43 @@ The first cut of the supply_step bench chose each run's sources with `if $run eq
 ### Ramp resistor across the vss spine
 
 With its resistor at 540 µm in 27 segments of 20 µm the bias cell failed LVS, because the kick's net had merged with vss. The segments reached past the vss spine on met3, and the far head's met3 route to the gate bus crossed it. The resistor is now 15 segments of 36 µm under the kick device, with the spine moved to the right of the ramp capacitor.
+
+## Hard macro
+
+### Tank path's resistance against the wiring on the tank nodes
+
+The feed from `lp` and `ln` has to cross the tail array (49 µm between the core's top edge and the trunks' pairs' end) before it reaches the trunks, and on met5 over the array's met2 tracks each micrometre of feed width adds about 1.3 fF to its tank node while the feed's resistance falls as one over the width. The two budgets (0.15 Ω a side and 50 fF of top-level wiring a node) therefore pull against each other. Three layouts were extracted (`signoff extract signoff/dalo_macro.toml dalo_macro -D extracted=`, wiring read as the macro's total on lp and ln less the leaves' own 455.0 and 450.3 fF):
+
+1. A 27.5 µm feed and a met5 strap over the whole trunk, 22.5 µm wide over the pairs, the varactors and the fixed MIM: 0.095 Ω nominal and 0.118 Ω high, but 80 fF on lp and 69 fF on ln. 14 fF of lp's came from vbias, which ran up beside the tankp feed 2 µm from its edge.
+2. vbias moved out to its own lane 10 µm from the feed, and the strap over the varactors narrowed to the trunk (16 to 22.5 µm), clear of their vtune and vdd tracks: 64 and 63 fF, 0.133 Ω nominal and 0.164 Ω high.
+3. The strap along the bank dropped (it carried little current and added 7.7 fF), the feed narrowed to 24.5 µm and moved clear of the tail's met4 bars, and iref narrowed to 0.4 µm where it passes under the tankp feed: 50.0 fF on lp and 47.8 fF on ln, 0.147 Ω nominal and 0.181 Ω high.
+
+Layout 3 is the design. Both figures sit at their budgets, and the tank path's resistance is within 0.15 Ω at the nominal sheet values and over it at the high ones. `cells/dalo_feed.spice` holds the high value, 0.182 Ω a side, in every deck with the inductor.
+
+### ISF zero moved by the tank path's resistance
+
+With 0.182 Ω a side in series with the inductor and the core unchanged, `signoff run signoff/dalo.toml` on the working tree read the swing at tt 1.289 Vpp against 1.352 Vpp without it, and Γ_dc/Γ_rms 0.133, 0.081 and 0.030 at 54, 60 and 66 µA of iref against 0.076, 0.018 and 0.048, so `isf_ratio_current` missed: the zero of the DC term had moved from about 61 to about 69 µA. In the filter mode at ss_cold the divider started about 47 ns into the main bench, too late for its five periods, so `filter_main_division` and `filter_tail_headroom` gave no value. Phase noise at 1 MHz and tt went from −123.0 to −121.7 dBc/Hz.
+
+The zero follows the tail current, so the mirror ratio was raised. Scaling iref stands in for more tail fingers in `signoff sim` (schematic feed, the rest extracted):
+
+1. ×1.08 (64.8 µA in the filter mode at ss_cold): the divider still started too late for the bench.
+2. ×1.10 (66 µA): division 16.001 in the filter mode at ss_cold, tail headroom 0.087 V there.
+3. ×1.125 (60.75, 67.5 and 74.25 µA at tt): Γ_dc/Γ_rms 0.074, 0.018 and 0.052, and in the filter mode at ss_cold division 16.003 with 0.090 V of headroom.
+
+The tail now has 176 fingers (88/3, ×1.10), which fit the tail array's rows of 60, 56 and 60 with the diode's pairs on the axis, and the array grew by 5.2 µm. Drawn, the ISF reads within 0.1 at 54, 60 and 66 µA, and the filter mode divides at ss_cold with 0.0965 V of headroom, 3.5 mV under its row (listed in `signoff/pending`). More fingers do not raise the tail's V_dsat the way a larger iref does, which is why the drawn headroom beats attempt 2's. No tail current meets both filter-mode rows at ss_cold with the feed in place, and the filter mode is not developed further.
+
+### vss strap that shorted vdd
+
+The first macro failed LVS with vdd and vss shorted. The via stack from the side strap down to the core's met2 vss strap had a met3 landing 3 µm wide, which lay across the core's outer met3 lines for bias2 and vdd. The stack now drops to met2 inside those lines and reaches the strap on met4.
+
+### Pin boxes taken whole
+
+The clock wire from each buffer started from the bounding box of the buffer's `out` net on met2, and that box also covered the first inverter's drain strap, so LVS found the drain and the output as one net. Each wire now starts at the pin's edge beside its label. The same slip had placed the tank track to the detector 3.5 µm above the descent from the trunk, because the buffer's height was taken for its top.
+
+### via4 over the MIMs' edges
+
+Magic reads a via4 within about 0.6 µm of a MIM's capm edge as a MIM contact and flags it as too small (via3.1 + 2 via3.4), which the kit's KLayout deck does not. The via4 rows along the trunk now start 1.5 µm inside the fixed MIM, and the descent to the buffers joins the trunk under its end, clear of the last bank unit.
+
+### Extraction of a configuration that names its own netlist
+
+With `extracted` set in `signoff/dalo_macro.toml`, `signoff extract` wrote that file back instead of Magic's extraction, so a rebuilt layout was merged from a stale netlist. The path is now a variable of the configuration, and `make extracted` clears it (`-D extracted=`) to get Magic's own.
