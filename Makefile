@@ -65,11 +65,22 @@ main: build
 test:
 	$(PYTHON) -m pytest -q tests
 
+# The whole VCO's configuration keeps all cores busy for most of the run, and its faults at
+# the end leave most of them idle, so the drawn blocks' configurations run beside it, one at a
+# time on one core each. Each writes its own log, printed in order once all have ended.
 signoff: build
-	@for config in $(CONFIGS); do \
+	@mkdir -p build/signoff-logs
+	@$(SIGNOFF) run signoff/dalo.toml > build/signoff-logs/dalo.log 2>&1 & whole=$$!; \
+	status=0; \
+	for config in $(filter-out signoff/dalo.toml,$(CONFIGS)); do \
+	    $(SIGNOFF) run $$config -j 1 > build/signoff-logs/$$(basename $$config .toml).log 2>&1 || status=1; \
+	done; \
+	wait $$whole || status=1; \
+	for config in $(CONFIGS); do \
 	    echo "== $$config"; \
-	    $(SIGNOFF) run $$config || exit $$?; \
-	done
+	    cat build/signoff-logs/$$(basename $$config .toml).log; \
+	done; \
+	exit $$status
 
 check: build test signoff
 	@echo "== signoff/pending"

@@ -70,7 +70,9 @@ while run < runs
   end
   alterparam shift = $&shift_value
   reset
-  tran 1p $&stop_value 0 2p
+  * The pulse runs take a 3 ps ceiling. Against 2 ps it moved the ratio by 0.001 at tt, within
+  * the 0.0013 that the zero pulse reads.
+  tran 1p $&stop_value 0 3p
   let vd = v(tankp) - v(tankn)
 
   * phase after each pulse, and once before the first, from four rising and four falling

@@ -21,7 +21,8 @@ iinjn 0 tankn pulse(0 ${CURRENT} ${FIRST_N} 1p 1p 2p ${REPEAT} ${PULSES})
 set num_threads=1
 save tankp tankn tail
 * Against a 1 ps ceiling, 2 ps moved the ratio by at most 0.0003 and the 1/f^3 corner by 0.2 % at tt.
-tran 1p ${STOP} ${KEEP_FROM} 2p
+* Against 2 ps, 3 ps moved phase noise by 0.004 dB, the ratio by 0.0001 and the corner by 0.7 %.
+tran 1p ${STOP} ${KEEP_FROM} 3p
 let vd = v(tankp) - v(tankn)
 wrdata ${OUTPUT} ${VECTORS}
 .endc

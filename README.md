@@ -1,21 +1,25 @@
 # DALO
 
-DALO is a 2.4 GHz differential complementary LC VCO hard macro in SKY130, built for the clock PLL of a 2.5 Gb/s optical-link transceiver. A cross-coupled pair of nfet_01v8_lvt devices below and pfet_01v8 devices above is fed from one long-channel PMOS tail, and the two pairs are sized for equal gm so that the tank waveform stays symmetric and the DC term of the ISF stays small at mid-tune (not in the tuning window, see Results). I-MOS varactors tune within a band, a 3-bit MIM bank selects the band, and a TSPC divide-by-16 prescaler clocks a SystemVerilog counter that production testers use to measure the frequency. An option puts a tail second-harmonic filter between the tail and the pairs.
+<img src="doc/macro.png" alt="The drawn macro" width="220" align="right">
+
+DALO is a 2.4 GHz differential complementary LC VCO hard macro in SKY130, 163.0 × 408.3 µm (66,550 µm²) with its pins and LEF abstract, built for the clock PLL of a 2.5 Gb/s optical-link transceiver. A cross-coupled pair of nfet_01v8_lvt devices below and pfet_01v8 devices above is fed from one long-channel PMOS tail, and the two pairs are sized for equal gm so that the tank waveform stays symmetric and the DC term of the ISF stays small at mid-tune (not in the tuning window, see Results). I-MOS varactors tune within a band, a 3-bit MIM bank selects the band, and a TSPC divide-by-16 prescaler clocks a SystemVerilog counter that production testers use to measure the frequency. An option puts a tail second-harmonic filter between the tail and the pairs.
 
 ```
   iref ──► mirror diode (6 x 10/1 um, in the tail array) ── dalo_bias (100 kohm, 16 pF to vdd, power-on kick) ── vbias
-                                   tail PMOS (160 x 10/1 um, 1.65 mA) ── tail
+                                   tail PMOS (176 x 10/1 um, 1.8 mA) ── tail
                     dalo_vco: tail = top      dalo_vco_filter: L_t (1.5 nH) from tail to top, C_t (5.45 pF) from tail to vdd
                           PMOS pair (pfet_01v8, 512/0.15 um) ── top
   vtune ──► I-MOS varactors ──┤ tankp        tankn ├── 3-bit MIM bank ◄── bank2 bank1 bank0
-                              ├── dalo_inductor, 2 nH, Q = 10 ──┤
+                              ├─ dalo_feed ─ dalo_inductor, 2 nH, Q = 10 ─ dalo_feed ─┤   (lp, ln)
                           NMOS pair (nfet_01v8_lvt, 100/0.25 um) ── vss
   tankp ──► dalo_buffer ──► dalo_prescaler (÷16) ──► div ──► dalo_counter ──► count, pass, done, error
   tankn ──► dalo_buffer ──► dummy prescaler (same load as the tankp side)
   tankp, tankn ──► dalo_peak ──► vpeak
 ```
 
-Every block is at transistor level, and every block but the two lumped inductors is drawn with klayout.db, one short script a block in `layout/` sharing the drawing helpers of `layout/draw.py`. Each drawn block passes the kit's KLayout deck and Magic's DRC, matches its schematic in netgen, and has its own configuration of kind analog in `signoff/` with a row on that block alone. The core (`dalo_core`: both pairs, the tail and its mirror diode, the varactors and the bank) is drawn by `layout/dalo_core.py`. The diode's six fingers are the tail's own 10/1 µm fingers, in common centroid with the tail's 160, with dummies at the row ends and one vdd strap shared with the tail, so the mirror ratio is 80/3 by construction. The core covers 36,371 µm² (150.8 × 241.2 µm), and with the bias filter, two buffers, the peak detector and two prescalers the drawn leaves cover 54,545 µm² (section "Drawn blocks" of the datasheet). Every bench of `signoff/dalo.toml` simulates all drawn blocks extracted, the core with its parallel fingers merged by `layout/merge_fingers.py`, and only the inductors as models. The layouts are shown in `doc/layout.png` (core) and `doc/blocks.png` (the other leaves). The datasheet, which explains the design and gives its curves, is [doc/datasheet.md](doc/datasheet.md).
+Every block is at transistor level, and every block but the two lumped inductors is drawn with klayout.db, one short script a block in `layout/` sharing the drawing helpers of `layout/draw.py`. Each drawn block passes the kit's KLayout deck and Magic's DRC, matches its schematic in netgen, and has its own configuration of kind analog in `signoff/` with a row on that block alone. The core (`dalo_core`: both pairs, the tail and its mirror diode, the varactors and the bank) is drawn by `layout/dalo_core.py`. The diode's six fingers are the tail's own 10/1 µm fingers, in common centroid with the tail's 176, with dummies at the row ends and one vdd strap shared with the tail, so the mirror ratio is 88/3 by construction. The core covers 36,371 µm² (150.8 × 241.2 µm), and with the bias filter, two buffers, the peak detector and two prescalers the drawn leaves cover 54,545 µm² (section "Drawn blocks" of the datasheet).
+
+The hard macro `dalo_macro` (`cells/dalo_macro.spice`) is everything of `dalo_vco` but the tank inductor. `layout/dalo_macro.py` places the drawn leaves and draws the straight wires between their pin boxes: the core at the top, with the pairs' end of its tank trunks under the edge where the inductor lands on the met5 pins `lp` and `ln`, the buffers and the peak detector under the trunks' other ends, the prescalers upright in the corners inside their own tap rings, and the bias filter at the bottom, with vdd and vss on met5 down both sides. The macro passes DRC and LVS, Magic writes its LEF, and `signoff/dalo_macro.toml` runs the main bench on the macro's own extraction. `dalo_vco` is the macro with `dalo_inductor` across its tank pins and the tank path's resistance (`cells/dalo_feed.spice`, 0.182 Ω a side, printed by the layout script) in series on each side, in every deck that has the inductor. Every bench of `signoff/dalo.toml` simulates the leaves extracted, the core with its parallel fingers merged by `layout/merge_fingers.py`, and only the inductors and the feed's resistance as models. The layouts are shown in `doc/macro.png`, `doc/layout.png` (core) and `doc/blocks.png` (the other leaves). The datasheet, which explains the design and gives its curves, is [doc/datasheet.md](doc/datasheet.md).
 
 ## Ports and modes
 
@@ -106,9 +110,9 @@ In the tuning window the balance is lost: the ISF's DC term reads 0.073, 0.256 a
 
 The ISF's DC term still moves with the tail current, by about 0.011 of the rms per µA without the filter. At mid-tune it reads 0.076, 0.018 and 0.048 of the rms at 54, 60 and 66 µA with every drawn block extracted (CI run). The rows at 54 and 66 µA run only the ±1 % pulses (`isf_checks = 0`), and the run at 60 µA also runs the bench's own checks. `make isf-sweep` runs the bench at five currents, and the design notes give the curves and the three attempts that moved the zero.
 
-Project rows in `signoff/dalo.toml` hold the findings of the design reviews: bank plate and switch voltages (at most 1.12 V steady and 1.64 V during start-up, lowest plate -0.04 V), the tail's headroom, the division at the top of the band (16 at every corner), the idle buffer (0 prescaler edges), the accuracy of the ISF bench, the coverage inside the tuning window, the model against injected tones and the filter mode's rows. Seven planted faults are caught on every run: two patches leave the mirror diode one pair of fingers (a third of its width, 4.8 mA of tail), which must fail `tail_headroom` in one and `model_agreement` in the other, the power-on kick's drains left off the tail's gate hold the tail off after the supply ramp and fail `startup_corners`, a C_t of 21.8 pF (schematic and drawing) makes the filter mode squeg and fails `filter_main_division`, a via left out between the NMOS pair and the tank trunk fails the core's LVS, the poly contacts of the prescaler's first-stage clock gates left out fail the prescaler's LVS, and a counter cleared on the gate's rising edge (review R4) fails `logic_bench`.
+Project rows in `signoff/dalo.toml` hold the findings of the design reviews: bank plate and switch voltages (at most 1.12 V steady and 1.64 V during start-up, lowest plate -0.04 V), the tail's headroom, the division at the top of the band (16 at every corner), the idle buffer (0 prescaler edges), the accuracy of the ISF bench, the coverage inside the tuning window, the model against injected tones and the filter mode's rows. Eight planted faults are caught on every run: two patches leave the mirror diode one pair of fingers (a third of its width, 5.3 mA of tail), which must fail `tail_headroom` in one and `model_agreement` in the other, the power-on kick's drains left off the tail's gate hold the tail off after the supply ramp and fail `startup_corners`, a C_t of 21.8 pF (schematic and drawing) makes the filter mode squeg and fails `filter_main_division`, a via left out between the NMOS pair and the tank trunk fails the core's LVS, the poly contacts of the prescaler's first-stage clock gates left out fail the prescaler's LVS, the two buffers' inputs crossed in the macro's netlist fail the macro's LVS, and a counter cleared on the gate's rising edge (review R4) fails `logic_bench`.
 
-Open items, each with its reason, go in `signoff/pending`, which `make check` prints. It holds six: C_t at 5.45 pF instead of 20 pF or more, the tone check without the filter (1.08 dB against 1 dB, since the model reads tankn's ISF at the held phases; design notes, "Tone check that leaned on tankn read off its phase"), the filter mode's tone check (2.32 dB) and its ISF at −10 % of iref (a row of `make filter-mode`, outside CI, not run again with the drawn blocks), both marked out of reach with three recorded attempts each (`doc/attempts/`), the window's stretch rows on the ISF's DC term, and the stretch row on fast supply pushing (+46.1 MHz/V against 10, through the varactors' n-well).
+Open items, each with its reason, go in `signoff/pending`, which `make check` prints. It holds eight: C_t at 5.45 pF instead of 20 pF or more, the tone check without the filter (2.40 dB against 1 dB, from 1.08 dB before the tail went to 176 fingers; design notes, "Tone check that leaned on tankn read off its phase"), the filter mode's tone check (9.05 dB) and its ISF at −10 % of iref (a row of `make filter-mode`, outside CI, not run again with the drawn blocks), both marked out of reach with three recorded attempts each (`doc/attempts/`), the filter mode's tail headroom at ss_cold (0.0965 V against 0.1 V since the tank path's resistance, with three recorded attempts on the tail current), the window's stretch rows on the ISF's DC term, the stretch row on fast supply pushing (+46.4 MHz/V against 10, through the varactors' n-well), and the tank path's resistance at the high sheet values (0.181 Ω a side against 0.15 Ω; 0.147 Ω at the nominal ones).
 
 The counter's own bench (`make logic-bench`) runs the RTL in Icarus around a behavioural VCO and prescaler. It counts at the band ends of each corner, at 24.1 and 24.9 counts with the reference phase swept (k = 4 and 12), with the prescaler stopped before or inside a window, through a dropout and a window that recovers halfway, with illegal windows, a held start and a reset inside a window. Each check is written to `logic_checks.log` in the run folder, and a miss is also printed. The reset test (`make reset-test`) powers up four counters with unknown registers, resets them with the clocks running, stopped, without a prescaler and from power-up, and counts every output bit that is unknown afterwards.
 
@@ -117,7 +121,7 @@ Each block's shortest bench has also been run outside CI at five crossings of pr
 ## Running it
 
 ```
-make            # builds the counter's d_cosim library, draws and extracts the core, runs the main bench at tt
+make            # builds the counter's d_cosim library, draws the blocks and the macro, extracts them, runs the main bench at tt
 make check      # pytest, then signoff run on every configuration in signoff/, then the pending list
 make crossings  # the shortest benches at the five crossings, outside CI, into doc/crossings.md
 make montecarlo # start-up over 300 fixed-seed mismatch samples at 1.6 V, slow, -20 and 85 C, outside CI, into doc/montecarlo.md
@@ -146,7 +150,7 @@ The project needs these tools on the machine:
 | Yosys, OpenROAD and OpenROAD-flow-scripts in `$FLOW_HOME` | The flow of the counter |
 | Python 3 with numpy, scipy and pytest | The tests in `tests/` |
 | The SKY130 PDK under `$PDK_ROOT` | Device models |
-| KLayout's Python module (`$PYTHON_EXE`), Magic and netgen | The core's layout, its DRC, extraction and LVS |
+| KLayout's Python module (`$PYTHON_EXE`), Magic and netgen | The layouts, their DRC, extraction and LVS, and the macro's LEF |
 
 ## CPU time
 
@@ -179,15 +183,15 @@ Outside CI: the first of the three runs of `make filter-mode` (54, 60 and 66 µA
 
 | Folder | Contents |
 |---|---|
-| `cells/` | One SPICE subcircuit a block: dalo_vco and dalo_vco_filter (the two top cells), dalo_core, dalo_inductor, dalo_bias, dalo_buffer, dalo_prescaler, dalo_peak, dalo_tail_filter, dalo_tail_inductor |
+| `cells/` | One SPICE subcircuit a block: dalo_vco and dalo_vco_filter (the two top cells), dalo_macro (the drawn macro), dalo_core, dalo_inductor, dalo_feed (the tank path's resistance), dalo_bias, dalo_buffer, dalo_prescaler, dalo_peak, dalo_tail_filter, dalo_tail_inductor |
 | `benches/` | ngspice decks, one a bench, and the shared stimuli: `vco_code3.sp` (main, power, count, balance, peak_curve and the model), `vco_bank_sweep.sp` (coverage and tuning) and `core_code3.sp` (isf and the model) |
-| `layout/` | One klayout.db script a drawn block, their drawing helpers (`draw.py`), the finger merge of the core's extraction and the scripts behind `doc/layout.png` and `doc/blocks.png` |
+| `layout/` | One klayout.db script a drawn block and one for the macro, their drawing helpers (`draw.py`), Magic's script for the macro's LEF, the finger merge of the extractions and the scripts behind `doc/macro.png`, `doc/layout.png` and `doc/blocks.png` |
 | `rtl/` | dalo_counter, its d_cosim wrapper and the make fragment that builds it |
 | `tb/` | The counter's self-checking bench, its behavioural VCO and prescaler, the reset test and their make fragment |
 | `model/` | The phase-noise and frequency model, the command of the model bench (`doc/model.md`) and the window's path study (`model/path.py`) |
 | `flow/` | The counter's ORFS configuration, its constraints and the script that runs it |
 | `datasheet/` | The configuration of the datasheet's sweeps, the path study and the bias ramp bench, and the script behind its plots |
-| `signoff/` | Locked limits, the configurations (whole VCO, each drawn block, balance point) and the pending list |
+| `signoff/` | Locked limits, the configurations (whole VCO, macro, each drawn block, balance point) and the pending list |
 | `crossings/` | The configuration that adds the crossings for `make crossings` |
 | `filter_mode/` | The configuration that adds the tail filter mode's coverage, count and ISF for `make filter-mode` |
 | `tests/` | pytest checks, their inputs in `tests/cases/` and the planted faults in `tests/faults/` |

@@ -35,6 +35,47 @@ The macro's leaves without the filter option add up to 54,545 µm², of which th
 
 ![Drawn leaf blocks at one scale: bias filter, tail filter capacitor, buffer, peak detector and prescaler](blocks.png)
 
+## Hard macro
+
+`dalo_macro` is everything of `dalo_vco` but the tank inductor: the core, the bias filter, both buffers, the peak detector and the prescaler with its dummy, placed and wired by one short klayout.db script (`layout/dalo_macro.py`) with straight wires between the leaves' pin boxes. `dalo_vco` is `dalo_macro` with `dalo_inductor` across `lp` and `ln` and the tank path's resistance (`dalo_feed`) in series on each side. The macro covers 163.0 × 408.3 µm (66,550 µm²), against 54,545 µm² of leaves and the plan's 55,000 µm². It passes the kit's KLayout deck and Magic's DRC, matches `cells/dalo_macro.spice` in netgen, and Magic writes its LEF abstract (`make layout`, `build/layout/dalo_macro.lef`, CLASS BLOCK, with the interior as obstruction).
+
+The core sits at the top, with the pairs' end of its tank trunks under the top edge where the inductor lands. Below it, the buffers sit under the ends of the trunks as mirror images, the detector on the axis between them, and the two prescalers stand upright in the corners, each inside a substrate tap ring of its own, so that the clock wires from the buffers stay short and the dividers stay away from the tank. The bias filter fills the bottom. vdd and vss run down both sides on met5 and join the core's vdd rail at the top and its vss strap at the bottom, and every leaf's supply pins reach them on short stubs. vbias rises from the filter's plate in a lane of its own, 10 µm from the tankp feed, and iref reaches the mirror diode's line under the feed on a 0.4 µm met4 wire.
+
+![Drawn macro: core at the top, buffers, detector and prescalers in their tap rings below it, bias filter at the bottom](macro.png)
+
+| Pin | Layer | Edge | Position from the lower-left corner (µm) |
+|---|---|---|---|
+| lp, ln | met5 | top | x 43.0 to 67.5 and 95.5 to 120.0, from y 358.5 to the edge, mirror images |
+| vdd | met5 | bottom | x 158.1 to 161.1, strap up the right side (and a twin on the left) |
+| vss | met5 | bottom | x 153.5 to 156.5, strap up the right side (and a twin on the left) |
+| vtune | met4 | right | y 360.5 to 362.0 |
+| bank0, bank1, bank2 | met4 | right | y 193.7 to 194.3, 192.5 to 193.1 and 191.3 to 191.9 |
+| vpeak | met4 | right | y 139.9 to 140.7 |
+| iref | met4 | left | x 0 to 0.8, from y 3.6 to 375.1 |
+| div | met2 | left | y 102.0 to 102.6 |
+
+### Tank feed
+
+About 23 mA peak of tank current flows from `lp` and `ln` into the core. The feed is met5, 24.5 µm wide, from the top edge over the tail array to the trunks' pairs' end, and a met5 strap follows each trunk as far as the fixed MIM (6.5 µm over the varactors, 22.5 µm beside the NMOS pair and over the fixed MIM). The script prints the tank path's resistance a side from the drawn squares, each weighted by the square of the share of the tank's capacitance beyond it (the pairs and varactor from the plan's budget, the MIMs from their drawn area at code 3):
+
+| Sheet values of the kit's Magic tech file | met4, met5 (mΩ/□) | Tank path a side |
+|---|---|---|
+| low | 38, 21 | 0.110 Ω |
+| nominal | 47, 29 | 0.147 Ω |
+| high | 56, 36 | 0.181 Ω |
+
+The budget is 0.15 Ω a side. The nominal figure meets it and the high one does not (`signoff/pending`). Every deck with the inductor carries 0.182 Ω a side at every corner (`cells/dalo_feed.spice`), the high value at ss_cold and a bound elsewhere, and the model adds both to the inductor's 3.05 Ω. A wider feed would lower it, but each µm over the tail array adds about 1.3 fF to its node (design notes, "Tank path's resistance against the wiring on the tank nodes").
+
+The top level adds 49.9 fF of wiring to lp and 48.0 fF to ln (the macro's extraction, less the leaves' own on those nets: the core's 447.2 and 442.6 fF, each buffer's 6.7 fF and the detector's 1.0 fF), against a budget of 50 fF a node.
+
+On the macro's own extraction (`signoff/dalo_macro.toml`, row `macro_frequency` at tt) the main bench reads these figures beside the same bench on the leaves' extractions in `signoff/dalo.toml` (CI run, code 3, mid-tune, tt):
+
+| Figure | Leaves extracted | Macro extracted | Difference |
+|---|---|---|---|
+COMPARISON_ROWS
+
+The top level's wiring lowers the frequency by about half a percent, which the bank's overlap of adjacent codes covers many times over.
+
 ## Choosing the mode
 
 The core brings the tail's drain (`tail`) and the PMOS pair's common source (`top`) out as separate pins, and the integrator picks the mode by the top cell:
