@@ -289,9 +289,14 @@ No limit of the specification was eased by any review.
        sides in every deck with the inductor (``dalo_vco``, ``dalo_vco_filter``, ``core.sp``
        and ``core_code3_stimulus.sp``) and in the model's tank, at 0.182 Ω at every corner.
      - The script's print: 0.110, 0.147 and 0.181 Ω at the low, nominal and high sheet values,
-       within 0.15 Ω at nominal and over it at high (listed in ``signoff/pending``). Every row
-       re-read in the CI run with the resistance in place. Design notes, "Tank path's
-       resistance against the wiring on the tank nodes".
+       within 0.15 Ω at nominal and over it at high (listed in ``signoff/pending``), with 49.9
+       and 48.0 fF of top-level wiring on lp and ln against 50 fF. Every row was re-read with
+       the resistance in place: it moved the zero of the ISF's DC term from about 61 to about
+       69 µA, so ``isf_ratio_current`` missed, and the tail went from 160 to 176 fingers to
+       bring it back (0.081, 0.028 and 0.034 at 54, 60 and 66 µA in the CI run of 4eca8fa).
+       The filter mode's tail headroom at ss_cold then reads 0.0965 V against 0.1 V, listed in
+       ``signoff/pending`` with three recorded attempts. Design notes, "Tank path's resistance
+       against the wiring on the tank nodes" and "ISF zero moved by the tank path's resistance".
    * - E3
      - The macro would be placed from leaves that were not drawn yet.
      - serious
@@ -310,16 +315,20 @@ No limit of the specification was eased by any review.
        (``benches/main_plates.sp`` for the leaves, ``benches/macro.sp`` for the macro).
      - ``signoff/dalo_macro.toml``: DRC, LVS, LEF and the row ``macro_frequency`` at tt on the
        macro's own merged extraction, and the planted fault ``macro_buffers_crossed`` must fail
-       LVS. The main figures of both extractions are compared in the datasheet, section
-       "Hard macro", from the CI run.
+       LVS, all met in the CI run of 4eca8fa (2.424 GHz on the macro's extraction). The main
+       figures of both extractions are compared in the datasheet, section "Hard macro", from
+       that run: 14 MHz lower on the macro's, the swing 0.8 % smaller, the headroom 3 mV less.
    * - E5
      - The window's rows and the macro's checks would push CI past its CPU budget.
      - serious
      - The window's ends and the isf bench's checks in the window run outside CI
        (``make window``), its centre in CI. The filter mode's met rows keep running in CI.
        The filter's two missed rows carry ``out_of_reach`` with the three recorded attempts
-       of each, and C_t's 20 pF stays printed as unmet.
-     - README, "CPU time", from the CI run of this change.
+       of each, and C_t's 20 pF stays printed as unmet. With the macro, the start-up benches'
+       mismatch samples stop at 25 ns, the pulse trains of the model and the isf bench run at
+       a 3 ps ceiling, and the drawn blocks' configurations run beside the whole VCO's.
+     - README, "CPU time": 25.5 minutes and 131.6 CPU-minutes in the CI run of 4eca8fa (36.4
+       minutes and 174 CPU-minutes in the first run with the macro, 69ca759).
    * - E6
      - At 1.6 V, slow and cold, the pairs' stack leaves the tail 50 mV of V_SD while the swing
        is small, so start-up ran on 0.8 of the tail's 1.8 mA. Start-up at ss with res and cap

@@ -1,31 +1,31 @@
 # DALO datasheet
 
-DALO is a 2.4 GHz differential LC VCO for the clock PLL of a 2.5 Gb/s optical-link transceiver, built as a hard macro in SKY130. It comes in two modes, with and without a tail second-harmonic filter. Each figure on this page is marked as schematic, extracted or model and names the run that made it. "CI run" is `.ci/run` on a clean clone of commit 1a1e8a2 with an empty HOME (`signoff run signoff/dalo.toml` inside `make check`), in which every drawn block is extracted.
+DALO is a 2.4 GHz differential LC VCO for the clock PLL of a 2.5 Gb/s optical-link transceiver, built as a hard macro in SKY130. It comes in two modes, with and without a tail second-harmonic filter. Each figure on this page is marked as schematic, extracted or model and names the run that made it. "CI run" is `.ci/run` on a clean clone of commit 4eca8fa (cloned as ab9694a, the same tree) with an empty HOME (`signoff run` on every configuration inside `make check`), in which every drawn leaf is extracted.
 
 ## How it works
 
-The oscillator is a complementary cross-coupled pair. An nfet_01v8_lvt pair (100/0.25 µm) sits below the tank and a pfet_01v8 pair (512/0.15 µm) above it, and one long-channel PMOS tail feeds the PMOS pair's sources from vdd. The tail is 160 fingers of 10/1 µm in two halves. Its mirror diode is 6 fingers of the same 10/1 µm, drawn in the tail's own rows, so the 60 µA taken from the iref pin is mirrored by 80/3 and the core runs at 1.65 mA at tt (1.89 mA at ss_cold, 1.68 mA at ff_hot, CI run, extracted). A filter of 100 kΩ (res_high_po) and 16 pF sits between the diode and the tail gate in `dalo_bias`. With the tail's gate beside its capacitor the corner is near 60 kHz (`bias` bench, 59.8 kHz on the schematic and 57.0 kHz drawn at tt), so the resistor's noise no longer moves the tail current at 1 MHz. The capacitor returns to vdd, so that above the corner the tail's gate follows the supply and a supply step leaves the tail's current alone (section "Supply pushing"). A power-on kick, a 200/0.15 µm NMOS whose gate a 4 pF and 500 kΩ pulse lifts on a supply ramp, holds the tail's gate at vss after the ramp so that the tail starts hard (section "Power-up").
+The oscillator is a complementary cross-coupled pair. An nfet_01v8_lvt pair (100/0.25 µm) sits below the tank and a pfet_01v8 pair (512/0.15 µm) above it, and one long-channel PMOS tail feeds the PMOS pair's sources from vdd. The tail is 176 fingers of 10/1 µm in two halves. Its mirror diode is 6 fingers of the same 10/1 µm, drawn in the tail's own rows, so the 60 µA taken from the iref pin is mirrored by 88/3 and the core runs at 1.82 mA at tt (2.09 mA at ss_cold, 1.84 mA at ff_hot, CI run, extracted). The tail had 160 fingers until the tank path's resistance went into every deck with the hard macro, which moved the zero of the ISF's DC term up in current (section "Hard macro"). A filter of 100 kΩ (res_high_po) and 16 pF sits between the diode and the tail gate in `dalo_bias`. With the tail's gate beside its capacitor the corner is near 58 kHz (`bias` bench, 57.8 kHz on the schematic and 55.2 kHz drawn at tt), so the resistor's noise no longer moves the tail current at 1 MHz. The capacitor returns to vdd, so that above the corner the tail's gate follows the supply and a supply step leaves the tail's current alone (section "Supply pushing"). A power-on kick, a 200/0.15 µm NMOS whose gate a 4 pF and 500 kΩ pulse lifts on a supply ramp, holds the tail's gate at vss after the ramp so that the tail starts hard (section "Power-up").
 
-The two pairs are sized for equal gm at the balance point (gm_n/gm_p = 1.06 at tt). With equal gm the rising and falling halves of the tank waveform are alike, the DC term of the impulse sensitivity function (ISF) stays small, and little of the devices' flicker noise is converted into phase noise. This is the design's defining choice, and it is why the 1/f³ corner sits in the tens of kHz at tt and mid-tune. The balance holds at mid-tune and not across the tuning window where a PLL holds vtune (section "In the tuning window").
+The two pairs are sized for equal gm at the balance point (gm_n/gm_p = 1.04 at tt). With equal gm the rising and falling halves of the tank waveform are alike, the DC term of the impulse sensitivity function (ISF) stays small, and little of the devices' flicker noise is converted into phase noise. This is the design's defining choice, and it is why the 1/f³ corner sits in the tens of kHz at tt and mid-tune. The balance holds at mid-tune and not across the tuning window where a PLL holds vtune (section "In the tuning window").
 
-The tank is a lumped 2 nH differential inductor with a Q of 10 (3.05 Ω in series), which stays outside the drawn core. Each tank node carries about 4.2 pF at mid-tune: the pairs, a fixed MIM capacitor, an I-MOS varactor (pfet_01v8, 1000/0.15 µm, gate on the tank, source and drain on vtune, n-well on vdd) and a 3-bit binary MIM bank. A bank bit joins two MIM units through an NMOS series switch. An off bit's plates are held near vdd/2 through res_high_po dividers, so no junction is forward biased and no switch sees more than the supply.
+The tank is a lumped 2 nH differential inductor with a Q of 10 (3.05 Ω in series), which lands on the macro's `lp` and `ln` pins outside the drawn blocks. The feed from those pins along the core's trunks adds 0.182 Ω a side in every deck (section "Hard macro"). Each tank node carries about 4.2 pF at mid-tune: the pairs, a fixed MIM capacitor, an I-MOS varactor (pfet_01v8, 1000/0.15 µm, gate on the tank, source and drain on vtune, n-well on vdd) and a 3-bit binary MIM bank. A bank bit joins two MIM units through an NMOS series switch. An off bit's plates are held near vdd/2 through res_high_po dividers, so no junction is forward biased and no switch sees more than the supply.
 
 Both tank nodes drive an identical self-biased inverter buffer, so the tank stays symmetric. The tankp buffer clocks a TSPC divide-by-16 prescaler whose output is the div pin, and the tankn buffer drives a dummy prescaler. A pair of NMOS source followers into a 1 pF hold capacitor gives vpeak, which rises with the swing.
 
 For production test, div clocks the counter `dalo_counter`. A start edge opens a gate of 2^k cycles of the 100 MHz tester reference (k from 4 to 12), the prescaler edges inside it are counted and latched, and pass compares the count with the band limits on pins. At 2.441 GHz and k = 4 the exact count is 2.441 GHz / 16 × 160 ns = 24.41. A dead prescaler gives count 0, pass 0 and error 1 after a time-out of 64 reference cycles.
 
-The core (both pairs, the tail with its mirror diode, the varactors and the bank) is drawn with klayout.db: the pairs interdigitated ABBA with dummies, the diode's fingers in common centroid with the tail's, with dummies at the row ends and one vdd strap shared with the tail, the varactors and the bank mirrored about the core's axis, and tankp and tankn routed as mirror images on met4. It covers 150.8 × 241.2 µm (36,371 µm²), passes the kit's KLayout deck and Magic's DRC, and matches its schematic in netgen (`signoff run signoff/dalo_core.toml`, CI run). Magic finds 447 fF of wiring on tankp, 443 fF on tankn, 403 fF on the tail's drain and 396 fF on the pairs' common source.
+The core (both pairs, the tail with its mirror diode, the varactors and the bank) is drawn with klayout.db: the pairs interdigitated ABBA with dummies, the diode's fingers in common centroid with the tail's, with dummies at the row ends and one vdd strap shared with the tail, the varactors and the bank mirrored about the core's axis, and tankp and tankn routed as mirror images on met4. It covers 150.8 × 241.2 µm (36,371 µm²), passes the kit's KLayout deck and Magic's DRC, and matches its schematic in netgen (`signoff run signoff/dalo_core.toml`, CI run). Magic finds 447 fF of wiring on tankp, 443 fF on tankn, 434 fF on the tail's drain (403 fF before the tail grew to 176 fingers) and 396 fF on the pairs' common source.
 
 ![Drawn core](layout.png)
 
 ## Drawn blocks
 
-Every block of the macro but the two lumped inductors is drawn, each by its own short klayout.db script in `layout/` with the drawing helpers of `layout/draw.py`. Each passes the kit's KLayout deck and Magic's DRC, matches its schematic in netgen, and has a configuration of kind analog in `signoff/` with a row on the block alone. Every whole-VCO figure on this page that is marked extracted simulates all of them extracted (Magic, capacitance only), with only the inductors as models.
+Every block of the macro but the two lumped inductors is drawn, each by its own short klayout.db script in `layout/` with the drawing helpers of `layout/draw.py`. Each passes the kit's KLayout deck and Magic's DRC, matches its schematic in netgen, and has a configuration of kind analog in `signoff/` with a row on the block alone. Every whole-VCO figure on this page that is marked extracted simulates all of them extracted (Magic, capacitance only), with only the inductors and the tank path's resistance as models. The macro that places them is in the next section.
 
 | Block | Size (µm) | Area (µm²) | Wiring (fF) | Row on the block alone | Drawn, tt |
 |---|---|---|---|---|---|
-| `dalo_core` | 150.8 × 241.2 | 36,371 | 2,713 | Tank frequency with its inductor, code 3 | 2.445 GHz |
-| `dalo_bias` | 138.9 × 99.6 | 13,834 | 1,078 | Filter corner within 10 % of the schematic's | 57.0 kHz (59.8) |
+| `dalo_core` | 150.8 × 241.2 | 36,371 | 2,784 | Tank frequency with its inductor and feed, code 3 | 2.443 GHz |
+| `dalo_bias` | 138.9 × 99.6 | 13,834 | 1,078 | Filter corner within 10 % of the schematic's | 55.2 kHz (57.8) |
 | `dalo_buffer` (two) | 18.0 × 26.4 | 475 | 41 | Start-up, loop phase margin, idle divider edges | 0.95 ns, 84 deg, 0 |
 | `dalo_peak` | 22.8 × 30.9 | 704 | 55 | vpeak at 1.45 Vpp within 2 % of the schematic's | 0.419 V (0.417) |
 | `dalo_prescaler` (two) | 55.1 × 24.4 | 1,343 | 159 | Division by 16 at 3.1 GHz | 16 at every corner |
@@ -56,7 +56,7 @@ The core sits at the top, with the pairs' end of its tank trunks under the top e
 
 ### Tank feed
 
-About 23 mA peak of tank current flows from `lp` and `ln` into the core. The feed is met5, 24.5 µm wide, from the top edge over the tail array to the trunks' pairs' end, and a met5 strap follows each trunk as far as the fixed MIM (6.5 µm over the varactors, 22.5 µm beside the NMOS pair and over the fixed MIM). The script prints the tank path's resistance a side from the drawn squares, each weighted by the square of the share of the tank's capacitance beyond it (the pairs and varactor from the plan's budget, the MIMs from their drawn area at code 3):
+About 23 mA peak of tank current flows from `lp` and `ln` into the core. The feed is met5, 24.5 µm wide, from the top edge over the tail array to the trunks' pairs' end, and a met5 strap follows each trunk as far as the fixed MIM (6.5 µm along the PMOS pair's rows, clear of the varactors' tracks, and 22.5 µm beside the NMOS pair and over the fixed MIM). The script prints the tank path's resistance a side from the drawn squares, each weighted by the square of the share of the tank's capacitance beyond it (the pairs and varactor from the plan's budget, the MIMs from their drawn area at code 3):
 
 | Sheet values of the kit's Magic tech file | met4, met5 (mΩ/□) | Tank path a side |
 |---|---|---|
@@ -66,13 +66,21 @@ About 23 mA peak of tank current flows from `lp` and `ln` into the core. The fee
 
 The budget is 0.15 Ω a side. The nominal figure meets it and the high one does not (`signoff/pending`). Every deck with the inductor carries 0.182 Ω a side at every corner (`cells/dalo_feed.spice`), the high value at ss_cold and a bound elsewhere, and the model adds both to the inductor's 3.05 Ω. A wider feed would lower it, but each µm over the tail array adds about 1.3 fF to its node (design notes, "Tank path's resistance against the wiring on the tank nodes").
 
+With this resistance in every deck the swing at tt fell by 5 % and the zero of the ISF's DC term moved from about 61 to about 69 µA of iref, so the tail went from 160 to 176 fingers to bring it back (design notes, "ISF zero moved by the tank path's resistance"). The filter mode's tail headroom at ss_cold then reads 0.0965 V against its 0.1 V (`signoff/pending`).
+
 The top level adds 49.9 fF of wiring to lp and 48.0 fF to ln (the macro's extraction, less the leaves' own on those nets: the core's 447.2 and 442.6 fF, each buffer's 6.7 fF and the detector's 1.0 fF), against a budget of 50 fF a node.
 
 On the macro's own extraction (`signoff/dalo_macro.toml`, row `macro_frequency` at tt) the main bench reads these figures beside the same bench on the leaves' extractions in `signoff/dalo.toml` (CI run, code 3, mid-tune, tt):
 
 | Figure | Leaves extracted | Macro extracted | Difference |
 |---|---|---|---|
-COMPARISON_ROWS
+| Frequency, code 3 | 2.438 GHz | 2.424 GHz | −14.1 MHz (−0.58 %) |
+| Division ratio | 16.000 | 16.000 | 0 |
+| Differential swing, steady | 1.429 Vpp | 1.417 Vpp | −0.012 Vpp (−0.8 %) |
+| vpeak, steady | 0.140 V | 0.138 V | −1 mV |
+| Tail V_SD less V_dsat over the steady cycles | 0.488 V | 0.485 V | −3 mV |
+| Tail current, from its probe finger | 1.816 mA | 1.815 mA | −0.001 mA |
+| Core power (tail current × vdd, and iref) | 3.376 mW | 3.375 mW | −0.001 mW |
 
 The top level's wiring lowers the frequency by about half a percent, which the bank's overlap of adjacent codes covers many times over.
 
@@ -97,6 +105,7 @@ Both top cells have the same pins. L_t resonates at 2 f0 with the capacitance le
 | iref | in | Reference current, 60 µA drawn out of the pin |
 | div | out | Tank frequency divided by 16, rail to rail |
 | vpeak | out | Peak detector output, rises with the tank swing |
+| lp, ln | tank | The hard macro's tank pins, where the 2 nH differential inductor lands (section "Hard macro") |
 
 The tester counter `dalo_counter` is delivered as RTL and sits outside the macro.
 
@@ -132,41 +141,42 @@ Every figure below comes from the CI run unless its run says otherwise, for `dal
 
 | Figure | Limit | tt | ss_cold | ff_hot | Source | Run |
 |---|---|---|---|---|---|---|
-| Frequency, code 3, mid-tune | 2.35 to 2.50 GHz at tt | 2.441 GHz | 2.391 GHz | 2.437 GHz | extracted | main |
+| Frequency, code 3, mid-tune | 2.35 to 2.50 GHz at tt | 2.438 GHz | 2.388 GHz | 2.436 GHz | extracted | main |
 | Division ratio of div | 15.99 to 16.01 | 16.000 | 16.000 | 16.000 | extracted | main |
-| Differential swing, code 3, steady | | 1.43 Vpp | 1.61 Vpp | 1.40 Vpp | extracted | main |
-| vpeak, code 3, steady | | 0.133 V | 0.130 V | 0.162 V | extracted | main |
-| Tail current, from its probe finger | | 1.65 mA | 1.88 mA | 1.67 mA | extracted | main |
-| Core power (tail current × vdd, and iref) | | 3.08 mW | 3.10 mW | 3.44 mW | extracted | main |
-| Phase noise at 1 MHz, mid-tune | -108 dBc/Hz at most (-115 stretch at tt) | -123.0 dBc/Hz | -124.5 dBc/Hz | -118.9 dBc/Hz | model | model |
-| 1/f³ corner, mid-tune | 200 kHz at most (stretch) | 13.2 kHz | 31.3 kHz | 71.2 kHz | model | model |
-| Phase noise at 1 MHz, vtune 1.25 V | -108 dBc/Hz at most | -122.9 dBc/Hz | -125.0 dBc/Hz | -121.9 dBc/Hz | model | model at vtune 1.25 V |
-| 1/f³ corner, vtune 1.25 V | 200 kHz at most | 38.9 kHz | 31.7 kHz | 29.6 kHz | model | model at vtune 1.25 V |
-| Γ_dc/Γ_rms at tankp, vtune 1.25 V | 0.1 at most (stretch) | 0.256 (missed) | 0.088 | 0.109 (missed) | model | model at vtune 1.25 V |
-| FoM with core power, and with total power, mid-tune | | 185.8 and 182.2 dB | | | model and extracted | model, main, power |
-| Model frequency against the transient, code 3, mid-tune | 1 % at most | 0.27 % | 0.35 % | 0.01 % | model and extracted | model |
-| Largest difference of tone sidebands, model against transient, mid-tune | 1 dB at most, tt | 1.08 dB (missed, pending) | | | model and extracted | tones |
-| Γ_dc/Γ_rms at tankp, iref 54, 60 and 66 µA, mid-tune | 0.1 at most, tt | 0.076, 0.018, 0.048 | | | extracted | isf |
-| Start-up to 0.6 Vpp after a 1 ns supply ramp | 50 ns at most | 2.97 ns | 7.82 ns | 2.36 ns | extracted | startup |
-| Tail current at 5 and 10 ns of start-up | | 8.07 and 8.27 mA | 1.11 and 5.39 mA | 11.8 and 10.8 mA | extracted | startup |
-| Start-up, 30 mismatch samples at each of -20 and 85 C | 50 ns at most | | 8.07 ns worst | | extracted | startup |
-| Start-up, 300 mismatch samples at each of -20 and 85 C | 50 ns at most | | 8.67 ns worst (seed 124, -20 C) | | extracted | `make montecarlo` on commit 06ab731, outside CI (`doc/montecarlo.md`) |
-| Tail V_SD less V_dsat over the steady cycles | 0.1 V at least | 0.51 V | 0.17 V | 0.85 V | extracted | main |
-| Supply power, mid-tune | 16 mW at most, tt | 7.01 mW | | | extracted | power |
-| Fast and static supply pushing, vtune 1.25 V | fast within 10 MHz/V (stretch), tt | +46.1 and +47.4 MHz/V | +51.6 and +63.6 MHz/V | +28.8 and +31.2 MHz/V | extracted | supply_step (tt), `make supply-steps` on commit 06ab731 (every corner) |
-| Test-mode count error, k = 4 | 1 count at most | 0.58 | 0.09 | 0.63 | extracted and RTL | count |
+| Differential swing, code 3, steady | | 1.43 Vpp | 1.63 Vpp | 1.39 Vpp | extracted | main |
+| vpeak, code 3, steady | | 0.140 V | 0.138 V | 0.168 V | extracted | main |
+| Tail current, from its probe finger | | 1.82 mA | 2.09 mA | 1.84 mA | extracted | main |
+| Core power (tail current × vdd, and iref) | | 3.38 mW | 3.44 mW | 3.77 mW | extracted | main |
+| Phase noise at 1 MHz, mid-tune | -108 dBc/Hz at most (-115 stretch at tt) | -122.6 dBc/Hz | -124.1 dBc/Hz | -119.0 dBc/Hz | model | model |
+| 1/f³ corner, mid-tune | 200 kHz at most (stretch) | 6.5 kHz | 33.4 kHz | 68.3 kHz | model | model |
+| Phase noise at 1 MHz, vtune 1.25 V | -108 dBc/Hz at most | -122.6 dBc/Hz | -124.7 dBc/Hz | -121.6 dBc/Hz | model | model at vtune 1.25 V |
+| 1/f³ corner, vtune 1.25 V | 200 kHz at most | 37.2 kHz | 28.6 kHz | 27.1 kHz | model | model at vtune 1.25 V |
+| Γ_dc/Γ_rms at tankp, vtune 1.25 V | 0.1 at most (stretch) | 0.230 (missed) | 0.086 | 0.127 (missed) | model | model at vtune 1.25 V |
+| FoM with core power, and with total power, mid-tune | | 185.0 and 181.7 dB | | | model and extracted | model, main, power |
+| Model frequency against the transient, code 3, mid-tune | 1 % at most | 0.32 % | 0.41 % | 0.04 % | model and extracted | model |
+| Largest difference of tone sidebands, model against transient, mid-tune | 1 dB at most, tt | 2.30 dB (missed, pending) | | | model and extracted | tones |
+| Γ_dc/Γ_rms at tankp, iref 54, 60 and 66 µA, mid-tune | 0.1 at most, tt | 0.081, 0.028, 0.034 | | | extracted | isf |
+| Start-up to 0.6 Vpp after a 1 ns supply ramp | 50 ns at most | 2.98 ns | 8.26 ns | 2.37 ns | extracted | startup |
+| Tail current at 5 and 10 ns of start-up | | 8.63 and 8.84 mA | 1.12 and 5.89 mA | 12.4 and 11.4 mA | extracted | startup |
+| Start-up, 30 mismatch samples at each of -20 and 85 C | 50 ns at most | | 8.73 ns worst | | extracted | startup |
+| Start-up, 300 mismatch samples at each of -20 and 85 C | 50 ns at most | | 8.67 ns worst (seed 124, -20 C) | | extracted | `make montecarlo` on commit 06ab731, before the hard macro, outside CI (`doc/montecarlo.md`) |
+| Tail V_SD less V_dsat over the steady cycles | 0.1 V at least | 0.49 V | 0.15 V | 0.83 V | extracted | main |
+| Supply power, mid-tune | 16 mW at most, tt | 7.30 mW | | | extracted | power |
+| Fast and static supply pushing, vtune 1.25 V | fast within 10 MHz/V (stretch), tt | +46.4 MHz/V fast | +51.6 and +63.6 MHz/V | +28.8 and +31.2 MHz/V | extracted | supply_step (tt), `make supply-steps` on commit 06ab731, before the hard macro (ss_cold and ff_hot) |
+| Test-mode count error, k = 4 | 1 count at most | 0.39 | 0.12 | 0.63 | extracted and RTL | count |
 | Dead tank (iref at 0): done, count without error, pass | 1, 0, 0 | 1, 0, 0 | 1, 0, 0 | 1, 0, 0 | extracted and RTL | count at iref 0 |
 | Buffer start-up, loop phase margin | 20 ns, 45 deg | 0.95 ns, 84.0 deg | 0.93 ns, 64.4 deg | 0.94 ns, 89.5 deg | extracted | buffer |
-| Highest off-plate voltage, steady and start-up | 1.98 V at most | | | 1.12 and 1.64 V | extracted | main, startup |
-| gm_n/gm_p at the balance point | 0.85 to 1.15 | 1.06 | 1.09 | 1.146 | schematic | balance (`signoff run signoff/dalo_balance.toml` at tt in the CI run, `signoff sim` of the same bench at ss_cold and ff_hot) |
-| Core alone with its inductor, code 3 | 2.35 to 2.50 GHz at tt | 2.445 GHz | | | extracted | `signoff run signoff/dalo_core.toml` |
-| Area of the drawn leaves without the filter option | | 54,545 µm² | | | layout | section "Drawn blocks" |
+| Highest off-plate voltage, steady and start-up | 1.98 V at most | | | 1.13 and 1.64 V | extracted | main, startup |
+| gm_n/gm_p at the balance point | 0.85 to 1.15 | 1.04 | 1.09 | 1.146 | schematic | balance (`signoff run signoff/dalo_balance.toml` at tt in the CI run; ss_cold and ff_hot from `signoff sim` of the same bench with the tail at 160 fingers, not run again) |
+| Core alone with its inductor and feed, code 3 | 2.35 to 2.50 GHz at tt | 2.443 GHz | | | extracted | `signoff run signoff/dalo_core.toml` |
+| Macro alone with its inductor and feed, code 3 | 2.35 to 2.50 GHz at tt | 2.424 GHz | | | the macro extracted | `signoff run signoff/dalo_macro.toml` |
+| Area of the macro, and of its drawn leaves | | 66,550 and 54,545 µm² | | | layout | section "Hard macro" |
 | Logic bench failures (1586 checks) | 0 at most | 0 | | | RTL in Icarus | logic |
 | Output bits unknown after reset | 0 at most | 0 | | | RTL in Icarus | reset |
 | Worst setup and hold slack, slow and fast Liberty, 5 % derate | 0 ns at least | +0.351 and +0.100 ns | | | OpenROAD, routed | flow |
 | Routing violations | 0 at most | 0 | | | OpenROAD, routed | flow |
 
-Supply power rose from 4.59 to 7.01 mW when the buffers and prescalers were sized up for their drawn wiring (design notes, "Duty cycle at ss_cold" and "Wiring that stops the division at 3.1 GHz"). The code 3 frequency moved from 2.448 to 2.441 GHz at tt, nearly all of it from the larger buffers' input (about 34 fF a node against 13 fF before).
+Supply power rose from 4.59 to 7.01 mW when the buffers and prescalers were sized up for their drawn wiring (design notes, "Duty cycle at ss_cold" and "Wiring that stops the division at 3.1 GHz"), and to 7.30 mW when the tail went to 176 fingers. The code 3 frequency moved from 2.448 to 2.441 GHz at tt when the blocks were drawn, nearly all of it from the larger buffers' input (about 34 fF a node against 13 fF before), and to 2.438 GHz with the tank path's resistance and the larger tail. The curves in the sections below (tuning, window, supply pushing, power-up, peak detector and phase noise against offset) come from runs on commits before the hard macro, as each section names, and were not run again with the feed's resistance and the 176-finger tail.
 
 FoM = −L(1 MHz) + 20 log(f0 / 1 MHz) − 10 log(P / 1 mW). Phase noise is an estimate. ngspice has no periodic noise analysis and its devices are silent in transient, so the model takes the ISF from impulse injection into a settled transient and the noise densities from `.noise` with the tank held at 16 points along one cycle, folds each generator's densities near 0, f0, 2 f0 and 3 f0 with the harmonics of its effective ISF, and is checked against small current tones injected into the core's transient. `doc/model.md` gives the method and the check.
 

@@ -522,7 +522,7 @@ The feed from `lp` and `ln` has to cross the tail array (49 µm between the core
 
 1. A 27.5 µm feed and a met5 strap over the whole trunk, 22.5 µm wide over the pairs, the varactors and the fixed MIM: 0.095 Ω nominal and 0.118 Ω high, but 80 fF on lp and 69 fF on ln. 14 fF of lp's came from vbias, which ran up beside the tankp feed 2 µm from its edge.
 2. vbias moved out to its own lane 10 µm from the feed, and the strap over the varactors narrowed to the trunk (16 to 22.5 µm), clear of their vtune and vdd tracks: 64 and 63 fF, 0.133 Ω nominal and 0.164 Ω high.
-3. The strap along the bank dropped (it carried little current and added 7.7 fF), the feed narrowed to 24.5 µm and moved clear of the tail's met4 bars, and iref narrowed to 0.4 µm where it passes under the tankp feed: 50.0 fF on lp and 47.8 fF on ln, 0.147 Ω nominal and 0.181 Ω high.
+3. The strap along the bank dropped (it carried little current and added 7.7 fF), the feed narrowed to 24.5 µm and moved clear of the tail's met4 bars, and iref narrowed to 0.4 µm where it passes under the tankp feed: 50.0 fF on lp and 47.8 fF on ln, 0.147 Ω nominal and 0.181 Ω high (49.9 and 48.0 fF once the tail grew to 176 fingers).
 
 Layout 3 is the design. Both figures sit at their budgets, and the tank path's resistance is within 0.15 Ω at the nominal sheet values and over it at the high ones. `cells/dalo_feed.spice` holds the high value, 0.182 Ω a side, in every deck with the inductor.
 
@@ -553,3 +553,11 @@ Magic reads a via4 within about 0.6 µm of a MIM's capm edge as a MIM contact an
 ### Extraction of a configuration that names its own netlist
 
 With `extracted` set in `signoff/dalo_macro.toml`, `signoff extract` wrote that file back instead of Magic's extraction, so a rebuilt layout was merged from a stale netlist. The path is now a variable of the configuration, and `make extracted` clears it (`-D extracted=`) to get Magic's own.
+
+### CI at 36.4 minutes with the macro
+
+The first clean-clone run with the macro (commit 69ca759) took 36.4 minutes of wall time and 174 CPU-minutes: `signoff run signoff/dalo.toml` took 19.2 minutes for the rows and 11.6 for the faults, and the eight other configurations ran after it, one at a time, for about 3.5 minutes. The same start-up run at ss_cold took 17.5 s of CPU before the macro and 18.5 s after it on an idle machine, and the feed's resistors cost nothing measurable (18.3 s without them), so most of the rise from the run of 1a1e8a2 (137 CPU-minutes) is the machine's pace, beside the macro's own 2.5 CPU-minutes and the faults' rebuilds of the macro. Three cuts came out of the benches' own cost, none out of a row, a corner or a sample:
+
+1. A start-up mismatch sample is read for its start-up time alone (under 9 ns in every sample so far), so the 80 sample runs of startup and startup_filter stop at 25 ns instead of 55 ns. A sample that has not started by then gives no value and fails its row. The nominal runs keep their 55 ns and the tail's current at 20 and 40 ns. A sample run at ss_cold took 7.9 s against 18.5 s, with the same start-up time.
+2. The model's pulse trains run at a 3 ps ceiling. Against 2 ps at tt it moved phase noise by 0.004 dB, the window's ratio by 0.0001 and the 1/f³ corner by 0.7 %. A spacing of 6 ns between pulses instead of 8 was tried as well and moved phase noise by 5 dB, because the amplitude has not settled, so the spacing stays. The isf bench's pulse runs also take 3 ps, which moved its ratio at 60 µA from 0.0291 to 0.0282, within the 0.0013 that its zero pulse reads.
+3. The drawn blocks' configurations run beside the whole VCO's, each on one core, and the faults of `signoff/dalo.toml` rebuild the leaves alone (`make leaves`), not the macro.
