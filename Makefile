@@ -103,7 +103,7 @@ crossings: build
 	$(PYTHON) doc/crossings_table.py build/crossings/spec doc/crossings.md && exit $$status
 
 # Start-up yield over 300 fixed-seed mismatch samples at 1.6 V, slow, -20 and 85 C, outside CI
-# (about 130 CPU-minutes); CI runs the first 30 seeds of the same draw. The record is written
+# (about 95 CPU-minutes); CI runs the first 30 seeds of the same draw. The record is written
 # whatever the verdict, as for the crossings.
 MONTECARLO_SAMPLES ?= 300
 MONTECARLO_JOBS ?= 8

@@ -346,7 +346,9 @@ No limit of the specification was eased by any review.
      - ``startup_corners`` and ``startup_mismatch`` in CI, met: 2.97, 7.82 and 2.36 ns
        at tt, ss_cold and ff_hot (14.24 ns at ss_cold before), tail 1.11 mA at 5 ns and
        5.39 mA at 10 ns at ss_cold (0.82 and 0.80 before). ``make montecarlo``, 300 samples at
-       -20 and 85 C: every sample starts, worst 8.67 ns (seed 124, -20 C) against 15.27 ns (seed 129) before, median 7.81 and 4.41 ns at -20 and 85 C. Design notes, "Tail bias at start-up and against supply steps".
+       -20 and 85 C: every sample starts, worst 8.67 ns (seed 124, -20 C) against 15.27 ns (seed 129) before, median 7.81 and 4.41 ns at -20 and 85 C. With the hard macro's feed and the
+       176-finger tail (CI run of 4eca8fa, ``make montecarlo`` on a6a1226): 8.26 ns at ss_cold,
+       tail 1.12 and 5.89 mA at 5 and 10 ns, worst of 300 samples 9.14 ns (seed 124). Design notes, "Tail bias at start-up and against supply steps".
    * - E7
      - A supply step moved the frequency up to three times as much as the static pushing,
        because the filter's capacitor returned to vss and the tail's gate followed only a

@@ -104,7 +104,7 @@ The same rows with the tail filter (`dalo_vco_filter`, project rows with the lim
 | Phase noise at 1 MHz, mid-tune | -108 dBc/Hz at most | -122.4 dBc/Hz | -123.5 dBc/Hz | -118.3 dBc/Hz | met | model_filter, model on the extracted blocks |
 | Model against injected tones, largest difference, mid-tune | 1 dB at most, tt | 9.04 dB | | | missed, out of reach, pending | tones_filter, model against the extracted blocks |
 
-Outside CI, `make montecarlo` runs the start-up over 300 fixed-seed mismatch samples at 1.6 V, slow, at -20 and 85 C with every drawn block extracted (`doc/montecarlo.md`, run on commit 06ab731, before the tank path's resistance and the tail's 176 fingers, and not run again since; CI's 30 samples at each temperature now read 8.73 ns worst). Every sample starts, the slowest in 8.67 ns (seed 124 at -20 C), with a median of 7.81 ns at -20 C and 4.41 ns at 85 C. Before the bias cell's power-on kick the slowest took 15.27 ns (seed 129) and the median at -20 C was 14.24 ns. The run took about 31 minutes of wall time on 8 jobs, beside a fault run.
+Outside CI, `make montecarlo` runs the start-up over 300 fixed-seed mismatch samples at 1.6 V, slow, at -20 and 85 C with every drawn block extracted (`doc/montecarlo.md`, run on commit a6a1226 with the tank path's resistance and the 176-finger tail). Every sample starts, the slowest in 9.14 ns (seed 124 at -20 C), with a median of 8.27 ns at -20 C and 4.45 ns at 85 C. On commit 06ab731, before the hard macro, the slowest took 8.67 ns (the same seed) with a median of 7.81 ns at -20 C, and before the bias cell's power-on kick 15.27 ns (seed 129) with a median of 14.24 ns. The run took 13.2 minutes of wall time on 8 jobs and 94 CPU-minutes, now that each sample stops at 25 ns.
 
 The tail's bias was reviewed for start-up and supply steps (review E6 and E7). At ss_cold the pairs' stack leaves the tail 50 mV of V_SD while the swing is small, and three attempts on the pairs' headroom each broke a row, so the core is unchanged. The filter's capacitor in `dalo_bias` now returns to vdd, so that the tail's gate follows a supply step, and a power-on kick holds the gate at vss after a supply ramp, so that the tail starts hard: start-up at ss_cold went from 14.24 to 7.82 ns, with the tail at 1.11 mA at 5 ns and 5.39 mA at 10 ns (0.82 and 0.80 before; 8.26 ns, 1.12 and 5.89 mA with the macro's changes). `make supply-steps` gives fast and static pushing at every corner at 1.1, 1.25 and 1.4 V (`doc/supply_step.md`): fast 19 to 65 MHz/V against −131 to +220 before, within 12 MHz/V of the static figure everywhere. What is left is the varactors' n-well on vdd, and the stretch row at 10 MHz/V stays open (design notes, "Tail bias at start-up and against supply steps").
 
@@ -184,7 +184,7 @@ Each bench carries a time limit (`minutes` in `signoff/dalo.toml`). The CI run (
 
 The faults take 515 s of wall time, nearly all in `bias_diode_per_finger_width`, which rebuilds the leaves and the core's extraction and runs the model bench at three corners, two at a time (514 s, against 161 s for the half-width diode, 155 s for the oversized C_t and 70 s for the kick left off the tail's gate). On one core beside the whole VCO, the macro's configuration took 103 s for DRC in KLayout and Magic, 45 s for LVS and 44 s for the extraction of the flat macro, 96 s for its row (extraction and the main bench) and 47 s for its fault (`make layout` and LVS in a copy).
 
-Outside CI: the first of the three runs of `make filter-mode` (54, 60 and 66 µA) took 51 CPU-minutes (16 minutes of wall time on 4 jobs), and the other two ran beside other work and were not timed. `make datasheet-runs` took 61 CPU-minutes (17 minutes of wall time with 4 tuning jobs). `make window` took 41 minutes of wall time on 8 jobs and about 300 CPU-minutes (18 model runs, 64 CPU-minutes, and 27 isf runs, 237), and `make window-path` 62 CPU-minutes (14 runs beside other work). These three ran with the isf bench and the model at a 1 ps ceiling. `make supply-steps` took about 24 CPU-minutes (9 runs of about 2.5 minutes beside other work), and `make montecarlo` about 31 minutes of wall time on 8 jobs.
+Outside CI: the first of the three runs of `make filter-mode` (54, 60 and 66 µA) took 51 CPU-minutes (16 minutes of wall time on 4 jobs), and the other two ran beside other work and were not timed. `make datasheet-runs` took 61 CPU-minutes (17 minutes of wall time with 4 tuning jobs). `make window` took 41 minutes of wall time on 8 jobs and about 300 CPU-minutes (18 model runs, 64 CPU-minutes, and 27 isf runs, 237), and `make window-path` 62 CPU-minutes (14 runs beside other work). These three ran with the isf bench and the model at a 1 ps ceiling. `make supply-steps` took about 24 CPU-minutes (9 runs of about 2.5 minutes beside other work), and `make montecarlo` 13.2 minutes of wall time on 8 jobs and 94 CPU-minutes (31 minutes before the samples stopped at 25 ns).
 
 ## Files
 

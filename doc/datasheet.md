@@ -159,7 +159,7 @@ Every figure below comes from the CI run unless its run says otherwise, for `dal
 | Start-up to 0.6 Vpp after a 1 ns supply ramp | 50 ns at most | 2.98 ns | 8.26 ns | 2.37 ns | extracted | startup |
 | Tail current at 5 and 10 ns of start-up | | 8.63 and 8.84 mA | 1.12 and 5.89 mA | 12.4 and 11.4 mA | extracted | startup |
 | Start-up, 30 mismatch samples at each of -20 and 85 C | 50 ns at most | | 8.73 ns worst | | extracted | startup |
-| Start-up, 300 mismatch samples at each of -20 and 85 C | 50 ns at most | | 8.67 ns worst (seed 124, -20 C) | | extracted | `make montecarlo` on commit 06ab731, before the hard macro, outside CI (`doc/montecarlo.md`) |
+| Start-up, 300 mismatch samples at each of -20 and 85 C | 50 ns at most | | 9.14 ns worst (seed 124, -20 C) | | extracted | `make montecarlo` on commit a6a1226, outside CI (`doc/montecarlo.md`) |
 | Tail V_SD less V_dsat over the steady cycles | 0.1 V at least | 0.49 V | 0.15 V | 0.83 V | extracted | main |
 | Supply power, mid-tune | 16 mW at most, tt | 7.30 mW | | | extracted | power |
 | Fast and static supply pushing, vtune 1.25 V | fast within 10 MHz/V (stretch), tt | +46.4 MHz/V fast | +51.6 and +63.6 MHz/V | +28.8 and +31.2 MHz/V | extracted | supply_step (tt), `make supply-steps` on commit 06ab731, before the hard macro (ss_cold and ff_hot) |

@@ -9,8 +9,8 @@ The row `startup_mismatch` of CI runs seeds 1 to 30 of the same draw.
 
 | Temperature | Samples | Seeds | Shortest | Median | Mean | Sigma | Longest | Worst sample (seed) | Over the limit |
 |---|---|---|---|---|---|---|---|---|---|
-| -20 C | 300 | 1 to 300 | 7.14 ns | 7.81 ns | 7.79 ns | 0.22 ns | 8.67 ns | 124 (124) | 0 |
-| 85 C | 300 | 1 to 300 | 4.06 ns | 4.41 ns | 4.38 ns | 0.09 ns | 4.64 ns | 137 (137) | 0 |
+| -20 C | 300 | 1 to 300 | 7.58 ns | 8.27 ns | 8.29 ns | 0.25 ns | 9.14 ns | 124 (124) | 0 |
+| 85 C | 300 | 1 to 300 | 4.15 ns | 4.45 ns | 4.43 ns | 0.09 ns | 4.67 ns | 6 (6) | 0 |
 
 ## Distribution
 
@@ -26,4 +26,4 @@ The row `startup_mismatch` of CI runs seeds 1 to 30 of the same draw.
 | 40 to 50 ns | 0 | 0 |
 | over 50 ns | 0 | 0 |
 
-The worst sample is sample 124 at -20 C (seed 124), which starts in 8.67 ns.
+The worst sample is sample 124 at -20 C (seed 124), which starts in 9.14 ns.
