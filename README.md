@@ -63,8 +63,8 @@ The figures below come from the CI run, `.ci/run` on a clean clone of commit 4ec
 | Buffer loop phase margin | 45 deg at least | 84.0 deg | 64.4 deg | 89.5 deg | met | buffer, extracted |
 | Core alone with its inductor and feed, code 3 | 2.35 to 2.50 GHz at tt | 2.443 GHz | | | met | core in `signoff/dalo_core.toml`, extracted |
 | Macro alone with its inductor and feed, code 3 | 2.35 to 2.50 GHz at tt | 2.424 GHz | | | met | macro in `signoff/dalo_macro.toml`, the macro extracted |
-| Tank path's resistance a side (review E2) | 0.15 Ω | 0.147 Ω nominal sheets | 0.181 Ω high sheets | 0.110 Ω low sheets | met at nominal, missed at high, pending | `layout/dalo_macro.py` |
-| Top-level wiring on lp and ln (review E2) | 50 fF a node | 49.9 and 48.0 fF | | | met | the macro's extraction less the leaves' |
+| Tank path's resistance a side (review E2) | 0.15 Ω | 0.147 Ω nominal sheets | 0.181 Ω high sheets | 0.110 Ω low sheets | met at nominal, missed at high, pending | `layout/dalo_macro.py`, layout (drawn squares) |
+| Top-level wiring on lp and ln (review E2) | 50 fF a node | 49.9 and 48.0 fF | | | met | `make macro`, extracted (the macro's extraction less the leaves') |
 | Phase noise at 1 MHz, mid-tune | -108 dBc/Hz at most (-115 stretch at tt) | -122.6 dBc/Hz | -124.1 dBc/Hz | -119.0 dBc/Hz | met | model, model on the extracted blocks |
 | 1/f³ corner, mid-tune | 200 kHz at most (stretch) | 6.5 kHz | 33.4 kHz | 68.3 kHz | met | model, model on the extracted blocks |
 | Phase noise at 1 MHz, vtune 1.25 V (review E1) | -108 dBc/Hz at most | -122.6 dBc/Hz | -124.7 dBc/Hz | -121.6 dBc/Hz | met | model, model on the extracted blocks |
@@ -89,7 +89,7 @@ Each drawn block's own configuration holds it alone, drawn and extracted, at the
 
 Drawing the blocks moved these figures (before: CI run of df0ca90 with the core alone extracted). Code 3 fell from 2.448 to 2.441 GHz at tt, nearly all from the buffers' larger input (about 34 fF a node against 13 fF), and the band edges moved down by 4 to 8 MHz. Supply power rose from 4.59 to 7.01 mW, because the buffers and prescalers were sized up for their drawn wiring (design notes, "Duty cycle at ss_cold" and "Wiring that stops the division at 3.1 GHz"). The ISF ratio at mid-tune moved from 0.013 to 0.018 at 60 µA and from 0.071 and 0.055 to 0.076 and 0.048 at 54 and 66 µA. Start-up at ss_cold went from 15.05 to 14.24 ns. Phase noise at 1 MHz and mid-tune moved by at most 0.2 dB.
 
-The hard macro moved these figures (before: CI run of 1a1e8a2). With the tank path's resistance (0.182 Ω a side) in series with the inductor and the tail still at 160 fingers, the swing at tt fell from 1.43 to 1.29 Vpp, phase noise at 1 MHz rose to −121.7 dBc/Hz, and the zero of the ISF's DC term moved from about 61 to about 69 µA of iref, so the ratio read 0.133 at 54 µA against its 0.1 (a run of `signoff run signoff/dalo.toml` on the working tree). The tail now has 176 fingers, which brought the swing back to 1.43 Vpp. Against the run of 1a1e8a2, code 3 moved from 2.441 to 2.438 GHz at tt, the tail current from 1.65 to 1.82 mA, supply power from 7.01 to 7.30 mW, start-up at ss_cold from 7.82 to 8.26 ns, the ISF ratio at 54, 60 and 66 µA from 0.076, 0.018 and 0.048 to 0.081, 0.028 and 0.034, phase noise at 1 MHz and mid-tune from −123.0 to −122.6 dBc/Hz at tt, the window's ratio at tt from 0.256 to 0.230, and the tone check from 1.08 to 2.30 dB. The filter mode's tail headroom at ss_cold fell from 0.12 to 0.0965 V, under its 0.1 V (pending). The macro's own extraction reads 14 MHz lower than the leaves' (datasheet, section "Hard macro").
+The hard macro moved these figures (before: CI run of 1a1e8a2). With the tank path's resistance (0.182 Ω a side) in series with the inductor and the tail still at 160 fingers, the swing at tt fell from 1.43 to 1.29 Vpp, phase noise at 1 MHz and mid-tune rose to −121.7 dBc/Hz, and the zero of the ISF's DC term at mid-tune moved from about 61 to about 69 µA of iref, so the ratio read 0.133 at 54 µA against its 0.1 (a run of `signoff run signoff/dalo.toml` on the working tree). The tail now has 176 fingers, which brought the swing back to 1.43 Vpp. Against the run of 1a1e8a2, code 3 moved from 2.441 to 2.438 GHz at tt, the tail current from 1.65 to 1.82 mA, supply power from 7.01 to 7.30 mW, start-up at ss_cold from 7.82 to 8.26 ns, the ISF ratio at mid-tune and 54, 60 and 66 µA from 0.076, 0.018 and 0.048 to 0.081, 0.028 and 0.034, phase noise at 1 MHz and mid-tune from −123.0 to −122.6 dBc/Hz at tt, the ISF ratio at tt and vtune 1.25 V from 0.256 to 0.230, and the tone check at mid-tune from 1.08 to 2.30 dB. The filter mode's tail headroom at ss_cold fell from 0.12 to 0.0965 V, under its 0.1 V (pending). The macro's own extraction reads 14 MHz lower than the leaves' (datasheet, section "Hard macro").
 
 The same rows with the tail filter (`dalo_vco_filter`, project rows with the limits of their counterparts, 60 µA):
 
@@ -118,7 +118,7 @@ The ISF's DC term still moves with the tail current, by about 0.011 of the rms p
 
 Project rows in `signoff/dalo.toml` hold the findings of the design reviews: bank plate and switch voltages (at most 1.12 V steady and 1.64 V during start-up, lowest plate -0.04 V), the tail's headroom, the division at the top of the band (16 at every corner), the idle buffer (0 prescaler edges), the accuracy of the ISF bench, the coverage inside the tuning window, the model against injected tones and the filter mode's rows. Eight planted faults are caught on every run: two patches leave the mirror diode one pair of fingers (a third of its width, 5.3 mA of tail), which must fail `tail_headroom` in one and `model_agreement` in the other, the power-on kick's drains left off the tail's gate hold the tail off after the supply ramp and fail `startup_corners`, a C_t of 21.8 pF (schematic and drawing) makes the filter mode squeg and fails `filter_main_division`, a via left out between the NMOS pair and the tank trunk fails the core's LVS, the poly contacts of the prescaler's first-stage clock gates left out fail the prescaler's LVS, the two buffers' inputs crossed in the macro's netlist fail the macro's LVS, and a counter cleared on the gate's rising edge (review R4) fails `logic_bench`.
 
-Open items, each with its reason, go in `signoff/pending`, which `make check` prints. It holds eight: C_t at 5.45 pF instead of 20 pF or more, the tone check without the filter (2.30 dB against 1 dB, from 1.08 dB before the tail went to 176 fingers; design notes, "Tone check that leaned on tankn read off its phase"), the filter mode's tone check (9.04 dB) and its ISF at −10 % of iref (a row of `make filter-mode`, outside CI, not run again with the drawn blocks), both marked out of reach with three recorded attempts each (`doc/attempts/`), the filter mode's tail headroom at ss_cold (0.0965 V against 0.1 V since the tank path's resistance, with three recorded attempts on the tail current), the window's stretch rows on the ISF's DC term, the stretch row on fast supply pushing (+46.4 MHz/V against 10, through the varactors' n-well), and the tank path's resistance at the high sheet values (0.181 Ω a side against 0.15 Ω; 0.147 Ω at the nominal ones).
+Open items, each with its reason, go in `signoff/pending`, which `make check` prints. It holds eight: C_t at 5.45 pF instead of 20 pF or more, the tone check without the filter at mid-tune (2.30 dB against 1 dB, from 1.08 dB before the tail went to 176 fingers; design notes, "Tone check that leaned on tankn read off its phase"), the filter mode's tone check (9.04 dB) and its ISF at −10 % of iref (a row of `make filter-mode`, outside CI, not run again with the drawn blocks), both marked out of reach with three recorded attempts each (`doc/attempts/`), the filter mode's tail headroom at ss_cold (0.0965 V against 0.1 V since the tank path's resistance, with three recorded attempts on the tail current), the window's stretch rows on the ISF's DC term at vtune 1.25 V, the stretch row on fast supply pushing (+46.4 MHz/V against 10, through the varactors' n-well), and the tank path's resistance at the high sheet values (0.181 Ω a side against 0.15 Ω; 0.147 Ω at the nominal ones).
 
 The counter's own bench (`make logic-bench`) runs the RTL in Icarus around a behavioural VCO and prescaler. It counts at the band ends of each corner, at 24.1 and 24.9 counts with the reference phase swept (k = 4 and 12), with the prescaler stopped before or inside a window, through a dropout and a window that recovers halfway, with illegal windows, a held start and a reset inside a window. Each check is written to `logic_checks.log` in the run folder, and a miss is also printed. The reset test (`make reset-test`) powers up four counters with unknown registers, resets them with the clocks running, stopped, without a prescaler and from power-up, and counts every output bit that is unknown afterwards.
 

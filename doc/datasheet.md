@@ -4,7 +4,7 @@ DALO is a 2.4 GHz differential LC VCO for the clock PLL of a 2.5 Gb/s optical-li
 
 ## How it works
 
-The oscillator is a complementary cross-coupled pair. An nfet_01v8_lvt pair (100/0.25 µm) sits below the tank and a pfet_01v8 pair (512/0.15 µm) above it, and one long-channel PMOS tail feeds the PMOS pair's sources from vdd. The tail is 176 fingers of 10/1 µm in two halves. Its mirror diode is 6 fingers of the same 10/1 µm, drawn in the tail's own rows, so the 60 µA taken from the iref pin is mirrored by 88/3 and the core runs at 1.82 mA at tt (2.09 mA at ss_cold, 1.84 mA at ff_hot, CI run, extracted). The tail had 160 fingers until the tank path's resistance went into every deck with the hard macro, which moved the zero of the ISF's DC term up in current (section "Hard macro"). A filter of 100 kΩ (res_high_po) and 16 pF sits between the diode and the tail gate in `dalo_bias`. With the tail's gate beside its capacitor the corner is near 58 kHz (`bias` bench, 57.8 kHz on the schematic and 55.2 kHz drawn at tt), so the resistor's noise no longer moves the tail current at 1 MHz. The capacitor returns to vdd, so that above the corner the tail's gate follows the supply and a supply step leaves the tail's current alone (section "Supply pushing"). A power-on kick, a 200/0.15 µm NMOS whose gate a 4 pF and 500 kΩ pulse lifts on a supply ramp, holds the tail's gate at vss after the ramp so that the tail starts hard (section "Power-up").
+The oscillator is a complementary cross-coupled pair. An nfet_01v8_lvt pair (100/0.25 µm) sits below the tank and a pfet_01v8 pair (512/0.15 µm) above it, and one long-channel PMOS tail feeds the PMOS pair's sources from vdd. The tail is 176 fingers of 10/1 µm in two halves. Its mirror diode is 6 fingers of the same 10/1 µm, drawn in the tail's own rows, so the 60 µA taken from the iref pin is mirrored by 88/3 and the core runs at 1.82 mA at tt (2.09 mA at ss_cold, 1.84 mA at ff_hot, CI run, extracted). The tail had 160 fingers until the tank path's resistance went into every deck with the hard macro, which moved the zero of the ISF's DC term at mid-tune up in current (section "Hard macro"). A filter of 100 kΩ (res_high_po) and 16 pF sits between the diode and the tail gate in `dalo_bias`. With the tail's gate beside its capacitor the corner is near 58 kHz (`bias` bench, 57.8 kHz on the schematic and 55.2 kHz drawn at tt), so the resistor's noise no longer moves the tail current at 1 MHz. The capacitor returns to vdd, so that above the corner the tail's gate follows the supply and a supply step leaves the tail's current alone (section "Supply pushing"). A power-on kick, a 200/0.15 µm NMOS whose gate a 4 pF and 500 kΩ pulse lifts on a supply ramp, holds the tail's gate at vss after the ramp so that the tail starts hard (section "Power-up").
 
 The two pairs are sized for equal gm at the balance point (gm_n/gm_p = 1.04 at tt). With equal gm the rising and falling halves of the tank waveform are alike, the DC term of the impulse sensitivity function (ISF) stays small, and little of the devices' flicker noise is converted into phase noise. This is the design's defining choice, and it is why the 1/f³ corner sits in the tens of kHz at tt and mid-tune. The balance holds at mid-tune and not across the tuning window where a PLL holds vtune (section "In the tuning window").
 
@@ -66,7 +66,7 @@ About 23 mA peak of tank current flows from `lp` and `ln` into the core. The fee
 
 The budget is 0.15 Ω a side. The nominal figure meets it and the high one does not (`signoff/pending`). Every deck with the inductor carries 0.182 Ω a side at every corner (`cells/dalo_feed.spice`), the high value at ss_cold and a bound elsewhere, and the model adds both to the inductor's 3.05 Ω. A wider feed would lower it, but each µm over the tail array adds about 1.3 fF to its node (design notes, "Tank path's resistance against the wiring on the tank nodes").
 
-With this resistance in every deck the swing at tt fell by 5 % and the zero of the ISF's DC term moved from about 61 to about 69 µA of iref, so the tail went from 160 to 176 fingers to bring it back (design notes, "ISF zero moved by the tank path's resistance"). The filter mode's tail headroom at ss_cold then reads 0.0965 V against its 0.1 V (`signoff/pending`).
+With this resistance in every deck the swing at tt fell by 5 % and the zero of the ISF's DC term at mid-tune moved from about 61 to about 69 µA of iref, so the tail went from 160 to 176 fingers to bring it back (design notes, "ISF zero moved by the tank path's resistance"). The filter mode's tail headroom at ss_cold then reads 0.0965 V against its 0.1 V (`signoff/pending`).
 
 The top level adds 49.9 fF of wiring to lp and 48.0 fF to ln (the macro's extraction, less the leaves' own on those nets: the core's 447.2 and 442.6 fF, each buffer's 6.7 fF and the detector's 1.0 fF), against a budget of 50 fF a node.
 
@@ -213,13 +213,15 @@ The best current was found with `signoff sim signoff/dalo.toml model_filter --co
 
 The filter gains nothing that the figures can resolve at mid-tune: 0.04 dB at 60 µA and 0.2 dB at its best current, with the same FoM. The figures show why. This core is current-limited, so its pairs hardly enter triode and there is no triode loading for the filter to remove. At tt 62 % of the 1/f² noise comes in near f0, and the largest generators are the inductor's loss (29 %) and the pair devices (13 to 17 % each), which the filter does not touch; the tail and its bias are not among the five largest, which give 89 % together (model bench, CI run). And the 2 f0 voltage that the filter lets grow on `top` modulates the PMOS pair's drive: the swing falls by 7 % at 60 µA (1.44 to 1.34 Vpp). Above about 66 µA the ISF's DC term grows again and the phase noise worsens.
 
-Three points of the filter mode are open, and `signoff/pending` lists them:
+Four points of the filter mode are open, and `signoff/pending` lists them:
 
 - C_t is 5.45 pF, not 20 pF or more. Held straight on the tail's drain, a C_t from about 10 pF up keeps that node where it was for longer than the tank's envelope takes to settle, and the two relax against each other: with 21.8 pF the swing cycled from 0.8 to 1.9 Vpp at about 70 MHz at tt (design notes, "C_t that made the VCO squeg"). A further 21.8 pF behind 200 Ω would leave the steady figures where they are (scratch copy, `main_filter` at tt and ss_cold, extracted core), but at 2 f0 that branch is its resistor and filters nothing.
 - With the filter the ISF's DC term stays within 0.1 of the rms from about 59 to 71 µA of iref (isf_filter, tt, mid-tune, core alone extracted), narrower than ±10 % of any current. At 60 µA the −10 % point reads 0.211, and at 63 µA the −10 % point reads 0.130. Without the filter all three points are met. An L_t of 1.2 nH held the DC term within 0.04 from 54 to 66 µA, but then the prescaler lost edges at ss_cold; 1.3 and 2.0 nH missed at 54 µA (design notes, "ISF window of the filter mode").
-- The model's check against injected tones misses with the filter: the 20 MHz tone into `top` reads 11.7 mrad against the model's 8.9 mrad, 2.32 dB (`tones_filter`, CI run, every block extracted; 2.38 dB before the bias filter's capacitor moved to vdd, 1.43 dB before the model read tankn's ISF at the held phases, 10.5 dB with the core alone extracted), where the low-frequency path through top nearly cancels. The f0 and 2 f0 tones agree within 0.73 dB. Without the filter the 20 MHz tone misses by 1.08 dB and the other two agree within 0.2 dB. The row with the filter is marked out of reach with three recorded attempts. The phase noise therefore carries a larger uncertainty in its flicker and low-frequency terms in the filter mode than without it.
+- The model's check against injected tones misses with the filter: the largest miss, at mid-tune, is 9.04 dB (`tones_filter`, CI run, every block extracted), from 2.32 dB in the CI run of 1a1e8a2, where the 20 MHz tone into `top` read 11.7 mrad against the model's 8.9 mrad (2.38 dB before the bias filter's capacitor moved to vdd, 1.43 dB before the model read tankn's ISF at the held phases, 10.5 dB with the core alone extracted), where the low-frequency path through top nearly cancels. In that run the f0 and 2 f0 tones agreed within 0.73 dB. Without the filter the 20 MHz tone now misses by 2.30 dB (1.08 dB in the run of 1a1e8a2, where the other two agreed within 0.2 dB). The row with the filter is marked out of reach with three recorded attempts. The phase noise therefore carries a larger uncertainty in its flicker and low-frequency terms in the filter mode than without it.
 
-The filter mode's division at ss_cold reads 16.001 at 60 µA (CI run, every block extracted) against 16.000 without the filter, inside the 15.99 to 16.01 limit: with L_t at 1.2 or 1.3 nH it read 16.54 and 16.43 (core alone extracted), the prescaler losing edges as the envelope moves.
+- The tail's headroom at ss_cold reads 0.0965 V against 0.1 V at 60 µA (main_filter, CI run, every block extracted), since the tank path's resistance took 5 % of the swing and the tail grew to 176 fingers to hold the ISF without the filter; with fewer fingers the divider started too late at ss_cold for the bench (design notes, "ISF zero moved by the tank path's resistance").
+
+The filter mode's division at ss_cold reads 16.004 at 60 µA (CI run, every block extracted) against 16.000 without the filter, inside the 15.99 to 16.01 limit: with L_t at 1.2 or 1.3 nH it read 16.54 and 16.43 (core alone extracted), the prescaler losing edges as the envelope moves.
 
 ## Frequency coverage
 

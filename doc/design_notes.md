@@ -554,6 +554,18 @@ Magic reads a via4 within about 0.6 µm of a MIM's capm edge as a MIM contact an
 
 With `extracted` set in `signoff/dalo_macro.toml`, `signoff extract` wrote that file back instead of Magic's extraction, so a rebuilt layout was merged from a stale netlist. The path is now a variable of the configuration, and `make extracted` clears it (`-D extracted=`) to get Magic's own.
 
+### Faults that lost the iref landing
+
+The first full run with the macro failed `bias_diode_half_width` at its build, before any row: with the diode's fingers in the tail array's first row alone, the diode's met3 line in the core ends at about 38 µm, and the macro's iref via at y = 45 µm then landed on nothing, so the macro's LVS failed in the fault's copy. The via now lands just above the tail's met4 bar (37.3 µm), inside every diode row's reach, and the faults of `signoff/dalo.toml` rebuild the leaves alone (`make leaves`), since their rows run on the leaves.
+
+### Tail current read with the old finger count
+
+The main, start-up and supply-step benches read the tail's current as their probe finger times the tail's fingers, and after the tail went to 176 fingers they still multiplied by 160, so the printed tail current and core power read 10 % low (1.64 against 1.82 mA at tt; no row reads them). `tests/test_netlists.py` caught it against the core's netlist. The benches and the bias and bias_ramp benches' copies of the tail now carry 176.
+
+### Balance bench without the feed
+
+`signoff/dalo_balance.toml` lists its cells by hand, and with `dalo_feed` in `dalo_vco` its bench stopped with "unknown subckt". The feed is now a cell of that configuration, as of `signoff/dalo.toml`.
+
 ### CI at 36.4 minutes with the macro
 
 The first clean-clone run with the macro (commit 69ca759) took 36.4 minutes of wall time and 174 CPU-minutes: `signoff run signoff/dalo.toml` took 19.2 minutes for the rows and 11.6 for the faults, and the eight other configurations ran after it, one at a time, for about 3.5 minutes. The same start-up run at ss_cold took 17.5 s of CPU before the macro and 18.5 s after it on an idle machine, and the feed's resistors cost nothing measurable (18.3 s without them), so most of the rise from the run of 1a1e8a2 (137 CPU-minutes) is the machine's pace, beside the macro's own 2.5 CPU-minutes and the faults' rebuilds of the macro. Three cuts came out of the benches' own cost, none out of a row, a corner or a sample:
