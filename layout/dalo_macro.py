@@ -16,7 +16,7 @@ LABEL = {"m1": (68, 5), "m2": (69, 5), "m3": (70, 5), "m4": (71, 5)}
 SHEETS = {"low": (0.038, 0.021), "nominal": (0.047, 0.029), "high": (0.056, 0.036)}
 FEED_BUDGET = 0.15
 
-# Core geometry, as drawn by layout/dalo_core.py
+# Core geometry, as drawn by layout/dalo_core.py; check_core() holds it to the drawn core
 TRUNK = (16.0, 22.0)              # met4 tank trunk, tankn; tankp mirrored
 TRUNK_Y = (-132.6, 29.29)         # bank end, pairs' end
 CORE_TOP, CORE_BOTTOM, CORE_EDGE = 78.59, -162.6, 75.4
@@ -33,8 +33,10 @@ BANK_X = {"bank0": -2.4, "bank1": -1.2, "bank2": 1.2}
 BANK_BOTTOM = -133.6
 PLATE_LABELS = {"xcore_b2u0_platep": (-11.25, -87.2), "xcore_b2u0_platen": (11.25, -87.2)}
 
-# Tank capacitance a node at code 3 and mid-tune, in pF, for the feed's weighting: the
-# pairs and varactor from the plan's budget, the MIMs from their drawn area at 2 fF/um2
+# Tank capacitance a node at code 3 and mid-tune, in pF, for the feed's weighting. The plan's
+# 1.10 pF of both pairs is split by gate area, 0.8 beside the PMOS rows and 0.3 at the NMOS
+# row, and the varactor's 0.33 at mid-tune lies beside the PMOS rows too. The MIMs come from
+# their drawn area at 2 fF/um2.
 MIM_DENSITY = 2.0e-3
 PMOS_AND_VARACTOR, NMOS = 1.10, 0.30
 CODE3_UNITS, OFF_UNIT = 3, 0.03
@@ -78,7 +80,7 @@ def read_block(layout, name, top=None):
             found = drawn.interacting(probe)
             if found.is_empty():
                 raise SystemExit(f"dalo_macro: label {shape.text.string} of {name} is on no {metal}")
-            pins[shape.text.string] = (metal, found.bbox().to_dtype(source.dbu))
+            pins[shape.text.string] = (metal, found.bbox().to_dtype(source.dbu), found)
     return target, pins
 
 
@@ -90,12 +92,19 @@ class Placed:
         top.insert(db.DCellInstArray(cell.cell_index(), trans))
 
     def pin(self, name):
-        metal, box = self.pins[name]
+        metal, box, _ = self.pins[name]
         placed = self.trans * box
         return metal, (placed.left, placed.bottom, placed.right, placed.top)
 
     def box(self, name):
         return self.pin(name)[1]
+
+    def hold(self, name, x1, y1, x2, y2):
+        """Stops unless the box, in the macro's um, lies wholly on the pin's own metal."""
+        _, _, drawn = self.pins[name]
+        local = (self.trans.inverted() * db.DBox(x1, y1, x2, y2)).to_itype(0.001)
+        if not (db.Region(local) - drawn).is_empty():
+            raise SystemExit(f"dalo_macro: ({x1:.2f}, {y1:.2f}) ({x2:.2f}, {y2:.2f}) is not wholly on {name}")
 
 
 def feed_resistance(core_mims, sheet_m4, sheet_m5):
@@ -148,6 +157,25 @@ def core_capacitance(layout, core):
     return {"fixed": fixed, "on": units[:CODE3_UNITS], "off": [y for y, _ in units[CODE3_UNITS:]]}
 
 
+def check_core(core, outline):
+    """Stops where the drawn core no longer matches the geometry that this script wires to."""
+    drawn = {
+        "outline": ((outline.bottom, outline.top, outline.right), (CORE_BOTTOM, CORE_TOP, CORE_EDGE)),
+        "tankn trunk": (core.box("tankn")[0:2] + (core.box("tankn")[3],), (TRUNK[0], TRUNK_Y[0], TRUNK_Y[1])),
+        "top bar": (core.box("top")[1::2], TOP_BAR),
+        "tail bar": (core.box("tail")[1::2], TAIL_BAR),
+        "vtune bar": (core.box("vtune")[1::2], VTUNE_Y),
+    }
+    for net, x in BANK_X.items():
+        x1, _, x2, y2 = core.box(net)
+        drawn[net] = (((x1 + x2) / 2, core.box(net)[1]), (x, BANK_BOTTOM))
+    for net, (x, y) in PLATE_LABELS.items():
+        core.hold(net.removeprefix("xcore_"), x - 0.05, y - 0.05, x + 0.05, y + 0.05)
+    for what, (found, expected) in drawn.items():
+        if any(abs(a - b) > 0.001 for a, b in zip(found, expected)):
+            raise SystemExit(f"dalo_macro: the core's {what} is at {found}, not at {expected}")
+
+
 def deck_resistance():
     match = re.search(r"^r1\s+\S+\s+\S+\s+(\S+)", FEED_CELL.read_text(), re.M)
     if not match:
@@ -170,29 +198,33 @@ def main(path):
 
     # Core at the origin, its pairs' end towards the top edge where the inductor lands
     core = Placed(top, core_cell, core_pins, db.DCplxTrans())
+    check_core(core, core_cell.dbbox())
 
     # Row under the core: peak detector on the axis, buffers under the trunks' ends, and the
     # prescalers turned upright in the corners inside their own tap rings
     row_top = CORE_BOTTOM - ROW_GAP
-    peak = Placed(top, peak_cell, peak_pins, db.DCplxTrans(0, row_top - 2.84))
-    _, in_box = buffer_pins["in"]
+    peak = Placed(top, peak_cell, peak_pins, db.DCplxTrans(0, row_top - peak_cell.dbbox().top))
+    _, in_box, _ = buffer_pins["in"]
     landing = in_box.left - 1.2
-    buffer_y = row_top - 1.0 - 22.9
+    buffer_y = row_top - 1.0 - buffer_cell.dbbox().top
     buffer_n = Placed(top, buffer_cell, buffer_pins, db.DCplxTrans(sum(TRUNK) / 2 - (landing + in_box.left) / 2, buffer_y))
     buffer_p = Placed(top, buffer_cell, buffer_pins,
                       db.DCplxTrans(1, 180, True, -(sum(TRUNK) / 2 - (landing + in_box.left) / 2), buffer_y))
     prescaler_x, prescaler_y = 44.83, row_top - 4.0
     dummy = Placed(top, prescaler_cell, prescaler_pins, db.DCplxTrans(1, 270, False, prescaler_x, prescaler_y))
     prescaler = Placed(top, prescaler_cell, prescaler_pins, db.DCplxTrans(1, 270, True, -prescaler_x, prescaler_y))
-    ring_y = (prescaler_y - 53.59 - 1.5, prescaler_y + 1.5 + 1.5)
+    upright = dummy.trans * prescaler_cell.dbbox()
+    ring_x = (upright.left - 1.5, upright.right + 1.5)
+    ring_y = (upright.bottom - 1.5, upright.top + 1.5)
     for pen in (right, left):
-        sides = tap_ring(pen, prescaler_x - 0.33 - 1.5, ring_y[0], prescaler_x + 24.05 + 1.5, ring_y[1])
+        tap_ring(pen, ring_x[0], ring_y[0], ring_x[1], ring_y[1])
     row_bottom = ring_y[0] - 0.4
 
     # Bias filter under the row, centred
     bias_top = row_bottom - ROW_GAP
-    bias = Placed(top, bias_cell, bias_pins, db.DCplxTrans(-69.25, bias_top - 89.6))
-    bottom = bias_top - 89.6 - 10.0
+    outline = bias_cell.dbbox()
+    bias = Placed(top, bias_cell, bias_pins, db.DCplxTrans(-outline.center().x, bias_top - outline.top))
+    bottom = bias_top - outline.height()
 
     # Tank feed: the pins and the feed on met5 from the top edge, the strap over the trunks
     for pen, net in ((right, "ln"), (left, "lp")):
@@ -239,6 +271,7 @@ def main(path):
     x1, y1, x2, y2 = core.box("vbias")
     vbias_x = (x1 + x2) / 2
     landing = (bias.trans.disp.x + 92.3, bias.trans.disp.y + 31.75)
+    bias.hold("vbias", landing[0] - 0.6, landing[1] - 0.6, landing[0] + 2.6, landing[1] + 2.1)
     right.stack(landing[0], landing[1], landing[0] + 2.0, landing[1] + 1.5, "m4", "m5")
     right.rect("m5", VBIAS_LANE - 0.8, landing[1], landing[0] + 2.0, landing[1] + 1.6)
     right.rect("m5", VBIAS_LANE - 0.8, landing[1], VBIAS_LANE + 0.8, VBIAS_Y + 0.8)
@@ -313,7 +346,7 @@ def main(path):
         x1, x2 = sorted((abs(x1), abs(x2)))
         to_strap(pen, "m3", x1, y1, x2, y2, VSS_X)
         ring_bottom = ring_y[0]
-        to_strap(pen, "m1", prescaler_x + 24.05 + 1.5, ring_bottom - 0.3, prescaler_x + 24.05 + 1.8, ring_bottom + 0.3, VSS_X)
+        to_strap(pen, "m1", ring_x[1], ring_bottom - 0.3, ring_x[1] + 0.3, ring_bottom + 0.3, VSS_X)
 
     # Detector's supplies up to the core's vdd and vss straps
     x1, y1, x2, y2 = peak.box("vdd")
@@ -335,9 +368,13 @@ def main(path):
     plate_y = bias.trans.disp.y + 44.7
     for pen in (right, left):
         to_strap(pen, "m3", 60.0, plate_y - 0.5, 60.0, plate_y + 0.5, VDD_X)
+    bias.hold("vdd", 59.5, plate_y - 0.2, 60.0, plate_y + 0.5)
+    bias.hold("vdd", -60.0, plate_y - 0.2, -59.5, plate_y + 0.5)
     frame_right = bias.trans.disp.x + 137.2
     to_strap(right, "m3", frame_right, bias.trans.disp.y + 20.0, frame_right, bias.trans.disp.y + 21.0, VSS_X)
     to_strap(left, "m3", -(bias.trans.disp.x + 2.0), bias.trans.disp.y - 10.0, -(bias.trans.disp.x + 2.0), bias.trans.disp.y - 8.0, VSS_X)
+    bias.hold("vss", frame_right, bias.trans.disp.y + 20.0, frame_right + 1.0, bias.trans.disp.y + 21.0)
+    bias.hold("vss", bias.trans.disp.x, bias.trans.disp.y - 10.0, bias.trans.disp.x + 2.0, bias.trans.disp.y - 8.0)
 
     right.label("m5", "vdd", sum(VDD_X) / 2, bottom + 1.0)
     right.label("m5", "vss", sum(VSS_X) / 2, bottom + 1.0)
