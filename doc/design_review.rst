@@ -327,8 +327,9 @@ No limit of the specification was eased by any review.
        of each, and C_t's 20 pF stays printed as unmet. With the macro, the start-up benches'
        mismatch samples stop at 25 ns, the pulse trains of the model and the isf bench run at
        a 3 ps ceiling, and the drawn blocks' configurations run beside the whole VCO's.
-     - README, "CPU time": 25.5 minutes and 131.6 CPU-minutes in the CI run of 4eca8fa (36.4
-       minutes and 174 CPU-minutes in the first run with the macro, 69ca759).
+     - README, "CPU time": 26.3 minutes and 135.7 CPU-minutes in the last clean CI run (69fe5ff),
+       25.5 and 131.6 in that of 4eca8fa (36.4 minutes and 174 CPU-minutes in the first run
+       with the macro, 69ca759).
    * - E6
      - At 1.6 V, slow and cold, the pairs' stack leaves the tail 50 mV of V_SD while the swing
        is small, so start-up ran on 0.8 of the tail's 1.8 mA. Start-up at ss with res and cap

@@ -39,7 +39,7 @@ The counter (`rtl/dalo_counter.sv`) has the ports ref_clk, rst_n, start, div_clk
 
 ## Results
 
-The figures below come from the CI run, `.ci/run` on a clean clone of commit 4eca8fa (cloned as ab9694a, the same tree before its message was corrected) beside shared/ with an empty HOME, whose `make check` runs `signoff run` on every configuration. Every drawn leaf (core, bias filter, buffers, peak detector, prescalers and, in the filter mode, C_t) is extracted in every whole-VCO run, and only the two inductors and the tank path's resistance are models. The Run column names the bench and whether the figure is extracted, a schematic, the model or the RTL. Corners are tt (1.8 V, 27 C), ss_cold (ss, 1.6 V, -20 C, res and cap high) and ff_hot (ff, 1.98 V, 85 C, res and cap low). Every ISF and phase-noise figure is taken at vtune = vdd/2 (mid-tune) unless it names 1.25 V, the centre of the tuning window (1.1 to 1.4 V) where a PLL holds vtune. The coverage_window rows span the whole window.
+The figures below come from the CI run, `.ci/run` on a clean clone of commit 4eca8fa (cloned as ab9694a, the same tree before its message was corrected) beside shared/ with an empty HOME, whose `make check` runs `signoff run` on every configuration. The last clean clone, of 69fe5ff (docs and a check in the macro's script on top), gave every row's figure the same. Every drawn leaf (core, bias filter, buffers, peak detector, prescalers and, in the filter mode, C_t) is extracted in every whole-VCO run, and only the two inductors and the tank path's resistance are models. The Run column names the bench and whether the figure is extracted, a schematic, the model or the RTL. Corners are tt (1.8 V, 27 C), ss_cold (ss, 1.6 V, -20 C, res and cap high) and ff_hot (ff, 1.98 V, 85 C, res and cap low). Every ISF and phase-noise figure is taken at vtune = vdd/2 (mid-tune) unless it names 1.25 V, the centre of the tuning window (1.1 to 1.4 V) where a PLL holds vtune. The coverage_window rows span the whole window.
 
 | Figure | Limit | tt | ss_cold | ff_hot | Status | Run |
 |---|---|---|---|---|---|---|
@@ -160,7 +160,7 @@ The project needs these tools on the machine:
 
 ## CPU time
 
-Each bench carries a time limit (`minutes` in `signoff/dalo.toml`). The CI run (a clone of ab9694a, the tree of 4eca8fa, beside shared/, so that signoff's lock check compared the copied limits) took 25.5 minutes of wall time and 131.6 CPU-minutes on 8 cores (7843 s of user and 51 s of system time of `.ci/run` under `/usr/bin/time`). `signoff run signoff/dalo.toml` took 24.5 minutes (15.9 for the rows and 8.6 for the faults), and the eight other configurations ran beside it, one core each, in about 16 minutes together (the macro's 5.6, the core's 2.9, the bias filter's 2.3, the buffer's 1.9 and the rest under a minute each). The first clean clone with the macro (69ca759) took 36.4 minutes and 174 CPU-minutes, on a machine that ran the same start-up run about 30 % slower than in the run of 1a1e8a2 (28.0 minutes and 137 CPU-minutes), so the start-up benches' mismatch samples now stop at 25 ns, the model's and the isf bench's pulse trains run at a 3 ps ceiling, and the drawn blocks' configurations run beside the whole VCO's (design notes, "CI at 36.4 minutes with the macro"). The table gives each bench's share of the run of ab9694a, as the time from the first to the last file of each of its run folders, with at most 8 runs on 8 cores beside the other configurations, so it stands for CPU time.
+Each bench carries a time limit (`minutes` in `signoff/dalo.toml`). The last clean CI run, `.ci/run` on a clone of 69fe5ff beside shared/ (so that signoff's lock check compared the copied limits) with an empty HOME, took 26.3 minutes of wall time and 135.7 CPU-minutes on 8 cores (8090 s of user and 53 s of system time under `/usr/bin/time`): 16.0 minutes for the rows of `signoff/dalo.toml` and 9.4 for its faults. The run of ab9694a (the tree of 4eca8fa) before it took 25.5 minutes and 131.6 CPU-minutes (7843 s of user and 51 s of system time), of which `signoff run signoff/dalo.toml` took 24.5 minutes (15.9 for the rows and 8.6 for the faults), and the eight other configurations ran beside it, one core each, in about 16 minutes together (the macro's 5.6, the core's 2.9, the bias filter's 2.3, the buffer's 1.9 and the rest under a minute each). The first clean clone with the macro (69ca759) took 36.4 minutes and 174 CPU-minutes, on a machine that ran the same start-up run about 30 % slower than in the run of 1a1e8a2 (28.0 minutes and 137 CPU-minutes), so the start-up benches' mismatch samples now stop at 25 ns, the model's and the isf bench's pulse trains run at a 3 ps ceiling, and the drawn blocks' configurations run beside the whole VCO's (design notes, "CI at 36.4 minutes with the macro"). The table gives each bench's share of the run of ab9694a, as the time from the first to the last file of each of its run folders, with at most 8 runs on 8 cores beside the other configurations, so it stands for CPU time.
 
 | Bench | What it runs in CI | Runs | Time, all runs | One run at tt |
 |---|---|---|---|---|
