@@ -1,14 +1,11 @@
-"""Merges the parallel MOS fingers of a Magic extraction into one device each, in every subcircuit.
+"""Merges the parallel MOS fingers of a Magic extraction into one instance each, in every subcircuit.
 
 Usage: merge_fingers.py EXTRACTED OUTPUT
 """
-import math
 import re
 import sys
 from pathlib import Path
 
-# The kit's fet bins stop at a total width of 1010 um, so wider groups are split evenly.
-WIDEST_UM = 1000.0
 SUMMED = ("w", "ad", "as", "pd", "ps")
 MOSFET = re.compile(r"sky130_fd_pr__[np]fet_\w+$")
 
@@ -57,19 +54,21 @@ def oriented(one, drain):
 
 
 def merged_lines(groups):
+    """One instance a group: a finger of the group's mean size, multiplied by m.
+
+    The kit's fets keep a body network of fixed resistors in each instance (rbodymod = 1), so
+    a group written as one instance with nf reaches all its junction and gate-to-body
+    capacitance through one network, which loads the tank at f0. ngspice multiplies the whole
+    instance by m, body network included, so the group behaves as its fingers do. mult scales
+    the kit's mismatch term to the group's whole width, which shares one draw as before.
+    """
     lines = []
     for (model, length, _, gate, body, _), fingers in groups.items():
-        width = sum(sizes["w"] for *_, sizes in fingers)
-        parts = max(1, math.ceil(width / WIDEST_UM - 1e-9))
-        while len(fingers) % parts:
-            parts += 1
-        share = len(fingers) // parts
         drain, source = fingers[0][0], fingers[0][1]
-        for part in range(parts):
-            chunk = [oriented(one, drain) for one in fingers[part * share:(part + 1) * share]]
-            total = {key: sum(sizes[key] for sizes in chunk) for key in (*SUMMED, "nf")}
-            fields = " ".join(f"{key}={total[key]:.6g}" for key in SUMMED)
-            lines.append(f"Xm{len(lines)} {drain} {gate} {source} {body} {model} l={length:.6g} nf={total['nf']:.0f} {fields}")
+        count = round(sum(sizes["nf"] for *_, sizes in fingers))
+        total = {key: sum(oriented(one, drain)[key] for one in fingers) for key in SUMMED}
+        fields = " ".join(f"{key}={total[key] / count:.6g}" for key in SUMMED)
+        lines.append(f"Xm{len(lines)} {drain} {gate} {source} {body} {model} l={length:.6g} {fields} mult={count} m={count}")
     return lines
 
 
@@ -97,7 +96,7 @@ def merge(text):
         lines.append(line)
     if not merged or inside:
         raise NetlistError("no complete .subckt with transistors")
-    lines.insert(0, "* written by layout/merge_fingers.py from Magic's extraction, parallel fingers merged")
+    lines.insert(0, "* written by layout/merge_fingers.py from Magic's extraction, each group of parallel fingers as one instance with m")
     return "\n".join(lines) + "\n"
 
 

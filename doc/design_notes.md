@@ -573,3 +573,21 @@ The first clean-clone run with the macro (commit 69ca759) took 36.4 minutes of w
 1. A start-up mismatch sample is read for its start-up time alone (under 9 ns in every sample so far), so the 80 sample runs of startup and startup_filter stop at 25 ns instead of 55 ns. A sample that has not started by then gives no value and fails its row. The nominal runs keep their 55 ns and the tail's current at 20 and 40 ns. A sample run at ss_cold took 7.9 s against 18.5 s, with the same start-up time.
 2. The model's pulse trains run at a 3 ps ceiling. Against 2 ps at tt it moved phase noise by 0.004 dB, the window's ratio by 0.0001 and the 1/f³ corner by 0.7 %. A spacing of 6 ns between pulses instead of 8 was tried as well and moved phase noise by 5 dB, because the amplitude has not settled, so the spacing stays. The isf bench's pulse runs also take 3 ps, which moved its ratio at 60 µA from 0.0291 to 0.0282, within the 0.0013 that its zero pulse reads.
 3. The drawn blocks' configurations run beside the whole VCO's, each on one core, and the faults of `signoff/dalo.toml` rebuild the leaves alone (`make leaves`), not the macro.
+
+## Finger merge
+
+### Merged fingers that loaded the tank
+
+`layout/merge_fingers.py` wrote each group of parallel fingers of the extraction as one instance with `nf`. The kit's fets keep a body network of fixed 50 Ω resistors in each instance (`rbodymod = 1`, `rbpb`, `rbpd`, `rbps`, `rbdb`, `rbsb`), which does not scale with `nf`, so a group reached all of its junction and gate-to-body capacitance through one network instead of one a finger. That series resistance is a loss on the tank nodes at f0, while the DC operating point agrees to five digits. At tt, 2.4 GHz and the bias of the balance point, the gate conductance of the PMOS pair's half (104 fingers) read 158 µS merged against 6.6 µS finger by finger, and a varactor (200 fingers, mid-tune) 935 µS against 5.4 µS, about a seventh of a tank node's loss conductance.
+
+Unmerging one group at a time in the main bench at tt showed that the varactors carried most of it (swing 1.430 to 1.566 Vpp), then the PMOS pair (1.467 Vpp), with the tail, the NMOS pair and the bank switches at 0.2 % or less. Merging into instances of at most k fingers left the swing 0.1, 0.25 and 0.56 % under the fingers' at k = 2, 4 and 8, at 6, 3 and 2 times the merged core's simulation time.
+
+The merge now writes each group as one finger of the group's mean size with `m` and `mult` set to the finger count. ngspice multiplies the whole instance by `m`, body network included, so the group behaves as its fingers do, and `mult` scales the kit's mismatch term to the group's whole width, as `nf` did. The fingers also keep their own width bin. `tests/test_merge_fingers.py` holds both groups above against their fingers at f0. Main bench at tt, every other leaf extracted (direct ngspice runs of the signoff deck with signoff's start-up file):
+
+| Core | Swing | Frequency | vpeak | Tail margin | ngspice time |
+|---|---|---|---|---|---|
+| merged with `nf` | 1.429 Vpp | 2.4385 GHz | 0.140 V | 0.488 V | 50 s |
+| fingers as Magic extracts them | 1.610 Vpp | 2.4332 GHz | 0.161 V | 0.522 V | 506 s |
+| merged with `m` | 1.611 Vpp | 2.4330 GHz | 0.161 V | 0.522 V | 49 s |
+
+Note that ngspice picks a binned model by `w/nf` only in the kit's compatibility mode (`ngbehavior=hsa`, which signoff's start-up file sets). In a plain run it picks the bin by the instance's whole width, and an `nf` instance of the pair's 4.9 µm fingers then takes the bin above 7 µm and 4.9 % more drain current. The schematic cells still write the pairs, the varactors and the tail with `nf`, so a transient on the schematic core (`--schematic`) carries the old loss. No row runs one, since the balance rows read DC operating points.
