@@ -591,3 +591,9 @@ The merge now writes each group as one finger of the group's mean size with `m` 
 | merged with `m` | 1.611 Vpp | 2.4330 GHz | 0.161 V | 0.522 V | 49 s |
 
 Note that ngspice picks a binned model by `w/nf` only in the kit's compatibility mode (`ngbehavior=hsa`, which signoff's start-up file sets). In a plain run it picks the bin by the instance's whole width, and an `nf` instance of the pair's 4.9 µm fingers then takes the bin above 7 µm and 4.9 % more drain current. The schematic cells still write the pairs, the varactors and the tail with `nf`, so a transient on the schematic core (`--schematic`) carries the old loss. No row runs one, since the balance rows read DC operating points.
+
+### Figures that moved once the fingers kept their body networks
+
+With the merge mended (every drawn block extracted, `signoff sim` of each bench at the corner named, the same decks as CI), the swing at tt rose from 1.43 to 1.61 Vpp and three findings that had rested on the extra loss changed. The tone checks now agree: 0.17 dB without the filter and 0.93 dB with it, against 2.30 and 9.04 dB before, so the low-frequency path through top that had missed was the merged core's loss and not the model. The zero of the ISF's DC term at mid-tune moved from about 60 to about 54 µA of iref, so `isf_ratio_current` misses at 66 µA (0.202) and meets at 54 µA (0.003), and with the filter the miss moved from the −10 % to the +10 % point (0.177 at 66 µA). Each code spans about a tenth less of the band inside the tuning window, so `window_overlap` reads 18.4 MHz at ss_cold. The circuit is unchanged, and these misses are in `signoff/pending`.
+
+The squegging of the filter mode also moved. With C_t at 21.8 pF the envelope now settles within 40 ns at tt and ss_cold and the filter mode meets its rows. At 43.6 pF the envelope wobbles by about 10 % at ss_cold (division 16.011), and at 87 pF it collapses and recovers about every 50 ns (division 30.7 at ss_cold, 15.99 at tt). The planted fault `tail_filter_oversized` had given C_t 21.8 pF, which the filter mode's division no longer catches, so its C_t is now 48 MIM units (87 pF), and the cell's comment gives the new threshold.
