@@ -44,15 +44,15 @@ layout-plots: layout
 	$(PYTHON_EXE) layout/plot_layout.py build/layout/dalo_core.gds doc/layout.png
 	$(PYTHON_EXE) layout/plot_blocks.py doc/blocks.png
 
-# Magic's extraction of the core, as signoff writes it, with its parallel fingers merged.
-# Finger by finger, the whole VCO simulates about 20 times slower.
+# Magic's extraction of the core, as signoff writes it, with each group of parallel fingers
+# as one instance multiplied by m. Finger by finger, the main bench simulates 10 times slower.
 extracted: build/layout/dalo_core.spice
 
 # the macro's LEF and its own extraction, fingers merged, for its configuration
 macro: build/layout/dalo_macro.lef build/layout/dalo_macro.spice
 
 build/layout/dalo_core.spice: build/layout/dalo_core.gds cells/dalo_core.spice signoff/dalo_core.toml layout/merge_fingers.py
-	$(SIGNOFF) extract signoff/dalo_core.toml dalo_core
+	$(SIGNOFF) extract signoff/dalo_core.toml dalo_core -D extracted=
 	$(PYTHON) layout/merge_fingers.py build/extracted/dalo_core.spice $@
 
 build/layout/dalo_macro.spice: build/layout/dalo_macro.gds $(wildcard cells/*.spice) signoff/dalo_macro.toml layout/merge_fingers.py
@@ -65,12 +65,16 @@ main: build
 test:
 	$(PYTHON) -m pytest -q tests
 
-# The whole VCO's configuration keeps all cores busy for most of the run, and its faults at
+# The whole VCO's configuration keeps its cores busy for most of the run, and its faults at
 # the end leave most of them idle, so the drawn blocks' configurations run beside it, one at a
-# time on one core each. Each writes its own log, printed in order once all have ended.
+# time on the one core that it leaves free. More runs than cores cost more than they gain: 11
+# main benches side by side on 8 cores took 1.7 times the CPU time of one alone, 8 took 1.25
+# times. Each configuration writes its own log, printed in order once all have ended.
+WHOLE_JOBS ?= $(shell expr $$(nproc) - 1)
+
 signoff: build
 	@mkdir -p build/signoff-logs
-	@$(SIGNOFF) run signoff/dalo.toml > build/signoff-logs/dalo.log 2>&1 & whole=$$!; \
+	@$(SIGNOFF) run signoff/dalo.toml -j $(WHOLE_JOBS) > build/signoff-logs/dalo.log 2>&1 & whole=$$!; \
 	status=0; \
 	for config in $(filter-out signoff/dalo.toml,$(CONFIGS)); do \
 	    $(SIGNOFF) run $$config -j 1 > build/signoff-logs/$$(basename $$config .toml).log 2>&1 || status=1; \

@@ -28,6 +28,8 @@ xbias vdd 0 iref vbias dalo_bias
 
 .control
 set num_threads=1
+* KLU solves the transient faster. Decks with .noise keep the default solver, which KLU breaks.
+option klu
 save tankp tankn
 tran 2p 30n 0 4p
 

@@ -33,6 +33,8 @@ aread [gate_d done_d error_d pass_d c12_d c11_d c10_d c9_d c8_d c7_d c6_d c5_d c
 
 .control
 set num_threads=1
+* KLU solves the transient faster. Decks with .noise keep the default solver, which KLU breaks.
+option klu
 save xvco.tankp xvco.tankn gate done error pass c12 c11 c10 c9 c8 c7 c6 c5 c4 c3 c2 c1 c0
 * The gate is open from 103 to 263 ns. The run ends once done is raised, about 30 ns after
 * the gate closes, or 640 ns later when no acknowledge comes back from a dead prescaler.

@@ -5,6 +5,8 @@
 
 .control
 set num_threads=1
+* KLU solves the transient faster. Decks with .noise keep the default solver, which KLU breaks.
+option klu
 save vdd tune_low tune_high xvco.tankp xvco.tankn div xvco.xmacro.xcore.b0u0_platep xvco.xmacro.xcore.b1u0_platep xvco.xmacro.xcore.b2u0_platep xvco.xmacro.xcore.b0u0_platen xvco.xmacro.xcore.b1u0_platen xvco.xmacro.xcore.b2u0_platen
 
 * f_low[code] at the upper tuning end and f_high[code] at the lower

@@ -16,6 +16,8 @@ iinj 0 tankp pulse(0 {ipulse} {20n + shift} 1p 1p 2p {spacing} 32)
 
 .control
 set num_threads=1
+* KLU solves the transient faster. Decks with .noise keep the default solver, which KLU breaks.
+option klu
 save tankp tankn
 let checks = @vchecks[dc]
 let period_value = 0

@@ -19,6 +19,8 @@ iinjn 0 tankn pulse(0 ${CURRENT} ${FIRST_N} 1p 1p 2p ${REPEAT} ${PULSES})
 
 .control
 set num_threads=1
+* KLU solves the transient faster. Decks with .noise keep the default solver, which KLU breaks.
+option klu
 save tankp tankn tail
 * Against a 1 ps ceiling, 2 ps moved the ratio by at most 0.0003 and the 1/f^3 corner by 0.2 % at tt.
 * Against 2 ps, 3 ps moved phase noise by 0.004 dB, the ratio by 0.0001 and the corner by 0.7 %.

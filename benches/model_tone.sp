@@ -12,6 +12,8 @@ itone 0 ${NODE} dc 0 sin(0 ${CURRENT} ${FREQUENCY} ${START})
 
 .control
 set num_threads=1
+* KLU solves the transient faster. Decks with .noise keep the default solver, which KLU breaks.
+option klu
 save tankp tankn
 tran ${STEP} ${STOP} ${KEEP_FROM} ${STEP}
 let vd = v(tankp) - v(tankn)

@@ -7,6 +7,8 @@ ${CIRCUIT}
 
 .control
 set num_threads=1
+* KLU solves the transient faster. Decks with .noise keep the default solver, which KLU breaks.
+option klu
 save xvco.tankp xvco.tankn xvco.xmacro.tail
 alter vdd dc = ${SUPPLY}
 alter vbank0 dc = ${BANK0}

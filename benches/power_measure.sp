@@ -2,6 +2,8 @@
 
 .control
 set num_threads=1
+* KLU solves the transient faster. Decks with .noise keep the default solver, which KLU breaks.
+option klu
 save vdd vdd#branch xvco.tankp xvco.tankn div
 tran 2p 40n 0 4p
 

@@ -68,6 +68,8 @@ cw_lo div_lo 0 3f
 
 .control
 set num_threads=1
+* KLU solves the transient faster. Decks with .noise keep the default solver, which KLU breaks.
+option klu
 save div_main div_top div_low div_hi div_lo vmain#branch pvdd pmain ptop plow
 tran 1p 44n 0 4p
 

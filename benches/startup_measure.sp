@@ -9,6 +9,8 @@ xprobe probe_drain probe_gate vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 nf=1 ad=1
 
 .control
 set num_threads=1
+* KLU solves the transient faster. Decks with .noise keep the default solver, which KLU breaks.
+option klu
 save xvco.tankp xvco.tankn bank2 xvco.xmacro.xcore.b2u0_platep xvco.xmacro.xcore.b2u0_platen
 save vdd xvco.xmacro.tail xvco.xmacro.vbias @m.xprobe.msky130_fd_pr__pfet_01v8[id]
 * A ceiling of 8 ps is 50 points a period at 2.45 GHz. Against 4 ps it moved t_start by

@@ -16,6 +16,8 @@ xprobe probe_drain probe_gate supply supply sky130_fd_pr__pfet_01v8 w=10 l=1 nf=
 
 .control
 set num_threads=1
+* KLU solves the transient faster. Decks with .noise keep the default solver, which KLU breaks.
+option klu
 
 * tail gm and gds at the operating point, 176 fingers
 op

@@ -597,3 +597,12 @@ Note that ngspice picks a binned model by `w/nf` only in the kit's compatibility
 With the merge mended (every drawn block extracted, `signoff sim` of each bench at the corner named, the same decks as CI), the swing at tt rose from 1.43 to 1.61 Vpp and three findings that had rested on the extra loss changed. The tone checks now agree: 0.17 dB without the filter and 0.93 dB with it, against 2.30 and 9.04 dB before, so the low-frequency path through top that had missed was the merged core's loss and not the model. The zero of the ISF's DC term at mid-tune moved from about 60 to about 54 µA of iref, so `isf_ratio_current` misses at 66 µA (0.202) and meets at 54 µA (0.003), and with the filter the miss moved from the −10 % to the +10 % point (0.177 at 66 µA). Each code spans about a tenth less of the band inside the tuning window, so `window_overlap` reads 18.4 MHz at ss_cold. The circuit is unchanged, and these misses are in `signoff/pending`.
 
 The squegging of the filter mode also moved. With C_t at 21.8 pF the envelope now settles within 40 ns at tt and ss_cold and the filter mode meets its rows. At 43.6 pF the envelope wobbles by about 10 % at ss_cold (division 16.011), and at 87 pF it collapses and recovers about every 50 ns (division 30.7 at ss_cold, 15.99 at tt). The planted fault `tail_filter_oversized` had given C_t 21.8 pF, which the filter mode's division no longer catches, so its C_t is now 48 MIM units (87 pF), and the cell's comment gives the new threshold.
+
+### CI at 40.6 minutes with the fingers' body networks kept
+
+The first clean-clone run after the merge was mended (commit 68b3c06) took 40.6 minutes of wall time and 218 CPU-minutes, and `signoff/dalo_core.toml` failed: its core bench, which simulated signoff's own extraction finger by finger, had not finished after its 3 minutes. The merge itself cost nothing (coverage at tt took 309 s alone with the `m` merge and 337 s with the `nf` one), but every bench ran about twice as long as alone, the prescaler's too, which has no core. The whole VCO's configuration ran 8 jobs beside one more configuration and the flow's second thread. Eleven main benches side by side on the 8 cores took 81 to 89 s of CPU each, against 51 s alone and 59 to 70 s with eight, so eleven finished fewer runs a minute than eight. Four cuts came out of the benches' own cost and the run's layout, none out of a row, a corner or a sample:
+
+1. `signoff run signoff/dalo.toml` takes one core less than the machine has, and the drawn blocks' configurations run on that core.
+2. The transient decks run with KLU (`option klu`), which gave the same figures to five digits and took 4 to 22 % off (isf 4 %, count 18 %, coverage 22 %). The decks with `.noise` keep the default solver.
+3. `.ci/run` builds the layouts, extractions and the counter's library with `make -j` before `make check` (51 s against 163 s).
+4. `signoff/dalo_core.toml` simulates the core's merged extraction, like the macro's configuration, now that the merge keeps every finger's body network (core_frequency 2.443 GHz both ways, 43 s for the whole configuration).
