@@ -46,7 +46,7 @@ layout-plots: layout
 
 # Magic's extraction of the core, as signoff writes it, with each group of parallel fingers
 # as one instance multiplied by m. Finger by finger, the main bench simulates 10 times slower.
-extracted: build/layout/dalo_core.spice
+extracted: build/layout/dalo_core.spice build/layout/dalo_bias.spice
 
 # the macro's LEF and its own extraction, fingers merged, for its configuration
 macro: build/layout/dalo_macro.lef build/layout/dalo_macro.spice
@@ -54,6 +54,11 @@ macro: build/layout/dalo_macro.lef build/layout/dalo_macro.spice
 build/layout/dalo_core.spice: build/layout/dalo_core.gds cells/dalo_core.spice signoff/dalo_core.toml layout/merge_fingers.py
 	$(SIGNOFF) extract signoff/dalo_core.toml dalo_core -D extracted=
 	$(PYTHON) layout/merge_fingers.py build/extracted/dalo_core.spice $@
+
+# the bias filter's, the same way, since Magic takes about 100 s over it
+build/layout/dalo_bias.spice: build/layout/dalo_bias.gds cells/dalo_bias.spice signoff/dalo.toml layout/merge_fingers.py
+	$(SIGNOFF) extract signoff/dalo.toml dalo_bias -D bias_extracted=
+	$(PYTHON) layout/merge_fingers.py build/extracted/dalo_bias.spice $@
 
 build/layout/dalo_macro.spice: build/layout/dalo_macro.gds $(wildcard cells/*.spice) signoff/dalo_macro.toml layout/merge_fingers.py
 	$(SIGNOFF) extract signoff/dalo_macro.toml dalo_macro -D extracted=

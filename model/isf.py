@@ -1,5 +1,6 @@
 """Impulse sensitivity of the tank nodes from the zero crossings of charge-pulse runs."""
 import dataclasses
+import functools
 
 import numpy as np
 
@@ -135,10 +136,22 @@ def largest_gap(phase):
     return float(np.max(np.diff(np.concatenate([ordered, [ordered[0] + 2 * np.pi]]))))
 
 
+@functools.lru_cache(maxsize=64)
+def _trapezoid_weights(phase_bytes):
+    phase = np.frombuffer(phase_bytes)
+    order = np.argsort(phase)
+    gaps = np.diff(np.concatenate([phase[order], [phase[order][0] + 2 * np.pi]]))
+    return order, (gaps + np.roll(gaps, 1)) / 2
+
+
+def trapezoid_weights(phase):
+    """The samples' order round the circle and each one's share of it, in that order."""
+    # The model takes hundreds of thousands of means over the same few phase sets, so the
+    # weights are kept per set.
+    return _trapezoid_weights(np.ascontiguousarray(phase, dtype=float).tobytes())
+
+
 def circular_mean(phase, value):
     """Mean over one period of samples at uneven phases, by the trapezoid rule on the circle."""
-    order = np.argsort(phase)
-    phase, value = np.asarray(phase)[order], np.asarray(value)[order]
-    gaps = np.diff(np.concatenate([phase, [phase[0] + 2 * np.pi]]))
-    weight = (gaps + np.roll(gaps, 1)) / 2
-    return float(np.sum(weight * value) / (2 * np.pi))
+    order, weight = trapezoid_weights(phase)
+    return float(np.sum(weight * np.asarray(value)[order]) / (2 * np.pi))
