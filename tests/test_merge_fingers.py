@@ -1,8 +1,5 @@
 """Merging the extracted core's parallel fingers."""
-import os
 import re
-import shutil
-import subprocess
 import sys
 from pathlib import Path
 
@@ -109,14 +106,10 @@ GROUPS = {"pair_half": (pair_half, 0.4, 0.6, 1.1), "varactor": (varactor, 0.9, 0
 
 
 @pytest.fixture(scope="module")
-def at_f0(tmp_path_factory):
+def at_f0(tmp_path_factory, kit_ngspice):
     """Drain current and gate admittance at 2.4 GHz of each group, its fingers and merged."""
-    if shutil.which("ngspice") is None:
-        pytest.fail("ngspice is not on PATH")
     folder = tmp_path_factory.mktemp("f0")
-    kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined/sky130.lib.spice"
-    (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n")
-    deck = ["* merged groups against their fingers at f0", f'.lib "{kit}" tt']
+    deck = ["* merged groups against their fingers at f0", ".include header.spice"]
     control = []
     for name, (netlist, gate, drain, body) in GROUPS.items():
         fingers = netlist()
@@ -134,9 +127,7 @@ def at_f0(tmp_path_factory):
               f'echo "{node} g $&g_{node}"\necho "{node} b $&b_{node}"' for node in control]
     deck += [".control", *lines, ".endc", ".end"]
     (folder / "f0.sp").write_text("\n".join(deck) + "\n")
-    environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder))
-    result = subprocess.run(["ngspice", "-b", "f0.sp"], cwd=folder, env=environment,
-                            capture_output=True, text=True, timeout=300)
+    result = kit_ngspice(folder, "f0.sp")
     found = {}
     for match in re.finditer(r"^(\w+?)_(fingers|merged) (id|g|b) (\S+)$", result.stdout, re.M):
         found[match[1], match[2], match[3]] = float(match[4])

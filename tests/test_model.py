@@ -26,21 +26,11 @@ def load(folder):
 
 
 @pytest.fixture(scope="module")
-def noise_raw(tmp_path_factory):
+def noise_raw(tmp_path_factory, kit_ngspice):
     """.noise of one kit MOSFET and one poly resistor, run here so that no waveform is committed."""
-    if shutil.which("ngspice") is None:
-        pytest.fail("ngspice is not on PATH, and the raw-file cases need it")
-    import os
-    import subprocess
     folder = tmp_path_factory.mktemp("raw")
-    kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined/sky130.lib.spice"
-    (folder / "header.spice").write_text(f'.lib "{kit}" tt\n')
-    # signoff's start-up file sets the kit's compatibility mode, and so does this one
-    (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\n")
     shutil.copy(CASES / "raw" / "two_devices.sp", folder)
-    environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder))
-    result = subprocess.run(["ngspice", "-b", "two_devices.sp"], cwd=folder, env=environment,
-                            capture_output=True, text=True, timeout=300)
+    result = kit_ngspice(folder, "two_devices.sp")
     raw = folder / "point0_p_white.raw"
     if result.returncode != 0 or not raw.is_file():
         pytest.fail(f"ngspice did not write {raw.name}:\n{result.stdout[-2000:]}{result.stderr[-2000:]}")
