@@ -7,7 +7,7 @@ The plan was reviewed before any circuit was designed, again later for three fur
 findings of drawing the remaining leaf blocks and simulating the whole VCO with all of them
 extracted. Rows E1 to E7 come from the round-3 review (the tuning window, the hard macro's tank
 feed, leaves and extraction, the CI budget, and the tail's bias at start-up and against supply
-steps). Each row gives the
+steps). Rows G1 and on are findings on the figures of the hard macro. Each row gives the
 failing case, its severity, the fix now in the design and the test or run that shows it holds.
 No limit of the specification was eased by any review.
 
@@ -28,7 +28,7 @@ No limit of the specification was eased by any review.
        covered at ss_cold and ff_hot.
      - ``coverage`` at every corner. Met on the extracted core: 2.080 to 2.591 GHz at
        ss_cold and 2.158 to 2.675 GHz at ff_hot. ``make crossings`` (outside CI) runs ff with
-       cap-high and ss with cap-low, met with at least 116 MHz of code overlap.
+       cap-high and ss with cap-low, met with at least 110 MHz of code overlap (commit a229d74).
    * - R2
      - Pair capacitance was budgeted at 0.45 pF a node but equal gm at 1.75 mA needs about
        1.1 pF, which pulls the centre code low and costs the tail its headroom.
@@ -154,7 +154,8 @@ No limit of the specification was eased by any review.
      - ``make isf-sweep`` (outside CI) and the project row ``isf_ratio_current`` at 54 and
        66 µA. Met on the extracted core: 0.070, 0.011 and 0.059 at 54, 60 and 66 µA once the
        bench averaged over the measured pulse phases. The plain means over the pulse index had
-       read 0.029, 0.045 and 0.128.
+       read 0.029, 0.045 and 0.128. With every finger's body network kept (G1), 0.003, 0.086
+       and 0.202 in the CI run of a229d74: missed at 66 µA, in ``signoff/pending``.
    * - D1
      - An AC-coupled varactor gate cannot centre the tuning gain: the C-V step moves only to
        about 0.3 V at tt and 0.45 V at ss_cold, and the flatter C-V removes the varactor's help
@@ -168,7 +169,9 @@ No limit of the specification was eased by any review.
        ``coverage_window`` (codes 0 to 4, vtune at 1.1 and 1.4 V): at least 44.9, 24.1 and
        40.7 MHz of overlap at tt, ss_cold and ff_hot against 20 MHz. Met. The ISF rows at 54
        and 66 µA read 0.071 and 0.055 (met). Pushing at fixed vtune, 23 to 54 MHz/V
-       (``make datasheet-runs``).
+       (``make datasheet-runs``). With every finger's body network kept (G1), the overlap
+       reads 40.3, 18.4 and 37.2 MHz in the CI run of a229d74: missed at ss_cold, in
+       ``signoff/pending``.
    * - D2
      - A resistor-fed varactor gate adds FM noise that the held-tank ``.noise`` cannot see, and
        a power-up settling of microseconds.
@@ -187,7 +190,8 @@ No limit of the specification was eased by any review.
      - Project rows ``model_tone_error_db`` and ``filter_model_tone_error_db`` at tt (1 dB at
        most). Without the filter 0.42 dB (met). With it 10.5 dB, from the 20 MHz tone into
        ``top``, where the path nearly cancels; open in ``signoff/pending`` after three
-       recorded attempts (``doc/model.md``).
+       recorded attempts (``doc/model.md``). With every finger's body network kept (G1),
+       0.17 and 0.93 dB in the CI run of a229d74, both met.
    * - D4
      - Both modes on every locked row would take about 245 CPU-minutes and break the CI
        budget.
@@ -198,7 +202,8 @@ No limit of the specification was eased by any review.
        squegging run was needed. That premise failed: with 21.8 pF of C_t the tank's envelope
        relaxed against the tail's drain at about 70 MHz (the L_t C_t resonance was damped,
        the envelope was not). C_t is 5.45 pF, and the planted fault
-       ``tail_filter_oversized`` (21.8 pF) must fail ``filter_main_division``.
+       ``tail_filter_oversized`` must fail ``filter_main_division``. With every finger's body
+       network kept (G1) 21.8 pF no longer squegs, so the fault's C_t is 87 pF.
      - The CI run: 24.9 minutes of wall time and 136 CPU-minutes on 8 cores
        (README, "CPU time"). The first run with both modes took 155 CPU-minutes, and the
        start-up benches' step ceiling and the window coverage's codes were cut (design
@@ -214,7 +219,8 @@ No limit of the specification was eased by any review.
        resistor (now 100 kΩ) and capacitor. Ratio 80/3 and 1.6 mA kept.
      - ``signoff run signoff/dalo_core.toml``: DRC, LVS (with the diode) and extraction pass.
        With the extracted core, ``isf_ratio_current`` reads 0.071 and 0.055 at 54 and 66 µA
-       and ``tail_headroom`` 0.18 V at ss_cold. Met.
+       and ``tail_headroom`` 0.18 V at ss_cold. Met. With every finger's body network kept
+       (G1), 0.003 and 0.202 (missed at 66 µA) and 0.19 V in the CI run of a229d74.
    * - F1
      - The divider was sized without wiring. Drawn, it carries about 10 fF on each q and 5 fF
        on each a and b, and at ss_cold its first stage divided by 4 even at 2.0 GHz, below the
@@ -251,8 +257,8 @@ No limit of the specification was eased by any review.
      - moderate
      - The divider is read from its second to its sixth period after 20 ns, and the bench
        runs to 66 ns.
-     - ``filter_main_division`` reads 16.001 at ss_cold, and the planted 21.8 pF C_t, now
-       drawn as well, still fails it on every run.
+     - ``filter_main_division`` reads 16.001 at ss_cold, and the planted oversized C_t (87 pF
+       since G1), drawn as well, fails it on every run.
    * - E1
      - Every ISF and phase-noise figure was taken at mid-tune, where the gain is about
        50 MHz/V, while a PLL holds vtune between 1.1 and 1.4 V (170 to 365 MHz/V). There the
@@ -294,8 +300,9 @@ No limit of the specification was eased by any review.
        the resistance in place: it moved the zero of the ISF's DC term from about 61 to about
        69 µA, so ``isf_ratio_current`` missed, and the tail went from 160 to 176 fingers to
        bring it back (0.081, 0.028 and 0.034 at 54, 60 and 66 µA in the CI run of 4eca8fa).
-       The filter mode's tail headroom at ss_cold then reads 0.0965 V against 0.1 V, listed in
-       ``signoff/pending`` with three recorded attempts. Design notes, "Tank path's resistance
+       The filter mode's tail headroom at ss_cold then read 0.0965 V against 0.1 V, listed
+       with three recorded attempts until every finger's body network was kept (G1; 0.133 V,
+       met, in the CI run of a229d74). Design notes, "Tank path's resistance
        against the wiring on the tank nodes" and "ISF zero moved by the tank path's resistance".
    * - E3
      - The macro would be placed from leaves that were not drawn yet.
@@ -323,13 +330,14 @@ No limit of the specification was eased by any review.
      - serious
      - The window's ends and the isf bench's checks in the window run outside CI
        (``make window``), its centre in CI. The filter mode's met rows keep running in CI.
-       The filter's two missed rows carry ``out_of_reach`` with the three recorded attempts
-       of each, and C_t's 20 pF stays printed as unmet. With the macro, the start-up benches'
+       The filter's ISF row outside CI carries ``out_of_reach`` with its three recorded
+       attempts (its tone row, marked likewise, has been met since G1), and C_t's 20 pF stays
+       printed as unmet. With the macro, the start-up benches'
        mismatch samples stop at 25 ns, the pulse trains of the model and the isf bench run at
        a 3 ps ceiling, and the drawn blocks' configurations run beside the whole VCO's.
-     - README, "CPU time": 26.3 minutes and 135.7 CPU-minutes in the last clean CI run (69fe5ff),
-       25.5 and 131.6 in that of 4eca8fa (36.4 minutes and 174 CPU-minutes in the first run
-       with the macro, 69ca759).
+     - README, "CPU time": 23.1 minutes and 121.3 CPU-minutes in the last clean CI run
+       (a229d74), 26.3 and 135.7 in that of 69fe5ff (36.4 minutes and 174 CPU-minutes in the
+       first run with the macro, 69ca759).
    * - E6
      - At 1.6 V, slow and cold, the pairs' stack leaves the tail 50 mV of V_SD while the swing
        is small, so start-up ran on 0.8 of the tail's 1.8 mA. Start-up at ss with res and cap
@@ -362,9 +370,16 @@ No limit of the specification was eased by any review.
        pushing 1.2 instead of 57.1 MHz/V with the well held apart, schematic). A low-pass on
        the well read 2.7 MHz/V but needs a well net of its own and costs phase noise, and was
        not kept.
-     - Stretch row ``supply_step_fast_pushing`` at tt and 1.25 V in CI: +46.1 MHz/V against
-       10, listed in ``signoff/pending``. ``make supply-steps`` (``doc/supply_step.md``): fast
-       19 to 65 MHz/V and static 21 to 64 MHz/V over every corner at 1.1, 1.25 and 1.4 V,
+     - Stretch row ``supply_step_fast_pushing`` at tt and 1.25 V in CI: +46.5 MHz/V against
+       10 (CI run of a229d74), listed in ``signoff/pending``. ``make supply-steps`` (``doc/supply_step.md``): fast
+       20 to 66 MHz/V and static 22 to 57 MHz/V over every corner at 1.1, 1.25 and 1.4 V
+       (commit a229d74),
        against −131 to +220 MHz/V fast before. The ``bias_ramp`` bench holds the tail's
        power-up after ramps of 1 ns to 10 µs, and the planted fault ``bias_kick_drain_open``
        must fail ``startup_corners``.
+   * - G1
+     - Merging parallel fingers with ``nf`` left each group one 50 Ω body network, a tank
+       loss (1.43 against 1.61 Vpp at tt).
+     - serious
+     - Each group is one finger multiplied by ``m`` and ``mult``.
+     - ``tests/test_merge_fingers.py`` at f0; CI run of a229d74.

@@ -19,20 +19,20 @@ says where the centre code lands; the coverage rows judge the band at every cros
 
 | Row | Limit | Unit | ss_hot | ff_low_hot | ff_cold | ff_cap_high | ss_cap_low | Status |
 |---|---|---|---|---|---|---|---|---|
-| main_frequency: Tank frequency at mid-tune and the centre bank code, typical (transistors) | at least 2.35, at most 2.5 | GHz | 2.368 | 2.47 | 2.512 | 2.308 | 2.543 | missed on the schematic |
+| main_frequency: Tank frequency at mid-tune and the centre bank code, typical (transistors) | at least 2.35, at most 2.5 | GHz | 2.361 | 2.455 | 2.501 | 2.3 | 2.531 | missed on the schematic |
 | main_division: Tank frequency over prescaler output frequency at mid-tune, steady state, every corner (transistors) | at least 15.99, at most 16.01 |  | 16 | 16 | 16 | 16 | 16 | met on the schematic |
-| startup_corners: Time to 0.6 Vpp differential, nominal devices, every corner (transistors) | at most 50 | ns | 4.9 | 4.101 | 2.451 | 2.471 | 20.24 | met on the schematic |
+| startup_corners: Time to 0.6 Vpp differential, nominal devices, every corner (transistors) | at most 50 | ns | 4.452 | 3.146 | 2.024 | 2.569 | 7.419 | met on the schematic |
 | buffer_startup: Buffer output toggling between 10 and 90 percent of the supply after a 1 ns supply ramp (transistors) | at most 20 | ns | 0.969 | 0.9561 | 0.9228 | 0.9376 | 0.9338 | met |
 | buffer_stability: Phase margin of the buffer's resistive self-bias loop (transistors) | at least 45 | deg | 75.12 | 87.05 | 89.49 | 91.47 | 59.62 | met |
-| coverage_low: Lowest frequency reached over all bank codes and the tuning range (extracted core) | at most 2.35 | GHz | 2.042 | 2.161 | 2.165 | 2.021 | 2.218 | met on the schematic |
-| coverage_high: Highest frequency reached over all bank codes and the tuning range (extracted core) | at least 2.5 | GHz | 2.565 | 2.662 | 2.702 | 2.548 | 2.71 | met on the schematic |
-| coverage_gaps: Least overlap of adjacent codes' tuning ranges inside 2.35 to 2.50 GHz; negative is a gap (extracted core) | at least 0 | MHz | 135.8 | 152.1 | 157.9 | 152.4 | 115.5 | met on the schematic |
-| count_error: \|test-mode count - transient frequency x window / 16\|, 16-cycle window of a 100 MHz reference (transistors plus logic) | at most 1 | counts | 0.3216 | 0.7026 | 0.1237 | 0.921 | 0.4335 | met on the schematic |
-| tail_headroom: Least V_SD of the tail over the last steady cycles less its V_dsat (review C1) (transistors) | at least 0.1 | V | 0.2924 | 0.4685 | 0.7096 | 0.8298 | 0.2056 | met on the schematic |
-| bank_plate_peak: Highest voltage on an off bank plate, steady state, code 3 (review R9) (transistors) | at most 1.98 | V | 0.9455 | 0.9249 | 1.151 | 1.097 | 1.042 | met on the schematic |
-| bank_gate_drain: Highest gate-drain voltage of an off bank switch, steady state, code 3 (review R9) (transistors) | at most 1.98 | V | 0.9466 | 0.9259 | 1.152 | 1.098 | 1.044 | met on the schematic |
-| bank_plate_peak_startup: Highest voltage on an off bank plate during start-up (review R9) (transistors) | at most 1.98 | V | 1.112 | 1.001 | 1.501 | 1.575 | 0.7004 | met on the schematic |
-| bank_plate_low: Lowest bank plate voltage over every code and both tuning ends, so no plate junction conducts (review B1) (transistors) | at least -0.25 | V | -0.03893 | -0.02672 | -0.02735 | -0.02586 | -0.03789 | met on the schematic |
+| coverage_low: Lowest frequency reached over all bank codes and the tuning range (extracted core) | at most 2.35 | GHz | 2.039 | 2.157 | 2.162 | 2.017 | 2.218 | met on the schematic |
+| coverage_high: Highest frequency reached over all bank codes and the tuning range (extracted core) | at least 2.5 | GHz | 2.552 | 2.637 | 2.684 | 2.531 | 2.687 | met on the schematic |
+| coverage_gaps: Least overlap of adjacent codes' tuning ranges inside 2.35 to 2.50 GHz; negative is a gap (extracted core) | at least 0 | MHz | 132.8 | 145.9 | 156.4 | 146.6 | 110 | met on the schematic |
+| count_error: \|test-mode count - transient frequency x window / 16\|, 16-cycle window of a 100 MHz reference (transistors plus logic) | at most 1 | counts | 0.387 | 0.5582 | 0.01765 | 0.0002262 | 0.3162 | met on the schematic |
+| tail_headroom: Least V_SD of the tail over the last steady cycles less its V_dsat (review C1) (transistors) | at least 0.1 | V | 0.3029 | 0.4621 | 0.718 | 0.8249 | 0.206 | met on the schematic |
+| bank_plate_peak: Highest voltage on an off bank plate, steady state, code 3 (review R9) (transistors) | at most 1.98 | V | 0.9762 | 0.957 | 1.201 | 1.119 | 1.109 | met on the schematic |
+| bank_gate_drain: Highest gate-drain voltage of an off bank switch, steady state, code 3 (review R9) (transistors) | at most 1.98 | V | 0.9771 | 0.9577 | 1.2 | 1.119 | 1.108 | met on the schematic |
+| bank_plate_peak_startup: Highest voltage on an off bank plate during start-up (review R9) (transistors) | at most 1.98 | V | 1.298 | 1.294 | 1.667 | 1.678 | 1.279 | met on the schematic |
+| bank_plate_low: Lowest bank plate voltage over every code and both tuning ends, so no plate junction conducts (review B1) (transistors) | at least -0.25 | V | -0.04481 | -0.03018 | -0.03085 | -0.02907 | -0.04127 | met on the schematic |
 | band_top_division: Tank over prescaler output frequency at code 0 and vtune 0, the top of the band (review R8) (transistors) | at least 15.99, at most 16.01 |  | 16 | 16 | 16 | 16 | 16 | met on the schematic |
 | prescaler_top: Prescaler division at 2.9 GHz, 2.85 GHz at 1.6 V and 3.1 GHz at 1.98 V (review R8) (transistors) | at least 15.99, at most 16.01 |  | 16 | 16 | 16 | 16 | 16 | met |
 | buffer_idle: Prescaler output edges with no tank signal after a supply ramp (review R10) (transistors) | at most 0 |  | 0 | 0 | 0 | 0 | 0 | met |

@@ -607,4 +607,4 @@ The first clean-clone run after the merge was mended (commit 68b3c06) took 40.6 
 3. `.ci/run` builds the layouts, extractions and the counter's library with `make -j` before `make check` (51 s against 163 s).
 4. `signoff/dalo_core.toml` simulates the core's merged extraction, like the macro's configuration, now that the merge keeps every finger's body network (core_frequency 2.443 GHz both ways, 43 s for the whole configuration).
 
-The run of commit f3e07bd with these cuts took 33.0 minutes and 163 CPU-minutes. Two more came out of the run's own overheads: Magic's extraction of the bias filter (about 100 s under load) ran before the first bench of every run and of every fault's copy, so `make extracted` now writes it once with the core's, merged the same way (its kick's 20 fingers as one instance), and the model's mean over the cycle, taken several hundred thousand times over the same few phase sets, keeps its trapezoid weights per set, which took its phase-noise arithmetic from 21 to 9 s a run with the same figures to the last digit.
+The run of commit f3e07bd with these cuts took 33.0 minutes and 163 CPU-minutes. Two more came out of the run's own overheads: Magic's extraction of the bias filter (about 100 s under load) ran before the first bench of every run and of every fault's copy, so `make extracted` now writes it once with the core's, merged the same way (its kick's 20 fingers as one instance), and the model's mean over the cycle, taken several hundred thousand times over the same few phase sets, keeps its trapezoid weights per set, which took its phase-noise arithmetic from 21 to 9 s a run with the same figures to the last digit. The clean-clone run of a229d74 then took 23.1 minutes and 121 CPU-minutes. Merged, the kick's fingers share one mismatch draw, scaled by `mult` to their whole width, so the start-up samples drew afresh there (the slowest of CI's 60 went from 11.14 to 10.49 ns), and every figure without mismatch stayed within 0.02 %.

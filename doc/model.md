@@ -65,23 +65,25 @@ Each node's pulses are 38 periods apart, so the period that places them must be 
 
 ## Results
 
-From the model and model_filter benches of the CI run (`.ci/run` on a clean clone of commit df0ca90, `signoff run signoff/dalo.toml`), with the core extracted from the layout of the split core, the bias filter's resistor at 100 kΩ, C_t at three MIM units, and the other blocks, the filter's included, as schematics. The unfolded figures are the model before folding (f0's white densities for every band), and the frozen ones take top's generators through frozen transfers; both are computed by the same run from the same tables. The CPU time is the span of each run folder inside the CI run, with up to 8 runs on 8 cores, and the bench's limit is 15 minutes.
+From the model and model_filter benches of the CI run (`.ci/run` on a clean clone of commit a229d74, `signoff run signoff/dalo.toml`), with every drawn block extracted and the core's fingers keeping their body networks, the bias filter's resistor at 100 kΩ and C_t at three MIM units. The unfolded figures are the model before folding (f0's white densities for every band), and the frozen ones take top's generators through frozen transfers; both are computed by the same run from the same tables. The CPU time is the span of each run folder inside the CI run, with up to 7 runs on 8 cores, and the bench's limit is 15 minutes.
 
 | Figure | Limit | tt | ss_cold | ff_hot | tt, filter | ss_cold, filter | ff_hot, filter |
 |---|---|---|---|---|---|---|---|
-| pn_1mhz_dbc (dBc/Hz) | −108 at most, −115 stretch at tt | −122.9 | −124.6 | −118.8 | −122.9 | −124.0 | −117.7 |
-| pn_without_branches_1mhz_dbc (dBc/Hz) | | −123.0 | −124.6 | −119.1 | −122.6 | −123.7 | −118.0 |
-| pn_unfolded_1mhz_dbc (dBc/Hz) | | −123.1 | −124.9 | −121.1 | −122.4 | −123.9 | −120.1 |
-| pn_flicker_1mhz_dbc (dBc/Hz) | | −146.2 | −145.9 | −137.6 | −146.4 | −144.4 | −136.5 |
-| corner_1f3_khz (kHz) | 200 stretch | 16.6 | 26.3 | 72.0 | 7.4 | 36.2 | 81.9 |
-| corner_unfolded_1f3_khz (kHz) | | 6.4 | 18.2 | 89.8 | 2.5 | 35.9 | 99.1 |
-| white_share_dc, _f0, _2f0, _3f0 | | 0.04, 0.62, 0.28, 0.06 | 0.06, 0.57, 0.28, 0.09 | 0.47, 0.37, 0.13, 0.02 | 0.01, 0.69, 0.23, 0.06 | 0.12, 0.58, 0.21, 0.09 | 0.61, 0.30, 0.08, 0.01 |
-| freq_error_pct (%) | 1 at most | 0.26 | 0.36 | 0.02 | 0.76 | 0.91 | 0.34 |
-| f_transient_ghz, f_model_ghz (GHz) | | 2.4476, 2.4412 | 2.3970, 2.3883 | 2.4425, 2.4429 | 2.4568, 2.4381 | 2.4027, 2.3808 | 2.4534, 2.4451 |
-| gamma_dc_over_rms_p, _n | | 0.012, 0.013 | 0.052, 0.053 | 0.112, 0.108 | 0.083, 0.085 | 0.174, 0.169 | 0.130, 0.126 |
-| CPU time (s) | | 231 | 219 | 229 | 246 | 251 | 258 |
+| pn_1mhz_dbc (dBc/Hz) | −108 at most, −115 stretch at tt | −123.1 | −125.8 | −119.2 | −123.4 | −125.4 | −117.7 |
+| pn_without_branches_1mhz_dbc (dBc/Hz) | | −123.5 | −125.8 | −119.3 | −123.2 | −125.2 | −117.6 |
+| pn_unfolded_1mhz_dbc (dBc/Hz) | | −124.1 | −126.0 | −121.6 | −123.3 | −125.0 | −120.3 |
+| pn_flicker_1mhz_dbc (dBc/Hz) | | −144.8 | −147.7 | −138.1 | −146.1 | −145.3 | −136.6 |
+| corner_1f3_khz (kHz) | 200 stretch | 44.3 | 17.9 | 75.5 | 33.5 | 17.7 | 88.3 |
+| corner_unfolded_1f3_khz (kHz) | | 37.6 | 13.2 | 101.9 | 24.7 | 7.9 | 118.1 |
+| white_share_dc, _f0, _2f0, _3f0 | | 0.20, 0.51, 0.24, 0.05 | 0.03, 0.58, 0.31, 0.09 | 0.49, 0.36, 0.14, 0.01 | 0.13, 0.59, 0.22, 0.07 | 0.01, 0.63, 0.25, 0.11 | 0.67, 0.25, 0.07, 0.01 |
+| freq_error_pct (%) | 1 at most, without the filter | 0.29 | 0.39 | 0.01 | 1.08 | 1.26 | 0.51 |
+| f_transient_ghz, f_model_ghz (GHz) | | 2.4330, 2.4258 | 2.3849, 2.3757 | 2.4263, 2.4265 | 2.4499, 2.4234 | 2.3992, 2.3691 | 2.4412, 2.4288 |
+| gamma_dc_over_rms_p, _n | | 0.084, 0.083 | 0.078, 0.072 | 0.149, 0.148 | 0.021, 0.021 | 0.046, 0.052 | 0.205, 0.202 |
+| CPU time (s) | | 119 | 121 | 122 | 133 | 122 | 123 |
 
-The largest generators of the 1/f^2 region at tt are the inductor's loss (29 %) and the pairs' devices (13 to 17 % each). At ff_hot, where the ISF's DC term is 0.11 of the rms, the bias filter's resistor still gives 40 % through the band near DC, and 52 % with the filter; at ss_cold it is not among the five largest. The filter mode is within 0.05 dB of the mode without it at tt, 0.6 dB worse at ss_cold and 1.1 dB worse at ff_hot, where its ISF's DC term is larger.
+The largest generators of the 1/f^2 region at tt are the inductor's loss (24 %) and the pairs' devices (10 to 15 % each). At ff_hot, where the ISF's DC term is 0.15 of the rms, three segments of the bias filter's resistor give 14 % each through the band near DC, and 19 % each with the filter; at ss_cold the resistor is not among the five largest. The filter mode is 0.3 dB better than the mode without it at tt, 0.4 dB worse at ss_cold and 1.6 dB worse at ff_hot, where its ISF's DC term is larger. With the filter the model's frequency misses the transient by 1.08 and 1.26 % at tt and ss_cold, which no row holds.
+
+The two sections below describe earlier runs, made before the core's extraction kept every finger's body network.
 
 ### Earlier runs
 
@@ -138,28 +140,26 @@ The frozen-phase decks hold the tank at each phase, so a node with memory betwee
 
 The phase modulation is read from every zero crossing of tankp − tankn between 26 and 126 ns (two periods of the offset), against the nearest crossing of the run with the reversed tone. Half that difference is the part of the response that follows the tone's sign, so the integration error, common to both runs, cancels, and so do the tone's even-order effects (a shift of the frequency and a term at twice the offset), which a run without a tone would leave in. A constant, a slope and a sine and cosine at the offset are fitted, and the sine's amplitude is the measured peak deviation. The model predicts I |c| / Δω for a tone of peak current I at k f0 + Δω, with c = ⟨G(θ) e^(jkθ)⟩ at tankp and c from top's sidebands at top. The bench aims each tone at 20 mrad of predicted deviation, at most 50 µA into tankp and 200 µA into top, and prints the current, both deviations, their difference in dB, the fit's residual and the difference of the tank's swing between the two runs. `tone_error_db`, the largest difference of the three, is held to 1 dB at tt by `model_tone_error_db` and `filter_model_tone_error_db`.
 
-The prediction at top comes from top's sidebands, exactly as for the noise of a generator there, and the bench also prints the frozen prediction (`tone_NAME_frozen_mrad`). Results at tt from the tones and tones_filter benches of the CI run (commit df0ca90), with the core extracted, C_t at three MIM units and the bias filter's resistor at 100 kΩ:
+The prediction at top comes from top's sidebands, exactly as for the noise of a generator there, and the bench also prints the frozen prediction (`tone_NAME_frozen_mrad`). Results at tt from the tones and tones_filter benches of the CI run (commit a229d74), with every drawn block extracted, C_t at three MIM units and the bias filter's resistor at 100 kΩ:
 
 | Tone | Mode | Current (µA) | Model (mrad) | Frozen (mrad) | Circuit (mrad) | Difference (dB) | Fit residual (mrad) | Swing difference (%) |
 |---|---|---|---|---|---|---|---|---|
-| f0 + 20 MHz | without filter | 15.2 | 20.0 | 20.0 | 19.71 | −0.13 | 0.18 | 0.0005 |
-| 2 f0 + 20 MHz | without filter | 70.9 | 20.0 | 22.3 | 19.66 | −0.15 | 0.29 | −0.007 |
-| 20 MHz | without filter | 97.2 | 20.0 | 8.9 | 21.00 | +0.42 | 0.06 | 0.07 |
-| f0 + 20 MHz | filter | 13.6 | 20.0 | 20.0 | 19.73 | −0.12 | 0.28 | −0.008 |
-| 2 f0 + 20 MHz | filter | 20.8 | 20.0 | 22.1 | 21.38 | +0.58 | 0.54 | −0.006 |
-| 20 MHz | filter | 200 (cap) | 16.5 | 10.0 | 4.91 | −10.51 | 0.37 | 0.19 |
+| f0 + 20 MHz | without filter | 17.1 | 20.0 | 20.0 | 19.94 | −0.02 | 0.71 | 0.002 |
+| 2 f0 + 20 MHz | without filter | 81.1 | 20.0 | 23.1 | 20.02 | +0.01 | 1.49 | −0.001 |
+| 20 MHz | without filter | 42.1 | 20.0 | 16.0 | 20.41 | +0.17 | 0.03 | 0.02 |
+| f0 + 20 MHz | filter | 15.5 | 20.0 | 20.0 | 20.21 | +0.09 | 0.74 | 0.001 |
+| 2 f0 + 20 MHz | filter | 20.8 | 20.0 | 21.0 | 22.25 | +0.93 | 1.64 | 0.002 |
+| 20 MHz | filter | 54.6 | 20.0 | 18.4 | 18.79 | −0.54 | 0.05 | 0.04 |
 
-`tone_error_db` is 0.42 dB without the filter, so `model_tone_error_db` is met at tt, and 10.51 dB with it, so `filter_model_tone_error_db` misses and stays in `signoff/pending`. Each sideband stands 13 to 350 times above its fit's residual (13 for the filter's 20 MHz tone, 40 to 350 for the others), and a tone moves the swing by at most 0.19 %. With the bias filter's resistor at 25 kΩ the same benches had read −0.14, −0.16 and +0.73 dB without the filter and −0.14, +0.57 and −6.63 dB with it: the 20 MHz tone into top is the one that moved, since the bias filter sits in the tail's low-frequency path.
-
-With every drawn block extracted and tankn's ISF read at the tankp phases, where the transfers are held (CI run of f4d65be), the three tones read −0.10, −0.20 and +1.07 dB without the filter and −0.12, +0.61 and +2.38 dB with it, so both rows miss on the 20 MHz tone into top. Read at its own phases, up to 0.014 rad off at tt, Γ_n had made that tone's prediction 0.46 dB higher (design notes, "Tone check that leaned on tankn read off its phase"). The row with the filter is marked out of reach with its three attempts (`doc/attempts/`).
+`tone_error_db` is 0.17 dB without the filter and 0.93 dB with it, so `model_tone_error_db` and `filter_model_tone_error_db` are both met at tt. Each sideband stands 13 to 700 times above its fit's residual, and a tone moves the swing by at most 0.04 %. While each group of the core's fingers reached the tank through one body network, the 20 MHz tone into top missed by up to 2.3 dB without the filter and 10.5 dB with it, and the row with the filter was marked out of reach after the three attempts below (`doc/attempts/`); with the body networks kept, both rows hold (design notes, "Figures that moved once the fingers kept their body networks").
 
 The check took three attempts. The first predictions used the frozen transfers at the tone's frequency, with the complex transfers of the branch (built from the three `.noise` powers alone, the 2 f0 prediction would have been 3.3 mrad instead of 20.0). They read −0.14, −1.08 and +7.81 dB without the filter and −0.14, −0.30 and −5.10 dB with it. Reading each tone against its reversed twin and a tone at 5 MHz (+8.0 and −8.3 dB) showed that neither the simulator's error nor the envelope's lag explained the 20 MHz tone. Half the current gave the same differences within 0.2 dB, and denser held phases (64 instead of 16) moved the predictions by less than 0.05 dB.
 
 The third attempt added the direct path of the common source's voltage to G's DC term, 2π K_top z_top, with K_top from the C-V at top ±20 mV (−142.5 MHz/V at tt, −150.1 MHz/V with the filter) and z_top from the held `.ac` at 20 MHz. It came out about 9 times the tank's path and in the same direction, and the 20 MHz tone read −11.6 dB without the filter and −32.4 dB with it (from runs with that term, aimed at 20 mrad with 24.7 and 31.3 µA). The mean of the frozen impedances (102 Ω) is dominated by the phases where both pairs nearly turn off (up to 330 Ω), while top's capacitance holds it near the mean conductance (53 Ω). And the path is already in the tank's currents once the moving capacitance passes d(C v)/dt, so the term counted it twice. The sideband transfers in the equations above replaced it, and they also removed the 2 f0 tone's −1.1 dB, which the frozen transfers at the input's frequency had caused as well.
 
-With the filter the 20 MHz path nearly cancels. Its response is about a tenth of the mode's without the filter, and at the 200 µA cap it is no longer linear: the run aimed at 20 mrad with 31.3 µA read 1.9e9 rad/s per ampere, against 4.1e9 at 200 µA, while the sideband model gives 8.7e9. The difference is most likely the envelope's loop through C_t (see "C_t that made the VCO squeg" in the design notes), which the held tank cuts, and it is open. C_t stayed at three MIM units (see "C_t of 20 pF behind a damping resistor" in the design notes).
+With the merged fingers' extra loss, the filter's 20 MHz path nearly cancelled: its response was about a tenth of the mode's without the filter and no longer linear at the 200 µA cap (1.9e9 rad/s per ampere at 31.3 µA, 4.1e9 at 200 µA, against 8.7e9 from the sideband model). With the body networks kept, the bench aims that tone with 54.6 µA and the model agrees within 0.54 dB.
 
-The tone bench takes about 270 CPU-seconds at tt with the extracted core in each mode (269 s and 270 s for the runs above), and its limit is 15 minutes.
+The tone bench took 267 and 270 s at tt in the two modes in the CI run, and its limit is 15 minutes.
 
 ## Limits of the estimate
 

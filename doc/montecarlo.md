@@ -9,16 +9,16 @@ The row `startup_mismatch` of CI runs seeds 1 to 30 of the same draw.
 
 | Temperature | Samples | Seeds | Shortest | Median | Mean | Sigma | Longest | Worst sample (seed) | Over the limit |
 |---|---|---|---|---|---|---|---|---|---|
-| -20 C | 300 | 1 to 300 | 7.58 ns | 8.27 ns | 8.29 ns | 0.25 ns | 9.14 ns | 124 (124) | 0 |
-| 85 C | 300 | 1 to 300 | 4.15 ns | 4.45 ns | 4.43 ns | 0.09 ns | 4.67 ns | 6 (6) | 0 |
+| -20 C | 300 | 1 to 300 | 7.38 ns | 8.28 ns | 8.37 ns | 0.54 ns | 11.08 ns | 149 (149) | 0 |
+| 85 C | 300 | 1 to 300 | 4.15 ns | 4.46 ns | 4.46 ns | 0.11 ns | 4.73 ns | 26 (26) | 0 |
 
 ## Distribution
 
 | Start-up time | -20 C | 85 C |
 |---|---|---|
 | 0 to 5 ns | 0 | 300 |
-| 5 to 10 ns | 300 | 0 |
-| 10 to 15 ns | 0 | 0 |
+| 5 to 10 ns | 296 | 0 |
+| 10 to 15 ns | 4 | 0 |
 | 15 to 20 ns | 0 | 0 |
 | 20 to 25 ns | 0 | 0 |
 | 25 to 30 ns | 0 | 0 |
@@ -26,4 +26,4 @@ The row `startup_mismatch` of CI runs seeds 1 to 30 of the same draw.
 | 40 to 50 ns | 0 | 0 |
 | over 50 ns | 0 | 0 |
 
-The worst sample is sample 124 at -20 C (seed 124), which starts in 9.14 ns.
+The worst sample is sample 149 at -20 C (seed 149), which starts in 11.08 ns.
