@@ -383,3 +383,9 @@ No limit of the specification was eased by any review.
      - serious
      - Each group is one finger multiplied by ``m`` and ``mult``.
      - ``tests/test_merge_fingers.py`` at f0; CI run of a229d74.
+   * - G2
+     - The model's 1/f³ corner, which omits the tail's low-frequency noise, read as met, and
+       band selection just after power-up reads low while the bias settles.
+     - moderate
+     - Marked missed at tt and ff_hot; selection waits for the bias.
+     - Documents only; no run.

@@ -66,9 +66,9 @@ The figures below come from the CI run, `.ci/run` on a clean clone of commit a22
 | Tank path's resistance a side (review E2) | 0.15 Ω | 0.147 Ω nominal sheets | 0.181 Ω high sheets | 0.110 Ω low sheets | met at nominal, missed at high, pending | `layout/dalo_macro.py`, layout (drawn squares) |
 | Top-level wiring on lp and ln (review E2) | 50 fF a node | 49.9 and 48.0 fF | | | met | `make macro`, extracted (the macro's extraction less the leaves') |
 | Phase noise at 1 MHz, mid-tune | -108 dBc/Hz at most (-115 stretch at tt) | -123.1 dBc/Hz | -125.8 dBc/Hz | -119.2 dBc/Hz | met | model, model on the extracted blocks |
-| 1/f³ corner, mid-tune | 200 kHz at most (stretch) | 44.3 kHz | 17.9 kHz | 75.5 kHz | met | model, model on the extracted blocks |
+| 1/f³ corner, mid-tune | 200 kHz at most (stretch) | 44.3 kHz, the model's | 17.9 kHz, the model's | 75.5 kHz, the model's | missed at tt and ff_hot (stretch); the model carries the tail's low-frequency noise through top's held transfers and reads it low close in | model, model on the extracted blocks |
 | Phase noise at 1 MHz, vtune 1.25 V (review E1) | -108 dBc/Hz at most | -123.2 dBc/Hz | -125.8 dBc/Hz | -122.1 dBc/Hz | met | model, model on the extracted blocks |
-| 1/f³ corner, vtune 1.25 V (review E1) | 200 kHz at most | 50.1 kHz | 29.0 kHz | 31.2 kHz | met | model, model on the extracted blocks |
+| 1/f³ corner, vtune 1.25 V (review E1) | 200 kHz at most | 50.1 kHz, the model's | 29.0 kHz, the model's | 31.2 kHz, the model's | missed at tt and ff_hot (stretch); the model carries the tail's low-frequency noise through top's held transfers and reads it low close in | model, model on the extracted blocks |
 | Γ_dc/Γ_rms at tankp and tankn, vtune 1.25 V (review E1) | 0.1 at most (stretch) | 0.274 and 0.266 | 0.127 and 0.122 | 0.091 and 0.088 | missed at tt and ss_cold, pending | model, model on the extracted blocks |
 | Model frequency against the transient | 1 % at most | 0.29 % | 0.39 % | 0.01 % | met | model, model on the extracted blocks |
 | Model against injected tones, largest difference (review D3), mid-tune | 1 dB at most, tt | 0.17 dB | | | met | tones, model against the extracted blocks |
@@ -116,7 +116,7 @@ The ISF's DC term still moves with the tail current. At mid-tune it reads 0.003,
 
 Project rows in `signoff/dalo.toml` hold the findings of the design reviews: bank plate and switch voltages (at most 1.15 V steady and 1.64 V during start-up, lowest plate -0.04 V), the tail's headroom, the division at the top of the band (16 at every corner), the idle buffer (0 prescaler edges), the accuracy of the ISF bench, the coverage inside the tuning window, the model against injected tones and the filter mode's rows. Eight planted faults are caught on every run: two patches leave the mirror diode one pair of fingers (a third of its width, 5.3 mA of tail), which must fail `tail_headroom` in one and `model_agreement` in the other, the power-on kick's drains left off the tail's gate hold the tail off after the supply ramp and fail `startup_corners`, a C_t of 87 pF (48 MIM units, schematic and drawing) makes the filter mode squeg and fails `filter_main_division`, a via left out between the NMOS pair and the tank trunk fails the core's LVS, the poly contacts of the prescaler's first-stage clock gates left out fail the prescaler's LVS, the two buffers' inputs crossed in the macro's netlist fail the macro's LVS, and a counter cleared on the gate's rising edge (review R4) fails `logic_bench`.
 
-Open items, each with its reason, go in `signoff/pending`, which `make check` prints. It holds seven: the ISF ratio at 66 µA (0.202 against 0.1), the window's code overlap at ss_cold (18.4 MHz against 20 MHz), the window's stretch rows on the ISF's DC term at vtune 1.25 V, the stretch row on fast supply pushing (+46.5 MHz/V against 10, through the varactors' n-well), C_t at 5.45 pF instead of 20 pF or more, the filter mode's ISF at +10 % of iref (a row of `make filter-mode`, outside CI, marked out of reach), and the tank path's resistance at the high sheet values (0.181 Ω a side against 0.15 Ω; 0.147 Ω at the nominal ones).
+Open items, each with its reason, go in `signoff/pending`, which `make check` prints. It holds eight: the ISF ratio at 66 µA (0.202 against 0.1), the 1/f³ corner at tt and ff_hot, which the model reads low close in, the window's code overlap at ss_cold (18.4 MHz against 20 MHz), the window's stretch rows on the ISF's DC term at vtune 1.25 V, the stretch row on fast supply pushing (+46.5 MHz/V against 10, through the varactors' n-well), C_t at 5.45 pF instead of 20 pF or more, the filter mode's ISF at +10 % of iref (a row of `make filter-mode`, outside CI, marked out of reach), and the tank path's resistance at the high sheet values (0.181 Ω a side against 0.15 Ω; 0.147 Ω at the nominal ones).
 
 The counter's own bench (`make logic-bench`) runs the RTL in Icarus around a behavioural VCO and prescaler. It counts at the band ends of each corner, at 24.1 and 24.9 counts with the reference phase swept (k = 4 and 12), with the prescaler stopped before or inside a window, through a dropout and a window that recovers halfway, with illegal windows, a held start and a reset inside a window. Each check is written to `logic_checks.log` in the run folder, and a miss is also printed. The reset test (`make reset-test`) powers up four counters with unknown registers, resets them with the clocks running, stopped, without a prescaler and from power-up, and counts every output bit that is unknown afterwards.
 

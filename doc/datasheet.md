@@ -6,7 +6,7 @@ DALO is a 2.4 GHz differential LC VCO for the clock PLL of a 2.5 Gb/s optical-li
 
 The oscillator is a complementary cross-coupled pair. An nfet_01v8_lvt pair (100/0.25 µm) sits below the tank and a pfet_01v8 pair (512/0.15 µm) above it, and one long-channel PMOS tail feeds the PMOS pair's sources from vdd. The tail is 176 fingers of 10/1 µm in two halves. Its mirror diode is 6 fingers of the same 10/1 µm, drawn in the tail's own rows, so the 60 µA taken from the iref pin is mirrored by 88/3 and the core runs at 1.82 mA at tt (2.11 mA at ss_cold, 1.84 mA at ff_hot, CI run, extracted). A filter of 100 kΩ (res_high_po) and 16 pF sits between the diode and the tail gate in `dalo_bias`. With the tail's gate beside its capacitor the corner is near 58 kHz (`bias` bench, 57.8 kHz on the schematic and 55.2 kHz drawn at tt), so the resistor's noise no longer moves the tail current at 1 MHz. The capacitor returns to vdd, so that above the corner the tail's gate follows the supply and a supply step leaves the tail's current alone (section "Supply pushing"). A power-on kick, a 200/0.15 µm NMOS whose gate a 4 pF and 500 kΩ pulse lifts on a supply ramp, holds the tail's gate at vss after the ramp so that the tail starts hard (section "Power-up").
 
-The two pairs are sized for equal gm at the balance point (gm_n/gm_p = 1.04 at tt). With equal gm the rising and falling halves of the tank waveform are alike, the DC term of the impulse sensitivity function (ISF) stays small, and little of the devices' flicker noise is converted into phase noise. This is the design's defining choice, and it is why the 1/f³ corner sits in the tens of kHz at tt and mid-tune. The balance holds at mid-tune and not across the tuning window where a PLL holds vtune (section "In the tuning window").
+The two pairs are sized for equal gm at the balance point (gm_n/gm_p = 1.04 at tt). With equal gm the rising and falling halves of the tank waveform are alike and the DC term of the impulse sensitivity function (ISF) stays small. This is the design's defining choice, and it is why little of the devices' flicker noise is converted into phase noise. The tail's own low-frequency noise is not balanced in this way, and it sets the close-in noise at tt and ff_hot. The balance holds at mid-tune and not across the tuning window where a PLL holds vtune (section "In the tuning window").
 
 The tank is a lumped 2 nH differential inductor with a Q of 10 (3.05 Ω in series), which lands on the macro's `lp` and `ln` pins outside the drawn blocks. The feed from those pins along the core's trunks adds 0.182 Ω a side in every deck (section "Hard macro"). Each tank node carries about 4.2 pF at mid-tune: the pairs, a fixed MIM capacitor, an I-MOS varactor (pfet_01v8, 1000/0.15 µm, gate on the tank, source and drain on vtune, n-well on vdd) and a 3-bit binary MIM bank. A bank bit joins two MIM units through an NMOS series switch. An off bit's plates are held near vdd/2 through res_high_po dividers, so no junction is forward biased and no switch sees more than the supply.
 
@@ -148,9 +148,9 @@ Every figure below comes from the CI run unless its run says otherwise, for `dal
 | Tail current, from its probe finger | | 1.82 mA | 2.11 mA | 1.84 mA | extracted | main |
 | Core power (tail current × vdd, and iref) | | 3.39 mW | 3.48 mW | 3.76 mW | extracted | main |
 | Phase noise at 1 MHz, mid-tune | -108 dBc/Hz at most (-115 stretch at tt) | -123.1 dBc/Hz | -125.8 dBc/Hz | -119.2 dBc/Hz | model | model |
-| 1/f³ corner, mid-tune | 200 kHz at most (stretch) | 44.3 kHz | 17.9 kHz | 75.5 kHz | model | model |
+| 1/f³ corner, mid-tune | 200 kHz at most (stretch), missed at tt and ff_hot (the model carries the tail's low-frequency noise through top's held transfers and reads it low close in) | 44.3 kHz, the model's | 17.9 kHz, the model's | 75.5 kHz, the model's | model | model |
 | Phase noise at 1 MHz, vtune 1.25 V | -108 dBc/Hz at most | -123.2 dBc/Hz | -125.8 dBc/Hz | -122.1 dBc/Hz | model | model at vtune 1.25 V |
-| 1/f³ corner, vtune 1.25 V | 200 kHz at most | 50.1 kHz | 29.0 kHz | 31.2 kHz | model | model at vtune 1.25 V |
+| 1/f³ corner, vtune 1.25 V | 200 kHz at most, missed at tt and ff_hot (stretch; the model carries the tail's low-frequency noise through top's held transfers and reads it low close in) | 50.1 kHz, the model's | 29.0 kHz, the model's | 31.2 kHz, the model's | model | model at vtune 1.25 V |
 | Γ_dc/Γ_rms at tankp, vtune 1.25 V | 0.1 at most (stretch) | 0.274 (missed) | 0.127 (missed) | 0.091 | model | model at vtune 1.25 V |
 | FoM with core power, and with total power, mid-tune | | 185.5 and 182.2 dB | | | model and extracted | model, main, power |
 | Model frequency against the transient, code 3, mid-tune | 1 % at most | 0.29 % | 0.39 % | 0.01 % | model and extracted | model |
@@ -189,7 +189,7 @@ Figures at mid-tune and 60 µA, beside the mode without the filter (CI run, ever
 | Figure | Without filter | Filter |
 |---|---|---|
 | Phase noise at 1 MHz, tt, ss_cold, ff_hot (model) | -123.1, -125.8, -119.2 dBc/Hz | -123.4, -125.4, -117.7 dBc/Hz |
-| 1/f³ corner, tt, ss_cold, ff_hot (model) | 44.3, 17.9, 75.5 kHz | 33.5, 17.7, 88.3 kHz |
+| 1/f³ corner, tt, ss_cold, ff_hot (model; the model carries the tail's low-frequency noise through top's held transfers and reads it low close in) | 44.3, 17.9, 75.5 kHz | 33.5, 17.7, 88.3 kHz |
 | Frequency, code 3, tt | 2.433 GHz | 2.450 GHz |
 | Differential swing, tt | 1.61 Vpp | 1.51 Vpp |
 | Tail current, tt | 1.82 mA | 1.81 mA |
@@ -208,7 +208,7 @@ The best current was found with `signoff sim signoff/dalo.toml model_filter --co
 | iref (µA) | 48 | 56 | 60 | 63 | 66 | 69 | 72 | 84 |
 |---|---|---|---|---|---|---|---|---|
 | Phase noise at 1 MHz (dBc/Hz) | -119.9 | -122.2 | -122.9 | -123.1 | -123.0 | -122.6 | -121.8 | -118.2 |
-| 1/f³ corner (kHz) | 34.1 | 10.7 | 7.4 | 19.0 | 33.8 | 50.9 | 67.7 | 102.3 |
+| 1/f³ corner (kHz; the model carries the tail's low-frequency noise through top's held transfers and reads it low close in) | 34.1 | 10.7 | 7.4 | 19.0 | 33.8 | 50.9 | 67.7 | 102.3 |
 
 Two points of the filter mode are open, and `signoff/pending` lists them:
 
@@ -242,7 +242,7 @@ Over the whole of vtune, code 1 reaches the 2.35 to 2.50 GHz band at tt and ss_c
 | 3 | 2.312 to 2.398 | 2.294 to 2.364 | 2.320 to 2.396 |
 | 4 | 2.269 to 2.352 | 2.247 to 2.313 | 2.283 to 2.357 |
 
-Inside the window the band is covered by codes 0 to 3 at tt and ff_hot and 0 to 2 at ss_cold, with at least 40.3, 18.4 and 37.2 MHz of overlap between adjacent codes that reach it. The project row asks for 20 MHz, so ss_cold misses it (`signoff/pending`). The band selection must therefore pick among three or four codes for the target frequency, which the test mode's counter can do at power-up.
+Inside the window the band is covered by codes 0 to 3 at tt and ff_hot and 0 to 2 at ss_cold, with at least 40.3, 18.4 and 37.2 MHz of overlap between adjacent codes that reach it. The project row asks for 20 MHz, so ss_cold misses it (`signoff/pending`). The band selection must therefore pick among three or four codes for the target frequency, which the test mode's counter can do at power-up. After a fast supply ramp the power-on kick runs the tail above its steady current, so the frequency reads low until the bias has settled. Band selection and production counts wait for several of the filter's 2.5 µs time constants after the kick's 2 µs.
 
 ## Tuning gain
 
@@ -273,7 +273,7 @@ Every headline figure in "Results" is taken at mid-tune (vtune = vdd/2, 0.9 V at
 | Phase noise at 1 MHz | −108 dBc/Hz at most | 1.1 V | −122.8 dBc/Hz | −124.9 dBc/Hz | −120.6 dBc/Hz | model, `make window` (older record) |
 | | | 1.25 V | −123.2 dBc/Hz | −125.8 dBc/Hz | −122.1 dBc/Hz | model, CI run |
 | | | 1.4 V | −120.9 dBc/Hz | −124.0 dBc/Hz | −122.3 dBc/Hz | model, `make window` (older record) |
-| 1/f³ corner | 200 kHz at most | 1.1 V | 33.8 kHz | 24.3 kHz | 55.7 kHz | model, `make window` (older record) |
+| 1/f³ corner (the model carries the tail's low-frequency noise through top's held transfers and reads it low close in) | 200 kHz at most | 1.1 V | 33.8 kHz | 24.3 kHz | 55.7 kHz | model, `make window` (older record) |
 | | | 1.25 V | 50.1 kHz | 29.0 kHz | 31.2 kHz | model, CI run |
 | | | 1.4 V | 72.5 kHz | 62.6 kHz | 20.5 kHz | model, `make window` (older record) |
 | Γ_dc/Γ_rms at tankp | 0.1 at most, stretch | 1.1 V | 0.073 | 0.004 | 0.013 | model, `make window` (older record) |
@@ -324,11 +324,13 @@ After a supply ramp the kick's 4 pF lifts its gate and holds the tail's gate at 
 
 Ramps up to a few µs fire the kick. A 10 µs ramp does not, and the gate then follows the mirror about 1 µs behind it. With the capacitor on vss, as before, the gate was left wherever the ramp's capacitive divider put it: at ss_cold a 100 ns ramp left the tail under half its current until 1.48 µs. In the VCO the pairs' stack bounds the tail's current while the gate is held, to 8.5 mA at tt and 5.6 mA at ss_cold at 10 ns (startup bench, CI run), for the kick's 2 µs and then the filter's settling. Start-up is taken after a 1 ns ramp, as the specification states it.
 
+After a fast supply ramp the power-on kick runs the tail above its steady current, so the frequency reads low until the bias has settled. Band selection and production counts wait for several of the filter's 2.5 µs time constants after the kick's 2 µs.
+
 ## Curves
 
 ![Phase noise against offset at the three corners, with and without the tail filter (model, extracted core)](phase_noise.png)
 
-The phase-noise curves are the model's estimate at each corner, at mid-tune, from the model and model_filter runs of the CI run (every drawn block extracted), with the 1/f² and 1/f³ regions summed. Above the 1/f³ corner the curve falls at 20 dB a decade.
+The phase-noise curves are the model's estimate at each corner, at mid-tune, from the model and model_filter runs of the CI run (every drawn block extracted), with the 1/f² and 1/f³ regions summed. Close in, the curve leaves out the tail's low-frequency noise and reads low.
 
 ![Peak detector output against the differential swing (extracted core, make datasheet-runs)](peak_detector.png)
 
