@@ -33,7 +33,7 @@ The hard macro `dalo_macro` (`cells/dalo_macro.spice`) is everything of `dalo_vc
 | vpeak | out | Peak detector output, rises with the tank amplitude |
 | lp, ln | tank | The macro's tank pins on met5 at its top edge, where the 2 nH differential inductor lands (`dalo_macro` only; `dalo_vco` holds the inductor) |
 
-The integrator picks the mode by the top cell, which has the same pins in both: `dalo_vco` joins the core's `tail` and `top` pins (the mode without the filter, which every locked row runs), and `dalo_vco_filter` puts `dalo_tail_inductor` (L_t, lumped, outside the drawn blocks like the tank inductor) from tail to top and `dalo_tail_filter` (C_t) from tail to vdd. The filter gains 0.3 dB of phase noise at tt and loses 0.4 and 1.6 dB at ss_cold and ff_hot at this core's current (section "Tail filter option" of the datasheet), so `dalo_vco` is the recommended mode.
+The integrator picks the mode by the top cell, which has the same pins in both: `dalo_vco` joins the core's `tail` and `top` pins (the mode without the filter, which every locked row runs), and `dalo_vco_filter` puts `dalo_tail_inductor` (L_t, lumped, outside the drawn blocks like the tank inductor) from tail to top and `dalo_tail_filter` (C_t) from tail to vdd. The filter gains 0.3 dB of phase noise at 1 MHz at tt and loses 0.4 and 1.6 dB at ss_cold and ff_hot, at mid-tune and this core's current (section "Tail filter option" of the datasheet), so `dalo_vco` is the recommended mode.
 
 The counter (`rtl/dalo_counter.sv`) has the ports ref_clk, rst_n, start, div_clk, window_log2[3:0], band_lo[12:0], band_hi[12:0], count[12:0], pass, done and error. A start edge opens a gate of 2^k reference cycles (k from 4 to 12). The prescaler edges in that window are counted, latched and compared with the band limits.
 

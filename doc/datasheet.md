@@ -93,7 +93,7 @@ The core brings the tail's drain (`tail`) and the PMOS pair's common source (`to
 | `dalo_vco` (`cells/dalo_vco.spice`) | joined: the circuit without the filter | The signed-off design. Every locked row runs it |
 | `dalo_vco_filter` (`cells/dalo_vco_filter.spice`) | `dalo_tail_inductor` (L_t = 1.5 nH, Q = 10, lumped, outside the drawn blocks like the tank inductor) from tail to top, and `dalo_tail_filter` (C_t, 5.45 pF of MIM) from tail to vdd | The tail second-harmonic filter option |
 
-Both top cells have the same pins. L_t resonates at 2 f0 with the capacitance left on top (0.82 pF from an `.ac` at top, then tuned by the 2 f0 voltage on top in steady oscillation). C_t belongs to the option and is never in the core. The option gains 0.3 dB at tt and loses 0.4 and 1.6 dB at ss_cold and ff_hot at this core's current (section "Tail filter option"), so `dalo_vco` is the recommended mode.
+Both top cells have the same pins. L_t resonates at 2 f0 with the capacitance left on top (0.82 pF from an `.ac` at top, then tuned by the 2 f0 voltage on top in steady oscillation). C_t belongs to the option and is never in the core. The option gains 0.3 dB of phase noise at 1 MHz at tt and loses 0.4 and 1.6 dB at ss_cold and ff_hot, at mid-tune and this core's current (section "Tail filter option"), so `dalo_vco` is the recommended mode.
 
 ## Ports
 
